@@ -1,0 +1,60 @@
+* niara_gilbert
+.subckt niara_gilbert VDD VSS RFG_P RFG_N LOG_P LOG_N VG_RF VB_LO VB_LOAD VCMFB IFC_P IFC_N
+
+* RF termination
+xRRFP RFG_P VG_RF VSS rppd w=10u l=1.65u b=0
+xRRFN RFG_N VG_RF VSS rppd w=10u l=1.65u b=0
+xCVGRF VG_RF VSS cap_cmim w=36u l=36u
+
+* RF pair
+* gm/ID 8 at 1.76 mA (41 uA/um), L 0.13 for fT 126 GHz
+xMRFP SRC_P RFG_P VSS VSS sg13_lv_nmos w=44u l=0.13u ng=22
+xMRFN SRC_N RFG_N VSS VSS sg13_lv_nmos w=44u l=0.13u ng=22
+
+* LO termination
+xRLOP LOG_P VB_LO VSS rppd w=10u l=1.65u b=0
+xRLON LOG_N VB_LO VSS rppd w=10u l=1.65u b=0
+xCVBLO VB_LO VSS cap_cmim w=36u l=36u
+
+* switching quad
+* gm/ID 12 at 0.88 mA (13 uA/um) at the LO crossing
+xMSW1 IFC_P LOG_P SRC_P VSS sg13_lv_nmos w=66u l=0.13u ng=44
+xMSW2 IFC_N LOG_N SRC_P VSS sg13_lv_nmos w=66u l=0.13u ng=44
+xMSW3 IFC_N LOG_P SRC_N VSS sg13_lv_nmos w=66u l=0.13u ng=44
+xMSW4 IFC_P LOG_N SRC_N VSS sg13_lv_nmos w=66u l=0.13u ng=44
+
+* fixed load share, 48 units a side
+* gm/ID 11 at 3.2 uA/um, L 0.3 for gm/gds 59, each instance is 8 units
+xMLFP1 IFC_P VB_LOAD VDD VDD sg13_lv_pmos w=80u l=0.3u ng=16
+xMLFP2 IFC_P VB_LOAD VDD VDD sg13_lv_pmos w=80u l=0.3u ng=16
+xMLFP3 IFC_P VB_LOAD VDD VDD sg13_lv_pmos w=80u l=0.3u ng=16
+xMLFP4 IFC_P VB_LOAD VDD VDD sg13_lv_pmos w=80u l=0.3u ng=16
+xMLFP5 IFC_P VB_LOAD VDD VDD sg13_lv_pmos w=80u l=0.3u ng=16
+xMLFP6 IFC_P VB_LOAD VDD VDD sg13_lv_pmos w=80u l=0.3u ng=16
+xMLFN1 IFC_N VB_LOAD VDD VDD sg13_lv_pmos w=80u l=0.3u ng=16
+xMLFN2 IFC_N VB_LOAD VDD VDD sg13_lv_pmos w=80u l=0.3u ng=16
+xMLFN3 IFC_N VB_LOAD VDD VDD sg13_lv_pmos w=80u l=0.3u ng=16
+xMLFN4 IFC_N VB_LOAD VDD VDD sg13_lv_pmos w=80u l=0.3u ng=16
+xMLFN5 IFC_N VB_LOAD VDD VDD sg13_lv_pmos w=80u l=0.3u ng=16
+xMLFN6 IFC_N VB_LOAD VDD VDD sg13_lv_pmos w=80u l=0.3u ng=16
+
+* CMFB load share, 16 units a side
+xMLCP1 IFC_P VCMFB VDD VDD sg13_lv_pmos w=80u l=0.3u ng=16
+xMLCP2 IFC_P VCMFB VDD VDD sg13_lv_pmos w=80u l=0.3u ng=16
+xMLCN1 IFC_N VCMFB VDD VDD sg13_lv_pmos w=80u l=0.3u ng=16
+xMLCN2 IFC_N VCMFB VDD VDD sg13_lv_pmos w=80u l=0.3u ng=16
+
+* IF filter
+xCIF IFC_P IFC_N cap_cmim w=24u l=24u
+
+* wire loads
+CW_RFG_P RFG_P VSS 20f
+CW_RFG_N RFG_N VSS 20f
+CW_LOG_P LOG_P VSS 30f
+CW_LOG_N LOG_N VSS 30f
+CW_SRC_P SRC_P VSS 20f
+CW_SRC_N SRC_N VSS 20f
+CW_IFC_P IFC_P VSS 50f
+CW_IFC_N IFC_N VSS 50f
+CW_VCMFB VCMFB VSS 20f
+.ends niara_gilbert

@@ -1,0 +1,1 @@
+"""NIARA-MIXER production and measurement code."""

@@ -1,0 +1,177 @@
+"""Command benches of the signoff configuration: python3 -m niara.bench NAME."""
+
+import math
+import sys
+
+import numpy as np
+
+from . import macro, measure, spice, trim
+
+TRANSIENT = ".options method=gear reltol=1e-4 maxord=2"
+STEP = "tran 2p {stop} 0 8p"
+PROBES = ["v(if_p)", "v(if_n)", "v(xmixer.rfg_p)", "v(xmixer.rfg_n)", "v(xmixer.log_p)", "v(xmixer.log_n)", "i(VDD)"]
+STARTUP_RAMP_S = 10e-6
+STARTUP_STOP_S = 30e-6
+STATIC_LOAD = ["CW_RFG_P rfg_p 0 40f", "CW_RFG_N rfg_n 0 40f", "CW_LOG_P log_p 0 40f", "CW_LOG_N log_n 0 40f",
+               "CW_IFC_P ifc_p 0 30f", "CW_IFC_N ifc_n 0 30f"]
+# Untrimmed reference current I0 over every corner and crossing, with margin (tt design value 19.5 uA)
+RUNNING_I0_UA = (0.70 * 19.5, 1.45 * 19.5)
+
+
+def say(name, value):
+    print(f"{name} = {value:.6g}", flush=True)
+
+
+def progress(text):
+    print(f"# {text}", flush=True)
+
+
+def mixing(code, rf_dbm, tag):
+    """Whole-macro transient at the corner: (gain dB, supply mA, LO-to-IF dBc, IF common mode V)."""
+    body = "\n".join([
+        macro.macro(code, rf_dbm=rf_dbm, lo_dbm=0), TRANSIENT,
+        ".save " + " ".join(PROBES),
+        ".control", STEP.format(stop=f"{macro.STOP_S:g}"), f"wrdata {tag}.txt " + " ".join(PROBES), ".endc"])
+    spice.run(tag, f"whole macro mixing at {rf_dbm:g} dBm, code {code}", body)
+    time, (if_p, if_n, rfg_p, rfg_n, log_p, log_n, supply) = spice.table(spice.folder() / f"{tag}.txt", len(PROBES))
+    start, stop = macro.STOP_S - macro.WINDOW_S, macro.STOP_S
+    output = if_p - if_n
+    rf = measure.tone(time, rfg_p - rfg_n, macro.RF_HZ, start, stop, points=65536)
+    lo = measure.tone(time, log_p - log_n, macro.LO_HZ, start, stop, points=65536)
+    gain = measure.db20(abs(measure.tone(time, output, macro.IF_HZ, start, stop, points=65536)) / abs(rf))
+    leak = measure.db20(abs(measure.tone(time, output, macro.LO_HZ, start, stop, points=65536)) / abs(lo))
+    supply_ma = -measure.mean_over(time, supply, start, stop) * 1e3
+    common = measure.mean_over(time, (if_p + if_n) / 2, start, stop)
+    return gain, supply_ma, leak, common
+
+
+def trim_bench():
+    name, process, vdd, temp, seed = spice.corner()
+    progress(f"trim at {process}, {macro.TRIM_TEMP:g} C, {macro.TRIM_VDD:g} V" + (f", sample seed {seed}" if seed else ""))
+    code, reading = macro.trimmed(log=progress)
+    readings = {level: macro.itest_reader(vdd=level, temp=temp, tag=f"read_{level:g}")(code) for level in sorted({1.14, 1.26, vdd})}
+    say("code", code)
+    say("itest_trim_ua", reading)
+    say("itest_ua", readings[vdd])
+    say("supply_change_pct", (readings[1.26] - readings[1.14]) / reading * 100)
+    say("error_pct", abs(readings[vdd] / trim.NOMINAL_UA - 1) * 100)
+
+
+def mixer_bench():
+    code, _ = macro.trimmed(log=progress)
+    progress(f"whole-macro transient with code {code}")
+    gain, supply_ma, leak, common = mixing(code, -30, "mixer")
+    say("code", code)
+    say("gain_db", gain)
+    say("idd_ma", supply_ma)
+    say("lo_if_dbc", leak)
+    say("if_cm_v", common)
+
+
+def compression_bench():
+    code, _ = macro.trimmed(log=progress)
+
+    def gain_at(power):
+        progress(f"transient at {power:.2f} dBm")
+        gain = mixing(code, power, f"p{power:+.2f}".replace(".", "_"))[0]
+        progress(f"gain {gain:.3f} dB at {power:.2f} dBm")
+        return gain
+
+    p1db, history = measure.compression_secant(gain_at)
+    say("code", code)
+    say("gain_small_db", history[0][1])
+    say("p1db_dbm", p1db)
+
+
+def static_fixture(code, lo_offset, probe=True):
+    """niara_core's two blocks driven at RFG and LOG from bench sources through 50 ohm, centred on the bias block's levels."""
+    loop = (["Vprobe vcmfb_g vcmfb dc 0 ac 1", "Iprobe 0 vcmfb_g dc 0 ac 0"] if probe else ["Vprobe vcmfb_g vcmfb dc 0"])
+    return "\n".join([
+        "VDD vdd 0 {vdd}", macro.trim_pins(code), f"VTEST itest 0 {macro.ITEST_V}",
+        "xref vdd 0 trim0 trim1 trim2 trim3 iref niara_ref",
+        "xbias vdd 0 iref vg_rf vb_lo vb_load vcm_ref vb_ota vb_buf itest niara_bias",
+        "xgil vdd 0 rfg_p rfg_n log_p log_n vg_rf vb_lo vb_load vcmfb_g ifc_p ifc_n niara_gilbert",
+        *loop,
+        "xcmfb vdd 0 ifc_p ifc_n vcm_ref vb_ota vcmfb niara_cmfb",
+        "xifbuf vdd 0 ifc_p ifc_n vb_buf if_p if_n niara_ifbuf",
+        f"CIFP if_p 0 {macro.IF_LOAD}", f"CIFN if_n 0 {macro.IF_LOAD}", *STATIC_LOAD,
+        "* static RF and LO sources through 50 ohm",
+        "BRFP rf_sp 0 V=v(vg_rf)", "VRFIN rf_sp rf_sp2 dc 0 ac 0", "RRFP rf_sp2 rfg_p 50 temp=16.85",
+        "BRFN rf_sn 0 V=v(vg_rf)", "RRFN rf_sn rfg_n 50 temp=16.85",
+        f"BLOP lo_sp 0 V=v(vb_lo)+{lo_offset:.6g}", "RLOP lo_sp log_p 50",
+        f"BLON lo_sn 0 V=v(vb_lo)-{lo_offset:.6g}", "RLON lo_sn log_n 50",
+    ])
+
+
+def cmfb_loop_bench():
+    name, process, vdd, temp, seed = spice.corner()
+    picked, _ = macro.trimmed(log=progress)
+    peak = macro.side_amplitude(0)
+    worst = math.inf
+    for code in sorted({0, 15, picked}):
+        for state, offset in (("crossing", 0.0), ("peak", peak)):
+            tag = f"loop_code{code}_{state}"
+            body = "\n".join([static_fixture(code, offset), ".control",
+                              "ac dec 40 1k 10g", f"wrdata {tag}_v.txt v(vcmfb_g) i(Vprobe)",
+                              "alter @Vprobe[acmag]=0", "alter @Iprobe[acmag]=1",
+                              "ac dec 40 1k 10g", f"wrdata {tag}_i.txt v(vcmfb_g) i(Vprobe)", ".endc"])
+            spice.run(tag, f"CMFB loop gain, code {code}, LO at its {state}", body)
+            frequencies, (v1, i1) = spice.complex_table(spice.folder() / f"{tag}_v.txt", 2)
+            _, (v2, i2) = spice.complex_table(spice.folder() / f"{tag}_i.txt", 2)
+            loop = measure.tian_loop_gain(v1, i1, v2, i2)
+            margin, unity = measure.phase_margin(frequencies, loop)
+            progress(f"code {code}, LO {state}: dc loop gain {20 * math.log10(abs(loop[0])):.1f} dB, "
+                     f"unity {unity / 1e6:.2f} MHz, margin {margin:.1f} deg")
+            say(f"pm_code{code}_{state}_deg", margin)
+            say(f"ugf_code{code}_{state}_mhz", unity / 1e6)
+            worst = min(worst, margin)
+    say("code", picked)
+    say("phase_margin_deg", worst)
+
+
+def startup_bench():
+    worst, worst_running = 0.0, 0.0
+    for code in (0, 15):
+        running = -spice.printed(spice.run(f"running_code{code}", f"running state, code {code}",
+                                           macro.macro(code) + "\n.control\nop\nprint i(VTEST)*1e6\n.endc\n"), "i(vtest)*1e6")
+        low, high = (share * (26 + 2 * code) / 37 for share in RUNNING_I0_UA)
+        supply = f"VDD vdd 0 pwl(0 0 {STARTUP_RAMP_S:g} {{vdd}})"
+        body = "\n".join([macro.macro(code, supply=supply), TRANSIENT, ".save i(VTEST)", ".control",
+                          f"tran 10n {STARTUP_STOP_S:g} 0 20n", f"wrdata ramp_code{code}.txt i(VTEST)", ".endc"])
+        spice.run(f"ramp_code{code}", f"supply ramp, code {code}", body)
+        time, (current,) = spice.table(spice.folder() / f"ramp_code{code}.txt", 1)
+        current = -current * 1e6
+        final = float(np.interp(STARTUP_STOP_S, time, current))
+        off = abs(final / running - 1) * 100
+        settle = measure.settle_time(time, current, STARTUP_RAMP_S, final) * 1e6
+
+        # Refuse a reference that settled somewhere other than its running state
+        if not low <= running <= high:
+            progress(f"code {code}: the operating point gives ITEST {running:.3f} uA, outside the running range {low:.2f} to {high:.2f} uA")
+            settle = math.inf
+        if off > 1:
+            progress(f"code {code}: ITEST at 30 us is {final:.3f} uA, {off:.2f} % from the running state {running:.3f} uA")
+            settle = math.inf
+        progress(f"code {code}: running {running:.3f} uA, {final:.3f} uA at 30 us, settles {settle:.3g} us after the ramp")
+        say(f"settle_code{code}_us", settle)
+        say(f"running_code{code}_ua", running)
+        worst, worst_running = max(worst, settle), max(worst_running, off)
+    say("running_error_pct", worst_running)
+    say("settle_us", worst)
+
+
+BENCHES = {"trim": trim_bench, "mixer": mixer_bench, "compression": compression_bench,
+           "cmfb_loop": cmfb_loop_bench, "startup": startup_bench}
+
+
+def main(argv):
+    if len(argv) != 1 or argv[0] not in BENCHES:
+        raise SystemExit(f"usage: python3 -m niara.bench {{{','.join(BENCHES)}}}")
+    try:
+        BENCHES[argv[0]]()
+    except (spice.SimulationError, measure.MeasureError, trim.TrimError) as error:
+        raise SystemExit(f"{argv[0]}: {error}") from None
+
+
+if __name__ == "__main__":
+    main(sys.argv[1:])

@@ -1,0 +1,152 @@
+"""Waveform and frequency-response measurements of the benches."""
+
+import cmath
+import math
+
+import numpy as np
+
+
+class MeasureError(Exception):
+    pass
+
+
+def _series(time, values, name):
+    time = np.asarray(time, dtype=float)
+    values = np.asarray(values, dtype=float)
+    if time.ndim != 1 or time.shape != values.shape or len(time) < 4:
+        raise MeasureError(f"{name}: time and values must be equal 1-D series of 4 points or more")
+    if not (np.all(np.isfinite(time)) and np.all(np.isfinite(values))):
+        raise MeasureError(f"{name}: the series holds a value that is not finite")
+    if np.any(np.diff(time) <= 0):
+        raise MeasureError(f"{name}: time does not rise strictly")
+    return time, values
+
+
+def tone(time, values, frequency, start, stop, points=8192):
+    """Complex amplitude (peak, cosine phase) of one frequency over exactly [start, stop].
+
+    The window must hold a whole number of periods; the series is resampled uniformly.
+    """
+    time, values = _series(time, values, "tone")
+    if not stop > start or frequency <= 0:
+        raise MeasureError("tone: empty window or frequency not positive")
+    if start < time[0] - 1e-15 or stop > time[-1] + 1e-15:
+        raise MeasureError(f"tone: window {start:g} to {stop:g} s lies outside the run {time[0]:g} to {time[-1]:g} s")
+    periods = frequency * (stop - start)
+    if abs(periods - round(periods)) > 1e-6 * max(1.0, periods):
+        raise MeasureError(f"tone: the window holds {periods:.6g} periods of {frequency:g} Hz, not a whole number")
+    grid = start + (stop - start) * np.arange(points) / points
+    sampled = np.interp(grid, time, values)
+    phasor = np.exp(-2j * math.pi * frequency * (grid - start))
+    return complex(2 * np.mean(sampled * phasor))
+
+
+def db20(ratio):
+    if ratio <= 0 or not math.isfinite(ratio):
+        raise MeasureError(f"db20: {ratio!r} is not a positive ratio")
+    return 20 * math.log10(ratio)
+
+
+def mean_over(time, values, start, stop, points=8192):
+    """The mean of a series over [start, stop], resampled uniformly."""
+    time, values = _series(time, values, "mean_over")
+    if not stop > start or start < time[0] - 1e-15 or stop > time[-1] + 1e-15:
+        raise MeasureError(f"mean_over: window {start:g} to {stop:g} s lies outside the run")
+    grid = start + (stop - start) * (np.arange(points) + 0.5) / points
+    return float(np.mean(np.interp(grid, time, values)))
+
+
+def settle_time(time, values, after, final, share=0.01):
+    """Time after `after` at which the series last leaves final*(1 +- share); 0 if it never does."""
+    time, values = _series(time, values, "settle_time")
+    if final == 0 or not math.isfinite(final):
+        raise MeasureError("settle_time: the final value is zero or not finite")
+    if after < time[0] or after > time[-1]:
+        raise MeasureError(f"settle_time: {after:g} s lies outside the run")
+    outside = np.abs(values - final) > abs(final) * share
+    late = np.nonzero(outside & (time >= after))[0]
+    if not len(late):
+        return 0.0
+    last = late[-1]
+    if last == len(time) - 1:
+        return math.inf
+    return float(time[last + 1] - after)
+
+
+def tian_loop_gain(v1, i1, v2, i2):
+    """Return ratio from the two runs of Tian's probe.
+
+    Run 1 drives the series source (1 V), run 2 the shunt source (1 A into the load side).
+    v is the load-side node voltage and i the current that flows from the load side into the
+    series source (ngspice's i(V) with the source written from the load side to the driver side).
+    """
+    denominator = 2 * (i1 * v2 - v1 * i2) + v1 + i2
+    if denominator == 0 or denominator == 1:
+        raise MeasureError("tian_loop_gain: degenerate probe readings")
+    return -1 / (1 - 1 / denominator)
+
+
+def phase_margin(frequencies, loop):
+    """(phase margin in degrees, unity-gain frequency) of a loop gain T that is positive at low frequency."""
+    frequencies = np.asarray(frequencies, dtype=float)
+    loop = np.asarray(loop, dtype=complex)
+    if frequencies.ndim != 1 or frequencies.shape != loop.shape or len(frequencies) < 2:
+        raise MeasureError("phase_margin: frequencies and loop gain must be equal series")
+    if not (np.all(np.isfinite(frequencies)) and np.all(np.isfinite(loop))) or np.any(np.diff(frequencies) <= 0):
+        raise MeasureError("phase_margin: a value is not finite, or the frequencies do not rise")
+    if loop[0].real <= 0 or abs(loop[0]) <= 1:
+        raise MeasureError(f"phase_margin: the loop gain at {frequencies[0]:g} Hz is {loop[0]:.3g}, not above 1 with positive sign")
+    magnitude = np.abs(loop)
+    phase = np.unwrap(np.angle(loop))
+    below = np.nonzero(magnitude < 1)[0]
+    if not len(below):
+        raise MeasureError("phase_margin: the loop gain never falls below 1 in the sweep")
+    high = below[0]
+    low = high - 1
+    share = (math.log(magnitude[low])) / (math.log(magnitude[low]) - math.log(magnitude[high]))
+    unity = math.exp(math.log(frequencies[low]) + share * (math.log(frequencies[high]) - math.log(frequencies[low])))
+    angle = phase[low] + share * (phase[high] - phase[low])
+    return 180 + math.degrees(angle), unity
+
+
+def compression_secant(gain_at, reference_dbm=-40.0, guesses=(-22.0, -14.0), runs=4, tolerance_db=0.05):
+    """Input power (dBm) at which gain_at(p) is 1 dB below gain_at(reference_dbm).
+
+    A secant search on the logarithm of the compression, at most `runs` calls of gain_at in all
+    (the reference among them). Returns (p1db, [(power, gain), ...]).
+    """
+    if runs < 3:
+        raise MeasureError("compression_secant: needs at least 3 runs")
+    history = []
+
+    def compression(power):
+        gain = gain_at(power)
+        if gain is None or not math.isfinite(gain):
+            raise MeasureError(f"compression_secant: no gain at {power:g} dBm")
+        history.append((power, gain))
+        return reference - gain
+
+    reference = gain_at(reference_dbm)
+    if reference is None or not math.isfinite(reference):
+        raise MeasureError(f"compression_secant: no gain at the reference {reference_dbm:g} dBm")
+    history.append((reference_dbm, reference))
+    points = [(power, compression(power)) for power in guesses]
+    while True:
+        (p0, c0), (p1, c1) = points[-2:]
+        if c0 > 0 and c1 > 0 and c0 != c1:
+            # compression in dB grows about as the square of the amplitude, so log c is near linear in dBm
+            slope = (math.log(c1) - math.log(c0)) / (p1 - p0)
+            estimate = p1 - math.log(c1) / slope if slope > 0 else None
+        elif c1 != c0:
+            estimate = p1 + (1 - c1) * (p1 - p0) / (c1 - c0)
+        else:
+            estimate = None
+        if estimate is None:
+            estimate = p1 + 6 * (1 if c1 < 1 else -1)
+        estimate = min(max(estimate, reference_dbm + 5), 5.0)
+        if abs(c1 - 1) <= tolerance_db or len(history) >= runs:
+            nearest = min(points, key=lambda point: abs(point[1] - 1))
+            if abs(nearest[1] - 1) <= tolerance_db:
+                return nearest[0], history
+            return estimate, history
+        points.append((estimate, compression(estimate)))

@@ -1,0 +1,174 @@
+"""Bench measurements: tone, settling, Tian's probe, phase margin, compression search."""
+
+import cmath
+import math
+
+import numpy as np
+import pytest
+
+from niara.measure import (MeasureError, compression_secant, mean_over, phase_margin, settle_time, tian_loop_gain, tone)
+
+
+def uneven_time(stop, count=20000, seed=3):
+    steps = np.random.default_rng(seed).uniform(0.5, 1.5, count)
+    return np.concatenate([[0.0], np.cumsum(steps) / np.sum(steps) * stop])
+
+
+def test_tone_known_amplitude_and_phase():
+    time = uneven_time(400e-9)
+    wave = 0.3 * np.cos(2 * math.pi * 20e6 * time - 0.5) + 0.01 * np.cos(2 * math.pi * 2.42e9 * time) + 0.2
+    found = tone(time, wave, 20e6, 300e-9, 400e-9)
+    assert abs(found) == pytest.approx(0.3, rel=2e-3)
+    expected = cmath.exp(1j * (2 * math.pi * 20e6 * 300e-9 - 0.5))
+    assert abs(found / abs(found) - expected) < 1e-2
+
+
+def test_tone_tells_signs_apart():
+    time = uneven_time(100e-9)
+    plus = tone(time, np.sin(2 * math.pi * 20e6 * time), 20e6, 0, 100e-9)
+    minus = tone(time, -np.sin(2 * math.pi * 20e6 * time), 20e6, 0, 100e-9)
+    assert plus.imag == pytest.approx(-1, abs=1e-3)
+    assert minus.imag == pytest.approx(1, abs=1e-3)
+
+
+def test_tone_separates_rf_and_lo():
+    time = np.linspace(0, 400e-9, 400001)
+    wave = 0.01 * np.cos(2 * math.pi * 2.44e9 * time) + 0.5 * np.cos(2 * math.pi * 2.42e9 * time)
+    assert abs(tone(time, wave, 2.44e9, 300e-9, 400e-9, points=65536)) == pytest.approx(0.01, rel=2e-2)
+    assert abs(tone(time, wave, 2.42e9, 300e-9, 400e-9, points=65536)) == pytest.approx(0.5, rel=2e-3)
+
+
+@pytest.mark.parametrize("start, stop", [(300e-9, 410e-9), (-1e-9, 50e-9), (300e-9, 375e-9)])
+def test_tone_refuses_a_bad_window(start, stop):
+    time = uneven_time(400e-9)
+    with pytest.raises(MeasureError):
+        tone(time, np.cos(2 * math.pi * 20e6 * time), 20e6, start, stop)
+
+
+@pytest.mark.parametrize("garble", ["short", "nan", "backwards", "ragged"])
+def test_tone_refuses_garbled_input(garble):
+    time = uneven_time(100e-9, count=200)
+    wave = np.cos(2 * math.pi * 20e6 * time)
+    if garble == "short":
+        time, wave = time[:3], wave[:3]
+    elif garble == "nan":
+        wave[50] = math.nan
+    elif garble == "backwards":
+        time[60], time[61] = time[61], time[60]
+    else:
+        wave = wave[:-1]
+    with pytest.raises(MeasureError):
+        tone(time, wave, 20e6, 0, 100e-9)
+
+
+def test_mean_over_window():
+    time = np.linspace(0, 10, 1001)
+    assert mean_over(time, np.where(time < 5, 1.0, 3.0), 5, 10) == pytest.approx(3.0, rel=1e-3)
+    with pytest.raises(MeasureError):
+        mean_over(time, time, 5, 11)
+
+
+def test_settle_time_known_answer():
+    time = np.linspace(0, 30e-6, 30001)
+    current = 20e-6 * (1 - np.exp(-np.clip(time - 10e-6, 0, None) / 0.5e-6))
+    # 1 % is reached ln(100) time constants after the ramp
+    assert settle_time(time, current, 10e-6, 20e-6) == pytest.approx(0.5e-6 * math.log(100), rel=1e-2)
+
+
+def test_settle_time_counts_a_late_excursion():
+    time = np.linspace(0, 30e-6, 3001)
+    current = np.full_like(time, 20e-6)
+    current[(time > 13e-6) & (time < 14e-6)] = 25e-6
+    assert settle_time(time, current, 10e-6, 20e-6) == pytest.approx(4e-6, abs=2e-8)
+
+
+def test_settle_time_never_settled():
+    time = np.linspace(0, 30e-6, 301)
+    assert settle_time(time, np.full_like(time, 1e-6), 10e-6, 20e-6) == math.inf
+    with pytest.raises(MeasureError):
+        settle_time(time, time, 10e-6, 0.0)
+
+
+def probe_runs(gain, driver, load):
+    """Probe readings of a loop: driver -gain*v behind impedance `driver`, load impedance `load`."""
+    def solve(series, shunt):
+        # unknowns: node a, node b, current a->b through the series source
+        matrix = np.array([[-1, 1, 0], [0, 1 / load, -1], [-1 / driver, -gain / driver, -1]], dtype=complex)
+        right = np.array([series, shunt, 0], dtype=complex)
+        node_a, node_b, current = np.linalg.solve(matrix, right)
+        return node_b, -current
+
+    (v1, i1), (v2, i2) = solve(1, 0), solve(0, 1)
+    return v1, i1, v2, i2
+
+
+@pytest.mark.parametrize("gain, driver, load", [(100, 1e3, 1e4), (30, 5e4, 2e3), (-4, 100, 1e5)])
+def test_tian_returns_the_return_ratio(gain, driver, load):
+    expected = gain * load / (load + driver)
+    assert tian_loop_gain(*probe_runs(gain, driver, load)) == pytest.approx(expected, rel=1e-9)
+
+
+def two_pole(frequencies, dc, first, second):
+    s = 1j * np.asarray(frequencies)
+    return dc / ((1 + s / first) * (1 + s / second))
+
+
+def test_phase_margin_of_two_poles():
+    frequencies = np.logspace(2, 10, 801)
+    # dc 1000, poles at 1 kHz and 1 MHz: unity near 786 kHz where the margin is about 51.8 degrees
+    margin, unity = phase_margin(frequencies, two_pole(frequencies, 1000, 1e3, 1e6))
+    loop = two_pole([unity], 1000, 1e3, 1e6)[0]
+    assert abs(loop) == pytest.approx(1, rel=1e-2)
+    assert margin == pytest.approx(180 + math.degrees(np.angle(loop)), abs=0.2)
+    assert 45 < margin < 60
+
+
+def test_phase_margin_orders_loops():
+    frequencies = np.logspace(2, 10, 801)
+    wide, _ = phase_margin(frequencies, two_pole(frequencies, 1000, 1e3, 1e8))
+    narrow, _ = phase_margin(frequencies, two_pole(frequencies, 1000, 1e3, 3e5))
+    assert wide > 80 > 40 > narrow
+
+
+def test_phase_margin_refuses_positive_feedback_and_no_crossing():
+    frequencies = np.logspace(2, 10, 101)
+    with pytest.raises(MeasureError):
+        phase_margin(frequencies, -two_pole(frequencies, 1000, 1e3, 1e6))
+    with pytest.raises(MeasureError):
+        phase_margin(frequencies[:10], two_pole(frequencies[:10], 1000, 1e3, 1e6))
+    with pytest.raises(MeasureError):
+        phase_margin(frequencies, np.full(101, math.nan))
+
+
+def cubic_gain(iip3_dbm, small_db=10.0):
+    def gain(power):
+        # memoryless cubic: amplitude ratio 1 - (3/4) a3 A^2 with A^2 scaled to the IIP3
+        share = 10 ** ((power - iip3_dbm) / 10) * (4 / 3) * (3 / 4)
+        return small_db + 20 * math.log10(1 - share) if share < 1 else -math.inf
+    return gain
+
+
+def test_compression_secant_known_answer():
+    calls = []
+
+    def gain(power):
+        calls.append(power)
+        return cubic_gain(-6.0)(power)
+
+    p1db, history = compression_secant(gain)
+    # for a cubic 1 dB compression is 9.6 dB below the IIP3
+    assert p1db == pytest.approx(-6.0 - 9.64, abs=0.3)
+    assert len(calls) <= 4 and len(history) == len(calls)
+
+
+def test_compression_secant_orders_circuits():
+    linear, _ = compression_secant(cubic_gain(0.0))
+    weak, _ = compression_secant(cubic_gain(-12.0))
+    assert linear - weak == pytest.approx(12.0, abs=0.5)
+
+
+def test_compression_secant_refuses_a_missing_gain():
+    with pytest.raises(MeasureError):
+        compression_secant(lambda power: None if power > -30 else 10.0)
+    with pytest.raises(MeasureError):
+        compression_secant(lambda power: math.nan)
