@@ -45,7 +45,7 @@ xMLCN1 IFC_N VCMFB VDD VDD sg13_lv_pmos w=80u l=0.3u ng=16
 xMLCN2 IFC_N VCMFB VDD VDD sg13_lv_pmos w=80u l=0.3u ng=16
 
 * IF filter
-xCIF IFC_P IFC_N cap_cmim w=24u l=24u
+xCIF IFC_P IFC_N cap_cmim w=22u l=22u
 
 * wire loads
 CW_RFG_P RFG_P VSS 20f
