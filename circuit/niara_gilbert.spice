@@ -23,26 +23,28 @@ xMSW2 IFC_N LOG_N SRC_P VSS sg13_lv_nmos w=66u l=0.13u ng=44
 xMSW3 IFC_N LOG_P SRC_N VSS sg13_lv_nmos w=66u l=0.13u ng=44
 xMSW4 IFC_P LOG_N SRC_N VSS sg13_lv_nmos w=66u l=0.13u ng=44
 
-* fixed load share, 48 units a side
-* gm/ID 11 at 3.2 uA/um, L 0.3 for gm/gds 59, each instance is 8 units
-xMLFP1 IFC_P VB_LOAD VDD VDD sg13_lv_pmos w=80u l=0.3u ng=16
-xMLFP2 IFC_P VB_LOAD VDD VDD sg13_lv_pmos w=80u l=0.3u ng=16
-xMLFP3 IFC_P VB_LOAD VDD VDD sg13_lv_pmos w=80u l=0.3u ng=16
-xMLFP4 IFC_P VB_LOAD VDD VDD sg13_lv_pmos w=80u l=0.3u ng=16
-xMLFP5 IFC_P VB_LOAD VDD VDD sg13_lv_pmos w=80u l=0.3u ng=16
-xMLFP6 IFC_P VB_LOAD VDD VDD sg13_lv_pmos w=80u l=0.3u ng=16
-xMLFN1 IFC_N VB_LOAD VDD VDD sg13_lv_pmos w=80u l=0.3u ng=16
-xMLFN2 IFC_N VB_LOAD VDD VDD sg13_lv_pmos w=80u l=0.3u ng=16
-xMLFN3 IFC_N VB_LOAD VDD VDD sg13_lv_pmos w=80u l=0.3u ng=16
-xMLFN4 IFC_N VB_LOAD VDD VDD sg13_lv_pmos w=80u l=0.3u ng=16
-xMLFN5 IFC_N VB_LOAD VDD VDD sg13_lv_pmos w=80u l=0.3u ng=16
-xMLFN6 IFC_N VB_LOAD VDD VDD sg13_lv_pmos w=80u l=0.3u ng=16
+* fixed load share, 72 units a side
+* gm/ID 13 at 2.1 uA/um, L 0.3 for gm/gds 66, each instance is 12 units
+* Sized for Vdsat at ff, 85 C, 1.14 V, where the current is highest under the
+* lowest VCM_REF, so 0.12 V of swing stays below the 0.285 V of headroom.
+xMLFP1 IFC_P VB_LOAD VDD VDD sg13_lv_pmos w=120u l=0.3u ng=24
+xMLFP2 IFC_P VB_LOAD VDD VDD sg13_lv_pmos w=120u l=0.3u ng=24
+xMLFP3 IFC_P VB_LOAD VDD VDD sg13_lv_pmos w=120u l=0.3u ng=24
+xMLFP4 IFC_P VB_LOAD VDD VDD sg13_lv_pmos w=120u l=0.3u ng=24
+xMLFP5 IFC_P VB_LOAD VDD VDD sg13_lv_pmos w=120u l=0.3u ng=24
+xMLFP6 IFC_P VB_LOAD VDD VDD sg13_lv_pmos w=120u l=0.3u ng=24
+xMLFN1 IFC_N VB_LOAD VDD VDD sg13_lv_pmos w=120u l=0.3u ng=24
+xMLFN2 IFC_N VB_LOAD VDD VDD sg13_lv_pmos w=120u l=0.3u ng=24
+xMLFN3 IFC_N VB_LOAD VDD VDD sg13_lv_pmos w=120u l=0.3u ng=24
+xMLFN4 IFC_N VB_LOAD VDD VDD sg13_lv_pmos w=120u l=0.3u ng=24
+xMLFN5 IFC_N VB_LOAD VDD VDD sg13_lv_pmos w=120u l=0.3u ng=24
+xMLFN6 IFC_N VB_LOAD VDD VDD sg13_lv_pmos w=120u l=0.3u ng=24
 
-* CMFB load share, 16 units a side
-xMLCP1 IFC_P VCMFB VDD VDD sg13_lv_pmos w=80u l=0.3u ng=16
-xMLCP2 IFC_P VCMFB VDD VDD sg13_lv_pmos w=80u l=0.3u ng=16
-xMLCN1 IFC_N VCMFB VDD VDD sg13_lv_pmos w=80u l=0.3u ng=16
-xMLCN2 IFC_N VCMFB VDD VDD sg13_lv_pmos w=80u l=0.3u ng=16
+* CMFB load share, 24 units a side
+xMLCP1 IFC_P VCMFB VDD VDD sg13_lv_pmos w=120u l=0.3u ng=24
+xMLCP2 IFC_P VCMFB VDD VDD sg13_lv_pmos w=120u l=0.3u ng=24
+xMLCN1 IFC_N VCMFB VDD VDD sg13_lv_pmos w=120u l=0.3u ng=24
+xMLCN2 IFC_N VCMFB VDD VDD sg13_lv_pmos w=120u l=0.3u ng=24
 
 * IF filter
 xCIF IFC_P IFC_N cap_cmim w=22u l=22u

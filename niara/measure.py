@@ -150,3 +150,34 @@ def compression_secant(gain_at, reference_dbm=-40.0, guesses=(-22.0, -14.0), run
                 return nearest[0], history
             return estimate, history
         points.append((estimate, compression(estimate)))
+
+
+def noise_figure_ssb(contributions, source, translated):
+    """SSB noise figure estimate (dB) from the output noise densities (V/sqrt(Hz)) of a static-LO .noise run.
+
+    contributions maps each noise generator to its output density. Names in `source` are the
+    signal source, names in `translated` reach the IF through the switches like the signal.
+    Every other generator adds at the IF directly, so it is scaled by (pi/2)^2 against the
+    signal's 2/pi conversion loss; the image adds 3 dB.
+    """
+    if not contributions:
+        raise MeasureError("noise_figure_ssb: no noise contributions")
+    power = {}
+    for name, density in contributions.items():
+        try:
+            value = float(density)
+        except (TypeError, ValueError):
+            raise MeasureError(f"noise_figure_ssb: {name} has density {density!r}, not a number") from None
+        if not math.isfinite(value) or value < 0:
+            raise MeasureError(f"noise_figure_ssb: {name} has density {density!r}")
+        power[name] = value ** 2
+    missing = [name for name in list(source) + list(translated) if name not in power]
+    if missing:
+        raise MeasureError(f"noise_figure_ssb: no contribution of {', '.join(missing)}")
+    signal = sum(power[name] for name in source)
+    if signal <= 0:
+        raise MeasureError("noise_figure_ssb: the source makes no output noise")
+    switched = sum(power[name] for name in translated if name not in source)
+    direct = sum(value for name, value in power.items() if name not in source and name not in translated)
+    factor = (signal + switched + (math.pi / 2) ** 2 * direct) / signal
+    return 10 * math.log10(factor) + 10 * math.log10(2)

@@ -6,7 +6,8 @@ import math
 import numpy as np
 import pytest
 
-from niara.measure import (MeasureError, compression_secant, mean_over, phase_margin, settle_time, tian_loop_gain, tone)
+from niara.measure import (MeasureError, compression_secant, mean_over, noise_figure_ssb, phase_margin, settle_time,
+                           tian_loop_gain, tone)
 
 
 def uneven_time(stop, count=20000, seed=3):
@@ -172,3 +173,30 @@ def test_compression_secant_refuses_a_missing_gain():
         compression_secant(lambda power: None if power > -30 else 10.0)
     with pytest.raises(MeasureError):
         compression_secant(lambda power: math.nan)
+
+
+def test_noise_figure_known_answer():
+    # source 1, translated 1, direct 1: (1 + 1 + pi^2/4) / 1, then 3 dB for the image
+    found = noise_figure_ssb({"rs": 1.0, "rf": 1.0, "load": 1.0}, ["rs"], ["rf"])
+    assert found == pytest.approx(10 * math.log10(2 + math.pi ** 2 / 4) + 3.0103, abs=1e-3)
+
+
+def test_noise_figure_scales_only_direct_noise():
+    translated = noise_figure_ssb({"rs": 1.0, "a": 2.0, "b": 0.5}, ["rs"], ["a"])
+    direct = noise_figure_ssb({"rs": 1.0, "a": 2.0, "b": 0.5}, ["rs"], ["b"])
+    assert translated == pytest.approx(10 * math.log10(1 + 4 + 0.25 * math.pi ** 2 / 4) + 3.0103, abs=1e-3)
+    assert direct == pytest.approx(10 * math.log10(1 + 0.25 + 4 * math.pi ** 2 / 4) + 3.0103, abs=1e-3)
+    assert direct > translated
+
+
+def test_noise_figure_refuses_bad_input():
+    with pytest.raises(MeasureError):
+        noise_figure_ssb({}, ["rs"], [])
+    with pytest.raises(MeasureError):
+        noise_figure_ssb({"rs": 1.0, "rf": "nan"}, ["rs"], ["rf"])
+    with pytest.raises(MeasureError):
+        noise_figure_ssb({"rs": 1.0, "rf": "garbled"}, ["rs"], ["rf"])
+    with pytest.raises(MeasureError):
+        noise_figure_ssb({"rf": 1.0}, ["rs"], ["rf"])
+    with pytest.raises(MeasureError):
+        noise_figure_ssb({"rs": 0.0, "rf": 1.0}, ["rs"], ["rf"])
