@@ -17,7 +17,7 @@ xtest_cascode ITEST cascode_n test_tail VSS sg13_lv_nmos w=10u l=0.5u ng=5 ; sam
 * Load diode sink, 8 units (1.6 IREF)
 xload_mirror  load_tail IREF VSS VSS sg13_lv_nmos w=3.2u l=2u ng=8          ; 8 mirror units
 xload_cascode VB_LOAD cascode_n load_tail VSS sg13_lv_nmos w=16u l=0.5u ng=8 ; 8 cascode units
-xload_diode   VB_LOAD VB_LOAD VDD VDD sg13_lv_pmos w=15u l=0.3u ng=3       ; 1.5 load units of the core at 32 uA, 1/48 of the fixed share
+xload_diode   VB_LOAD VB_LOAD VDD VDD sg13_lv_pmos w=40u l=1u ng=8         ; 1/48 of the core's fixed load share (6 x 320u/1u), at 32 uA
 
 * PMOS reference, 1 unit sunk from a low-voltage cascoded PMOS input
 xpref_sink    pref_tail IREF VSS VSS sg13_lv_nmos w=0.4u l=2u ng=1          ; 1 mirror unit

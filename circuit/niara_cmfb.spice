@@ -2,8 +2,8 @@
 .subckt niara_cmfb VDD VSS IFC_P IFC_N VCM_REF VB_OTA VCMFB
 
 * sense pair
-xRSP IFC_P SENSE VSS rppd w=4u l=8.65u b=0
-xRSN IFC_N SENSE VSS rppd w=4u l=8.65u b=0
+xRSP IFC_P SENSE VSS rppd w=4u l=11.5u b=0
+xRSN IFC_N SENSE VSS rppd w=4u l=11.5u b=0
 
 * tail
 xMTAIL TAIL VB_OTA VSS VSS sg13_lv_nmos w=2u l=2u ng=1

@@ -23,28 +23,31 @@ xMSW2 IFC_N LOG_N SRC_P VSS sg13_lv_nmos w=66u l=0.13u ng=44
 xMSW3 IFC_N LOG_P SRC_N VSS sg13_lv_nmos w=66u l=0.13u ng=44
 xMSW4 IFC_P LOG_N SRC_N VSS sg13_lv_nmos w=66u l=0.13u ng=44
 
-* fixed load share, 72 units a side
-* gm/ID 13 at 2.1 uA/um, L 0.3 for gm/gds 66, each instance is 12 units
-* Sized for Vdsat at ff, 85 C, 1.14 V, where the current is highest under the
+* fixed load share, 6 instances a side (the CMFB share is 2 more)
+* 1.8 mA a side in 2560 um: 0.7 uA/um, gm/ID 13.5 at L 1.0, Vdsat 0.16 V.
+* L 1.0 for the output resistance at the real |VDS| of 0.3 V, where the
+* 0.6 V tables overstate gm/gds twofold: 43 uS an instance (tt op), so the
+* eight a side give 2.9 kOhm against the 763 Ohm sense resistor.
+* Vdsat is held at ff, 85 C, 1.14 V, where the current is highest under the
 * lowest VCM_REF, so 0.12 V of swing stays below the 0.285 V of headroom.
-xMLFP1 IFC_P VB_LOAD VDD VDD sg13_lv_pmos w=120u l=0.3u ng=24
-xMLFP2 IFC_P VB_LOAD VDD VDD sg13_lv_pmos w=120u l=0.3u ng=24
-xMLFP3 IFC_P VB_LOAD VDD VDD sg13_lv_pmos w=120u l=0.3u ng=24
-xMLFP4 IFC_P VB_LOAD VDD VDD sg13_lv_pmos w=120u l=0.3u ng=24
-xMLFP5 IFC_P VB_LOAD VDD VDD sg13_lv_pmos w=120u l=0.3u ng=24
-xMLFP6 IFC_P VB_LOAD VDD VDD sg13_lv_pmos w=120u l=0.3u ng=24
-xMLFN1 IFC_N VB_LOAD VDD VDD sg13_lv_pmos w=120u l=0.3u ng=24
-xMLFN2 IFC_N VB_LOAD VDD VDD sg13_lv_pmos w=120u l=0.3u ng=24
-xMLFN3 IFC_N VB_LOAD VDD VDD sg13_lv_pmos w=120u l=0.3u ng=24
-xMLFN4 IFC_N VB_LOAD VDD VDD sg13_lv_pmos w=120u l=0.3u ng=24
-xMLFN5 IFC_N VB_LOAD VDD VDD sg13_lv_pmos w=120u l=0.3u ng=24
-xMLFN6 IFC_N VB_LOAD VDD VDD sg13_lv_pmos w=120u l=0.3u ng=24
+xMLFP1 IFC_P VB_LOAD VDD VDD sg13_lv_pmos w=320u l=1u ng=64
+xMLFP2 IFC_P VB_LOAD VDD VDD sg13_lv_pmos w=320u l=1u ng=64
+xMLFP3 IFC_P VB_LOAD VDD VDD sg13_lv_pmos w=320u l=1u ng=64
+xMLFP4 IFC_P VB_LOAD VDD VDD sg13_lv_pmos w=320u l=1u ng=64
+xMLFP5 IFC_P VB_LOAD VDD VDD sg13_lv_pmos w=320u l=1u ng=64
+xMLFP6 IFC_P VB_LOAD VDD VDD sg13_lv_pmos w=320u l=1u ng=64
+xMLFN1 IFC_N VB_LOAD VDD VDD sg13_lv_pmos w=320u l=1u ng=64
+xMLFN2 IFC_N VB_LOAD VDD VDD sg13_lv_pmos w=320u l=1u ng=64
+xMLFN3 IFC_N VB_LOAD VDD VDD sg13_lv_pmos w=320u l=1u ng=64
+xMLFN4 IFC_N VB_LOAD VDD VDD sg13_lv_pmos w=320u l=1u ng=64
+xMLFN5 IFC_N VB_LOAD VDD VDD sg13_lv_pmos w=320u l=1u ng=64
+xMLFN6 IFC_N VB_LOAD VDD VDD sg13_lv_pmos w=320u l=1u ng=64
 
-* CMFB load share, 24 units a side
-xMLCP1 IFC_P VCMFB VDD VDD sg13_lv_pmos w=120u l=0.3u ng=24
-xMLCP2 IFC_P VCMFB VDD VDD sg13_lv_pmos w=120u l=0.3u ng=24
-xMLCN1 IFC_N VCMFB VDD VDD sg13_lv_pmos w=120u l=0.3u ng=24
-xMLCN2 IFC_N VCMFB VDD VDD sg13_lv_pmos w=120u l=0.3u ng=24
+* CMFB load share, 2 instances a side, a quarter of the load current
+xMLCP1 IFC_P VCMFB VDD VDD sg13_lv_pmos w=320u l=1u ng=64
+xMLCP2 IFC_P VCMFB VDD VDD sg13_lv_pmos w=320u l=1u ng=64
+xMLCN1 IFC_N VCMFB VDD VDD sg13_lv_pmos w=320u l=1u ng=64
+xMLCN2 IFC_N VCMFB VDD VDD sg13_lv_pmos w=320u l=1u ng=64
 
 * IF filter
 xCIF IFC_P IFC_N cap_cmim w=22u l=22u

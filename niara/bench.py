@@ -160,8 +160,30 @@ def startup_bench():
     say("settle_us", worst)
 
 
+# Generators that reach the IF through the switches as the signal does (the rest add at the IF directly)
+TRANSLATED = ("n.xgil.xrrf", "n.xgil.xmrf", "n.xgil.xmsw", "n.xgil.xrlo", "rlop", "rlon")
+SOURCE = ("rrfp", "rrfn")
+
+
+def noise_bench():
+    """SSB noise-figure estimate: .noise at 20 MHz with the LO held at its peak, 100 ohm source at RFG."""
+    code, _ = macro.trimmed(log=progress)
+    peak = macro.side_amplitude(0)
+    body = "\n".join([static_fixture(code, peak, probe=False), ".control",
+                      "noise v(if_p,if_n) VRFIN lin 1 20meg 20meg 1", "setplot noise1", "print all", ".endc"])
+    log = spice.run("noise", f"static-LO noise, code {code}", body)
+    totals = measure.noise_totals(log)
+    translated = [name for name in totals if name.startswith(TRANSLATED)]
+    for name, density in sorted(totals.items(), key=lambda item: -item[1])[:8]:
+        progress(f"{name}: {density * 1e9:.3f} nV/rtHz at the IF")
+    progress("estimate: LO held static at its peak, switching noise not modelled")
+    say("code", code)
+    say("source_nv", math.sqrt(sum(totals[name] ** 2 for name in SOURCE)) * 1e9)
+    say("nf_ssb_db", measure.noise_figure_ssb(totals, SOURCE, translated))
+
+
 BENCHES = {"trim": trim_bench, "mixer": mixer_bench, "compression": compression_bench,
-           "cmfb_loop": cmfb_loop_bench, "startup": startup_bench}
+           "cmfb_loop": cmfb_loop_bench, "startup": startup_bench, "noise": noise_bench}
 
 
 def main(argv):

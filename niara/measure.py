@@ -2,6 +2,7 @@
 
 import cmath
 import math
+import re
 
 import numpy as np
 
@@ -181,3 +182,39 @@ def noise_figure_ssb(contributions, source, translated):
     direct = sum(value for name, value in power.items() if name not in source and name not in translated)
     factor = (signal + switched + (math.pi / 2) ** 2 * direct) / signal
     return 10 * math.log10(factor) + 10 * math.log10(2)
+
+
+NOISE_LINE = re.compile(r"^\s*onoise_(?P<name>.+?)\s*=\s*(?P<value>\S+)\s*$")
+
+
+def noise_totals(log, share=0.01):
+    """Each generator's total output density from 'print all' of an ngspice noise1 plot.
+
+    ngspice prints a device's total as onoise_DEVICE and its parts as onoise_DEVICE_PART;
+    the totals are the names that extend no other name. Their power must add up to
+    onoise_spectrum within `share`, or the reading is refused.
+    """
+    values = {}
+    for line in log.splitlines():
+        found = NOISE_LINE.match(line)
+        if not found:
+            continue
+        try:
+            value = float(found["value"])
+        except ValueError:
+            raise MeasureError(f"noise_totals: unparsed line {line.strip()!r}") from None
+        if not math.isfinite(value) or value < 0:
+            raise MeasureError(f"noise_totals: unparsed line {line.strip()!r}")
+        values[found["name"]] = value
+    if "spectrum" not in values:
+        raise MeasureError("noise_totals: no onoise_spectrum in the log")
+    total = values.pop("spectrum")
+    names = set(values)
+    totals = {name: value for name, value in values.items()
+              if not any(name.startswith(other + "_") or name.startswith(other + " ") for other in names if other != name)}
+    if not totals:
+        raise MeasureError("noise_totals: no device contributions in the log")
+    power = sum(value ** 2 for value in totals.values())
+    if abs(power / total ** 2 - 1) > share:
+        raise MeasureError(f"noise_totals: the devices add up to {math.sqrt(power):.4g}, not onoise_spectrum {total:.4g}")
+    return totals

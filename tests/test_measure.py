@@ -6,8 +6,8 @@ import math
 import numpy as np
 import pytest
 
-from niara.measure import (MeasureError, compression_secant, mean_over, noise_figure_ssb, phase_margin, settle_time,
-                           tian_loop_gain, tone)
+from niara.measure import (MeasureError, compression_secant, mean_over, noise_figure_ssb, noise_totals, phase_margin,
+                           settle_time, tian_loop_gain, tone)
 
 
 def uneven_time(stop, count=20000, seed=3):
@@ -200,3 +200,38 @@ def test_noise_figure_refuses_bad_input():
         noise_figure_ssb({"rf": 1.0}, ["rs"], ["rf"])
     with pytest.raises(MeasureError):
         noise_figure_ssb({"rs": 0.0, "rf": 1.0}, ["rs"], ["rf"])
+
+
+NOISE_LOG = """\
+onoise_n.xgil.xmrfp.nsg13_lv_nmos = 3.0000000000e-09
+onoise_n.xgil.xmrfp.nsg13_lv_nmos_idid = 2.9000000000e-09
+onoise_n.xgil.xmrfp.nsg13_lv_nmos_flicker = 1.0000000000e-10
+onoise_n.xgil.xrrfp.nr1 = 4.0000000000e-09
+onoise_n.xgil.xrrfp.nr1_body thermal noise = 4.0000000000e-09
+onoise_rrfp = 1.2000000000e-08
+onoise_spectrum = 1.3000000000e-08
+inoise_spectrum = 9.0000000000e-09
+"""
+
+
+def test_noise_totals_keeps_device_totals_only():
+    # 3^2 + 4^2 + 12^2 = 13^2: the parts of each device are dropped, the totals add up
+    totals = noise_totals(NOISE_LOG)
+    assert totals == {"n.xgil.xmrfp.nsg13_lv_nmos": 3e-9, "n.xgil.xrrfp.nr1": 4e-9, "rrfp": 12e-9}
+
+
+def test_noise_totals_refuses_a_sum_that_does_not_match():
+    # dropping a device leaves 5 against a spectrum of 13
+    with pytest.raises(MeasureError):
+        noise_totals(NOISE_LOG.replace("onoise_rrfp = 1.2000000000e-08\n", ""))
+
+
+def test_noise_totals_refuses_missing_or_garbled_input():
+    with pytest.raises(MeasureError):
+        noise_totals("")
+    with pytest.raises(MeasureError):
+        noise_totals(NOISE_LOG.replace("onoise_spectrum = 1.3000000000e-08\n", ""))
+    with pytest.raises(MeasureError):
+        noise_totals(NOISE_LOG.replace("4.0000000000e-09\nonoise_n.xgil.xrrfp.nr1_body", "4.0e-0x\nonoise_n.xgil.xrrfp.nr1_body"))
+    with pytest.raises(MeasureError):
+        noise_totals(NOISE_LOG.replace("onoise_rrfp = 1.2000000000e-08", "onoise_rrfp = nan"))
