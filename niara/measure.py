@@ -81,10 +81,17 @@ def tian_loop_gain(v1, i1, v2, i2):
     v is the load-side node voltage and i the current that flows from the load side into the
     series source (ngspice's i(V) with the source written from the load side to the driver side).
     """
+    try:
+        v1, i1, v2, i2 = np.broadcast_arrays(*(np.asarray(value, dtype=complex) for value in (v1, i1, v2, i2)))
+    except (TypeError, ValueError):
+        raise MeasureError("tian_loop_gain: the probe readings are not equal complex series") from None
+    if not all(np.all(np.isfinite(value)) for value in (v1, i1, v2, i2)):
+        raise MeasureError("tian_loop_gain: a probe reading is not finite")
     denominator = 2 * (i1 * v2 - v1 * i2) + v1 + i2
-    if denominator == 0 or denominator == 1:
+    if np.any(denominator == 0) or np.any(denominator == 1):
         raise MeasureError("tian_loop_gain: degenerate probe readings")
-    return -1 / (1 - 1 / denominator)
+    loop = -1 / (1 - 1 / denominator)
+    return loop if loop.ndim else complex(loop)
 
 
 def phase_margin(frequencies, loop):

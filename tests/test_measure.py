@@ -109,6 +109,24 @@ def test_tian_returns_the_return_ratio(gain, driver, load):
     assert tian_loop_gain(*probe_runs(gain, driver, load)) == pytest.approx(expected, rel=1e-9)
 
 
+def test_tian_takes_the_series_of_a_sweep():
+    # the bench passes whole .ac columns: each point gets its own return ratio, in order
+    runs = [probe_runs(gain, 1e3, 1e4) for gain in (100, -4, 30)]
+    series = [np.array([run[index] for run in runs]) for index in range(4)]
+    found = tian_loop_gain(*series)
+    assert found == pytest.approx(np.array([100, -4, 30]) * 1e4 / 1.1e4, rel=1e-9)
+
+
+def test_tian_refuses_garbled_readings():
+    v1, i1, v2, i2 = probe_runs(100, 1e3, 1e4)
+    with pytest.raises(MeasureError):
+        tian_loop_gain(np.array([v1, np.nan]), np.array([i1, i1]), np.array([v2, v2]), np.array([i2, i2]))
+    with pytest.raises(MeasureError):
+        tian_loop_gain(np.array([v1, v1]), np.array([i1, i1, i1]), v2, i2)
+    with pytest.raises(MeasureError):
+        tian_loop_gain("garbled", i1, v2, i2)
+
+
 def two_pole(frequencies, dc, first, second):
     s = 1j * np.asarray(frequencies)
     return dc / ((1 + s / first) * (1 + s / second))
