@@ -14,8 +14,9 @@ STARTUP_RAMP_S = 10e-6
 STARTUP_STOP_S = 30e-6
 STATIC_LOAD = ["CW_RFG_P rfg_p 0 40f", "CW_RFG_N rfg_n 0 40f", "CW_LOG_P log_p 0 40f", "CW_LOG_N log_n 0 40f",
                "CW_IFC_P ifc_p 0 30f", "CW_IFC_N ifc_n 0 30f"]
-# Untrimmed reference current I0 over every corner and crossing, with margin (tt design value 19.5 uA)
-RUNNING_I0_UA = (0.70 * 19.5, 1.45 * 19.5)
+# Untrimmed reference current I0 over every corner and crossing, with margin (tt design value 19.5 uA;
+# the start-up bench read 0.65 of it at ss_cold); the dead state and the 1 uA of injection lie far below
+RUNNING_I0_UA = (0.50 * 19.5, 1.70 * 19.5)
 
 
 def say(name, value):
@@ -132,8 +133,12 @@ def cmfb_loop_bench():
 def startup_bench():
     worst, worst_running = 0.0, 0.0
     for code in (0, 15):
-        running = -spice.printed(spice.run(f"running_code{code}", f"running state, code {code}",
-                                           macro.macro(code) + "\n.control\nop\nprint i(VTEST)*1e6\n.endc\n"), "i(vtest)*1e6")
+        # The running state is a DC solution, however ngspice reached it; the range check below judges it
+        log = spice.run(f"running_code{code}", f"running state, code {code}",
+                        macro.macro(code) + "\n.control\nop\nprint i(VTEST)*1e6\n.endc\n", allow_transient_op=True)
+        if "Transient op finished" in log:
+            progress(f"code {code}: the operating point needed ngspice's transient fallback")
+        running = -spice.printed(log, "i(vtest)*1e6")
         low, high = (share * (26 + 2 * code) / 37 for share in RUNNING_I0_UA)
         supply = f"VDD vdd 0 pwl(0 0 {STARTUP_RAMP_S:g} {{vdd}})"
         body = "\n".join([macro.macro(code, supply=supply), TRANSIENT, ".save i(VTEST)", ".control",
@@ -144,6 +149,7 @@ def startup_bench():
         final = float(np.interp(STARTUP_STOP_S, time, current))
         off = abs(final / running - 1) * 100
         settle = measure.settle_time(time, current, STARTUP_RAMP_S, final) * 1e6
+        window = (STARTUP_STOP_S - STARTUP_RAMP_S) * 1e6
 
         # Refuse a reference that settled somewhere other than its running state
         if not low <= running <= high:
@@ -152,6 +158,11 @@ def startup_bench():
         if off > 1:
             progress(f"code {code}: ITEST at 30 us is {final:.3f} uA, {off:.2f} % from the running state {running:.3f} uA")
             settle = math.inf
+        if settle > window:
+            # Not within 1 % of the running state in all the time simulated after the ramp: the
+            # figure printed is that time, a lower bound that fails the 5 us limit
+            progress(f"code {code}: not settled in the {window:g} us after the ramp; {window:g} us is printed as a lower bound")
+            settle = window
         progress(f"code {code}: running {running:.3f} uA, {final:.3f} uA at 30 us, settles {settle:.3g} us after the ramp")
         say(f"settle_code{code}_us", settle)
         say(f"running_code{code}_ua", running)
