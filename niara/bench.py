@@ -10,6 +10,9 @@ from . import macro, measure, spice, trim
 TRANSIENT = ".options method=gear reltol=1e-4 maxord=2"
 STEP = "tran 2p {stop} 0 8p"
 PROBES = ["v(if_p)", "v(if_n)", "v(xmixer.rfg_p)", "v(xmixer.rfg_n)", "v(xmixer.log_p)", "v(xmixer.log_n)", "i(VDD)"]
+GILBERT = "@n.xmixer.xcore.xgilbert"
+CMFB_SHARE = [f"{GILBERT}.{name}.nsg13_lv_pmos[ids]" for name in ("xmlcp1", "xmlcp2", "xmlcn1", "xmlcn2")]
+RF_PAIR = [f"{GILBERT}.{name}.nsg13_lv_nmos[ids]" for name in ("xmrfp", "xmrfn")]
 STARTUP_RAMP_S = 10e-6
 STARTUP_STOP_S = 30e-6
 STATIC_LOAD = ["CW_RFG_P rfg_p 0 40f", "CW_RFG_N rfg_n 0 40f", "CW_LOG_P log_p 0 40f", "CW_LOG_N log_n 0 40f",
@@ -28,13 +31,15 @@ def progress(text):
 
 
 def mixing(code, rf_dbm, tag):
-    """Whole-macro transient at the corner: (gain dB, supply mA, LO-to-IF dBc, IF common mode V)."""
+    """Whole-macro transient at the corner: gain dB, supply mA, LO-to-IF dBc, IF common mode V and load currents."""
+    saved = PROBES + CMFB_SHARE + RF_PAIR
     body = "\n".join([
         macro.macro(code, rf_dbm=rf_dbm, lo_dbm=0), TRANSIENT,
-        ".save " + " ".join(PROBES),
-        ".control", STEP.format(stop=f"{macro.STOP_S:g}"), f"wrdata {tag}.txt " + " ".join(PROBES), ".endc"])
+        ".save " + " ".join(saved),
+        ".control", STEP.format(stop=f"{macro.STOP_S:g}"), f"wrdata {tag}.txt " + " ".join(saved), ".endc"])
     spice.run(tag, f"whole macro mixing at {rf_dbm:g} dBm, code {code}", body)
-    time, (if_p, if_n, rfg_p, rfg_n, log_p, log_n, supply) = spice.table(spice.folder() / f"{tag}.txt", len(PROBES))
+    time, columns = spice.table(spice.folder() / f"{tag}.txt", len(saved))
+    if_p, if_n, rfg_p, rfg_n, log_p, log_n, supply = columns[:len(PROBES)]
     start, stop = macro.STOP_S - macro.WINDOW_S, macro.STOP_S
     output = if_p - if_n
     rf = measure.tone(time, rfg_p - rfg_n, macro.RF_HZ, start, stop, points=65536)
@@ -43,7 +48,9 @@ def mixing(code, rf_dbm, tag):
     leak = measure.db20(abs(measure.tone(time, output, macro.LO_HZ, start, stop, points=65536)) / abs(lo))
     supply_ma = -measure.mean_over(time, supply, start, stop) * 1e3
     common = measure.mean_over(time, (if_p + if_n) / 2, start, stop)
-    return gain, supply_ma, leak, common
+    share_ma = measure.mean_over(time, sum(columns[len(PROBES):len(PROBES) + len(CMFB_SHARE)]), start, stop) * 1e3
+    rf_ma = measure.mean_over(time, sum(columns[len(PROBES) + len(CMFB_SHARE):]), start, stop) * 1e3
+    return gain, supply_ma, leak, common, share_ma, rf_ma
 
 
 def trim_bench():
@@ -61,12 +68,15 @@ def trim_bench():
 def mixer_bench():
     code, _ = macro.trimmed(log=progress)
     progress(f"whole-macro transient with code {code}")
-    gain, supply_ma, leak, common = mixing(code, -30, "mixer")
+    gain, supply_ma, leak, common, share_ma, rf_ma = mixing(code, -30, "mixer")
     say("code", code)
     say("gain_db", gain)
     say("idd_ma", supply_ma)
     say("lo_if_dbc", leak)
     say("if_cm_v", common)
+    say("cmfb_share_ma", share_ma)
+    say("rf_pair_ma", rf_ma)
+    say("cmfb_share_pct", share_ma / rf_ma * 100)
 
 
 def compression_bench():
