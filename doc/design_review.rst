@@ -1,0 +1,79 @@
+Design review
+=============
+
+The plan was reviewed before design work by reading the requirements, the plan and the locked limits and working concrete cases by hand. A second reading later added cases 11 to 13. The table keeps each finding that held, how the design answers it, and the run or test that shows it. Severity is serious where a row would have passed or failed wrongly, and minor where only a margin moved.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 8 30 30 28
+
+   * - Case
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - 1
+     - serious
+     - The sense resistors carry no common-mode current, so the IF common-mode node sees about 2.5 kohm, not 1.5 kohm. At ss_cold with code 0 the second pole of the CMFB loop falls onto its unity-gain frequency and the margin drops below 55 degrees.
+     - Most of the IF filter capacitance sits across IFC_P and IFC_N. The OTA passes a quarter of its pair's gm to VCMFB (about 6 uS) into about 8 pF. The loop is measured at codes 0, 15 and the picked code, with the LO at its crossing and at its peak.
+     - cmfb_pm row at every corner through the cmfb_loop bench (67.3 degrees worst at tt on the schematic)
+   * - 2
+     - serious
+     - A trim step is 5.4 % of I0, so at ff_hot the half step and the DNL leave too little for the supply term, and at tt the nominal fell on a tie between codes 5 and 6.
+     - I0 is centred near 19.5 uA so that 20.0 uA lands on code 6. The reference mirror, the trim outputs and ITEST are cascoded, and a cascode on the wide NMOS device holds ITEST within 0.45 % from 1.14 to 1.26 V. A tie keeps the lower code.
+     - ref_trimmed row; the trim bench prints supply_change_pct at each process corner, 27 C
+   * - 3
+     - serious
+     - The coupling capacitors are open in .op, .ac and .noise, so a static bench that drives the macro pins holds the LO gates at VB_LO whatever the source does.
+     - The static benches drive RFG and LOG of the core blocks from bench sources through 50 ohm, centred on VG_RF and VB_LO as the bias block makes them.
+     - cmfb_loop and noise benches
+   * - 4
+     - serious
+     - A whole-macro .noise at 20 MHz sees the source through the coupling capacitors, about 2 kohm, and reads tens of dB high. The PMOS loads reach the IF without the 2/pi loss.
+     - The noise bench runs on the blocks with a 100 ohm differential source at RFG, scales the noise that adds at the IF directly by (pi/2)^2, and adds 3 dB for the image. It is labelled an estimate.
+     - nf_ssb stretch row (19.6 dB at tt, listed in signoff/pending)
+   * - 5
+     - minor
+     - With I0 above 26.4 uA every bit is rejected and code 0 is never read, and at code 15 the code above does not exist.
+     - The procedure always reads the result code, skips the upper read at 15, and stops when the final reading is more than one step from nominal.
+     - tests/test_trim.py, both ends of the code range
+   * - 6
+     - minor
+     - Levels made from a current times an rppd move with I(T)R(T), which left the PMOS loads short of headroom at ss_cold.
+     - VCM_REF comes from an rppd divider at 0.75 VDD.
+     - gain and p1db rows at ss_cold and ff_hot
+   * - 7
+     - minor
+     - After trim the gain tracks R times the square root of mu Cox, which leaves ff_hot near 8 dB.
+     - The tt schematic gain is centred near 10.5 dB (10.37 dB reached).
+     - gain row at every corner
+   * - 8
+     - minor
+     - A replica with a single 1/N switch runs at twice the density of a real switch, so the RF current while mixing runs above plan and the CMFB share carries nearly twice its budget.
+     - The replica switch is a 1/N copy of the switch pair, and the mixer bench prints the CMFB share of the load current (18.3 % at tt).
+     - supply_current and cmfb_pm rows; cmfb_share_pct of the mixer bench
+   * - 9
+     - minor
+     - A serial compression sweep of eight or nine transients a corner takes too long for CI.
+     - The P1dB secant search uses at most four transients a corner.
+     - recorded CI wall time
+   * - 10
+     - minor
+     - A stacked cascoded NMOS diode at IREF leaves the trim mirror no headroom at 1.14 V on ss.
+     - The IREF input is a low-voltage cascode with its node near 0.6 V.
+     - ref_trimmed and ref_startup at ss_cold
+   * - 11
+     - serious
+     - The start-up row compared ITEST only with its own 30 us value, so a reference stuck at its start-up current would settle at once and pass.
+     - The start-up bench reads the running state from the operating point for the same corner and code, requires it inside the range expected for the code, and requires ITEST at 30 us within 1 % of it. Otherwise the figure is the whole 20 us after the ramp, which fails the row.
+     - ref_startup row; the planted start-up detector fault, which leaves the reference dead at ss_cold
+   * - 12
+     - serious
+     - The gain, compression and feedthrough rows bind the extracted core, but the plan ran them on the schematic core alone, so a drawn core that loses gain would pass.
+     - Once niara_core is drawn, these benches must instantiate the extracted niara_core that CI builds, at every corner, and fail when it is missing. The core is not drawn yet.
+     - listed in signoff/pending (extracted_rows)
+   * - 13
+     - serious
+     - The fast, hot, low-supply crossing (ff, 85 C, 1.14 V) is never run, yet the PMOS loads have the least headroom there because the constant-gm current is highest under the lowest VCM_REF.
+     - The PMOS loads are sized for their Vdsat at that crossing (0.7 uA/um at tt, 1 um long) and were widened from their first size. The crossing joins the list for every block.
+     - mixer bench at ff_hot with vdd 1.14 V, run outside CI; crossings listed in signoff/pending
