@@ -143,11 +143,8 @@ def cmfb_loop_bench():
 def startup_bench():
     worst, worst_running = 0.0, 0.0
     for code in (0, 15):
-        # The running state is a DC solution, however ngspice reached it; the range check below judges it
         log = spice.run(f"running_code{code}", f"running state, code {code}",
-                        macro.macro(code) + "\n.control\nop\nprint i(VTEST)*1e6\n.endc\n", allow_transient_op=True)
-        if "Transient op finished" in log:
-            progress(f"code {code}: the operating point needed ngspice's transient fallback")
+                        macro.macro(code) + "\n.control\nop\nprint i(VTEST)*1e6\n.endc\n")
         running = -spice.printed(log, "i(vtest)*1e6")
         low, high = (share * (26 + 2 * code) / 37 for share in RUNNING_I0_UA)
         supply = f"VDD vdd 0 pwl(0 0 {STARTUP_RAMP_S:g} {{vdd}})"

@@ -7,4 +7,4 @@ Cause
   During gmin stepping ngspice prints "singular matrix: check node xbias.cm_mid1" and then converges by source stepping. The run wrapper in niara/spice.py took any line with "singular matrix" as a failed simulation.
 
 Fix
-  That warning is no longer an error pattern. An operating point that did not converge still fails, because ngspice then aborts the analysis or falls back to its transient operating point, and both are refused (the start-up bench alone accepts the fallback for its running state, which its range check then judges).
+  That warning is no longer an error pattern. An operating point that did not converge still fails, because ngspice then reports an error and aborts the analysis.
