@@ -106,11 +106,13 @@ def static_fixture(code, lo_offset, probe=True):
         "xcmfb vdd 0 ifc_p ifc_n vcm_ref vb_ota vcmfb niara_cmfb",
         "xifbuf vdd 0 ifc_p ifc_n vb_buf if_p if_n niara_ifbuf",
         f"CIFP if_p 0 {macro.IF_LOAD}", f"CIFN if_n 0 {macro.IF_LOAD}", *STATIC_LOAD,
-        "* static RF and LO sources through 50 ohm",
-        "BRFP rf_sp 0 V=v(vg_rf)", "VRFIN rf_sp rf_sp2 dc 0 ac 0", "RRFP rf_sp2 rfg_p 50 temp=16.85",
-        "BRFN rf_sn 0 V=v(vg_rf)", "RRFN rf_sn rfg_n 50 temp=16.85",
-        f"BLOP lo_sp 0 V=v(vb_lo)+{lo_offset:.6g}", "RLOP lo_sp log_p 50",
-        f"BLON lo_sn 0 V=v(vb_lo)-{lo_offset:.6g}", "RLON lo_sn log_n 50",
+        "* static RF and LO sources through 50 ohm. Linear followers of the bias levels with the LO",
+        "* offset in a plain source, so that ngspice's source stepping ramps all of it; with",
+        "* behavioural sources the code-0 operating point at ss_cold did not converge at the LO peak.",
+        "ERFP rf_sp 0 vg_rf 0 1", "VRFIN rf_sp rf_sp2 dc 0 ac 0", "RRFP rf_sp2 rfg_p 50 temp=16.85",
+        "ERFN rf_sn 0 vg_rf 0 1", "RRFN rf_sn rfg_n 50 temp=16.85",
+        "ELOP lo_sp lo_offp vb_lo 0 1", f"VLOOFFP lo_offp 0 {lo_offset:.6g}", "RLOP lo_sp log_p 50",
+        "ELON lo_sn lo_offn vb_lo 0 1", f"VLOOFFN lo_offn 0 {-lo_offset:.6g}", "RLON lo_sn log_n 50",
     ])
 
 
