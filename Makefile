@@ -3,7 +3,7 @@
 PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all gmid mixer pytest test clean
+.PHONY: all gmid mixer crossings pytest test clean
 
 all: test
 
@@ -14,6 +14,13 @@ gmid:
 # Whole-macro simulation at tt: trim, then the mixing transient
 mixer:
 	signoff sim signoff/niara_mixer.toml mixer --corner tt --samples 0
+
+# Shortest benches of each block at the crossings, once, outside CI (crossings/niara_mixer.toml)
+CROSSINGS := ff_hot_low,ss_cold_bcs,ff_hot_wcs
+crossings:
+	signoff sim crossings/niara_mixer.toml trim --corner $(CROSSINGS) --samples 2 --out build/crossings/trim
+	signoff sim crossings/niara_mixer.toml startup cmfb_loop mixer --corner $(CROSSINGS) --samples 0 --out build/crossings/blocks
+	signoff sim crossings/niara_mixer.toml compression --corner ff_hot_low --out build/crossings/compression
 
 pytest:
 	$(PYTHON) -m pytest -q

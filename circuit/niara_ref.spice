@@ -6,7 +6,7 @@
 xpair_diode  core_a core_a VSS VSS sg13_lv_nmos w=8u l=2u ng=4   ; gm/ID 10 at 19.5 uA, L 2 for gds under the supply step
 xpair_wide   foot_b core_a source_r VSS sg13_lv_nmos w=32u l=2u ng=16 ; 4 diode units, gm/ID 17
 xpair_cas    gate_p gate_n foot_b VSS sg13_lv_nmos w=5u l=0.5u ng=2       ; gm/ID 14, holds the wide drain one diode drop up
-xpair_res    source_r VSS VSS rppd w=1u l=17.8u b=0                 ; 6 kohm sets the 0.12 V gate difference at 19.5 uA
+xpair_res    source_r VSS VSS rppd w=1u l=17.5u b=0                 ; 5.9 kohm sets the 0.12 V gate difference; I0 near 19.5 uA lands 20.0 uA on code 6
 
 * PMOS mirror, 37 units a branch at 0.53 uA a unit
 xmirror_a head_a gate_p VDD VDD sg13_lv_pmos w=18.5u l=2u ng=37       ; gm/ID 8.5, L 2 for matching against the trim units
@@ -20,10 +20,13 @@ xcas_diode gate_c gate_c VDD VDD sg13_lv_pmos w=0.3u l=2.5u ng=1  ; long and nar
 
 * NMOS cascode gate, a diode copy stacked under a cascode copy
 * Without this cascode the wide device's drain follows VDD through the PMOS
-* diode, and ITEST moves 4 % from 1.14 to 1.26 V.
+* diode, and ITEST moves 4 % from 1.14 to 1.26 V. Both copies run below the
+* density of the devices they copy, which sets the cascode gate 0.11 V lower
+* at tt and keeps 0.16 V across the cascode at ss, 1.14 V and low-end rppd.
+* At their own density it had 0.07 V there, in triode, and ITEST moved 1.8 %.
 xncas_feed  gate_n gate_p VDD VDD sg13_lv_pmos w=1u l=2u ng=2     ; 2 mirror units, 1 uA
-xncas_top   gate_n gate_n ncas_mid VSS sg13_lv_nmos w=0.3u l=0.5u ng=1 ; the cascode at its own density
-xncas_foot  ncas_mid ncas_mid VSS VSS sg13_lv_nmos w=0.45u l=2u ng=1   ; the diode at its own density
+xncas_top   gate_n gate_n ncas_mid VSS sg13_lv_nmos w=0.45u l=0.5u ng=1 ; 2.2 uA/um against the cascode's 3.9 uA/um
+xncas_foot  ncas_mid ncas_mid VSS VSS sg13_lv_nmos w=1.2u l=2u ng=1    ; 0.8 uA/um against the diode's 2.4 uA/um
 
 * start-up
 * The injectors source current into the NMOS diode and the NMOS cascode gate

@@ -14,3 +14,9 @@ Second failure: the static fixture at code 0 and the LO peak
 
 Fix
   The fixture now drives RFG and LOG from linear voltage-controlled sources that follow VG_RF and VB_LO, with the LO offset in a plain voltage source in series. Source stepping then ramps the offset with the supply and converges; the operating point is the running one (ITEST 8.93 uA at code 0, as in the start-up bench), and cmfb_loop at ss_cold gives 65.8 degrees at its worst (schematic, signoff sim cmfb_loop --corner ss_cold).
+
+Third failure: codes 10, 14 and 15 after the reference cascode moved
+  After the NMOS cascode gate of the reference was lowered (see the note on the reference current and the supply), the whole-macro operating point at ss_cold failed again: gmin stepping, source stepping and the transient fallback all gave up at codes 10, 14 and 15 of the sixteen, while the other thirteen converged, several only by the fallback.
+
+Fix
+  Every simulation now carries ngspice's rshunt option at 1 Tohm, a conductance of 1 pS from each node to ground (1 pA at 1 V, far below the junction leakage at any corner). With it all sixteen codes converge at ss_cold, and at the codes that converged both ways ITEST moves by at most 0.26 %, where one of the two runs took the transient fallback (read in a sweep of the sixteen codes with and without the option). The start-up bench reads the running state at codes 0 and 15 again (8.73 and 18.70 uA, signoff sim startup --corner ss_cold, schematic).
