@@ -20,7 +20,7 @@ The plan was reviewed before design work by reading the requirements, the plan a
    * - 2
      - serious
      - A trim step is 5.4 % of I0, so at ff_hot the half step and the DNL leave too little for the supply term, and at tt the nominal fell on a tie between codes 5 and 6.
-     - I0 is centred near 19.5 uA so that 20.0 uA lands on code 6. The reference mirror, the trim outputs and ITEST are cascoded, and a cascode on the wide NMOS device holds ITEST within 0.45 % from 1.14 to 1.26 V. A tie keeps the lower code.
+     - I0 is centred near 19.5 uA so that 20.0 uA lands on code 6. The reference mirror, the trim outputs and ITEST are cascoded, and a cascode on the wide NMOS device holds the change of ITEST from 1.14 to 1.26 V to 0.43 % at tt and 0.53 % at ss_cold, over the plan's 0.5 % by 0.03 % there. A tie keeps the lower code.
      - ref_trimmed row; the trim bench prints supply_change_pct at each process corner, 27 C
    * - 3
      - serious
@@ -75,5 +75,5 @@ The plan was reviewed before design work by reading the requirements, the plan a
    * - 13
      - serious
      - The fast, hot, low-supply crossing (ff, 85 C, 1.14 V) is never run, yet the PMOS loads have the least headroom there because the constant-gm current is highest under the lowest VCM_REF.
-     - The PMOS loads are sized for their Vdsat at that crossing (0.7 uA/um at tt, 1 um long) and were widened from their first size. The crossing joins the list for every block.
-     - mixer bench at ff_hot with vdd 1.14 V, run outside CI; crossings listed in signoff/pending
+     - The PMOS loads are sized for their Vdsat at that crossing (0.7 uA/um at tt, 1 um long) and were widened from their first size. The crossing is one of the corners of crossings/niara_mixer.toml, at which every block's shortest bench runs.
+     - make crossings, outside CI: trim, startup, cmfb_loop and mixer at ff, 85 C, 1.14 V and at both passives-against-transistors crossings, and compression at ff, 85 C, 1.14 V (8.61 dB, -8.76 dBm, schematic)
