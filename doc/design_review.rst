@@ -16,11 +16,11 @@ The plan was reviewed before design work by reading the requirements, the plan a
      - serious
      - The sense resistors carry no common-mode current, so the IF common-mode node sees about 2.5 kohm, not 1.5 kohm. At ss_cold with code 0 the second pole of the CMFB loop falls onto its unity-gain frequency and the margin drops below 55 degrees.
      - Most of the IF filter capacitance sits across IFC_P and IFC_N. The OTA passes a quarter of its pair's gm to VCMFB (about 6 uS) into about 8 pF. The loop is measured at codes 0, 15 and the picked code, with the LO at its crossing and at its peak.
-     - cmfb_pm row at every corner through the cmfb_loop bench (67.3 degrees worst at tt on the schematic)
+     - cmfb_pm row at every corner through the cmfb_loop bench (67.2 degrees worst at tt and 65.3 degrees at ss_cold on code 0, schematic, in CI)
    * - 2
      - serious
      - A trim step is 5.4 % of I0, so at ff_hot the half step and the DNL leave too little for the supply term, and at tt the nominal fell on a tie between codes 5 and 6.
-     - I0 is centred near 19.5 uA so that 20.0 uA lands on code 6. The reference mirror, the trim outputs and ITEST are cascoded, and a cascode on the wide NMOS device holds the change of ITEST from 1.14 to 1.26 V to 0.43 % at tt and 0.53 % at ss_cold, over the plan's 0.5 % by 0.03 % there. A tie keeps the lower code.
+     - I0 is 18.6 uA at tt, so that 20.0 uA lands on code 7 (20.11 uA, against 19.12 uA at code 6), off any tie and in the middle of the codes 3 to 11 that the corners and crossings pick. The reference mirror, the trim outputs and ITEST are cascoded, and a cascode on the wide NMOS device holds the change of ITEST from 1.14 to 1.26 V to 0.43 % at tt and 0.53 % with the ss_cold process and passives, both at 27 C, over the plan's 0.5 % by 0.03 % there. A tie keeps the lower code.
      - ref_trimmed row; the trim bench prints supply_change_pct at each process corner, 27 C
    * - 3
      - serious
@@ -45,12 +45,12 @@ The plan was reviewed before design work by reading the requirements, the plan a
    * - 7
      - minor
      - After trim the gain tracks R times the square root of mu Cox, which leaves ff_hot near 8 dB.
-     - The tt schematic gain is centred near 10.5 dB (10.37 dB reached).
+     - The tt schematic gain is centred near 10.5 dB (10.40 dB reached; 9.05 dB at ff_hot and 8.61 dB at ff, 85 C, 1.14 V).
      - gain row at every corner
    * - 8
      - minor
      - A replica with a single 1/N switch runs at twice the density of a real switch, so the RF current while mixing runs above plan and the CMFB share carries nearly twice its budget.
-     - The replica switch is a 1/N copy of the switch pair, and the mixer bench prints the CMFB share of the load current (18.3 % at tt).
+     - The replica switch is a 1/N copy of the switch pair, and the mixer bench prints the CMFB share of the load current (18.2 % at tt).
      - supply_current and cmfb_pm rows; cmfb_share_pct of the mixer bench
    * - 9
      - minor

@@ -14,22 +14,41 @@ NIARA-MIXER is a 2.44 GHz double-balanced downconversion mixer for the receive p
 
 ## Results
 
-All figures are from the schematic (no block is drawn yet) with the kit's junction areas and estimated wire loads. Each names the command that made it. The trim procedure picked code 6 at tt.
+All figures are from the schematic (no block is drawn yet) with the kit's junction areas and estimated wire loads. Unless a row names another command, each comes from `signoff run signoff/niara_mixer.toml` as CI runs it through `make test` (the run whose time doc/ci_time.rst records). The trim procedure picked code 7 at tt.
 
 | Figure | Value | Limit | Run |
 |---|---|---|---|
-| Conversion gain, RF 2.44 GHz to IF 20 MHz, -30 dBm | 10.37 dB | 7 to 13 dB | `signoff sim signoff/niara_mixer.toml mixer --corner tt`, schematic |
-| Conversion gain, 5 mismatch samples | 10.37 to 10.48 dB | 7 to 13 dB | same run |
-| Supply current while mixing | 4.44 mA | at most 8 mA | same run |
-| LO-to-IF feedthrough, worst of 5 samples | -58.4 dBc | at most -25 dBc (stretch) | same run |
-| CMFB share of the load current | 18.3 % | | same run |
-| Input P1dB, interpolated from the last two of four transients | -9.2 dBm | at least -22 dBm | `signoff sim signoff/niara_mixer.toml compression --corner tt`, schematic |
-| CMFB phase margin, worst of codes 0, 6, 15 and two LO states | 67.3 deg | at least 55 deg | `signoff sim signoff/niara_mixer.toml cmfb_loop --corner tt`, schematic |
-| Start-up, settling after the 10 us ramp, codes 0 and 15 | 0 us | at most 5 us | `signoff sim signoff/niara_mixer.toml startup --corner ss_cold,ff_hot`, schematic |
-| Trimmed ITEST error at 1.14 and 1.26 V, 10 samples | 2.64 % | at most 5 % | `signoff sim signoff/niara_mixer.toml trim --corner tt`, schematic |
-| ITEST change from 1.14 to 1.26 V | 0.40 to 0.45 % | | same run |
-| SSB noise figure, static-LO estimate | 19.6 dB | at most 14 dB (stretch) | `signoff sim signoff/niara_mixer.toml noise --corner tt`, schematic |
+| Conversion gain, RF 2.44 GHz to IF 20 MHz, -30 dBm | 10.40 dB | 7 to 13 dB | mixer bench at tt, schematic |
+| Conversion gain, 5 mismatch samples | 10.33 to 10.46 dB | 7 to 13 dB | same bench |
+| Supply current while mixing | 4.56 mA | at most 8 mA | same bench |
+| LO-to-IF feedthrough, worst of 5 samples | -58.2 dBc | at most -25 dBc (stretch) | same bench |
+| CMFB share of the load current | 18.2 % | | same bench |
+| IF common mode at IF_P and IF_N | 0.32 V | | same bench |
+| Input P1dB, interpolated from the last two of four transients | -9.29 dBm | at least -22 dBm | compression bench at tt, schematic |
+| CMFB phase margin, worst of codes 0, 7, 15 and two LO states | 67.2 deg | at least 55 deg | cmfb_loop bench at tt, schematic |
+| CMFB unity-gain frequency | 0.38 to 0.54 MHz | | same bench |
+| Start-up, settling after the 10 us ramp, codes 0 and 15 | 0 us | at most 5 us | startup bench at tt, ss_cold and ff_hot, schematic |
+| Trimmed ITEST error at 1.14 and 1.26 V, 10 samples | 2.53 % | at most 5 % | trim bench at tt, schematic |
+| ITEST change from 1.14 to 1.26 V | 0.38 to 0.43 % | | same bench |
+| SSB noise figure, static-LO estimate | 19.6 dB | at most 14 dB (stretch) | noise bench at tt, schematic |
 | Model conversion gain error | not built | at most 1 dB | |
+
+At the other locked corners (same run, schematic; the trim bench at each corner's process and passives, 27 C):
+
+| Figure | ss_cold (ss, -40 C, 1.14 V) | ff_hot (ff, 85 C, 1.26 V) | Limit |
+|---|---|---|---|
+| Trim code picked | 9 | 4 | |
+| Conversion gain | 11.17 dB | 9.05 dB | 7 to 13 dB |
+| Supply current while mixing | 3.28 mA | 5.58 mA | (bound at tt only) |
+| IF common mode | 0.21 V | 0.43 V | |
+| Input P1dB | -12.3 dBm | -7.53 dBm | at least -22 dBm |
+| CMFB phase margin, worst | 65.3 deg (code 0) | 69.2 deg | at least 55 deg |
+| Start-up settling | 0 us | 0 us | at most 5 us |
+| Trimmed ITEST error, 10 samples | 2.30 % | 2.88 % | at most 5 % |
+| ITEST change from 1.14 to 1.26 V | 0.48 to 0.53 % | 0.32 to 0.38 % | |
+| SSB noise figure, static-LO estimate | 18.8 dB | 20.6 dB | at most 14 dB (stretch) |
+
+Four budgets of the plan are missed, though no limit is. The ITEST change from 1.14 to 1.26 V reaches 0.53 % with the ss_cold process and passives, against the plan's 0.5 %. The CMFB loop crosses unity at 0.36 to 0.56 MHz over the locked corners, well below the plan's 3 to 4 MHz; its margin holds. With that slow loop the IF common mode has not settled before the DFT window, as the plan asks: it dips about 20 mV when the LO starts and is still rising 11 mV over the 100 ns window at tt (read from the mixer bench's waveforms of the same run). The gain is read from the differential output. The IF common mode at ss_cold is 0.21 V, under the plan's 0.35 V. The fast, hot, low-supply crossing and the passives against the transistors are in doc/crossings.rst (`make crossings`, schematic); every row holds there, with the lowest gain, 8.61 dB, at ff, 85 C, 1.14 V.
 
 Every row at every corner is judged by `signoff run`, and what is not met or not built yet is listed in signoff/pending.
 
@@ -74,4 +93,4 @@ Run the tests, which are the Python tests and then `signoff run` on every config
 
     make test
 
-`make gmid` writes the gm/ID tables into build/gmid. The CI entry is .ci/run, which installs what it uses and then runs `make test`.
+`make gmid` writes the gm/ID tables into build/gmid, and `make crossings` runs each block's shortest bench at the crossings, outside CI. The CI entry is .ci/run, which installs what it uses and then runs `make test`.
