@@ -78,4 +78,4 @@ The trim bench holds its row at 27 C over 1.14 and 1.26 V with each crossing's p
      - not run
      - at least -22 dBm
 
-Every block works at every crossing and every row holds. The fast, hot, low-supply crossing gives the lowest gain and the highest supply current. The PMOS loads were sized for their headroom there (the design review, case 13), and P1dB there is 1 dB below ff_hot at 1.26 V (-7.78 dBm, signoff sim compression --corner ff_hot). The slow corner with low-end rppd gave the worst supply change of ITEST before the reference cascode was mended (1.4 to 1.8 %, the note on the reference current and the supply); it now lies 0.06 % over the plan's 0.5 %, which is a budget of the plan and not a limit.
+Every block works at every crossing and every row holds. The fast, hot, low-supply crossing gives the lowest gain and the highest supply current. The PMOS loads were sized for their headroom there (the design review, case 13), and P1dB there is 1.2 dB below ff_hot at 1.26 V (-7.53 dBm in the CI run of the README). The slow corner with low-end rppd gave the worst supply change of ITEST before the reference cascode was mended (1.4 to 1.8 %, the note on the reference current and the supply); it now lies 0.06 % over the plan's 0.5 %, which is a budget of the plan and not a limit.
