@@ -3,7 +3,7 @@
 .subckt niara_ref VDD VSS TRIM0 TRIM1 TRIM2 TRIM3 IREF
 
 * beta multiplier, NMOS pair of ratio 4
-xpair_diode  core_a core_a VSS VSS sg13_lv_nmos w=8u l=2u ng=4   ; gm/ID 10 at 19.5 uA, L 2 for gds under the supply step
+xpair_diode  core_a core_a VSS VSS sg13_lv_nmos w=8u l=2u ng=4   ; gm/ID 10 at 18.6 uA, L 2 for gds under the supply step
 xpair_wide   foot_b core_a source_r VSS sg13_lv_nmos w=32u l=2u ng=16 ; 4 diode units, gm/ID 17
 xpair_cas    gate_p gate_n foot_b VSS sg13_lv_nmos w=5u l=0.5u ng=2       ; gm/ID 14, holds the wide drain one diode drop up
 xpair_res    source_r VSS VSS rppd w=1u l=17.5u b=0                 ; 5.9 kohm sets the 0.12 V gate difference; I0 18.6 uA at tt puts 20.0 uA on code 7, mid-span of the codes 3 to 11 that corners and crossings pick

@@ -17,8 +17,9 @@ STARTUP_RAMP_S = 10e-6
 STARTUP_STOP_S = 30e-6
 STATIC_LOAD = ["CW_RFG_P rfg_p 0 40f", "CW_RFG_N rfg_n 0 40f", "CW_LOG_P log_p 0 40f", "CW_LOG_N log_n 0 40f",
                "CW_IFC_P ifc_p 0 30f", "CW_IFC_N ifc_n 0 30f"]
-# Untrimmed reference current I0 over every corner and crossing, with margin (tt design value 19.5 uA;
-# the start-up bench read 0.65 of it at ss_cold); the dead state and the 1 uA of injection lie far below
+# Untrimmed reference current I0 over every corner and crossing, with margin, built on 19.5 uA (the
+# plan's tt value; 18.6 uA is read at tt). The start-up bench reads 0.64 of 19.5 uA at ss_cold and 1.32
+# at ff, 85 C, 1.14 V; the dead state and the 1 uA of injection lie far below.
 RUNNING_I0_UA = (0.50 * 19.5, 1.70 * 19.5)
 
 
