@@ -25,5 +25,5 @@ xMPD DIODE DIODE VDD VDD sg13_lv_pmos w=1u l=1u ng=1        ; gm/ID 14 at 0.58 u
 xMPO VCMFB DIODE VDD VDD sg13_lv_pmos w=1u l=1u ng=1
 
 * compensation
-xCC VCMFB VDD cap_cmim w=63u l=63u                         ; about 8 pF: dominant pole of the loop at VCMFB, to VDD as the load sources are
+xCC VCMFB VDD cap_cmim w=63u l=63u                         ; 6 pF (1.5 fF/um2): with the gates of the CMFB loads, the dominant pole at VCMFB; to VDD as the load sources are
 .ends niara_cmfb

@@ -2,9 +2,9 @@
 .subckt niara_gilbert VDD VSS RFG_P RFG_N LOG_P LOG_N VG_RF VB_LO VB_LOAD VCMFB IFC_P IFC_N
 
 * RF termination
-xRRFP RFG_P VG_RF VSS rppd w=10u l=1.65u b=0
+xRRFP RFG_P VG_RF VSS rppd w=10u l=1.65u b=0 ; 50 ohm, half the 100 ohm differential termination; 10 um wide for the RF current
 xRRFN RFG_N VG_RF VSS rppd w=10u l=1.65u b=0
-xCVGRF VG_RF VSS cap_cmim w=36u l=36u
+xCVGRF VG_RF VSS cap_cmim w=36u l=36u        ; 1.9 pF holds the termination's centre at VG_RF: 34 ohm at 2.44 GHz
 
 * RF pair
 * gm/ID 8 at 1.76 mA (41 uA/um), L 0.13 for fT 126 GHz
@@ -12,9 +12,9 @@ xMRFP SRC_P RFG_P VSS VSS sg13_lv_nmos w=44u l=0.13u ng=22
 xMRFN SRC_N RFG_N VSS VSS sg13_lv_nmos w=44u l=0.13u ng=22
 
 * LO termination
-xRLOP LOG_P VB_LO VSS rppd w=10u l=1.65u b=0
+xRLOP LOG_P VB_LO VSS rppd w=10u l=1.65u b=0 ; 50 ohm, half the 100 ohm differential LO termination
 xRLON LOG_N VB_LO VSS rppd w=10u l=1.65u b=0
-xCVBLO VB_LO VSS cap_cmim w=36u l=36u
+xCVBLO VB_LO VSS cap_cmim w=36u l=36u        ; 1.9 pF holds the termination's centre at VB_LO
 
 * switching quad
 * gm/ID 12 at 0.88 mA (13 uA/um) at the LO crossing
@@ -50,7 +50,7 @@ xMLCN1 IFC_N VCMFB VDD VDD sg13_lv_pmos w=320u l=1u ng=64
 xMLCN2 IFC_N VCMFB VDD VDD sg13_lv_pmos w=320u l=1u ng=64
 
 * IF filter
-xCIF IFC_P IFC_N cap_cmim w=22u l=22u
+xCIF IFC_P IFC_N cap_cmim w=22u l=22u ; 0.73 pF across the sides: with 604 ohm a side the IF pole is near 180 MHz, far above 20 MHz and far below the 2.42 GHz LO
 
 * wire loads
 CW_RFG_P RFG_P VSS 20f

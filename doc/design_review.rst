@@ -15,7 +15,7 @@ The plan was reviewed before design work by reading the requirements, the plan a
    * - 1
      - serious
      - The sense resistors carry no common-mode current, so the IF common-mode node sees about 2.5 kohm, not 1.5 kohm. At ss_cold with code 0 the second pole of the CMFB loop falls onto its unity-gain frequency and the margin drops below 55 degrees.
-     - Most of the IF filter capacitance sits across IFC_P and IFC_N. The OTA passes a quarter of its pair's gm to VCMFB (about 6 uS) into about 8 pF. The loop is measured at codes 0, 15 and the picked code, with the LO at its crossing and at its peak.
+     - Most of the IF filter capacitance sits across IFC_P and IFC_N. The OTA passes a quarter of its pair's gm to VCMFB (about 6 uS) into 6 pF of cap_cmim beside the gates of the four CMFB load devices. The loop is measured at codes 0, 15 and the picked code, with the LO at its crossing and at its peak.
      - cmfb_pm row at every corner through the cmfb_loop bench (67.2 degrees worst at tt and 65.3 degrees at ss_cold on code 0, schematic, in CI)
    * - 2
      - serious

@@ -195,6 +195,10 @@ def noise_bench():
     log = spice.run("noise", f"static-LO noise, code {code}", body)
     totals = measure.noise_totals(log)
     translated = [name for name in totals if name.startswith(TRANSLATED)]
+    # A renamed device would silently move its noise to the direct share: every group must be found
+    unmatched = [prefix for prefix in TRANSLATED if not any(name.startswith(prefix) for name in totals)]
+    if unmatched:
+        raise measure.MeasureError(f"noise: no generator named {', '.join(unmatched)} in the noise log")
     for name, density in sorted(totals.items(), key=lambda item: -item[1])[:8]:
         progress(f"{name}: {density * 1e9:.3f} nV/rtHz at the IF")
     progress("estimate: LO held static at its peak, switching noise not modelled")
