@@ -14,10 +14,13 @@ xncas_diode cascode_n cascode_n VSS VSS sg13_lv_nmos w=0.3u l=2u ng=1   ; gm/ID 
 xtest_mirror  test_tail IREF VSS VSS sg13_lv_nmos w=2u l=2u ng=5          ; same as input mirror
 xtest_cascode ITEST cascode_n test_tail VSS sg13_lv_nmos w=10u l=0.5u ng=5 ; same as input cascode
 
-* Load diode sink, 8 units (1.6 IREF)
-xload_mirror  load_tail IREF VSS VSS sg13_lv_nmos w=3.2u l=2u ng=8          ; 8 mirror units
-xload_cascode VB_LOAD cascode_n load_tail VSS sg13_lv_nmos w=16u l=0.5u ng=8 ; 8 cascode units
-xload_diode   VB_LOAD VB_LOAD VDD VDD sg13_lv_pmos w=40u l=1u ng=8         ; 1/48 of the core's fixed load share (6 x 320u/1u), at 32 uA
+* Load diode sink, 64 units (12.8 IREF)
+* VB_LOAD drives the gates of the 12 fixed loads (about 35 pF), whose Cgd
+* couples the IF common mode back into it: a diode this strong keeps that
+* pole-zero pair above the CMFB loop's 2 to 3 MHz unity-gain frequency.
+xload_mirror  load_tail IREF VSS VSS sg13_lv_nmos w=25.6u l=2u ng=64          ; 64 mirror units, 256 uA
+xload_cascode VB_LOAD cascode_n load_tail VSS sg13_lv_nmos w=128u l=0.5u ng=64 ; 64 cascode units
+xload_diode   VB_LOAD VB_LOAD VDD VDD sg13_lv_pmos w=320u l=1u ng=32           ; one fixed load instance, 1:12 of the fixed share
 
 * PMOS reference, 1 unit sunk from a low-voltage cascoded PMOS input
 xpref_sink    pref_tail IREF VSS VSS sg13_lv_nmos w=0.4u l=2u ng=1          ; 1 mirror unit

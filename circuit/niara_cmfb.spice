@@ -11,19 +11,15 @@ xRSN IFC_N SENSE VSS rppd w=4u l=11.5u b=0
 * tail
 xMTAIL TAIL VB_OTA VSS VSS sg13_lv_nmos w=2u l=2u ng=1       ; 5 uA from VB_OTA, L 2 for common-mode rejection
 
-* input pair, one finger in four reaches the mirror
-* The other three fingers dump their current into VDD: the pair keeps the
-* tail's 5 uA and its Vdsat, but only a quarter of gm drives VCMFB, which
-* sets the loop's unity-gain frequency under the load pole at IFC.
-xMINP DIODE SENSE TAIL VSS sg13_lv_nmos w=0.7u l=6u ng=1    ; 0.58 uA, gm/ID 10, L 6 for offset and gds
-xMDMP VDD SENSE TAIL VSS sg13_lv_nmos w=2.1u l=6u ng=3      ; 1.9 uA dumped
-xMINN VCMFB VCM_REF TAIL VSS sg13_lv_nmos w=0.7u l=6u ng=1
-xMDMN VDD VCM_REF TAIL VSS sg13_lv_nmos w=2.1u l=6u ng=3
+* input pair: the whole tail current is steered to the mirror, so all of the
+* pair's gm drives VCMFB and the loop crosses unity above 2 MHz
+xMINP DIODE SENSE TAIL VSS sg13_lv_nmos w=2.8u l=6u ng=4    ; 2.5 uA, gm/ID 10, L 6 for offset and gds
+xMINN VCMFB VCM_REF TAIL VSS sg13_lv_nmos w=2.8u l=6u ng=4
 
 * mirror load
-xMPD DIODE DIODE VDD VDD sg13_lv_pmos w=1u l=1u ng=1        ; gm/ID 14 at 0.58 uA, VSG 0.44 V puts VCMFB near the CMFB load's gate
-xMPO VCMFB DIODE VDD VDD sg13_lv_pmos w=1u l=1u ng=1
+xMPD DIODE DIODE VDD VDD sg13_lv_pmos w=4u l=1u ng=4        ; gm/ID 14 at 2.5 uA, VSG 0.44 V puts VCMFB near the CMFB load's gate
+xMPO VCMFB DIODE VDD VDD sg13_lv_pmos w=4u l=1u ng=4
 
-* compensation
-xCC VCMFB VDD cap_cmim w=63u l=63u                         ; 6 pF (1.5 fF/um2): with the gates of the CMFB loads, the dominant pole at VCMFB; to VDD as the load sources are
+* No compensation capacitor: the gates of the CMFB load share (about 12 pF,
+* 4 x 320u/1u) against the mirror's output resistance set the dominant pole
 .ends niara_cmfb
