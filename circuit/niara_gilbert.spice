@@ -10,6 +10,8 @@ xCVGRF VG_RF VSS cap_cmim w=36u l=36u        ; 1.9 pF holds the termination's ce
 * gm/ID 8 at 1.76 mA (41 uA/um), L 0.13 for fT 126 GHz
 xMRFP SRC_P RFG_P VSS VSS sg13_lv_nmos w=44u l=0.13u ng=22
 xMRFN SRC_N RFG_N VSS VSS sg13_lv_nmos w=44u l=0.13u ng=22
+xMRFD1 VSS VSS VSS VSS sg13_lv_nmos w=4u l=0.13u ng=2  ; end dummy, one two-finger unit of the interdigitated row
+xMRFD2 VSS VSS VSS VSS sg13_lv_nmos w=4u l=0.13u ng=2  ; end dummy at the other end
 
 * LO termination
 xRLOP LOG_P VB_LO VSS rppd w=10u l=1.65u b=0 ; 50 ohm, half the 100 ohm differential LO termination
@@ -18,10 +20,12 @@ xCVBLO VB_LO VSS cap_cmim w=36u l=36u        ; 1.9 pF holds the termination's ce
 
 * switching quad
 * gm/ID 12 at 0.88 mA (13 uA/um) at the LO crossing
-xMSW1 IFC_P LOG_P SRC_P VSS sg13_lv_nmos w=66u l=0.13u ng=44
-xMSW2 IFC_N LOG_N SRC_P VSS sg13_lv_nmos w=66u l=0.13u ng=44
-xMSW3 IFC_N LOG_P SRC_N VSS sg13_lv_nmos w=66u l=0.13u ng=44
-xMSW4 IFC_P LOG_N SRC_N VSS sg13_lv_nmos w=66u l=0.13u ng=44
+* 22 fingers of 3 um: the extraction makes one device of each finger, and fewer
+* fingers keep the whole-macro transients short; the gate resistance stays near 3 ohm
+xMSW1 IFC_P LOG_P SRC_P VSS sg13_lv_nmos w=66u l=0.13u ng=22
+xMSW2 IFC_N LOG_N SRC_P VSS sg13_lv_nmos w=66u l=0.13u ng=22
+xMSW3 IFC_N LOG_P SRC_N VSS sg13_lv_nmos w=66u l=0.13u ng=22
+xMSW4 IFC_P LOG_N SRC_N VSS sg13_lv_nmos w=66u l=0.13u ng=22
 
 * fixed load share, 6 instances a side (the CMFB share is 2 more)
 * 1.8 mA a side in 2560 um: 0.7 uA/um, gm/ID 13.5 at L 1.0, Vdsat 0.16 V.
@@ -30,36 +34,29 @@ xMSW4 IFC_P LOG_N SRC_N VSS sg13_lv_nmos w=66u l=0.13u ng=44
 * eight a side give 2.9 kOhm against the 763 Ohm sense resistor.
 * Vdsat is held at ff, 85 C, 1.14 V, where the current is highest under the
 * lowest VCM_REF, so 0.12 V of swing stays below the 0.285 V of headroom.
-xMLFP1 IFC_P VB_LOAD VDD VDD sg13_lv_pmos w=320u l=1u ng=64
-xMLFP2 IFC_P VB_LOAD VDD VDD sg13_lv_pmos w=320u l=1u ng=64
-xMLFP3 IFC_P VB_LOAD VDD VDD sg13_lv_pmos w=320u l=1u ng=64
-xMLFP4 IFC_P VB_LOAD VDD VDD sg13_lv_pmos w=320u l=1u ng=64
-xMLFP5 IFC_P VB_LOAD VDD VDD sg13_lv_pmos w=320u l=1u ng=64
-xMLFP6 IFC_P VB_LOAD VDD VDD sg13_lv_pmos w=320u l=1u ng=64
-xMLFN1 IFC_N VB_LOAD VDD VDD sg13_lv_pmos w=320u l=1u ng=64
-xMLFN2 IFC_N VB_LOAD VDD VDD sg13_lv_pmos w=320u l=1u ng=64
-xMLFN3 IFC_N VB_LOAD VDD VDD sg13_lv_pmos w=320u l=1u ng=64
-xMLFN4 IFC_N VB_LOAD VDD VDD sg13_lv_pmos w=320u l=1u ng=64
-xMLFN5 IFC_N VB_LOAD VDD VDD sg13_lv_pmos w=320u l=1u ng=64
-xMLFN6 IFC_N VB_LOAD VDD VDD sg13_lv_pmos w=320u l=1u ng=64
+* 32 fingers of 10 um an instance, the widest finger inside the model's range
+xMLFP1 IFC_P VB_LOAD VDD VDD sg13_lv_pmos w=320u l=1u ng=32
+xMLFP2 IFC_P VB_LOAD VDD VDD sg13_lv_pmos w=320u l=1u ng=32
+xMLFP3 IFC_P VB_LOAD VDD VDD sg13_lv_pmos w=320u l=1u ng=32
+xMLFP4 IFC_P VB_LOAD VDD VDD sg13_lv_pmos w=320u l=1u ng=32
+xMLFP5 IFC_P VB_LOAD VDD VDD sg13_lv_pmos w=320u l=1u ng=32
+xMLFP6 IFC_P VB_LOAD VDD VDD sg13_lv_pmos w=320u l=1u ng=32
+xMLFN1 IFC_N VB_LOAD VDD VDD sg13_lv_pmos w=320u l=1u ng=32
+xMLFN2 IFC_N VB_LOAD VDD VDD sg13_lv_pmos w=320u l=1u ng=32
+xMLFN3 IFC_N VB_LOAD VDD VDD sg13_lv_pmos w=320u l=1u ng=32
+xMLFN4 IFC_N VB_LOAD VDD VDD sg13_lv_pmos w=320u l=1u ng=32
+xMLFN5 IFC_N VB_LOAD VDD VDD sg13_lv_pmos w=320u l=1u ng=32
+xMLFN6 IFC_N VB_LOAD VDD VDD sg13_lv_pmos w=320u l=1u ng=32
 
 * CMFB load share, 2 instances a side, a quarter of the load current
-xMLCP1 IFC_P VCMFB VDD VDD sg13_lv_pmos w=320u l=1u ng=64
-xMLCP2 IFC_P VCMFB VDD VDD sg13_lv_pmos w=320u l=1u ng=64
-xMLCN1 IFC_N VCMFB VDD VDD sg13_lv_pmos w=320u l=1u ng=64
-xMLCN2 IFC_N VCMFB VDD VDD sg13_lv_pmos w=320u l=1u ng=64
+xMLCP1 IFC_P VCMFB VDD VDD sg13_lv_pmos w=320u l=1u ng=32
+xMLCP2 IFC_P VCMFB VDD VDD sg13_lv_pmos w=320u l=1u ng=32
+xMLCN1 IFC_N VCMFB VDD VDD sg13_lv_pmos w=320u l=1u ng=32
+xMLCN2 IFC_N VCMFB VDD VDD sg13_lv_pmos w=320u l=1u ng=32
 
 * IF filter
-xCIF IFC_P IFC_N cap_cmim w=22u l=22u ; 0.73 pF across the sides: with 604 ohm a side the IF pole is near 180 MHz, far above 20 MHz and far below the 2.42 GHz LO
+* Two halves in antiparallel, so that each side sees one top and one bottom plate
+xCIFA IFC_P IFC_N cap_cmim w=15.55u l=15.55u ; 0.73 pF in all across the sides: with 604 ohm a side the IF pole is near 180 MHz, far above 20 MHz and far below the 2.42 GHz LO
+xCIFB IFC_N IFC_P cap_cmim w=15.55u l=15.55u
 
-* wire loads
-CW_RFG_P RFG_P VSS 20f
-CW_RFG_N RFG_N VSS 20f
-CW_LOG_P LOG_P VSS 30f
-CW_LOG_N LOG_N VSS 30f
-CW_SRC_P SRC_P VSS 20f
-CW_SRC_N SRC_N VSS 20f
-CW_IFC_P IFC_P VSS 50f
-CW_IFC_N IFC_N VSS 50f
-CW_VCMFB VCMFB VSS 20f
 .ends niara_gilbert

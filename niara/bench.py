@@ -5,14 +5,11 @@ import sys
 
 import numpy as np
 
-from . import macro, measure, spice, trim
+from . import macro, measure, netlist, spice, trim
 
 TRANSIENT = ".options method=gear reltol=1e-4 maxord=2"
 STEP = "tran 2p {stop} 0 8p"
 PROBES = ["v(if_p)", "v(if_n)", "v(xmixer.rfg_p)", "v(xmixer.rfg_n)", "v(xmixer.log_p)", "v(xmixer.log_n)", "i(VDD)"]
-GILBERT = "@n.xmixer.xcore.xgilbert"
-CMFB_SHARE = [f"{GILBERT}.{name}.nsg13_lv_pmos[ids]" for name in ("xmlcp1", "xmlcp2", "xmlcn1", "xmlcn2")]
-RF_PAIR = [f"{GILBERT}.{name}.nsg13_lv_nmos[ids]" for name in ("xmrfp", "xmrfn")]
 STARTUP_RAMP_S = 10e-6
 STARTUP_STOP_S = 30e-6
 STATIC_LOAD = ["CW_RFG_P rfg_p 0 40f", "CW_RFG_N rfg_n 0 40f", "CW_LOG_P log_p 0 40f", "CW_LOG_N log_n 0 40f",
@@ -31,9 +28,9 @@ def progress(text):
     print(f"# {text}", flush=True)
 
 
-def mixing(code, rf_dbm, tag):
-    """Whole-macro transient at the corner: gain dB, supply mA, LO-to-IF dBc, IF common mode V and load currents."""
-    saved = PROBES + CMFB_SHARE + RF_PAIR
+def mixing(code, rf_dbm, tag, extra=()):
+    """Whole-macro transient at the corner: the figures over the DFT window, and the mean of each extra vector."""
+    saved = PROBES + list(extra)
     body = "\n".join([
         macro.macro(code, rf_dbm=rf_dbm, lo_dbm=0), TRANSIENT,
         ".save " + " ".join(saved),
@@ -43,15 +40,19 @@ def mixing(code, rf_dbm, tag):
     if_p, if_n, rfg_p, rfg_n, log_p, log_n, supply = columns[:len(PROBES)]
     start, stop = macro.STOP_S - macro.WINDOW_S, macro.STOP_S
     output = if_p - if_n
+    common = (if_p + if_n) / 2
     rf = measure.tone(time, rfg_p - rfg_n, macro.RF_HZ, start, stop, points=65536)
     lo = measure.tone(time, log_p - log_n, macro.LO_HZ, start, stop, points=65536)
-    gain = measure.db20(abs(measure.tone(time, output, macro.IF_HZ, start, stop, points=65536)) / abs(rf))
-    leak = measure.db20(abs(measure.tone(time, output, macro.LO_HZ, start, stop, points=65536)) / abs(lo))
-    supply_ma = -measure.mean_over(time, supply, start, stop) * 1e3
-    common = measure.mean_over(time, (if_p + if_n) / 2, start, stop)
-    share_ma = measure.mean_over(time, sum(columns[len(PROBES):len(PROBES) + len(CMFB_SHARE)]), start, stop) * 1e3
-    rf_ma = measure.mean_over(time, sum(columns[len(PROBES) + len(CMFB_SHARE):]), start, stop) * 1e3
-    return gain, supply_ma, leak, common, share_ma, rf_ma
+    figures = {
+        "gain_db": measure.db20(abs(measure.tone(time, output, macro.IF_HZ, start, stop, points=65536)) / abs(rf)),
+        "idd_ma": -measure.mean_over(time, supply, start, stop) * 1e3,
+        "lo_if_dbc": measure.db20(abs(measure.tone(time, output, macro.LO_HZ, start, stop, points=65536)) / abs(lo)),
+        "if_cm_v": measure.mean_over(time, common, start, stop),
+        "if_cm_change_mv": measure.drift(time, common, start, stop, macro.IF_HZ) * 1e3,
+        "if_offset_mv": measure.dc_offset(time, output, start, stop, macro.IF_HZ) * 1e3,
+    }
+    means = [measure.mean_over(time, column, start, stop) for column in columns[len(PROBES):]]
+    return figures, means
 
 
 def trim_bench():
@@ -69,12 +70,32 @@ def trim_bench():
 def mixer_bench():
     code, _ = macro.trimmed(log=progress)
     progress(f"whole-macro transient with code {code}")
-    gain, supply_ma, leak, common, share_ma, rf_ma = mixing(code, -30, "mixer")
+    figures, _ = mixing(code, -30, "mixer")
+    progress(f"IF common mode {figures['if_cm_v']:.4f} V, changing {figures['if_cm_change_mv']:+.3f} mV across the DFT window")
     say("code", code)
-    say("gain_db", gain)
-    say("idd_ma", supply_ma)
-    say("lo_if_dbc", leak)
-    say("if_cm_v", common)
+    for name in ("gain_db", "idd_ma", "lo_if_dbc", "if_cm_v"):
+        say(name, figures[name])
+    say("if_cm_drift_mv", abs(figures["if_cm_change_mv"]))
+    say("if_offset_mv", figures["if_offset_mv"])
+
+
+# Device probes of the schematic core, for the load_currents bench only: an extracted core renumbers its devices
+GILBERT = "@n.xmixer.xcore.xgilbert"
+CMFB_SHARE = [f"{GILBERT}.{name}.nsg13_lv_pmos[ids]" for name in ("xmlcp1", "xmlcp2", "xmlcn1", "xmlcn2")]
+RF_PAIR = [f"{GILBERT}.{name}.nsg13_lv_nmos[ids]" for name in ("xmrfp", "xmrfn")]
+
+
+def load_currents_bench():
+    cells = netlist.read_cells(spice.environment("SIGNOFF_NETLIST"))
+    if "niara_gilbert" not in cells.subckts:
+        raise spice.SimulationError("load_currents reads device probes of the schematic core: run it with --schematic")
+    code, _ = macro.trimmed(log=progress)
+    progress(f"whole-macro transient with code {code}; reads device probes of the schematic: "
+             "the CMFB shares of the PMOS loads and the RF pair in niara_gilbert")
+    _, means = mixing(code, -30, "load_currents", extra=CMFB_SHARE + RF_PAIR)
+    share_ma = sum(means[:len(CMFB_SHARE)]) * 1e3
+    rf_ma = sum(means[len(CMFB_SHARE):]) * 1e3
+    say("code", code)
     say("cmfb_share_ma", share_ma)
     say("rf_pair_ma", rf_ma)
     say("cmfb_share_pct", share_ma / rf_ma * 100)
@@ -85,7 +106,7 @@ def compression_bench():
 
     def gain_at(power):
         progress(f"transient at {power:.2f} dBm")
-        gain = mixing(code, power, f"p{power:+.2f}".replace(".", "_"))[0]
+        gain = mixing(code, power, f"p{power:+.2f}".replace(".", "_"))[0]["gain_db"]
         progress(f"gain {gain:.3f} dB at {power:.2f} dBm")
         return gain
 
@@ -96,15 +117,14 @@ def compression_bench():
 
 
 def static_fixture(code, lo_offset, probe=True):
-    """niara_core's two blocks driven at RFG and LOG from bench sources through 50 ohm, centred on the bias block's levels."""
+    """niara_core driven at RFG and LOG from bench sources through 50 ohm, centred on the bias block's levels."""
     loop = (["Vprobe vcmfb_g vcmfb dc 0 ac 1", "Iprobe 0 vcmfb_g dc 0 ac 0"] if probe else ["Vprobe vcmfb_g vcmfb dc 0"])
     return "\n".join([
         "VDD vdd 0 {vdd}", macro.trim_pins(code), f"VTEST itest 0 {macro.ITEST_V}",
         "xref vdd 0 trim0 trim1 trim2 trim3 iref niara_ref",
         "xbias vdd 0 iref vg_rf vb_lo vb_load vcm_ref vb_ota vb_buf itest niara_bias",
-        "xgil vdd 0 rfg_p rfg_n log_p log_n vg_rf vb_lo vb_load vcmfb_g ifc_p ifc_n niara_gilbert",
+        "xcore vdd 0 rfg_p rfg_n log_p log_n vg_rf vb_lo vb_load vcm_ref vb_ota ifc_p ifc_n vcmfb vcmfb_g niara_core",
         *loop,
-        "xcmfb vdd 0 ifc_p ifc_n vcm_ref vb_ota vcmfb niara_cmfb",
         "xifbuf vdd 0 ifc_p ifc_n vb_buf if_p if_n niara_ifbuf",
         f"CIFP if_p 0 {macro.IF_LOAD}", f"CIFN if_n 0 {macro.IF_LOAD}", *STATIC_LOAD,
         "* static RF and LO sources through 50 ohm. Linear followers of the bias levels with the LO",
@@ -181,8 +201,9 @@ def startup_bench():
     say("settle_us", worst)
 
 
-# Generators that reach the IF through the switches as the signal does (the rest add at the IF directly)
-TRANSLATED = ("n.xgil.xrrf", "n.xgil.xmrf", "n.xgil.xmsw", "n.xgil.xrlo", "rlop", "rlon")
+# Nets of niara_core whose devices reach the IF through the switches as the signal does; every
+# other generator but the source adds at the IF directly
+SWITCHED_NETS = ("rfg_p", "rfg_n", "log_p", "log_n", "xgilbert_src_p", "xgilbert_src_n")
 SOURCE = ("rrfp", "rrfn")
 
 
@@ -194,21 +215,26 @@ def noise_bench():
                       "noise v(if_p,if_n) VRFIN lin 1 20meg 20meg 1", "setplot noise1", "print all", ".endc"])
     log = spice.run("noise", f"static-LO noise, code {code}", body)
     totals = measure.noise_totals(log)
-    translated = [name for name in totals if name.startswith(TRANSLATED)]
-    # A renamed device would silently move its noise to the direct share: every group must be found
-    unmatched = [prefix for prefix in TRANSLATED if not any(name.startswith(prefix) for name in totals)]
-    if unmatched:
-        raise measure.MeasureError(f"noise: no generator named {', '.join(unmatched)} in the noise log")
+
+    # Group the generators by the nets of their devices in the netlist simulated
+    simulated = netlist.read(spice.folder() / "noise.sp",
+                             [spice.environment("SIGNOFF_NETLIST"), *(spice.ROOT / level for level in spice.LEVELS)])
+    nets = [simulated.net(("xcore",), name) for name in SWITCHED_NETS]
+    source, translated, direct = netlist.noise_groups(simulated, totals, SOURCE, nets)
+    progress(f"{len(source)} source, {len(translated)} translated and {len(direct)} direct generators; "
+             f"translated: {', '.join(sorted(translated))}")
     for name, density in sorted(totals.items(), key=lambda item: -item[1])[:8]:
-        progress(f"{name}: {density * 1e9:.3f} nV/rtHz at the IF")
+        group = "translated" if name in translated else "source" if name in source else "direct"
+        progress(f"{name}: {density * 1e9:.3f} nV/rtHz at the IF, {group}")
     progress("estimate: LO held static at its peak, switching noise not modelled")
     say("code", code)
-    say("source_nv", math.sqrt(sum(totals[name] ** 2 for name in SOURCE)) * 1e9)
-    say("nf_ssb_db", measure.noise_figure_ssb(totals, SOURCE, translated))
+    say("source_nv", math.sqrt(sum(totals[name] ** 2 for name in source)) * 1e9)
+    say("nf_ssb_db", measure.noise_figure_ssb(totals, source, translated))
 
 
 BENCHES = {"trim": trim_bench, "mixer": mixer_bench, "compression": compression_bench,
-           "cmfb_loop": cmfb_loop_bench, "startup": startup_bench, "noise": noise_bench}
+           "cmfb_loop": cmfb_loop_bench, "startup": startup_bench, "noise": noise_bench,
+           "load_currents": load_currents_bench}
 
 
 def main(argv):
@@ -216,7 +242,7 @@ def main(argv):
         raise SystemExit(f"usage: python3 -m niara.bench {{{','.join(BENCHES)}}}")
     try:
         BENCHES[argv[0]]()
-    except (spice.SimulationError, measure.MeasureError, trim.TrimError) as error:
+    except (spice.SimulationError, measure.MeasureError, netlist.NetlistError, trim.TrimError) as error:
         raise SystemExit(f"{argv[0]}: {error}") from None
 
 

@@ -57,6 +57,36 @@ def mean_over(time, values, start, stop, points=8192):
     return float(np.mean(np.interp(grid, time, values)))
 
 
+def _whole_periods(name, start, stop, frequency):
+    if not frequency > 0 or not stop > start:
+        raise MeasureError(f"{name}: empty window or frequency not positive")
+    periods = frequency * (stop - start)
+    if round(periods) < 1 or abs(periods - round(periods)) > 1e-6 * max(1.0, periods):
+        raise MeasureError(f"{name}: the window holds {periods:.6g} periods of {frequency:g} Hz, not a whole number")
+    return round(periods)
+
+
+def drift(time, values, start, stop, frequency):
+    """Change of a series across [start, stop], a window of exactly two periods of `frequency`.
+
+    2 x (mean over the second half - mean over the first half). Each half is one whole period,
+    so the tone and its harmonics average out, and a linear drift gives exactly its change.
+    """
+    time, values = _series(time, values, "drift")
+    periods = _whole_periods("drift", start, stop, frequency)
+    if periods != 2:
+        raise MeasureError(f"drift: the window holds {periods} periods of {frequency:g} Hz, not 2")
+    middle = (start + stop) / 2
+    return 2 * (mean_over(time, values, middle, stop) - mean_over(time, values, start, middle))
+
+
+def dc_offset(time, values, start, stop, frequency):
+    """Mean of a series over [start, stop], a window of a whole number of periods of `frequency`."""
+    time, values = _series(time, values, "dc_offset")
+    _whole_periods("dc_offset", start, stop, frequency)
+    return mean_over(time, values, start, stop)
+
+
 def settle_time(time, values, after, final, share=0.01):
     """Time after `after` at which the series last leaves final*(1 +- share); 0 if it never does."""
     time, values = _series(time, values, "settle_time")

@@ -8,7 +8,7 @@ from pathlib import Path
 import numpy as np
 
 ROOT = Path(__file__).resolve().parent.parent
-LEVELS = ["circuit/niara_core.spice", "circuit/niara_mixer.spice"]
+LEVELS = ["circuit/niara_mixer.spice"]
 ERRORS = re.compile(r"(?im)^\s*(error\b|fatal\b)|simulation\(s\) aborted|timestep too small|"
                     r"unable to open|no such vector|too (few|many) parameters for subcircuit|could not find")
 

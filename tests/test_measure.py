@@ -1,4 +1,4 @@
-"""Bench measurements: tone, settling, Tian's probe, phase margin, compression search."""
+"""Bench measurements: tone, drift and offset, settling, Tian's probe, phase margin, compression search."""
 
 import cmath
 import math
@@ -6,8 +6,8 @@ import math
 import numpy as np
 import pytest
 
-from niara.measure import (MeasureError, compression_secant, mean_over, noise_figure_ssb, noise_totals, phase_margin,
-                           settle_time, tian_loop_gain, tone)
+from niara.measure import (MeasureError, compression_secant, dc_offset, drift, mean_over, noise_figure_ssb, noise_totals,
+                           phase_margin, settle_time, tian_loop_gain, tone)
 
 
 def uneven_time(stop, count=20000, seed=3):
@@ -67,6 +67,55 @@ def test_mean_over_window():
     assert mean_over(time, np.where(time < 5, 1.0, 3.0), 5, 10) == pytest.approx(3.0, rel=1e-3)
     with pytest.raises(MeasureError):
         mean_over(time, time, 5, 11)
+
+
+def if_tones(time):
+    return 0.2 * np.cos(2 * math.pi * 20e6 * time + 0.3) + 0.05 * np.cos(2 * math.pi * 40e6 * time - 1.0)
+
+
+@pytest.mark.parametrize("change", [0.011, -0.011, 0.004])
+def test_drift_gives_the_ramp_change_across_the_window(change):
+    time = uneven_time(400e-9)
+    wave = 0.75 + change * time / 100e-9 + if_tones(time)
+    assert drift(time, wave, 300e-9, 400e-9, 20e6) == pytest.approx(change, abs=2e-6)
+
+
+def test_drift_of_tones_alone_is_zero():
+    time = uneven_time(400e-9)
+    assert drift(time, 0.75 + if_tones(time), 300e-9, 400e-9, 20e6) == pytest.approx(0, abs=2e-6)
+
+
+@pytest.mark.parametrize("level", [0.0123, -0.0123])
+def test_dc_offset_keeps_its_sign(level):
+    time = uneven_time(400e-9)
+    wave = level + if_tones(time) + 0.01 * np.cos(2 * math.pi * 2.42e9 * time)
+    assert dc_offset(time, wave, 300e-9, 400e-9, 20e6) == pytest.approx(level, abs=2e-5)
+
+
+@pytest.mark.parametrize("measure", [drift, dc_offset])
+@pytest.mark.parametrize("garble", ["short", "nan", "outside", "part_period"])
+def test_drift_and_offset_refuse_garbled_input(measure, garble):
+    time = uneven_time(400e-9, count=2000)
+    wave = 0.75 + if_tones(time)
+    start, stop = 300e-9, 400e-9
+    if garble == "short":
+        time, wave = time[:3], wave[:3]
+    elif garble == "nan":
+        wave[1900] = math.nan
+    elif garble == "outside":
+        start, stop = 350e-9, 450e-9
+    else:
+        start = 325e-9
+    with pytest.raises(MeasureError):
+        measure(time, wave, start, stop, 20e6)
+
+
+def test_drift_refuses_a_window_of_other_than_two_periods():
+    time = uneven_time(400e-9)
+    wave = 0.75 + if_tones(time)
+    for start in (200e-9, 350e-9):
+        with pytest.raises(MeasureError):
+            drift(time, wave, start, 400e-9, 20e6)
 
 
 def test_settle_time_known_answer():

@@ -1,0 +1,157 @@
+"""Netlist reading and noise generator groups."""
+
+import shutil
+from pathlib import Path
+
+import pytest
+
+from niara import bench, macro
+from niara.netlist import NetlistError, Netlist, noise_groups, read, read_cells
+
+CASES = Path(__file__).parent / "cases"
+ROOT = Path(__file__).parent.parent
+SWITCHED = ["rfg_p", "rfg_n", "log_p", "log_n", "xcore_xgilbert_src_p", "xcore_xgilbert_src_n"]
+
+HIERARCHY = {
+    "source": ["rrfp", "rrfn"],
+    "translated": ["rlop", "rlon"] + [f"n.xcore.xgilbert.{name}.nr1" for name in ("xrrfp", "xrrfn", "xrlop", "xrlon")]
+    + [f"n.xcore.xgilbert.{name}.nsg13_lv_nmos" for name in ("xmrfp", "xmrfn", "xmsw1", "xmsw2", "xmsw3", "xmsw4")],
+    "direct": ["rload", "n.xcore.xgilbert.xmlfp.nsg13_lv_pmos", "n.xcore.xgilbert.xmlcp.nsg13_lv_pmos",
+               "n.xcore.xgilbert.xmlcn.nsg13_lv_pmos", "r.xcore.xgilbert.xcif.r1", "n.xcore.xcmfb.xrsp.nr1",
+               "n.xcore.xcmfb.xrsn.nr1", "n.xcore.xcmfb.xmtail.nsg13_lv_nmos", "n.xcore.xcmfb.xminp.nsg13_lv_nmos",
+               "n.xcore.xcmfb.xminn.nsg13_lv_nmos", "n.xcore.xcmfb.xmpd.nsg13_lv_pmos", "n.xcore.xcmfb.xmpo.nsg13_lv_pmos"],
+}
+
+FLAT = {
+    "source": ["rrfp", "rrfn"],
+    "translated": ["rlop", "rlon", "r.xcore.r0"] + [f"n.xcore.x{number}.nr1" for number in (0, 1, 4, 5)]
+    + [f"n.xcore.x{number}.nsg13_lv_nmos" for number in (2, 3, 6, 7, 8, 9)],
+    "direct": ["rload", "r.xcore.r1", "r.xcore.x13.r1"] + [f"n.xcore.x{number}.nr1" for number in (14, 15)]
+    + [f"n.xcore.x{number}.nsg13_lv_{kind}" for number, kind in
+       ((10, "pmos"), (11, "pmos"), (12, "pmos"), (16, "nmos"), (17, "nmos"), (18, "nmos"), (19, "pmos"), (20, "pmos"))],
+}
+
+
+def deck_with(tmp_path, cells):
+    """The test deck in a run folder, with `cells` as the netlist that it includes."""
+    shutil.copy(CASES / "noise.sp", tmp_path / "noise.sp")
+    shutil.copy(CASES / cells, tmp_path / "cells.spice")
+    return tmp_path / "noise.sp", [tmp_path / "cells.spice"]
+
+
+def everything(groups):
+    return groups["source"] + groups["translated"] + groups["direct"]
+
+
+@pytest.mark.parametrize("cells, groups", [("core_hierarchy.spice", HIERARCHY), ("core_flat.spice", FLAT)])
+def test_known_groups(tmp_path, cells, groups):
+    netlist = read(*deck_with(tmp_path, cells))
+    nets = [netlist.net(("xcore",), name) for name in bench.SWITCHED_NETS]
+    assert nets == SWITCHED
+    source, translated, direct = noise_groups(netlist, everything(groups), bench.SOURCE, nets)
+    print(f"{cells}: {len(source)} source, {len(translated)} translated, {len(direct)} direct")
+    assert sorted(source) == sorted(groups["source"])
+    assert sorted(translated) == sorted(groups["translated"])
+    assert sorted(direct) == sorted(groups["direct"])
+
+
+def test_both_netlists_give_the_switch_the_same_nets(tmp_path):
+    (tmp_path / "hierarchy").mkdir()
+    (tmp_path / "flat").mkdir()
+    hierarchy = read(*deck_with(tmp_path / "hierarchy", "core_hierarchy.spice"))
+    flat = read(*deck_with(tmp_path / "flat", "core_flat.spice"))
+    switch = hierarchy.device("n.xcore.xgilbert.xmsw2.nsg13_lv_nmos")
+    assert switch.path == ("xcore", "xgilbert", "xmsw2") and switch.cell == "sg13_lv_nmos"
+    assert switch.nets == ("ifc_n", "log_n", "xcore_xgilbert_src_p", "0")
+    assert flat.device("n.xcore.x7.nsg13_lv_nmos").nets == switch.nets
+    assert hierarchy.device("rlon").nets == ("lo_sn", "log_n")
+    assert hierarchy.net(("xcore", "xgilbert"), "vcmfb") == "vcmfb"
+    assert hierarchy.net(("xcore", "xcmfb"), "sense") == flat.net(("xcore",), "xcmfb_sense") == "xcore_xcmfb_sense"
+
+
+@pytest.mark.parametrize("generator", [
+    "n.xcore.xgilbert.xmrfq.nsg13_lv_nmos",
+    "n.xcore.xgilbert.xmrfp",
+    "n.xcore.xgilbert",
+    "r.xcore.xgilbert.cw_src_p.r1",
+    "r.xcore.xgilbert.cw_src_p",
+    "nx.xcore.xgilbert.xmrfp.nsg13_lv_nmos",
+    "rmissing",
+    "n.xcmfb.xrsp.nr1",
+])
+def test_refuses_a_generator_without_a_device(tmp_path, generator):
+    netlist = read(*deck_with(tmp_path, "core_hierarchy.spice"))
+    with pytest.raises(NetlistError):
+        noise_groups(netlist, HIERARCHY["source"] + HIERARCHY["translated"] + [generator], bench.SOURCE, SWITCHED)
+
+
+def test_refuses_a_missing_source_or_translated_group(tmp_path):
+    netlist = read(*deck_with(tmp_path, "core_hierarchy.spice"))
+    with pytest.raises(NetlistError):
+        noise_groups(netlist, ["rrfp"] + HIERARCHY["translated"], bench.SOURCE, SWITCHED)
+    with pytest.raises(NetlistError):
+        noise_groups(netlist, HIERARCHY["source"] + HIERARCHY["direct"], bench.SOURCE, SWITCHED)
+    with pytest.raises(NetlistError):
+        noise_groups(netlist, [], bench.SOURCE, SWITCHED)
+
+
+def test_refuses_a_switched_net_that_no_device_touches(tmp_path):
+    netlist = read(*deck_with(tmp_path, "core_hierarchy.spice"))
+    with pytest.raises(NetlistError):
+        noise_groups(netlist, everything(HIERARCHY), bench.SOURCE, SWITCHED + ["xcore_xgilbert_tail_p"])
+
+
+@pytest.mark.parametrize("garble", [
+    lambda text: text.replace(".ends niara_core", ""),
+    lambda text: "+ w=1u\n" + text,
+    lambda text: text + "\n.subckt niara_cmfb A B\n.ends\n",
+    lambda text: text.replace("xMRFN SRC_N", "xMRFP SRC_N"),
+    lambda text: text.replace(".subckt niara_cmfb", ".subckt niara_cmfb_inner A\n.subckt niara_cmfb"),
+])
+def test_refuses_a_garbled_netlist(tmp_path, garble):
+    deck, files = deck_with(tmp_path, "core_hierarchy.spice")
+    files[0].write_text(garble(files[0].read_text()))
+    with pytest.raises(NetlistError):
+        noise_groups(read(deck, files), everything(HIERARCHY), bench.SOURCE, SWITCHED)
+
+
+def test_refuses_a_port_count_that_does_not_match(tmp_path):
+    deck, files = deck_with(tmp_path, "core_hierarchy.spice")
+    deck.write_text(deck.read_text().replace("vcmfb vcmfb niara_core", "vcmfb niara_core"))
+    with pytest.raises(NetlistError):
+        read(deck, files).device("n.xcore.xgilbert.xmrfp.nsg13_lv_nmos")
+
+
+def test_refuses_missing_files_and_a_file_the_deck_does_not_include(tmp_path):
+    deck, files = deck_with(tmp_path, "core_hierarchy.spice")
+    with pytest.raises(NetlistError):
+        read(tmp_path / "absent.sp", files)
+    with pytest.raises(NetlistError):
+        read(deck, [tmp_path / "absent.spice"])
+    with pytest.raises(NetlistError):
+        read(deck, files + [CASES / "core_flat.spice"])
+    with pytest.raises(NetlistError):
+        read_cells(tmp_path / "absent.spice")
+
+
+def test_static_fixture_on_the_schematic_core(tmp_path):
+    # Read the noise bench's own fixture against the circuit as it stands
+    levels = ["niara_ref", "niara_bias", "niara_gilbert", "niara_cmfb", "niara_core", "niara_ifbuf", "niara_mixer"]
+    includes = "\n".join(f'.include "{ROOT / "circuit" / level}.spice"' for level in levels)
+    deck = tmp_path / "noise.sp"
+    deck.write_text(f"static-LO noise\n{includes}\n{bench.static_fixture(7, macro.side_amplitude(0), probe=False)}\n.end\n")
+    netlist = read(deck, [ROOT / "circuit" / f"{level}.spice" for level in levels])
+    nets = {netlist.net(("xcore",), name) for name in bench.SWITCHED_NETS}
+    touching = sorted(".".join(device.path) for device in netlist.devices()
+                      if nets & set(device.nets) and device.cell != "c")
+    print(f"devices on the switched nets: {', '.join(touching)}")
+    expected = ["rlon", "rlop", "rrfn", "rrfp"]
+    expected += [f"xcore.xgilbert.{name}" for name in
+                 ("xmrfn", "xmrfp", "xmsw1", "xmsw2", "xmsw3", "xmsw4", "xrlon", "xrlop", "xrrfn", "xrrfp")]
+    assert touching == expected
+
+
+def test_netlist_skips_titles_comments_and_control_blocks():
+    netlist = Netlist().add("xtitle a b cell\n* comment\nR1 a b 1k $ inline\n.control\nR2 c d 1\n.endc\n", title=True)
+    assert list(netlist.top) == ["r1"]
+    assert netlist.device("r1").nets == ("a", "b")
