@@ -1,0 +1,542 @@
+#!/usr/bin/env python3
+"""niara_core layout"""
+
+import math
+import os
+import re
+import sys
+import tempfile
+from pathlib import Path
+
+import gdstk
+
+ROOT = Path(__file__).resolve().parents[1]
+KLAYOUT = Path(os.environ.get("PDK_ROOT", "/nonexistent")) / "ihp-sg13g2/libs.tech/klayout/python"
+sys.path[:0] = [str(KLAYOUT), str(KLAYOUT / "pycell4klayout-api/source/python")]
+import pya  # noqa: E402
+import sg13g2_pycell_lib  # noqa: E402,F401
+
+ACTIV, POLY, CONT, PSD, NWELL = (1, 0), (5, 0), (6, 0), (14, 0), (31, 0)
+M1, M2, M3, M4, M5, TM1 = (8, 0), (10, 0), (30, 0), (50, 0), (67, 0), (126, 0)
+LAYER_NAME = {M1: "Metal1", M2: "Metal2", M3: "Metal3", M4: "Metal4", M5: "Metal5", TM1: "TopMetal1"}
+RAIL = 0.4
+PITCH = 0.7
+STUB = 0.16
+
+
+def snap(value):
+    return round(round(value / 0.005) * 0.005, 3)
+
+
+def sizes(*names):
+    """Instance name -> (model, parameters) of the subcircuit lines in the circuit files."""
+    found = {}
+    for name in names:
+        for line in (ROOT / "circuit" / name).read_text().splitlines():
+            line = line.split(";")[0].strip()
+            if not line.lower().startswith("x"):
+                continue
+            tokens = line.split()
+            words = [token for token in tokens if "=" not in token]
+            found[tokens[0].upper()] = (words[-1], dict(token.split("=") for token in tokens if "=" in token))
+    return found
+
+
+def microns(text):
+    return float(text.rstrip("u"))
+
+
+class Kit:
+    """The kit's PCells, each drawn once by KLayout and read into the library."""
+
+    def __init__(self, library):
+        self.library = library
+        self.cells = {}
+        self.layout = pya.Layout()
+        self.layout.dbu = 0.001
+
+    def __call__(self, pcell, **params):
+        key = (pcell, tuple(sorted(params.items())))
+        if key not in self.cells:
+            label = "_".join(f"{name}{value}" for name, value in sorted(params.items()))
+            name = re.sub(r"[^A-Za-z0-9_]", "p", f"{pcell}_{label}")
+            made = self.layout.create_cell(pcell, "SG13_dev", {k: v for k, v in params.items()})
+            if made is None:
+                raise SystemExit(f"layout: the kit has no PCell {pcell}")
+            static = self.layout.cell(self.layout.convert_cell_to_static(made.cell_index()))
+            static.flatten(True)
+            static.name = name
+            options = pya.SaveLayoutOptions()
+            options.format = "GDS2"
+            options.select_cell(static.cell_index())
+            with tempfile.TemporaryDirectory() as folder:
+                path = os.path.join(folder, "cell.gds")
+                self.layout.write(path, options)
+                read = {cell.name: cell for cell in gdstk.read_gds(path).cells}
+            # Drop the PCell's texts: the LVS deck reads 'sub!' and 'well' as tie resistors
+            cell = read[name]
+            cell.remove(*cell.labels)
+            self.library.add(cell)
+            self.cells[key] = cell
+        return self.cells[key]
+
+
+class Core:
+    def __init__(self):
+        self.library = gdstk.Library("niara_core", unit=1e-6, precision=1e-9)
+        self.top = self.library.new_cell("niara_core")
+        self.kit = Kit(self.library)
+
+    def box(self, layer, x0, y0, x1, y1):
+        self.top.add(gdstk.rectangle((snap(min(x0, x1)), snap(min(y0, y1))), (snap(max(x0, x1)), snap(max(y0, y1))),
+                                     layer=layer[0], datatype=layer[1]))
+
+    def wire(self, layer, x0, y0, x1, y1, width=0.4):
+        """A straight wire between two points on one axis."""
+        half = width / 2
+        if x0 == x1:
+            self.box(layer, x0 - half, min(y0, y1) - half, x0 + half, max(y0, y1) + half)
+        elif y0 == y1:
+            self.box(layer, min(x0, x1) - half, y0 - half, max(x0, x1) + half, y0 + half)
+        else:
+            raise ValueError(f"wire from ({x0}, {y0}) to ({x1}, {y1}) is not straight")
+
+    def via(self, lower, upper, x, y, columns=1, rows=1):
+        cell = self.kit("via_stack", b_layer=LAYER_NAME[lower], t_layer=LAYER_NAME[upper],
+                        vn_columns=columns, vn_rows=rows)
+        self.top.add(gdstk.Reference(cell, (snap(x), snap(y))))
+
+    def place(self, cell, x, y, flip=False):
+        self.top.add(gdstk.Reference(cell, (snap(x), snap(y)), x_reflection=flip))
+
+    def pad(self, layer, x, y, side=0.4):
+        """A square landing that meets the minimum area where a lone via stops."""
+        self.box(layer, x - side / 2, y - side / 2, x + side / 2, y + side / 2)
+
+    def label(self, layer, name, x, y):
+        self.top.add(gdstk.Label(name, (snap(x), snap(y)), layer=layer[0], texttype=25))
+
+    def tap(self, kind, x0, y0, x1, y1):
+        """A tie strip; a horizontal one is strapped by vias to a Metal2 cover, a vertical one joins by Metal1."""
+        width, length = snap(x1 - x0), snap(y1 - y0)
+        self.place(self.kit(kind, w=f"{width}u", l=f"{length}u"), x0, y0)
+        if width > length:
+            y = (y0 + y1) / 2
+            for index in range(int((width - 0.8) // 2.0) + 1):
+                self.via(M1, M2, x0 + 0.4 + 2.0 * index, y)
+            self.box(M2, x0 + 0.1, y - 0.3, x1 - 0.1, y + 0.3)
+
+    def resistor(self, params, x, y):
+        """An rppd standing upright on its lower contact at (x, y), strapped to Metal2 at both ends; the upper y."""
+        cell = self.kit("rppd", w=params["w"], l=params["l"], b=params.get("b", "0"))
+        self.place(cell, x - microns(params["w"]) / 2, y + 0.28)
+        top = y + 0.56 + microns(params["l"])
+        columns = max(1, min(3, int(microns(params["w"]) // 1.5)))
+        for end in (y, top):
+            self.via(M1, M2, x, end, columns, 1)
+            half = 0.2 + 0.205 * (columns - 1)
+            self.box(M2, x - half, end - 0.2, x + half, end + 0.2)
+        return top
+
+
+class Row:
+    """MOS units in a line, with their gates on one side and the source and drain rails on the other.
+
+    Each unit's fingers keep the PCell's own diffusion and Metal1 strips. A poly bar with contacts
+    joins the gates, and Metal1 stubs carry every strip and the gate to a Metal2 rail of its net.
+    """
+
+    def __init__(self, core, base, height, flip=False, rails=(), gates=None, gate_levels=()):
+        self.core = core
+        self.base = base
+        self.height = height
+        self.flip = flip
+        self.rail_levels = [list(level) for level in rails]
+        self.gate_levels = [list(level) for level in gate_levels]
+        self.gate_y = dict(gates or {})
+        self.spans = {}
+
+    def outward(self, gate):
+        return (-1 if gate else 1) if self.flip else (1 if gate else -1)
+
+    def edge(self, gate):
+        top = self.base + self.height
+        return (self.base if gate else top) if self.flip else (top if gate else self.base)
+
+    def rail(self, net):
+        for level, nets in enumerate(self.rail_levels):
+            if net in nets:
+                return self.edge(False) + self.outward(False) * (0.6 + PITCH * level)
+        raise KeyError(f"no rail for {net}")
+
+    def gate(self, net):
+        if net in self.gate_y:
+            return self.gate_y[net]
+        for level, nets in enumerate(self.gate_levels):
+            if net in nets:
+                return self.edge(True) + self.outward(True) * (1.1 + PITCH * level)
+        raise KeyError(f"no gate rail for {net}")
+
+    def reach(self, net, x, rails):
+        low, high = self.spans.get((net, rails), (x, x))
+        self.spans[(net, rails)] = (min(low, x), max(high, x))
+
+    def add(self, cell, x, source, drain, gate, stubs=None, pselect=False):
+        """Place one unit with its left active edge at x; return its right active edge."""
+        core = self.core
+        activ = [polygon.bounding_box() for polygon in cell.get_polygons(layer=ACTIV[0], datatype=ACTIV[1])]
+        height = max(top[1] for _, top in activ)
+        if height > self.height + 1e-6:
+            raise ValueError(f"a unit {height} um wide in a row of {self.height} um")
+        low = self.base + self.height - height if self.flip else self.base
+        core.place(cell, x, low + (height if self.flip else 0), flip=self.flip)
+        strips = sorted({round(box[0][0] + box[1][0], 4) for box in (p.bounding_box() for p in cell.get_polygons(layer=M1[0], datatype=M1[1]))
+                        if abs(box[0][1]) < 1e-6 and abs(box[1][1] - height) < 1e-6})
+        fingers = sorted((box[0][0], box[1][0]) for box in (p.bounding_box() for p in cell.get_polygons(layer=POLY[0], datatype=POLY[1])))
+        centres = [snap(x + strip / 2) for strip in strips]
+        width = max(top[0] for _, top in activ)
+
+        # Carry sources and drains to their rails
+        rail_edge = self.edge(False)
+        for index, centre in enumerate(centres):
+            net = source if index % 2 == 0 else drain
+            y = self.rail(net)
+            core.box(M1, centre - STUB / 2, rail_edge, centre + STUB / 2, y)
+            core.via(M1, M2, centre, y)
+            self.reach(net, centre, "rail")
+
+        # Join the gates with a contacted poly bar under a Metal1 strip
+        out = self.outward(True)
+        edge = low if self.flip else low + height
+        contacts = [x + (left + right) / 2 for left, right in fingers]
+        left, right = min(x + fingers[0][0], contacts[0] - 0.15), max(x + fingers[-1][1], contacts[-1] + 0.15)
+        core.box(POLY, left, edge + out * 0.15, right, edge + out * 0.50)
+        for centre in contacts:
+            core.box(CONT, centre - 0.08, edge + out * 0.27, centre + 0.08, edge + out * 0.43)
+        core.box(M1, left, edge + out * 0.22, right, edge + out * 0.48)
+        if pselect:
+            core.box(PSD, left - 0.2, edge, right + 0.2, edge + out * 0.75)
+
+        # Carry the gate to its rail
+        y = self.gate(gate)
+        for stub in map(snap, stubs or [x + width / 2]):
+            core.box(M1, stub - STUB / 2, edge + out * 0.3, stub + STUB / 2, y)
+            core.via(M1, M2, stub, y)
+            self.reach(gate, stub, "gate")
+        return x + width
+
+    def extend(self, net, x, gate=False):
+        self.reach(net, x, "gate" if gate else "rail")
+
+    def finish(self):
+        """Draw each rail over the stubs that reach it, and refuse two nets of one level that touch."""
+        drawn = []
+        for (net, side), (low, high) in self.spans.items():
+            y = self.gate(net) if side == "gate" else self.rail(net)
+            box = (low - 0.3, y - RAIL / 2, high + 0.3, y + RAIL / 2)
+            for other, placed in drawn:
+                if other != net and placed[1] < box[3] + 0.21 and box[1] < placed[3] + 0.21 \
+                        and placed[0] < box[2] + 0.21 and box[0] < placed[2] + 0.21:
+                    raise ValueError(f"rails {net} and {other} touch at y {y:.3f}")
+            drawn.append((net, box))
+            self.core.box(M2, *box)
+
+
+def finger(device):
+    _, params = device
+    return snap(microns(params["w"]) / int(params.get("ng", "1")))
+
+
+def split(model, params, parts):
+    """A device of the circuit drawn as equal units: (w, l, ng) of each."""
+    fingers = int(params.get("ng", "1"))
+    if fingers % parts:
+        raise SystemExit(f"layout: {fingers} fingers do not split into {parts} units")
+    return dict(w=f"{snap(microns(params['w']) / parts)}u", l=params["l"], ng=str(fingers // parts))
+
+
+def main(out):
+    devices = sizes("niara_gilbert.spice", "niara_cmfb.spice")
+    core = Core()
+    kit = core.kit
+
+    def mos(name, parts=1):
+        model, params = devices[name]
+        kind = "pmos" if "pmos" in model else "nmos"
+        return kit(kind, **split(model, params, parts))
+
+    # MIM capacitors: the termination centres outside, the IF halves mirrored inside
+    caps = {}
+    for name, centre in (("XCVGRF", -39.55), ("XCIFA", -9.775), ("XCIFB", 9.775), ("XCVBLO", 39.55)):
+        _, params = devices[name]
+        side = microns(params["w"])
+        x0, y0 = snap(centre - side / 2), snap(36.6 - microns(params["l"]))
+        core.place(kit("cmim", w=params["w"], l=params["l"]), x0, y0)
+        caps[name] = (x0, y0, x0 + side, 36.6)
+
+    # Plate tabs to Metal2 above the capacitors
+    tab_y = 39.6
+
+    def top_tab(name, x):
+        core.box(TM1, x - 0.9, caps[name][3] - 1.0, x + 0.9, tab_y)
+        core.via(M2, TM1, x, tab_y, 2, 2)
+
+    def bottom_tab(name, x):
+        core.box(M5, x - 0.35, caps[name][3], x + 0.35, tab_y)
+        core.via(M2, M5, x, tab_y, 2, 2)
+
+    top_tab("XCVGRF", -45.0)
+    bottom_tab("XCVGRF", -27.0)
+    top_tab("XCIFA", -14.0)
+    bottom_tab("XCIFA", -5.0)
+    top_tab("XCIFB", 14.0)
+    bottom_tab("XCIFB", 5.0)
+    bottom_tab("XCVBLO", 27.0)
+    top_tab("XCVBLO", 45.0)
+
+    # Cross the IF plates over to their sides, and join the grounded plates
+    ifc_p_y, ifc_n_y, vss_y = 42.0, 43.0, 41.0
+    trunk = 34.0
+    core.wire(M3, -14.0, tab_y, -14.0, ifc_p_y)
+    core.wire(M3, 5.0, tab_y, 5.0, ifc_p_y)
+    core.wire(M2, -trunk, ifc_p_y, 5.0, ifc_p_y)
+    core.wire(M3, 14.0, tab_y, 14.0, ifc_n_y)
+    core.wire(M3, -5.0, tab_y, -5.0, ifc_n_y)
+    core.wire(M2, -5.0, ifc_n_y, trunk, ifc_n_y)
+    for x, y in ((-14.0, ifc_p_y), (5.0, ifc_p_y), (14.0, ifc_n_y), (-5.0, ifc_n_y)):
+        core.via(M2, M3, x, y)
+    core.wire(M2, -27.0, vss_y, 27.0, vss_y)
+
+    # RF and LO terminations: RF next to the RF gates, LO outside
+    vg_rf_y, vb_lo_y = 44.2, 45.2
+    rf_res, lo_res = 17.0, 47.0
+    resistor_tops = {}
+    for name, x, y in (("XRRFP", -rf_res, vg_rf_y), ("XRRFN", rf_res, vg_rf_y), ("XRLOP", -lo_res, vb_lo_y),
+                       ("XRLON", lo_res, vb_lo_y)):
+        resistor_tops[name] = (x, core.resistor(devices[name][1], x, y))
+        core.via(M2, M3, x, resistor_tops[name][1])
+    core.wire(M3, -45.0, tab_y, -45.0, vg_rf_y)
+    core.via(M2, M3, -45.0, vg_rf_y)
+    core.wire(M2, -45.0, vg_rf_y, rf_res, vg_rf_y)
+    core.wire(M3, 45.0, tab_y, 45.0, vb_lo_y)
+    core.via(M2, M3, 45.0, vb_lo_y)
+    core.wire(M2, -lo_res, vb_lo_y, lo_res, vb_lo_y)
+
+    # Everything above stands on this line
+    y = 50.0
+
+    # RF pair: interdigitated units, a dummy at each end, gates below
+    rf_units = int(devices["XMRFP"][1]["ng"]) // 2
+    unit = mos("XMRFP", rf_units)
+    dummy = mos("XMRFD1")
+    gap = 0.7
+    unit_width = unit.bounding_box()[1][0]
+    count = 2 * rf_units + 2
+    rf_half = (count * unit_width + (count - 1) * gap) / 2
+    switch = mos("XMSW1")
+    quad_gap = 3.0
+    switch_width = switch.bounding_box()[1][0]
+    tie = max(rf_half, switch_width + quad_gap / 2) + 1.5
+    tap_y = y
+    core.tap("ptap1", -tie - 1.0, tap_y, tie + 1.0, tap_y + 1.0)
+    base = tap_y + 1.0 + 0.5 + 1.1 + PITCH * 2 + 0.3
+    rf = Row(core, base, finger(devices["XMRFP"]), flip=True, rails=[["VSS"], ["SRC_P"], ["SRC_N"]], gate_levels=[["RFG_P"], ["RFG_N"]],
+             gates={"VSS": tap_y + 0.5})
+    x = -rf_half
+    for index in range(count):
+        if index in (0, count - 1):
+            x = rf.add(dummy, x, "VSS", "VSS", "VSS") + gap
+        else:
+            side = "P" if index % 2 else "N"
+            x = rf.add(unit, x, "VSS", f"SRC_{side}", f"RFG_{side}") + gap
+    rf.extend("RFG_P", -rf_res, gate=True)
+    rf.extend("RFG_N", rf_res, gate=True)
+    rf.finish()
+    for name, net in (("XRRFP", "RFG_P"), ("XRRFN", "RFG_N")):
+        x, top = resistor_tops[name]
+        core.wire(M3, x, top, x, rf.gate(net))
+        core.via(M2, M3, x, rf.gate(net))
+    rf_top = rf.rail("SRC_N") + RAIL / 2
+
+    # Switching quad: LO_P switches on one diagonal, the LO rails between the two rows
+    lower_base = rf_top + 0.5 + 0.6 + PITCH + RAIL / 2
+    lower = Row(core, lower_base, finger(devices["XMSW1"]), rails=[["SRC_N"], ["IFC_P", "IFC_N"]])
+    lo_n_y = lower.base + lower.height + 1.1
+    lo_p_y = lo_n_y + PITCH
+    upper_base = lo_p_y + 1.1
+    lower.gate_y = {"LOG_N": lo_n_y, "LOG_P": lo_p_y}
+    upper = Row(core, upper_base, finger(devices["XMSW1"]), flip=True, rails=[["SRC_P"], ["IFC_P", "IFC_N"]], gates={"LOG_N": lo_n_y, "LOG_P": lo_p_y})
+    left = -quad_gap / 2 - switch_width
+    quarter = switch_width / 4
+    stubs_left = [left + quarter * (k + 0.5) for k in range(4)]
+    stubs_right = [quad_gap / 2 + quarter * (k + 0.5) for k in range(4)]
+    lower.add(switch, left, "SRC_N", "IFC_P", "LOG_N", stubs=stubs_left)
+    lower.add(switch, quad_gap / 2, "SRC_N", "IFC_N", "LOG_P", stubs=stubs_right)
+    upper.add(switch, left, "SRC_P", "IFC_P", "LOG_P", stubs=stubs_left)
+    upper.add(switch, quad_gap / 2, "SRC_P", "IFC_N", "LOG_N", stubs=[x + 1.0 for x in stubs_right])
+    for row in (lower, upper):
+        row.extend("IFC_P", -trunk)
+        row.extend("IFC_N", trunk)
+    lower.extend("LOG_P", -lo_res, gate=True)
+    lower.extend("LOG_N", lo_res, gate=True)
+    lower.finish()
+    upper.finish()
+    quad_top = upper.rail("IFC_P") + RAIL / 2
+
+    # Join the source nodes of the RF pair and the quad
+    for x in (-6.0, 6.0):
+        core.wire(M3, x, rf.rail("SRC_P"), x, upper.rail("SRC_P"))
+        core.via(M2, M3, x, rf.rail("SRC_P"))
+        core.via(M2, M3, x, upper.rail("SRC_P"))
+    for x in (-9.0, 9.0):
+        core.wire(M3, x, rf.rail("SRC_N"), x, lower.rail("SRC_N"))
+        core.via(M2, M3, x, rf.rail("SRC_N"))
+        core.via(M2, M3, x, lower.rail("SRC_N"))
+    for x, net in ((-lo_res, "LOG_P"), (lo_res, "LOG_N")):
+        core.wire(M3, x, resistor_tops[f"XRLO{net[-1]}"][1], x, lower.gate(net))
+        core.via(M2, M3, x, lower.gate(net))
+
+    # Substrate ties around and between the switches
+    core.tap("ptap1", -0.5, lower.rail("IFC_P") + 0.6, 0.5, upper.rail("IFC_P") - 0.6)
+    for y in (lower.base + lower.height / 2, upper.base + lower.height / 2):
+        core.via(M1, M2, 0.0, y)
+        core.via(M2, M3, 0.0, y)
+        core.pad(M2, 0.0, y)
+    ota_tap_y = quad_top + 1.0
+
+    # Side columns of ties, joined to the strips above and below on Metal1
+    for x in (-tie - 1.0, tie):
+        core.tap("ptap1", x, tap_y + 1.5, x + 1.0, ota_tap_y - 0.5)
+        core.box(M1, x + 0.08, tap_y + 0.5, x + 0.92, ota_tap_y + 0.5)
+
+    # Sense resistors beside the quad, mirrored
+    sense_x = trunk + 5.0
+    sense_bottom = lower.base + 0.5
+    for name, x in (("XRSP", -sense_x), ("XRSN", sense_x)):
+        sense_top = core.resistor(devices[name][1], x, sense_bottom)
+        core.wire(M2, x, sense_bottom, math.copysign(trunk, x), sense_bottom)
+        core.via(M2, M3, math.copysign(trunk, x), sense_bottom)
+
+    # CMFB amplifier: input pair mirrored about the tail, ties below
+    core.tap("ptap1", -tie - 1.0, ota_tap_y, tie + 1.0, ota_tap_y + 1.0)
+    pair = mos("XMINP")
+    tail = mos("XMTAIL")
+    pair_width = pair.bounding_box()[1][0]
+    tail_width = tail.bounding_box()[1][0]
+    ota_base = ota_tap_y + 1.0 + 0.6 + 1.5 * PITCH + 0.6
+    ota = Row(core, ota_base, max(finger(devices["XMINP"]), finger(devices["XMTAIL"])), rails=[["TAIL"], ["DIODE", "VSS", "VCMFB_O"]], gate_levels=[["SENSE", "VB_OTA", "VCM_REF"]])
+    ota.add(pair, -tail_width / 2 - 1.5 - pair_width, "TAIL", "DIODE", "SENSE")
+    ota.add(tail, -tail_width / 2, "VSS", "TAIL", "VB_OTA")
+    ota.add(pair, tail_width / 2 + 1.5, "TAIL", "VCMFB_O", "VCM_REF")
+    ota.extend("VSS", 0.0)
+    ota.extend("SENSE", -sense_x, gate=True)
+    ota.extend("VCM_REF", sense_x - 4.0, gate=True)
+    ota.finish()
+    sense_y = ota.gate("SENSE") + PITCH
+    for x in (-sense_x, sense_x):
+        core.wire(M3, x, sense_top, x, sense_y)
+        core.via(M2, M3, x, sense_top)
+        core.via(M2, M3, x, sense_y)
+    core.via(M2, M3, -sense_x, ota.gate("SENSE"))
+    core.wire(M2, -sense_x, sense_y, sense_x, sense_y)
+    ota_top = sense_y + RAIL / 2
+
+    # Ground on the axis: RF ties, RF sources, quad ties, OTA ties and tail, capacitor plates
+    core.wire(M3, 0.0, vss_y, 0.0, ota.rail("VSS"))
+    for y in (vss_y, tap_y + 0.5, rf.rail("VSS"), ota_tap_y + 0.5, ota.rail("VSS")):
+        core.via(M2, M3, 0.0, y)
+    for x in (-27.0, 27.0):
+        core.wire(M3, x, tab_y, x, vss_y)
+        core.via(M2, M3, x, vss_y)
+
+    # NWell: the OTA mirror, then four rows of PMOS loads
+    well_bottom = ota_top + 2.0
+    load = mos("XMLFP1")
+    load_width = load.bounding_box()[1][0]
+    load_gap = 0.9
+    sides = ["PNNP", "NPPN", "NPPN", "PNNP"]
+    shares = ["CCFF", "FFFF", "FFFF", "FFCC"]
+    row_half = (4 * load_width + 3 * load_gap) / 2
+    mirror = mos("XMPD")
+    mirror_width = mirror.bounding_box()[1][0]
+    vdd_trunk = 60.0
+    y = well_bottom + 0.6
+    core.tap("ntap1", -row_half, y, row_half, y + 1.0)
+    mirror_base = y + 1.0 + 0.5 + 0.6 + PITCH + 0.6
+    cmfb = Row(core, mirror_base, finger(devices["XMPD"]), rails=[["VDD"], ["DIODE", "VCMFB_O"]], gate_levels=[["DIODE"]])
+    cmfb.add(mirror, -1.0 - mirror_width, "VDD", "DIODE", "DIODE", pselect=True)
+    cmfb.add(mirror, 1.0, "VDD", "VCMFB_O", "DIODE", pselect=True)
+    cmfb.extend("VDD", -vdd_trunk)
+    cmfb.extend("VDD", vdd_trunk)
+    cmfb.extend("DIODE", -10.0)
+    cmfb.extend("DIODE", -10.0, gate=True)
+    cmfb.extend("VCMFB_O", 10.0)
+    cmfb.finish()
+    for x, net in ((-10.0, "DIODE"), (10.0, "VCMFB_O")):
+        core.wire(M3, x, ota.rail(net), x, cmfb.gate("DIODE") if net == "DIODE" else cmfb.rail(net))
+        for row in (ota, cmfb):
+            core.via(M2, M3, x, row.rail(net))
+    core.via(M2, M3, -10.0, cmfb.gate("DIODE"))
+    y = cmfb.gate("DIODE") + RAIL / 2 + 0.6
+
+    # PMOS loads: a 4 x 4 common centroid, the two sides ABBA in each row, the CMFB share on one diagonal pair
+    fixed_x, cmfb_x = 44.0, 40.0
+    rows, ties = [], [y]
+    for side_row, share_row in zip(sides, shares):
+        core.tap("ntap1", -row_half, y, row_half, y + 1.0)
+        row = Row(core, y + 4.1, finger(devices["XMLFP1"]), rails=[["IFC_P"], ["IFC_N"], ["VDD"]],
+                  gate_levels=[["VB_LOAD"], ["VCMFB_G"]])
+        x = -row_half
+        for side, share in zip(side_row, share_row):
+            gate = "VCMFB_G" if share == "C" else "VB_LOAD"
+            x = row.add(load, x, "VDD", f"IFC_{side}", gate, pselect=True) + load_gap
+        for sign in (-1, 1):
+            row.extend("VB_LOAD", sign * fixed_x, gate=True)
+            if "C" in share_row:
+                row.extend("VCMFB_G", sign * cmfb_x, gate=True)
+        row.finish()
+        rows.append(row)
+        y = row.gate("VCMFB_G") + RAIL / 2 + 0.6
+        ties.append(y)
+    core.tap("ntap1", -row_half, y, row_half, y + 1.0)
+    well_top = y + 1.6
+
+    # Trunks through the loads
+    for sign in (-1, 1):
+        ifc = "IFC_P" if sign < 0 else "IFC_N"
+        core.wire(M3, sign * trunk, ifc_p_y if sign < 0 else ifc_n_y, sign * trunk, rows[-1].rail(ifc))
+        core.via(M2, M3, sign * trunk, ifc_p_y if sign < 0 else ifc_n_y)
+        for row in (lower, upper, *rows):
+            core.via(M2, M3, sign * trunk, row.rail(ifc))
+        core.wire(M3, sign * vdd_trunk, well_bottom + 1.1, sign * vdd_trunk, well_top)
+        for y in (well_bottom + 1.1, cmfb.rail("VDD"), *(tie + 0.5 for tie in ties), *(row.rail("VDD") for row in rows)):
+            core.via(M2, M3, sign * vdd_trunk, y)
+        core.wire(M3, sign * fixed_x, rows[0].gate("VB_LOAD"), sign * fixed_x, well_top)
+        core.wire(M3, sign * cmfb_x, rows[0].gate("VCMFB_G"), sign * cmfb_x, well_top)
+        for row in rows:
+            core.via(M2, M3, sign * fixed_x, row.gate("VB_LOAD"))
+        for row in (rows[0], rows[-1]):
+            core.via(M2, M3, sign * cmfb_x, row.gate("VCMFB_G"))
+    core.box(NWELL, -row_half - 1.0, well_bottom, row_half + 1.0, well_top)
+
+    # Ports on Metal3
+    ports = {
+        "VDD": (-vdd_trunk, well_top), "VSS": (0.0, vss_y), "RFG_P": (-rf_res, rf.gate("RFG_P")),
+        "RFG_N": (rf_res, rf.gate("RFG_N")), "LOG_P": (-lo_res, lower.gate("LOG_P")), "LOG_N": (lo_res, lower.gate("LOG_N")),
+        "VG_RF": (-45.0, vg_rf_y), "VB_LO": (45.0, vb_lo_y), "VB_LOAD": (-fixed_x, well_top), "VCM_REF": (sense_x - 4.0, ota.gate("VCM_REF")),
+        "VB_OTA": (0.0, ota.gate("VB_OTA")), "IFC_P": (-trunk, ifc_p_y), "IFC_N": (trunk, ifc_n_y),
+        "VCMFB_O": (10.0, ota.rail("VCMFB_O")), "VCMFB_G": (-cmfb_x, well_top),
+    }
+    core.via(M2, M3, sense_x - 4.0, ota.gate("VCM_REF"))
+    core.pad(M3, sense_x - 4.0, ota.gate("VCM_REF"))
+    for name, (x, y) in ports.items():
+        core.label(M2 if name == "VB_OTA" else M3, name, x, y)
+
+    out.parent.mkdir(parents=True, exist_ok=True)
+    core.library.write_gds(str(out))
+    (low_x, low_y), (high_x, high_y) = core.top.bounding_box()
+    print(f"layout: wrote {out}, {high_x - low_x:.1f} x {high_y - low_y:.1f} um")
+
+
+if __name__ == "__main__":
+    main(Path(sys.argv[1]) if len(sys.argv) > 1 else ROOT / "build/gds/niara_core.gds")
