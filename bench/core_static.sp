@@ -7,12 +7,12 @@ VDD vdd 0 {vdd}
 IRF vdd vg_rf 80u
 XREPSW1 vg_rf vb_lo rep_source 0 sg13_lv_nmos w=3u l=0.13u ng=2
 XREPSW2 vg_rf vb_lo rep_source 0 sg13_lv_nmos w=3u l=0.13u ng=2
-XREPRF rep_source vg_rf 0 0 sg13_lv_nmos w=2u l=0.13u ng=1
+XREPRF rep_source vg_rf 0 0 sg13_lv_nmos w=3u l=0.13u ng=1
 ILO vdd vb_lo 20u
 XLODIODE vb_lo vb_lo lo_source 0 sg13_lv_nmos w=1.5u l=0.13u ng=1
 XLOLEVEL lo_source 0 0 rppd w=1u l=60u b=0
 ILOAD vb_load 0 256u
-XLOADDIODE vb_load vb_load vdd vdd sg13_lv_pmos w=320u l=1u ng=32
+XLOADDIODE vb_load vb_load vdd vdd sg13_lv_pmos w=160u l=1u ng=16
 IOTA vdd vb_ota 5u
 XOTADIODE vb_ota vb_ota 0 0 sg13_lv_nmos w=2u l=2u ng=1
 XCMTOP vdd vcm_ref 0 rppd w=0.5u l=144u b=0

@@ -15,12 +15,12 @@ xtest_mirror  test_tail IREF VSS VSS sg13_lv_nmos w=2u l=2u ng=5          ; same
 xtest_cascode ITEST cascode_n test_tail VSS sg13_lv_nmos w=10u l=0.5u ng=5 ; same as input cascode
 
 * Load diode sink, 64 units (12.8 IREF)
-* VB_LOAD drives the gates of the 12 fixed loads (about 35 pF), whose Cgd
+* VB_LOAD drives the gates of the 12 fixed loads (about 19 pF), whose Cgd
 * couples the IF common mode back into it: a diode this strong keeps that
 * pole-zero pair above the CMFB loop's 2 to 3 MHz unity-gain frequency.
 xload_mirror  load_tail IREF VSS VSS sg13_lv_nmos w=25.6u l=2u ng=64          ; 64 mirror units, 256 uA
 xload_cascode VB_LOAD cascode_n load_tail VSS sg13_lv_nmos w=128u l=0.5u ng=64 ; 64 cascode units
-xload_diode   VB_LOAD VB_LOAD VDD VDD sg13_lv_pmos w=320u l=1u ng=32           ; one fixed load instance, 1:12 of the fixed share
+xload_diode   VB_LOAD VB_LOAD VDD VDD sg13_lv_pmos w=160u l=1u ng=16           ; one fixed load instance, 1:12 of the fixed share, gm/ID 9.5 at 1.6 uA/um
 
 * PMOS reference, 1 unit sunk from a low-voltage cascoded PMOS input
 xpref_sink    pref_tail IREF VSS VSS sg13_lv_nmos w=0.4u l=2u ng=1          ; 1 mirror unit
@@ -40,7 +40,7 @@ xrep_mirror  rep_head gate_p VDD VDD sg13_lv_pmos w=160u l=1u ng=20    ; 20 PMOS
 xrep_cascode VG_RF cascode_p rep_head VDD sg13_lv_pmos w=80u l=0.5u ng=20 ; 20 PMOS cascode units
 xrep_switch1 VG_RF VB_LO rep_source VSS sg13_lv_nmos w=3u l=0.13u ng=2  ; 1/22 of a switch
 xrep_switch2 VG_RF VB_LO rep_source VSS sg13_lv_nmos w=3u l=0.13u ng=2  ; 1/22 of the other switch
-xrep_rf      rep_source VG_RF VSS VSS sg13_lv_nmos w=2u l=0.13u ng=1    ; 1/22 of an RF device, gm/ID 8 at 80 uA
+xrep_rf      rep_source VG_RF VSS VSS sg13_lv_nmos w=3u l=0.13u ng=1    ; 1/22 of an RF device, gm/ID 9.4 at 80 uA
 
 * LO gate bias, one switch finger over an rppd level
 xlo_mirror VB_LO gate_p VDD VDD sg13_lv_pmos w=40u l=1u ng=5         ; 5 PMOS units

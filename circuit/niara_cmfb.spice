@@ -3,8 +3,8 @@
 
 * sense pair: no DC current flows, so SENSE sits at the IF common mode.
 * For the IF signal SENSE is a virtual ground, and each resistor is the
-* side's load that sets the conversion gain: 763 ohm, with 2.9 kohm of
-* PMOS load beside it (tt op), for (2/pi) gm R near 13 dB at IFC.
+* side's load that sets the conversion gain: 763 ohm, with 2.6 to 2.8 kohm
+* of PMOS load beside it (tt op), for (2/pi) gm R near 14 dB at IFC.
 xRSP IFC_P SENSE VSS rppd w=4u l=11.5u b=0 ; 4 um wide for matching and for the IF current density
 xRSN IFC_N SENSE VSS rppd w=4u l=11.5u b=0
 
@@ -20,6 +20,6 @@ xMINN VCMFB VCM_REF TAIL VSS sg13_lv_nmos w=2.8u l=6u ng=4
 xMPD DIODE DIODE VDD VDD sg13_lv_pmos w=4u l=1u ng=4        ; gm/ID 14 at 2.5 uA, VSG 0.44 V puts VCMFB near the CMFB load's gate
 xMPO VCMFB DIODE VDD VDD sg13_lv_pmos w=4u l=1u ng=4
 
-* No compensation capacitor: the gates of the CMFB load share (about 12 pF,
-* 4 x 320u/1u) against the mirror's output resistance set the dominant pole
+* No compensation capacitor: the gates of the CMFB load share (about 6 pF,
+* 4 x 160u/1u) against the mirror's output resistance set the dominant pole
 .ends niara_cmfb

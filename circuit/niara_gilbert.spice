@@ -7,11 +7,13 @@ xRRFN RFG_N VG_RF VSS rppd w=10u l=1.65u b=0
 xCVGRF VG_RF VSS cap_cmim w=36u l=36u        ; 1.9 pF holds the termination's centre at VG_RF: 34 ohm at 2.44 GHz
 
 * RF pair
-* gm/ID 8 at 1.76 mA (41 uA/um), L 0.13 for fT 126 GHz
-xMRFP SRC_P RFG_P VSS VSS sg13_lv_nmos w=44u l=0.13u ng=22
-xMRFN SRC_N RFG_N VSS VSS sg13_lv_nmos w=44u l=0.13u ng=22
-xMRFD1 VSS VSS VSS VSS sg13_lv_nmos w=4u l=0.13u ng=2  ; end dummy, one two-finger unit of the interdigitated row
-xMRFD2 VSS VSS VSS VSS sg13_lv_nmos w=4u l=0.13u ng=2  ; end dummy at the other end
+* gm/ID 9.4 at 1.76 mA (27 uA/um), L 0.13 for fT 103 GHz
+* 22 fingers of 3 um. The width buys gm at the same current, which lowers the
+* noise figure. By the gm ratio, 4 um fingers would lift the ss_cold gain past 13 dB.
+xMRFP SRC_P RFG_P VSS VSS sg13_lv_nmos w=66u l=0.13u ng=22
+xMRFN SRC_N RFG_N VSS VSS sg13_lv_nmos w=66u l=0.13u ng=22
+xMRFD1 VSS VSS VSS VSS sg13_lv_nmos w=6u l=0.13u ng=2  ; end dummy, one two-finger unit of the interdigitated row
+xMRFD2 VSS VSS VSS VSS sg13_lv_nmos w=6u l=0.13u ng=2  ; end dummy at the other end
 
 * LO termination
 xRLOP LOG_P VB_LO VSS rppd w=10u l=1.65u b=0 ; 50 ohm, half the 100 ohm differential LO termination
@@ -28,31 +30,33 @@ xMSW3 IFC_N LOG_P SRC_N VSS sg13_lv_nmos w=66u l=0.13u ng=22
 xMSW4 IFC_P LOG_N SRC_N VSS sg13_lv_nmos w=66u l=0.13u ng=22
 
 * fixed load share, 6 instances a side (the CMFB share is 2 more)
-* 1.8 mA a side in 2560 um: 0.7 uA/um, gm/ID 13.5 at L 1.0, Vdsat 0.16 V.
+* 1.8 mA a side in 1280 um: 1.4 uA/um, gm/ID 10 at L 1.0, Vdsat 0.20 V.
+* The loads set most of the IF noise, so they run at the highest density
+* that the headroom below allows, where their gm and noise current are least.
 * L 1.0 for the output resistance at the real |VDS| of 0.3 V, where the
-* 0.6 V tables overstate gm/gds twofold: 43 uS an instance (tt op), so the
-* eight a side give 2.9 kOhm against the 763 Ohm sense resistor.
+* 0.6 V tables overstate gm/gds twofold: 50 uS an instance (tt op), so the
+* eight a side give 2.6 to 2.8 kOhm against the 763 Ohm sense resistor.
 * Vdsat is held at ff, 85 C, 1.14 V, where the current is highest under the
-* lowest VCM_REF, so 0.12 V of swing stays below the 0.285 V of headroom.
-* 32 fingers of 10 um an instance, the widest finger inside the model's range
-xMLFP1 IFC_P VB_LOAD VDD VDD sg13_lv_pmos w=320u l=1u ng=32
-xMLFP2 IFC_P VB_LOAD VDD VDD sg13_lv_pmos w=320u l=1u ng=32
-xMLFP3 IFC_P VB_LOAD VDD VDD sg13_lv_pmos w=320u l=1u ng=32
-xMLFP4 IFC_P VB_LOAD VDD VDD sg13_lv_pmos w=320u l=1u ng=32
-xMLFP5 IFC_P VB_LOAD VDD VDD sg13_lv_pmos w=320u l=1u ng=32
-xMLFP6 IFC_P VB_LOAD VDD VDD sg13_lv_pmos w=320u l=1u ng=32
-xMLFN1 IFC_N VB_LOAD VDD VDD sg13_lv_pmos w=320u l=1u ng=32
-xMLFN2 IFC_N VB_LOAD VDD VDD sg13_lv_pmos w=320u l=1u ng=32
-xMLFN3 IFC_N VB_LOAD VDD VDD sg13_lv_pmos w=320u l=1u ng=32
-xMLFN4 IFC_N VB_LOAD VDD VDD sg13_lv_pmos w=320u l=1u ng=32
-xMLFN5 IFC_N VB_LOAD VDD VDD sg13_lv_pmos w=320u l=1u ng=32
-xMLFN6 IFC_N VB_LOAD VDD VDD sg13_lv_pmos w=320u l=1u ng=32
+* lowest VCM_REF: 0.23 V against 0.29 V of |VDS| there.
+* 16 fingers of 10 um an instance, the widest finger inside the model's range
+xMLFP1 IFC_P VB_LOAD VDD VDD sg13_lv_pmos w=160u l=1u ng=16
+xMLFP2 IFC_P VB_LOAD VDD VDD sg13_lv_pmos w=160u l=1u ng=16
+xMLFP3 IFC_P VB_LOAD VDD VDD sg13_lv_pmos w=160u l=1u ng=16
+xMLFP4 IFC_P VB_LOAD VDD VDD sg13_lv_pmos w=160u l=1u ng=16
+xMLFP5 IFC_P VB_LOAD VDD VDD sg13_lv_pmos w=160u l=1u ng=16
+xMLFP6 IFC_P VB_LOAD VDD VDD sg13_lv_pmos w=160u l=1u ng=16
+xMLFN1 IFC_N VB_LOAD VDD VDD sg13_lv_pmos w=160u l=1u ng=16
+xMLFN2 IFC_N VB_LOAD VDD VDD sg13_lv_pmos w=160u l=1u ng=16
+xMLFN3 IFC_N VB_LOAD VDD VDD sg13_lv_pmos w=160u l=1u ng=16
+xMLFN4 IFC_N VB_LOAD VDD VDD sg13_lv_pmos w=160u l=1u ng=16
+xMLFN5 IFC_N VB_LOAD VDD VDD sg13_lv_pmos w=160u l=1u ng=16
+xMLFN6 IFC_N VB_LOAD VDD VDD sg13_lv_pmos w=160u l=1u ng=16
 
 * CMFB load share, 2 instances a side, a quarter of the load current
-xMLCP1 IFC_P VCMFB VDD VDD sg13_lv_pmos w=320u l=1u ng=32
-xMLCP2 IFC_P VCMFB VDD VDD sg13_lv_pmos w=320u l=1u ng=32
-xMLCN1 IFC_N VCMFB VDD VDD sg13_lv_pmos w=320u l=1u ng=32
-xMLCN2 IFC_N VCMFB VDD VDD sg13_lv_pmos w=320u l=1u ng=32
+xMLCP1 IFC_P VCMFB VDD VDD sg13_lv_pmos w=160u l=1u ng=16
+xMLCP2 IFC_P VCMFB VDD VDD sg13_lv_pmos w=160u l=1u ng=16
+xMLCN1 IFC_N VCMFB VDD VDD sg13_lv_pmos w=160u l=1u ng=16
+xMLCN2 IFC_N VCMFB VDD VDD sg13_lv_pmos w=160u l=1u ng=16
 
 * IF filter
 * Two halves in antiparallel, so that each side sees one top and one bottom plate

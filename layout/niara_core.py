@@ -460,8 +460,9 @@ def main(out):
     mirror = mos("XMPD")
     mirror_width = mirror.bounding_box()[1][0]
     vdd_trunk = 60.0
+    well_half = max(row_half, vdd_trunk + 1.0)
     y = well_bottom + 0.6
-    core.tap("ntap1", -row_half, y, row_half, y + 1.0)
+    core.tap("ntap1", -well_half, y, well_half, y + 1.0)
     mirror_base = y + 1.0 + 0.5 + 0.6 + PITCH + 0.6
     cmfb = Row(core, mirror_base, finger(devices["XMPD"]), rails=[["VDD"], ["DIODE", "VCMFB_O"]], gate_levels=[["DIODE"]])
     cmfb.add(mirror, -1.0 - mirror_width, "VDD", "DIODE", "DIODE", pselect=True)
@@ -483,14 +484,17 @@ def main(out):
     fixed_x, cmfb_x = 44.0, 40.0
     rows, ties = [], [y]
     for side_row, share_row in zip(sides, shares):
-        core.tap("ntap1", -row_half, y, row_half, y + 1.0)
+        core.tap("ntap1", -well_half, y, well_half, y + 1.0)
         row = Row(core, y + 4.1, finger(devices["XMLFP1"]), rails=[["IFC_P"], ["IFC_N"], ["VDD"]],
                   gate_levels=[["VB_LOAD"], ["VCMFB_G"]])
         x = -row_half
         for side, share in zip(side_row, share_row):
             gate = "VCMFB_G" if share == "C" else "VB_LOAD"
             x = row.add(load, x, "VDD", f"IFC_{side}", gate, pselect=True) + load_gap
+        row.extend("IFC_P", -trunk)
+        row.extend("IFC_N", trunk)
         for sign in (-1, 1):
+            row.extend("VDD", sign * vdd_trunk)
             row.extend("VB_LOAD", sign * fixed_x, gate=True)
             if "C" in share_row:
                 row.extend("VCMFB_G", sign * cmfb_x, gate=True)
@@ -498,7 +502,7 @@ def main(out):
         rows.append(row)
         y = row.gate("VCMFB_G") + RAIL / 2 + 0.6
         ties.append(y)
-    core.tap("ntap1", -row_half, y, row_half, y + 1.0)
+    core.tap("ntap1", -well_half, y, well_half, y + 1.0)
     well_top = y + 1.6
 
     # Trunks through the loads
@@ -517,7 +521,7 @@ def main(out):
             core.via(M2, M3, sign * fixed_x, row.gate("VB_LOAD"))
         for row in (rows[0], rows[-1]):
             core.via(M2, M3, sign * cmfb_x, row.gate("VCMFB_G"))
-    core.box(NWELL, -row_half - 1.0, well_bottom, row_half + 1.0, well_top)
+    core.box(NWELL, -well_half - 1.0, well_bottom, well_half + 1.0, well_top)
 
     # Ports on Metal3
     ports = {

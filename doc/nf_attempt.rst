@@ -1,0 +1,146 @@
+Noise figure: RF pair and load sizes
+====================================
+
+The SSB noise-figure estimate of NIARA-MIXER is set mostly by the PMOS loads. Their noise current adds at the IF without the 2/pi conversion loss of the signal, so the noise bench scales it by (pi/2)^2. At tt on the schematic, with the earlier sizes, the loads gave 32 times the output noise power of the source and the RF pair gave 9 times. The sizes below lower the gm of the loads and raise the gm of the RF pair, both at the same current. No device, block or current was added, and the bias replicas were scaled with the devices they copy.
+
+Sizes
+-----
+
+.. list-table::
+   :header-rows: 1
+
+   * - Device
+     - Before
+     - After
+     - Reason
+   * - RF pair, xMRFP and xMRFN
+     - w=44u l=0.13u ng=22, gm/ID 8 at 41 uA/um
+     - w=66u l=0.13u ng=22, gm/ID 9.4 at 27 uA/um
+     - more gm at 1.76 mA
+   * - RF row end dummies, xMRFD1 and xMRFD2
+     - w=4u ng=2
+     - w=6u ng=2
+     - one two-finger unit of the row
+   * - RF replica, xrep_rf in niara_bias and XREPRF in the static core bench
+     - w=2u ng=1
+     - w=3u ng=1
+     - 1/22 of an RF device at 80 uA
+   * - 16 PMOS loads, fixed and CMFB shares
+     - w=320u l=1u ng=32, 0.7 uA/um, gm/ID 13.5
+     - w=160u l=1u ng=16, 1.4 uA/um, gm/ID 10
+     - less gm at 1.8 mA a side
+   * - Load diode, xload_diode in niara_bias and XLOADDIODE in the static core bench
+     - w=320u l=1u ng=32
+     - w=160u l=1u ng=16
+     - one fixed load instance
+
+The gm/ID values are read from the tables of `make gmid` (tt, 27 C, 0.6 V). The loads now have 256 fingers in all instead of 512. At the operating point at tt the fixed load runs at gm/ID 9.2 instead of 12.2, and the RF pair at 9.3 instead of 7.8. A load of 12 fingers of 10 um was also tried with the same RF pair. The noise bench alone gave 17.2 dB at tt, 0.3 dB below the sizes kept, but the .op described under Headroom put the fixed loads only 0.037 V above Vdsat at ff, 85 C, 1.14 V, so it was not kept.
+
+Results
+-------
+
+Every figure is from the schematic core (`--schematic`), without mismatch (`--samples 0`). The locked corners were run with `signoff sim signoff/niara_mixer.toml noise mixer compression cmfb_loop --corner CORNER --schematic --samples 0`, and the crossings with `signoff sim crossings/niara_mixer.toml mixer compression cmfb_loop --corner CORNER --schematic --samples 0`, one corner per call. Each cell gives the earlier sizes first and the new sizes second.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - nf_ssb (dB)
+     - Gain (dB)
+     - Supply current (mA)
+     - P1dB (dBm)
+     - CMFB margin, worst (deg)
+     - CMFB unity gain, lowest (MHz)
+     - IF common-mode drift (mV)
+   * - tt
+     - 19.54, 17.50
+     - 10.28, 11.61
+     - 4.84, 4.87
+     - -10.62, -13.24
+     - 67.6, 66.3
+     - 2.39, 3.76
+     - 0.097, 0.006
+   * - ss_cold
+     - 18.78, 16.70
+     - 11.01, 12.54
+     - 3.50, 3.51
+     - -11.30, -13.45
+     - 65.4, 63.0
+     - 2.39, 3.89
+     - 0.052, 0.022
+   * - ff_hot
+     - 20.53, 18.48
+     - 8.98, 10.20
+     - 5.91, 5.94
+     - -9.46, -12.06
+     - 69.9, 69.9
+     - 2.34, 3.07
+     - 0.238, 0.016
+   * - ff_hot_low
+     - not run
+     - 8.47, 9.52
+     - 5.79, 5.82
+     - -10.72, -12.95
+     - 72.4, 73.3
+     - 2.13, 2.35
+     - 0.220, 0.005
+   * - ss_cold_bcs
+     - not run
+     - 9.75, 11.29
+     - 3.66, 3.67
+     - -9.29, -11.42
+     - 67.4, 64.9
+     - 2.67, 4.32
+     - 0.068, 0.009
+   * - ff_hot_wcs
+     - not run
+     - 9.71, 10.62
+     - 5.97, 6.01
+     - -13.25, -15.32
+     - 69.9, 70.0
+     - 1.98, 2.79
+     - 0.218, 0.000
+
+The estimate falls by 2.0 to 2.1 dB at each locked corner but stays 2.7 to 4.5 dB above the 14 dB stretch row. At tt the loads now give 18 times the source's output noise power and the RF pair 7 times. The crossing runs do not include the noise bench, so no noise figure was taken there.
+
+The gain rises by 0.9 to 1.5 dB. At ss_cold it reaches 12.54 dB, 0.46 dB inside the 13 dB limit, which is now the tightest row. P1dB falls by 2.1 to 2.6 dB, and the worst value, -15.3 dBm at ff_hot_wcs, is 6.7 dB above the -22 dBm limit. The supply current rises by at most 0.04 mA. The CMFB loop is faster because the load gates hold half the capacitance. Its worst margin is 63.0 degrees, at ss_cold with code 0, and its lowest unity-gain frequency is 2.35 MHz, at ff_hot_low with code 15. With the earlier sizes ff_hot_wcs crossed unity at 1.98 MHz with code 0.
+
+Headroom
+--------
+
+The headroom at ff, 85 C, 1.14 V with low-end passives (ff_hot_low, trim code 4) was read from an ngspice .op of the static fixture that the noise and cmfb_loop benches use, with that corner's model header. Each cell gives the magnitude of VDS less that of Vdsat, with the LO at its crossing, then with the LO at its 0 dBm peak.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Device
+     - Earlier sizes (V)
+     - New sizes (V)
+   * - Fixed load
+     - 0.095, 0.096
+     - 0.057, 0.060
+   * - CMFB load
+     - 0.118, 0.105
+     - 0.086, 0.068
+   * - RF pair
+     - 0.083, 0.192
+     - 0.114, 0.222
+   * - Switch
+     - 0.313, 0.158
+     - 0.310, 0.153
+
+The loads lose about 0.04 V of headroom there, and the RF pair gains 0.03 V because the wider pair needs less Vdsat.
+
+Rows
+----
+
+The gain, p1db, cmfb_pm, supply_current and if_cm_drift rows held at tt, ss_cold and ff_hot and at the three crossings. The margin stayed above 60 degrees and the unity-gain frequency above 2 MHz at every corner and crossing. The ref_trimmed and ref_startup rows were not run because no device of the reference, the trim or the start-up changed.
+
+The sizes are kept, because every binding row held. The nf_ssb row stays a stretch row and is listed in signoff/pending with its figures.
+
+These checks were not made on the schematic:
+
+- The lo_if_feedthrough row needs five mismatch samples, and with `--samples 0` the row is left out. Without mismatch the LO at the IF reads below -148 dBc with both size sets. The row is judged on the extracted core with its five samples in CI.
+- No noise figure was taken at the crossings, as stated above.
+
+The drawn core was redrawn at these sizes by `make layout` and passes the kit's DRC and LVS decks and `make rules`. The figures of the extracted core are in the README's results.
