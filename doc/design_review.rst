@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work by reading the requirements, the plan and the locked limits and working concrete cases by hand. A second reading later added cases 11 to 13. The table keeps each finding that held, how the design answers it, and the run or test that shows it. Severity is serious where a row would have passed or failed wrongly, and minor where only a margin moved.
+The plan was reviewed before design work by reading the requirements, the plan and the locked limits and working concrete cases by hand. A second reading later added cases 11 to 13, and a review of the first cut, which read the netlists and the waveforms of a clean-clone CI run at tt, added cases 14 to 17. The table keeps each finding that held, how the design answers it, and the run or test that shows it. Severity is serious where a row would have passed or failed wrongly, and minor where only a margin moved.
 
 .. list-table::
    :header-rows: 1
@@ -15,8 +15,8 @@ The plan was reviewed before design work by reading the requirements, the plan a
    * - 1
      - serious
      - The sense resistors carry no common-mode current, so the IF common-mode node sees about 2.5 kohm, not 1.5 kohm. At ss_cold with code 0 the second pole of the CMFB loop falls onto its unity-gain frequency and the margin drops below 55 degrees.
-     - Most of the IF filter capacitance sits across IFC_P and IFC_N. The OTA passes a quarter of its pair's gm to VCMFB (about 6 uS) into 6 pF of cap_cmim beside the gates of the four CMFB load devices. The loop is measured at codes 0, 15 and the picked code, with the LO at its crossing and at its peak.
-     - cmfb_pm row at every corner through the cmfb_loop bench (67.2 degrees worst at tt and 65.3 degrees at ss_cold on code 0, schematic, in CI)
+     - Most of the IF filter capacitance sits across IFC_P and IFC_N. The OTA steers its whole tail current into VCMFB, and the gates of the four CMFB load devices (about 6 pF) make the dominant pole, with no compensation capacitor. A strong VB_LOAD diode keeps the pole-zero pair of the fixed loads' gates above the crossover (case 14). The loop is measured at codes 0, 15 and the picked code, with the LO at its crossing and at its peak.
+     - cmfb_pm row at every corner through the cmfb_loop bench on the extracted core, which breaks the loop at the VCMFB_O and VCMFB_G ports (65.1 degrees worst at tt, 61.6 degrees at ss_cold and 69.2 degrees at ff_hot, each on code 0, in CI)
    * - 2
      - serious
      - A trim step is 5.4 % of I0, so at ff_hot the half step and the DNL leave too little for the supply term, and at tt the nominal fell on a tie between codes 5 and 6.
@@ -31,7 +31,7 @@ The plan was reviewed before design work by reading the requirements, the plan a
      - serious
      - A whole-macro .noise at 20 MHz sees the source through the coupling capacitors, about 2 kohm, and reads tens of dB high. The PMOS loads reach the IF without the 2/pi loss.
      - The noise bench runs on the blocks with a 100 ohm differential source at RFG, scales the noise that adds at the IF directly by (pi/2)^2, and adds 3 dB for the image. It is labelled an estimate.
-     - nf_ssb stretch row (19.6 dB at tt, listed in signoff/pending)
+     - nf_ssb stretch row (17.4 dB at tt on the extracted core after case 15, listed in signoff/pending)
    * - 5
      - minor
      - With I0 above 26.4 uA every bit is rejected and code 0 is never read, and at code 15 the code above does not exist.
@@ -45,13 +45,13 @@ The plan was reviewed before design work by reading the requirements, the plan a
    * - 7
      - minor
      - After trim the gain tracks R times the square root of mu Cox, which leaves ff_hot near 8 dB.
-     - The tt schematic gain is centred near 10.5 dB (10.40 dB reached; 9.05 dB at ff_hot and 8.61 dB at ff, 85 C, 1.14 V).
+     - The tt gain is centred near 11.5 dB (11.50 dB on the extracted core), which leaves 10.11 dB at ff_hot and 12.37 dB at ss_cold inside the row.
      - gain row at every corner
    * - 8
      - minor
      - A replica with a single 1/N switch runs at twice the density of a real switch, so the RF current while mixing runs above plan and the CMFB share carries nearly twice its budget.
-     - The replica switch is a 1/N copy of the switch pair, and the mixer bench prints the CMFB share of the load current (18.2 % at tt).
-     - supply_current and cmfb_pm rows; cmfb_share_pct of the mixer bench
+     - The replica switch is a 1/N copy of the switch pair. `make load_currents` prints the CMFB share of the load current on the schematic, outside CI, because the extracted core has no device probes (20.9 % at tt).
+     - supply_current and cmfb_pm rows; cmfb_share_pct of make load_currents
    * - 9
      - minor
      - A serial compression sweep of eight or nine transients a corner takes too long for CI.
@@ -70,10 +70,30 @@ The plan was reviewed before design work by reading the requirements, the plan a
    * - 12
      - serious
      - The gain, compression and feedthrough rows bind the extracted core, but the plan ran them on the schematic core alone, so a drawn core that loses gain would pass.
-     - Once niara_core is drawn, these benches must instantiate the extracted niara_core that CI builds, at every corner, and fail when it is missing. The core is not drawn yet.
-     - listed in signoff/pending (extracted_rows)
+     - niara_core is drawn by layout/niara_core.py, and signoff/niara_mixer.toml lists it with its layout, so the mixer, compression and feedthrough benches simulate the extracted core that CI builds, at every corner and sample. A run without the GDS fails these rows as not measured.
+     - gain, p1db and lo_if_feedthrough rows in CI, whose notes name the extraction; signoff/niara_core.toml for the kit's DRC and LVS decks
    * - 13
      - serious
      - The fast, hot, low-supply crossing (ff, 85 C, 1.14 V) is never run, yet the PMOS loads have the least headroom there because the constant-gm current is highest under the lowest VCM_REF.
-     - The PMOS loads are sized for their Vdsat at that crossing (0.7 uA/um at tt, 1 um long) and were widened from their first size. The crossing is one of the corners of crossings/niara_mixer.toml, at which every block's shortest bench runs.
+     - The PMOS loads are sized for their Vdsat at that crossing (1.4 uA/um at tt, 1 um long after case 15), which leaves the fixed loads 0.057 V above Vdsat there on the schematic. The crossing is one of the corners of crossings/niara_mixer.toml, at which every block's shortest bench runs.
      - make crossings, outside CI: trim, startup, cmfb_loop and mixer at ff, 85 C, 1.14 V and at both passives-against-transistors crossings, and compression at ff, 85 C, 1.14 V (8.61 dB, -8.76 dBm, schematic)
+   * - 14
+     - serious
+     - The CMFB loop crossed unity at 0.36 to 0.56 MHz against the plan's 3 to 4 MHz. In the mixer bench at tt the IF common mode dipped about 20 mV when the LO started and was still moving across the DFT window (0.311 V over 100 to 200 ns, 0.321 V over 300 to 400 ns), and the 6 pF compensation capacitor would have been the largest device of the core.
+     - The OTA's dump fingers and the compensation capacitor were removed, and the VB_LOAD diode was made eight times stronger (the note on the slow CMFB loop). The mixer bench prints the change of the IF common mode across the DFT window, and a row of the project's own configuration holds it at most 2 mV.
+     - cmfb_pm row and the project's if_cm_drift row at every corner on the extracted core (unity gain at 3.1 to 5.4 MHz, and a drift of 0.004, 0.025 and 0.019 mV at tt, ss_cold and ff_hot, in CI)
+   * - 15
+     - minor
+     - At tt the RF pair put 2 x 9.4 nV/rtHz and the PMOS loads 16 x 4.1 nV/rtHz at the IF against 4.5 nV/rtHz from the source, so nf_ssb read 19.6 dB against the 14 dB stretch row while P1dB had about 10 dB of margin.
+     - One attempt, kept: the RF pair runs at gm/ID 9.4 (66 um) and the loads at half their width (the note on the noise figure). nf_ssb falls by 2.0 to 2.1 dB at every corner, P1dB by 2.1 to 2.6 dB, and the fixed loads keep 0.057 V above Vdsat at ff, 85 C, 1.14 V. The row stays a stretch row.
+     - nf_ssb stretch row through the noise bench (17.4 dB at tt and 16.6 to 18.4 dB over the corners on the extracted core, in CI), listed in signoff/pending
+   * - 16
+     - minor
+     - The differential DC offset at IF_P and IF_N was not reported, though the model and the datasheet need it.
+     - The mixer bench prints if_offset_mv, the mean of IF_P minus IF_N over whole IF periods of the DFT window. With the five mismatch samples that the feedthrough row runs it is a figure, not a row.
+     - mixer bench in CI (0.06 mV nominal and 0.42 to 6.85 mV over the five samples at tt on the extracted core); tests/test_measure.py for the measurement
+   * - 17
+     - minor
+     - make crossings ran the compression bench at ff, 85 C, 1.14 V alone, so P1dB at the two passives-against-transistors crossings was never seen.
+     - make crossings runs the compression bench at all three crossings, on the extracted core.
+     - make crossings, outside CI (the note on the crossings)

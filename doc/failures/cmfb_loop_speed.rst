@@ -10,3 +10,5 @@ Fix
   The dump fingers are gone and the whole 5 uA tail is steered through a 2.8 um / 6 um pair of four fingers into a four-finger mirror. The compensation capacitor is removed, because the CMFB load gates form the dominant pole. The VB_LOAD diode is one load instance at 256 uA (64 mirror units), eight times the first one, which moves the pole-zero pair above the crossover for 0.22 mA of supply current. With the diode only four times stronger the margin at tt on code 0 was 61.6 degrees, and with the dump fingers removed alone it was 60.1 degrees at 1.37 to 2.0 MHz.
 
   The cmfb_loop bench then gave, on the schematic (`signoff sim signoff/niara_mixer.toml cmfb_loop` at each corner), 67.4 to 71.3 degrees at 2.37 to 3.18 MHz at tt, 65.3 to 68.1 degrees at 2.35 to 3.44 MHz at ss_cold and 69.6 to 75.4 degrees at 2.33 to 2.75 MHz at ff_hot, over codes 0, 15 and the picked code with the LO at its crossing and at its peak. The mixer bench on the schematic gave an IF common-mode drift across the DFT window of 0.09 mV at tt, 0.06 mV at ss_cold and 0.24 mV at ff_hot.
+
+  With the loads at half their width (the note on the noise figure) the CMFB gates hold about 6 pF, and the extracted core in CI gives 61.6 to 79.7 degrees at 3.1 to 5.4 MHz over the locked corners, codes and LO states.
