@@ -55,7 +55,7 @@ The plan was reviewed before design work by reading the requirements, the plan a
    * - 9
      - minor
      - A serial compression sweep of eight or nine transients a corner takes too long for CI.
-     - The P1dB secant search uses at most four transients a corner.
+     - The P1dB secant search uses at most four transients a corner, and runs the first three side by side (the note on the compression bench's time limit).
      - recorded CI wall time
    * - 10
      - minor
