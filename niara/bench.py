@@ -38,7 +38,8 @@ def mixing(code, rf_dbm, tag, extra=()):
         macro.macro(code, rf_dbm=rf_dbm, lo_dbm=0), TRANSIENT,
         ".save " + " ".join(saved),
         ".control", STEP.format(stop=f"{macro.STOP_S:g}"), f"wrdata {tag}.txt " + " ".join(saved), ".endc"])
-    spice.run(tag, f"whole macro mixing at {rf_dbm:g} dBm, code {code}", body)
+    # One transient on the extracted core takes 8 to 18 minutes beside the other benches
+    spice.run(tag, f"whole macro mixing at {rf_dbm:g} dBm, code {code}", body, minutes=40)
     time, columns = spice.table(spice.folder() / f"{tag}.txt", len(saved))
     if_p, if_n, rfg_p, rfg_n, log_p, log_n, supply = columns[:len(PROBES)]
     start, stop = macro.STOP_S - macro.WINDOW_S, macro.STOP_S
