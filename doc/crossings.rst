@@ -27,7 +27,7 @@ The specification asks for each block's shortest bench once, outside CI, at the 
      - 1.14 V
      - high end (wcs)
 
-The trim bench holds its row at 27 C over 1.14 and 1.26 V with each crossing's process and passives, as in CI; the other benches run at the crossing itself. Each figure below is from the schematic, from one `make crossings` run (trim with two mismatch samples, the rest without mismatch), and each is held to the rows of the locked limits. The compression bench ran at ff_hot_low alone.
+The trim bench holds its row at 27 C over 1.14 and 1.26 V with each crossing's process and passives, as in CI; the other benches run at the crossing itself. Every bench that holds niara_core simulates its extraction from the drawn layout, so `make crossings` builds the layout first. The extracted figures below are from one `make crossings` run (trim with two mismatch samples, the rest without mismatch). The schematic figures beside them are from `signoff sim crossings/niara_mixer.toml mixer compression cmfb_loop --corner CROSSING --schematic --samples 0` with the same sizes (the note on the noise figure). The trim and start-up figures do not depend on the core and read the same in both views. Each figure is held to the rows of the locked limits.
 
 .. list-table::
    :header-rows: 1
@@ -57,25 +57,42 @@ The trim bench holds its row at 27 C over 1.14 and 1.26 V with each crossing's p
      - 0 us
      - 0 us
      - at most 5 us
-   * - CMFB phase margin, worst of codes and LO states
-     - 71.8 deg
-     - 67.3 deg
-     - 69.6 deg
+   * - CMFB phase margin, worst of codes and LO states, extracted (schematic)
+     - 72.7 deg (73.3 deg)
+     - 63.7 deg (64.9 deg)
+     - 69.2 deg (70.0 deg)
      - at least 55 deg
-   * - Conversion gain
-     - 8.61 dB
-     - 9.84 dB
-     - 9.85 dB
+   * - CMFB unity-gain frequency, extracted
+     - 2.38 to 3.37 MHz
+     - 4.37 to 5.60 MHz
+     - 2.82 to 3.36 MHz
+     -
+   * - Conversion gain, extracted (schematic)
+     - 9.43 dB (9.52 dB)
+     - 11.15 dB (11.29 dB)
+     - 10.52 dB (10.62 dB)
      - 7 to 13 dB
-   * - Supply current while mixing
-     - 5.45 mA
-     - 3.43 mA
-     - 5.63 mA
+   * - Supply current while mixing, extracted (schematic)
+     - 5.82 mA (5.82 mA)
+     - 3.67 mA (3.67 mA)
+     - 6.01 mA (6.01 mA)
      - at most 8 mA (bound at tt only)
-   * - Input P1dB
-     - -8.76 dBm
-     - not run
-     - not run
+   * - IF common-mode drift across the DFT window, extracted
+     - 0.007 mV
+     - 0.008 mV
+     - 0.001 mV
+     - at most 2 mV (own row)
+   * - LO-to-IF feedthrough, no mismatch, extracted
+     - -94.5 dBc
+     - -93.4 dBc
+     - -95.4 dBc
+     - at most -25 dBc (stretch)
+   * - Input P1dB, extracted (schematic)
+     - not run (-12.95 dBm)
+     - not run (-11.42 dBm)
+     - not run (-15.32 dBm)
      - at least -22 dBm
 
-Every block works at every crossing and every row holds. The fast, hot, low-supply crossing gives the lowest gain and the highest supply current. The PMOS loads were sized for their headroom there (the design review, case 13), and P1dB there is 1.2 dB below ff_hot at 1.26 V (-7.53 dBm in the CI run of the README). The slow corner with low-end rppd gave the worst supply change of ITEST before the reference cascode was mended (1.4 to 1.8 %, the note on the reference current and the supply); it now lies 0.06 % over the plan's 0.5 %, which is a budget of the plan and not a limit.
+`make crossings` now runs the compression bench at all three crossings. On the extracted core that step did not finish in the session that drew the core. It ran twice beside a clean-clone CI run, once at the lowest priority, and both times its first transients ran past the limits of the bench (20 minutes for one transient then, 40 minutes now). The P1dB figures above are therefore from the schematic alone, from the runs of the note on the noise figure, where the worst crossing, ff_hot_wcs, keeps 6.7 dB of margin. The extracted core reads 0.1 dB less small-signal gain than the schematic at each crossing, and in CI its P1dB at the three locked corners lies within 0.2 dB of the schematic's. The extracted P1dB at the crossings must still be taken with `make crossings` on an otherwise idle machine, where the bench takes about 30 minutes for the three crossings together.
+
+Every block works at every crossing and every row that was run holds. The fast, hot, low-supply crossing gives the lowest gain and the slowest CMFB loop, and the PMOS loads were sized for their headroom there (the design review, case 13). The extracted core reads 0.1 dB less gain than the schematic and about 1 degree less CMFB margin. The slow corner with low-end rppd gave the worst supply change of ITEST before the reference cascode was mended (1.4 to 1.8 %, the note on the reference current and the supply); it now lies 0.06 % over the plan's 0.5 %, which is a budget of the plan and not a limit.
