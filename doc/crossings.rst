@@ -27,7 +27,7 @@ The specification asks for each block's shortest bench once, outside CI, at the 
      - 1.14 V
      - high end (wcs)
 
-The trim bench holds its row at 27 C over 1.14 and 1.26 V with each crossing's process and passives, as in CI; the other benches run at the crossing itself. Every bench that holds niara_core simulates its extraction from the drawn layout, so `make crossings` builds the layout first. The extracted figures below are from one `make crossings` run (trim with two mismatch samples, the rest without mismatch). The schematic figures beside them are from `signoff sim crossings/niara_mixer.toml mixer compression cmfb_loop --corner CROSSING --schematic --samples 0` with the same sizes (the note on the noise figure). The trim and start-up figures do not depend on the core and read the same in both views. Each figure is held to the rows of the locked limits.
+The trim bench holds its row at 27 C over 1.14 and 1.26 V with each crossing's process and passives, as in CI; the other benches run at the crossing itself. Every bench that holds niara_core simulates its extraction from the drawn layout, so `make crossings` builds the layout first. The extracted figures below are from one `make crossings` run (trim with two mismatch samples, the rest without mismatch), P1dB from a later run of its compression step alone (below). The schematic figures beside them are from `signoff sim crossings/niara_mixer.toml mixer compression cmfb_loop --corner CROSSING --schematic --samples 0` with the same sizes (the note on the noise figure). The trim and start-up figures do not depend on the core and read the same in both views. Each figure is held to the rows of the locked limits.
 
 .. list-table::
    :header-rows: 1
@@ -88,11 +88,11 @@ The trim bench holds its row at 27 C over 1.14 and 1.26 V with each crossing's p
      - -95.4 dBc
      - at most -25 dBc (stretch)
    * - Input P1dB, extracted (schematic)
-     - not run (-12.95 dBm)
-     - not run (-11.42 dBm)
-     - not run (-15.32 dBm)
+     - -12.85 dBm (-12.95 dBm)
+     - -11.31 dBm (-11.42 dBm)
+     - -15.29 dBm (-15.32 dBm)
      - at least -22 dBm
 
-`make crossings` now runs the compression bench at all three crossings. On the extracted core that step did not finish in the session that drew the core. It ran twice beside a clean-clone CI run, once at the lowest priority, and both times its first transients ran past the limits of the bench (20 minutes for one transient then, 40 minutes now). The P1dB figures above are therefore from the schematic alone, from the runs of the note on the noise figure, where the worst crossing, ff_hot_wcs, keeps 6.7 dB of margin. The extracted core reads 0.1 dB less small-signal gain than the schematic at each crossing, and in CI its P1dB at the three locked corners lies within 0.2 dB of the schematic's. The extracted P1dB at the crossings must still be taken with `make crossings` on an otherwise idle machine, where the bench takes about 30 minutes for the three crossings together.
+`make crossings` runs the compression bench at all three crossings. The extracted P1dB figures above are from its compression step, `signoff sim crossings/niara_mixer.toml compression --corner ff_hot_low,ss_cold_bcs,ff_hot_wcs --samples 0`, run alone on an otherwise idle machine, where it took about 15 minutes for the three crossings together (earlier starts beside a clean-clone CI run had run past the bench's time limits). The small-signal gain of that run is 9.45, 11.16 and 10.56 dB, and the extracted core compresses 0.03 to 0.11 dB later than the schematic, since it has slightly less gain. The worst crossing, ff_hot_wcs, keeps 6.7 dB of margin to the row. The schematic figures in brackets are from the runs of the note on the noise figure.
 
-Every block works at every crossing and every row that was run holds. The fast, hot, low-supply crossing gives the lowest gain and the slowest CMFB loop, and the PMOS loads were sized for their headroom there (the design review, case 13). The extracted core reads 0.1 dB less gain than the schematic and about 1 degree less CMFB margin. The slow corner with low-end rppd gave the worst supply change of ITEST before the reference cascode was mended (1.4 to 1.8 %, the note on the reference current and the supply); it now lies 0.06 % over the plan's 0.5 %, which is a budget of the plan and not a limit.
+Every block works at every crossing and every row holds there on the extracted core. The fast, hot, low-supply crossing gives the lowest gain and the slowest CMFB loop, and the PMOS loads were sized for their headroom there (the design review, case 13). The extracted core reads 0.1 dB less gain than the schematic and about 1 degree less CMFB margin. The slow corner with low-end rppd gave the worst supply change of ITEST before the reference cascode was mended (1.4 to 1.8 %, the note on the reference current and the supply); it now lies 0.06 % over the plan's 0.5 %, which is a budget of the plan and not a limit.

@@ -76,7 +76,7 @@ The plan was reviewed before design work by reading the requirements, the plan a
      - serious
      - The fast, hot, low-supply crossing (ff, 85 C, 1.14 V) is never run, yet the PMOS loads have the least headroom there because the constant-gm current is highest under the lowest VCM_REF.
      - The PMOS loads are sized for their Vdsat at that crossing (1.4 uA/um at tt, 1 um long after case 15), which leaves the fixed loads 0.057 V above Vdsat there on the schematic. The crossing is one of the corners of crossings/niara_mixer.toml, at which every block's shortest bench runs.
-     - make crossings, outside CI: trim, startup, cmfb_loop and mixer at ff, 85 C, 1.14 V and at both passives-against-transistors crossings, on the extracted core (9.43 dB at ff, 85 C, 1.14 V), and compression at all three on the schematic (-12.95 dBm there)
+     - make crossings, outside CI: trim, startup, cmfb_loop and mixer at ff, 85 C, 1.14 V and at both passives-against-transistors crossings, on the extracted core (9.43 dB at ff, 85 C, 1.14 V), and compression at all three (-12.85 dBm there on the extracted core, -12.95 dBm on the schematic)
    * - 14
      - serious
      - The CMFB loop crossed unity at 0.36 to 0.56 MHz against the plan's 3 to 4 MHz. In the mixer bench at tt the IF common mode dipped about 20 mV when the LO started and was still moving across the DFT window (0.311 V over 100 to 200 ns, 0.321 V over 300 to 400 ns), and the 6 pF compensation capacitor would have been the largest device of the core.
@@ -96,4 +96,4 @@ The plan was reviewed before design work by reading the requirements, the plan a
      - minor
      - make crossings ran the compression bench at ff, 85 C, 1.14 V alone, so P1dB at the two passives-against-transistors crossings was never seen.
      - make crossings runs the compression bench at all three crossings, on the extracted core.
-     - make crossings, outside CI (the note on the crossings). On the schematic P1dB is -12.95, -11.42 and -15.32 dBm at the three crossings. On the extracted core the step ran past its time limits beside CI and has not been taken yet.
+     - make crossings, outside CI (the note on the crossings). On the extracted core P1dB is -12.85, -11.31 and -15.29 dBm at the three crossings, against -12.95, -11.42 and -15.32 dBm on the schematic.

@@ -54,7 +54,7 @@ At the other locked corners (same run; the trim bench at each corner's process a
 | ITEST change from 1.14 to 1.26 V | 0.48 to 0.53 % | 0.32 to 0.38 % | | same |
 | SSB noise figure, static-LO estimate | 16.6 dB | 18.4 dB | at most 14 dB (stretch) | extracted core |
 
-No limit is missed, though the noise-figure estimate stays 2.6 to 4.4 dB above the 14 dB stretch row after one attempt to lower it (the note on the noise figure). The gain at ss_cold, 12.37 dB, is the row with the least margin. Two budgets of the plan are missed. The ITEST change from 1.14 to 1.26 V reaches 0.53 % with the ss_cold process and passives, against the plan's 0.5 %, and the IF common mode at ss_cold is 0.27 V, under the plan's 0.35 V. The schematic reads 0.1 to 0.2 dB more gain than the extracted core at each corner (the note on the noise figure gives the schematic figures). The crossings are in doc/crossings.rst (`make crossings`). Every row that was run holds there on the extracted core, and P1dB at the three crossings is so far from the schematic alone.
+No limit is missed, though the noise-figure estimate stays 2.6 to 4.4 dB above the 14 dB stretch row after one attempt to lower it (the note on the noise figure). The gain at ss_cold, 12.37 dB, is the row with the least margin. Two budgets of the plan are missed. The ITEST change from 1.14 to 1.26 V reaches 0.53 % with the ss_cold process and passives, against the plan's 0.5 %, and the IF common mode at ss_cold is 0.27 V, under the plan's 0.35 V. The schematic reads 0.1 to 0.2 dB more gain than the extracted core at each corner (the note on the noise figure gives the schematic figures). The crossings are in doc/crossings.rst (`make crossings`). Every row holds there on the extracted core, P1dB included (-15.29 dBm worst, at ff, 85 C, 1.14 V with rppd and cap_cmim at their high end).
 
 Every row at every corner is judged by `signoff run`, and what is not met or not built yet is listed in signoff/pending.
 
