@@ -11,8 +11,6 @@ from . import macro, measure, netlist, spice, trim
 TRANSIENT = ".options method=gear reltol=1e-4 maxord=2"
 STEP = "tran 2p {stop} 0 8p"
 PROBES = ["v(if_p)", "v(if_n)", "v(xmixer.rfg_p)", "v(xmixer.rfg_n)", "v(xmixer.log_p)", "v(xmixer.log_n)", "i(VDD)"]
-COMPRESSION_REFERENCE_DBM = -40.0
-COMPRESSION_GUESSES_DBM = (-22.0, -14.0)
 STARTUP_RAMP_S = 10e-6
 STARTUP_STOP_S = 30e-6
 STATIC_LOAD = ["CW_RFG_P rfg_p 0 40f", "CW_RFG_N rfg_n 0 40f", "CW_LOG_P log_p 0 40f", "CW_LOG_N log_n 0 40f",
@@ -112,7 +110,7 @@ def compression_bench():
         return mixing(code, power, f"p{power:+.2f}".replace(".", "_"))[0]["gain_db"]
 
     # Run the search's fixed points side by side, since only its last step depends on them
-    fixed = [COMPRESSION_REFERENCE_DBM, *COMPRESSION_GUESSES_DBM]
+    fixed = [measure.COMPRESSION_REFERENCE_DBM, *measure.COMPRESSION_GUESSES_DBM]
     progress(f"transients at {', '.join(f'{power:.2f}' for power in fixed)} dBm side by side")
     with ThreadPoolExecutor(len(fixed)) as pool:
         known = dict(zip(fixed, pool.map(transient, fixed)))
@@ -126,8 +124,7 @@ def compression_bench():
         progress(f"gain {gain:.3f} dB at {power:.2f} dBm")
         return gain
 
-    p1db, history = measure.compression_secant(gain_at, reference_dbm=COMPRESSION_REFERENCE_DBM,
-                                               guesses=COMPRESSION_GUESSES_DBM)
+    p1db, history = measure.compression_secant(gain_at)
     say("code", code)
     say("gain_small_db", history[0][1])
     say("p1db_dbm", p1db)

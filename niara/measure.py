@@ -147,7 +147,13 @@ def phase_margin(frequencies, loop):
     return 180 + math.degrees(angle), unity
 
 
-def compression_secant(gain_at, reference_dbm=-40.0, guesses=(-22.0, -14.0), runs=4, tolerance_db=0.05):
+# Small-signal reference and the search's first two guesses (dBm at RFG)
+COMPRESSION_REFERENCE_DBM = -40.0
+COMPRESSION_GUESSES_DBM = (-22.0, -14.0)
+
+
+def compression_secant(gain_at, reference_dbm=COMPRESSION_REFERENCE_DBM, guesses=COMPRESSION_GUESSES_DBM, runs=4,
+                       tolerance_db=0.05):
     """Input power (dBm) at which gain_at(p) is 1 dB below gain_at(reference_dbm).
 
     A secant search on the logarithm of the compression, at most `runs` calls of gain_at in all

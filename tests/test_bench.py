@@ -26,13 +26,12 @@ def run_bench(monkeypatch, capsys, gain):
 
 def test_fixed_points_once_each_and_same_answer(monkeypatch, capsys):
     calls, printed = run_bench(monkeypatch, capsys, cubic_gain(-6.0))
-    expected, _ = measure.compression_secant(cubic_gain(-6.0), reference_dbm=bench.COMPRESSION_REFERENCE_DBM,
-                                             guesses=bench.COMPRESSION_GUESSES_DBM)
-    assert sorted(calls[:3]) == sorted([bench.COMPRESSION_REFERENCE_DBM, *bench.COMPRESSION_GUESSES_DBM])
+    expected, _ = measure.compression_secant(cubic_gain(-6.0))
+    assert sorted(calls[:3]) == sorted([measure.COMPRESSION_REFERENCE_DBM, *measure.COMPRESSION_GUESSES_DBM])
     assert len(calls) == len(set(calls)) <= 4
     assert printed["p1db_dbm"] == pytest.approx(expected, abs=1e-4)
     assert printed["p1db_dbm"] == pytest.approx(-6.0 - 9.64, abs=0.3)
-    assert printed["gain_small_db"] == pytest.approx(cubic_gain(-6.0)(bench.COMPRESSION_REFERENCE_DBM), abs=1e-4)
+    assert printed["gain_small_db"] == pytest.approx(cubic_gain(-6.0)(measure.COMPRESSION_REFERENCE_DBM), abs=1e-4)
 
 
 def test_weaker_circuit_compresses_earlier(monkeypatch, capsys):
@@ -43,7 +42,7 @@ def test_weaker_circuit_compresses_earlier(monkeypatch, capsys):
 
 def test_failed_fixed_point_fails_the_bench(monkeypatch, capsys):
     def gain(power):
-        if power == bench.COMPRESSION_GUESSES_DBM[0]:
+        if power == measure.COMPRESSION_GUESSES_DBM[0]:
             raise bench.spice.SimulationError("p-22_00: ngspice failed")
         return 10.0
 
