@@ -1,6 +1,8 @@
 CI time
 =======
 
-One run of .ci/run on a clean clone, with an empty HOME, on a machine with 8 cores, took 2352 s (39 minutes) of wall time from start to end, against the 30 minutes aimed at. Of that, `make test` took 2347 s: the Python tests, `make layout`, `make rules` and `make lvs` under a minute together, `signoff run signoff/niara_core.toml` under a minute, the spec group of `signoff run signoff/niara_mixer.toml` 1863 s, and its two planted faults 459 s. Installing make, patch, numpy, pytest and gdstk took the rest.
+One run of .ci/run on a clean clone (commit 1467a00), with an empty HOME, on a machine with 8 cores, took 2352 s (39 minutes) of wall time from start to end, against the 30 minutes aimed at. Of that, `make test` took 2347 s: the Python tests, `make layout`, `make rules` and `make lvs` under a minute together, `signoff run signoff/niara_core.toml` under a minute, the spec group of `signoff run signoff/niara_mixer.toml` 1863 s, and its two planted faults 459 s. Installing make, patch, numpy, pytest and gdstk took the rest.
+
+Two later runs on clean clones of the same circuits, layout and benches took 2355 s (commit 0a01b8c) and 2696 s (commit 10b9b0a, where the spec group took 2150 s and the two faults 516 s), so the wall time varies by about 6 minutes from run to run on this machine.
 
 The aim is missed because every bench that holds niara_core simulates its extraction, 419 transistors with their wiring capacitance, where the schematic of the core has 39 device instances. One whole-macro transient of 400 ns takes 8 to 18 minutes on the extracted core beside the other benches, against 92 s on the schematic. The compression bench sets the run's length. Its first three transients run side by side and its fourth alone, after the trim, and it ended after 21.6 minutes at tt. The fault of the sense resistor then runs the trim and one more transient.
