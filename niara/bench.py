@@ -1,24 +1,16 @@
 """Command benches of the signoff configuration: python3 -m niara.bench NAME."""
 
 import math
+import re
 import sys
 from concurrent.futures import ThreadPoolExecutor
 
-import numpy as np
-
 from . import macro, measure, netlist, spice, trim
 
-TRANSIENT = ".options method=gear reltol=1e-4 maxord=2"
-STEP = "tran 2p {stop} 0 8p"
 PROBES = ["v(if_p)", "v(if_n)", "v(xmixer.rfg_p)", "v(xmixer.rfg_n)", "v(xmixer.log_p)", "v(xmixer.log_n)", "i(VDD)"]
-STARTUP_RAMP_S = 10e-6
-STARTUP_STOP_S = 30e-6
-STATIC_LOAD = ["CW_RFG_P rfg_p 0 40f", "CW_RFG_N rfg_n 0 40f", "CW_LOG_P log_p 0 40f", "CW_LOG_N log_n 0 40f",
-               "CW_IFC_P ifc_p 0 30f", "CW_IFC_N ifc_n 0 30f"]
-# Untrimmed reference current I0 over every corner and crossing, with margin, built on 19.5 uA (the
-# plan's tt value; 18.6 uA is read at tt). The start-up bench reads 0.64 of 19.5 uA at ss_cold and 1.32
-# at ff, 85 C, 1.14 V; the dead state and the 1 uA of injection lie far below.
-RUNNING_I0_UA = (0.50 * 19.5, 1.70 * 19.5)
+# The static decks hold the peak of a 0 dBm LO to six digits. The benches pass the same value,
+# so that a hand run of a deck reproduces the bench to the last digit.
+LO_PEAK_V = float(f"{macro.side_amplitude(0):.6g}")
 
 
 def say(name, value):
@@ -29,16 +21,35 @@ def progress(text):
     print(f"# {text}", flush=True)
 
 
-def mixing(code, rf_dbm, tag, extra=()):
-    """Whole-macro transient at the corner: the figures over the DFT window, and the mean of each extra vector."""
-    saved = PROBES + list(extra)
-    body = "\n".join([
-        macro.macro(code, rf_dbm=rf_dbm, lo_dbm=0), TRANSIENT,
-        ".save " + " ".join(saved),
-        ".control", STEP.format(stop=f"{macro.STOP_S:g}"), f"wrdata {tag}.txt " + " ".join(saved), ".endc"])
+def written(body):
+    """(file, vectors) of the one wrdata line of a deck body."""
+    found = re.findall(r"(?im)^\s*wrdata\s+(\S+)\s+(.+)$", body)
+    if len(found) != 1:
+        raise spice.SimulationError(f"the deck holds {len(found)} wrdata lines, not one")
+    name, vectors = found[0]
+    return name, vectors.split()
+
+
+def mixing(code, rf_dbm, tag, extra=(), deck="mixer"):
+    """Whole-macro transient at the corner: the figures over the DFT window, and the mean of each further vector.
+
+    The further vectors are those that the deck writes after PROBES, then the extra ones.
+    """
+    title, body = spice.load(deck, code=code, rf_dbm=rf_dbm)
+    body = spice.renamed(body, deck, tag)
+    if extra:
+        body, count = re.subn(r"(?im)^(\.save\s.*|\s*wrdata\s.*)$", lambda found: f"{found.group(1)} {' '.join(extra)}", body)
+        if count != 2:
+            raise spice.SimulationError(f"{deck}.sp holds {count} .save and wrdata lines, not one of each")
+    waveforms, saved = written(body)
+    if [name.lower() for name in saved[:len(PROBES)]] != [name.lower() for name in PROBES]:
+        raise spice.SimulationError(f"{deck}.sp writes {' '.join(saved[:len(PROBES)])}, not {' '.join(PROBES)}")
+
     # One transient on the extracted core takes 8 to 18 minutes beside the other benches
-    spice.run(tag, f"whole macro mixing at {rf_dbm:g} dBm, code {code}", body, minutes=40)
-    time, columns = spice.table(spice.folder() / f"{tag}.txt", len(saved))
+    spice.simulate(tag, title, body, minutes=40)
+    time, columns = spice.table(spice.folder() / waveforms, len(saved))
+    if abs(time[-1] - macro.STOP_S) > 1e-12:
+        raise spice.SimulationError(f"{deck}.sp stops at {time[-1]:g} s, not at {macro.STOP_S:g} s")
     if_p, if_n, rfg_p, rfg_n, log_p, log_n, supply = columns[:len(PROBES)]
     start, stop = macro.STOP_S - macro.WINDOW_S, macro.STOP_S
     output = if_p - if_n
@@ -94,7 +105,10 @@ def load_currents_bench():
     code, _ = macro.trimmed(log=progress)
     progress(f"whole-macro transient with code {code}; reads device probes of the schematic: "
              "the CMFB shares of the PMOS loads and the RF pair in niara_gilbert")
-    _, means = mixing(code, -30, "load_currents", extra=CMFB_SHARE + RF_PAIR)
+    _, probes = written(spice.load("load_currents")[1])
+    if [name.lower() for name in probes] != [name.lower() for name in PROBES + CMFB_SHARE + RF_PAIR]:
+        raise spice.SimulationError("load_currents.sp does not write the CMFB shares and then the RF pair after the mixer's vectors")
+    _, means = mixing(code, -30, "load_currents", deck="load_currents")
     share_ma = sum(means[:len(CMFB_SHARE)]) * 1e3
     rf_ma = sum(means[len(CMFB_SHARE):]) * 1e3
     say("code", code)
@@ -131,39 +145,19 @@ def compression_bench():
 
 
 def static_fixture(code, lo_offset, probe=True):
-    """niara_core driven at RFG and LOG from bench sources through 50 ohm, centred on the bias block's levels."""
-    loop = (["Vprobe vcmfb_g vcmfb dc 0 ac 1", "Iprobe 0 vcmfb_g dc 0 ac 0"] if probe else ["Vprobe vcmfb_g vcmfb dc 0"])
-    return "\n".join([
-        "VDD vdd 0 {vdd}", macro.trim_pins(code), f"VTEST itest 0 {macro.ITEST_V}",
-        "xref vdd 0 trim0 trim1 trim2 trim3 iref niara_ref",
-        "xbias vdd 0 iref vg_rf vb_lo vb_load vcm_ref vb_ota vb_buf itest niara_bias",
-        "xcore vdd 0 rfg_p rfg_n log_p log_n vg_rf vb_lo vb_load vcm_ref vb_ota ifc_p ifc_n vcmfb vcmfb_g niara_core",
-        *loop,
-        "xifbuf vdd 0 ifc_p ifc_n vb_buf if_p if_n niara_ifbuf",
-        f"CIFP if_p 0 {macro.IF_LOAD}", f"CIFN if_n 0 {macro.IF_LOAD}", *STATIC_LOAD,
-        "* static RF and LO sources through 50 ohm. Linear followers of the bias levels with the LO",
-        "* offset in a plain source, so that ngspice's source stepping ramps all of it; with",
-        "* behavioural sources the code-0 operating point at ss_cold did not converge at the LO peak.",
-        "ERFP rf_sp 0 vg_rf 0 1", "VRFIN rf_sp rf_sp2 dc 0 ac 0", "RRFP rf_sp2 rfg_p 50 temp=16.85",
-        "ERFN rf_sn 0 vg_rf 0 1", "RRFN rf_sn rfg_n 50 temp=16.85",
-        "ELOP lo_sp lo_offp vb_lo 0 1", f"VLOOFFP lo_offp 0 {lo_offset:.6g}", "RLOP lo_sp log_p 50",
-        "ELON lo_sn lo_offn vb_lo 0 1", f"VLOOFFN lo_offn 0 {-lo_offset:.6g}", "RLON lo_sn log_n 50",
-    ])
+    """niara_core driven at RFG and LOG from bench sources through 50 ohm: the circuit of the CMFB loop deck, or of the noise deck without the probe."""
+    _, body = spice.load("cmfb_loop" if probe else "noise", code=code, lo_offset=lo_offset)
+    return re.split(r"(?im)^\.control\b", body)[0].rstrip()
 
 
 def cmfb_loop_bench():
     name, process, vdd, temp, seed = spice.corner()
     picked, _ = macro.trimmed(log=progress)
-    peak = macro.side_amplitude(0)
     worst = math.inf
     for code in sorted({0, 15, picked}):
-        for state, offset in (("crossing", 0.0), ("peak", peak)):
+        for state, offset in (("crossing", 0.0), ("peak", LO_PEAK_V)):
             tag = f"loop_code{code}_{state}"
-            body = "\n".join([static_fixture(code, offset), ".control",
-                              "ac dec 40 1k 10g", f"wrdata {tag}_v.txt v(vcmfb_g) i(Vprobe)",
-                              "alter @Vprobe[acmag]=0", "alter @Iprobe[acmag]=1",
-                              "ac dec 40 1k 10g", f"wrdata {tag}_i.txt v(vcmfb_g) i(Vprobe)", ".endc"])
-            spice.run(tag, f"CMFB loop gain, code {code}, LO at its {state}", body)
+            spice.run_deck("cmfb_loop", tag, code=code, lo_offset=offset)
             frequencies, (v1, i1) = spice.complex_table(spice.folder() / f"{tag}_v.txt", 2)
             _, (v2, i2) = spice.complex_table(spice.folder() / f"{tag}_i.txt", 2)
             loop = measure.tian_loop_gain(v1, i1, v2, i2)
@@ -177,44 +171,6 @@ def cmfb_loop_bench():
     say("phase_margin_deg", worst)
 
 
-def startup_bench():
-    worst, worst_running = 0.0, 0.0
-    for code in (0, 15):
-        log = spice.run(f"running_code{code}", f"running state, code {code}",
-                        macro.macro(code) + "\n.control\nop\nprint i(VTEST)*1e6\n.endc\n")
-        running = -spice.printed(log, "i(vtest)*1e6")
-        low, high = (share * (26 + 2 * code) / 37 for share in RUNNING_I0_UA)
-        supply = f"VDD vdd 0 pwl(0 0 {STARTUP_RAMP_S:g} {{vdd}})"
-        body = "\n".join([macro.macro(code, supply=supply), TRANSIENT, ".save i(VTEST)", ".control",
-                          f"tran 10n {STARTUP_STOP_S:g} 0 20n", f"wrdata ramp_code{code}.txt i(VTEST)", ".endc"])
-        spice.run(f"ramp_code{code}", f"supply ramp, code {code}", body)
-        time, (current,) = spice.table(spice.folder() / f"ramp_code{code}.txt", 1)
-        current = -current * 1e6
-        final = float(np.interp(STARTUP_STOP_S, time, current))
-        off = abs(final / running - 1) * 100
-        settle = measure.settle_time(time, current, STARTUP_RAMP_S, final) * 1e6
-        window = (STARTUP_STOP_S - STARTUP_RAMP_S) * 1e6
-
-        # Refuse a reference that settled somewhere other than its running state
-        if not low <= running <= high:
-            progress(f"code {code}: the operating point gives ITEST {running:.3f} uA, outside the running range {low:.2f} to {high:.2f} uA")
-            settle = math.inf
-        if off > 1:
-            progress(f"code {code}: ITEST at 30 us is {final:.3f} uA, {off:.2f} % from the running state {running:.3f} uA")
-            settle = math.inf
-        if settle > window:
-            # Not within 1 % of the running state in all the time simulated after the ramp: the
-            # figure printed is that time, a lower bound that fails the 5 us limit
-            progress(f"code {code}: not settled in the {window:g} us after the ramp; {window:g} us is printed as a lower bound")
-            settle = window
-        progress(f"code {code}: running {running:.3f} uA, {final:.3f} uA at 30 us, settles {settle:.3g} us after the ramp")
-        say(f"settle_code{code}_us", settle)
-        say(f"running_code{code}_ua", running)
-        worst, worst_running = max(worst, settle), max(worst_running, off)
-    say("running_error_pct", worst_running)
-    say("settle_us", worst)
-
-
 # Nets of niara_core whose devices reach the IF through the switches as the signal does; every
 # other generator but the source adds at the IF directly
 SWITCHED_NETS = ("rfg_p", "rfg_n", "log_p", "log_n", "xgilbert_src_p", "xgilbert_src_n")
@@ -224,15 +180,11 @@ SOURCE = ("rrfp", "rrfn")
 def noise_bench():
     """SSB noise-figure estimate: .noise at 20 MHz with the LO held at its peak, 100 ohm source at RFG."""
     code, _ = macro.trimmed(log=progress)
-    peak = macro.side_amplitude(0)
-    body = "\n".join([static_fixture(code, peak, probe=False), ".control",
-                      "noise v(if_p,if_n) VRFIN lin 1 20meg 20meg 1", "setplot noise1", "print all", ".endc"])
-    log = spice.run("noise", f"static-LO noise, code {code}", body)
+    log = spice.run_deck("noise", code=code, lo_offset=LO_PEAK_V)
     totals = measure.noise_totals(log)
 
     # Group the generators by the nets of their devices in the netlist simulated
-    simulated = netlist.read(spice.folder() / "noise.sp",
-                             [spice.environment("SIGNOFF_NETLIST"), *(spice.ROOT / level for level in spice.LEVELS)])
+    simulated = netlist.read(spice.folder() / "noise.sp", [spice.environment("SIGNOFF_NETLIST")])
     nets = [simulated.net(("xcore",), name) for name in SWITCHED_NETS]
     source, translated, direct = netlist.noise_groups(simulated, totals, SOURCE, nets)
     progress(f"{len(source)} source, {len(translated)} translated and {len(direct)} direct generators; "
@@ -247,7 +199,7 @@ def noise_bench():
 
 
 BENCHES = {"trim": trim_bench, "mixer": mixer_bench, "compression": compression_bench,
-           "cmfb_loop": cmfb_loop_bench, "startup": startup_bench, "noise": noise_bench,
+           "cmfb_loop": cmfb_loop_bench, "noise": noise_bench,
            "load_currents": load_currents_bench}
 
 

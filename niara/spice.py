@@ -9,6 +9,7 @@ import numpy as np
 
 ROOT = Path(__file__).resolve().parent.parent
 LEVELS = ["circuit/niara_mixer.spice"]
+BENCHES = ROOT / "bench"
 ERRORS = re.compile(r"(?im)^\s*(error\b|fatal\b)|simulation\(s\) aborted|timestep too small|"
                     r"unable to open|no such vector|too (few|many) parameters for subcircuit|could not find")
 
@@ -56,11 +57,14 @@ def folder():
     return path
 
 
-def run(name, title, body, temp=None, vdd=None, minutes=20):
-    """Run one deck in the bench folder and return its log. Any ngspice error raises SimulationError."""
+def ngspice(name, text, minutes=20):
+    """Write the deck text as NAME.sp in the bench folder, run it and return its log.
+
+    Any ngspice error raises SimulationError.
+    """
     where = folder()
     deck = where / f"{name}.sp"
-    deck.write_text(f"{title}\n{header(temp, vdd)}\n{cells()}\n{body}\n.end\n")
+    deck.write_text(text)
     try:
         done = subprocess.run(["ngspice", "-b", deck.name], cwd=where, capture_output=True, text=True, timeout=minutes * 60)
     except subprocess.TimeoutExpired:
@@ -79,6 +83,74 @@ def run(name, title, body, temp=None, vdd=None, minutes=20):
     return log
 
 
+def run(name, title, body, temp=None, vdd=None, minutes=20):
+    """Run a body that holds no includes of its own in the bench folder, and return its log."""
+    return ngspice(name, f"{title}\n{header(temp, vdd)}\n{cells()}\n{body}\n.end\n", minutes)
+
+
+def simulate(name, title, body, temp=None, vdd=None, minutes=20):
+    """Run the body of a deck from bench/, which includes the levels above the cells itself, and return its log."""
+    netlist = f'.include "{environment("SIGNOFF_NETLIST")}"'
+
+    # Remove what an earlier run of the same tag wrote, so that a stale file is never read
+    for output in re.findall(r"(?im)^\s*wrdata\s+(\S+)", body):
+        (folder() / output).unlink(missing_ok=True)
+    return ngspice(name, f"{title}\n{header(temp, vdd)}\n{netlist}\n{body}\n.end\n", minutes)
+
+
+def load(deck, **values):
+    """Title and body of bench/DECK.sp with the given .param values and its includes made absolute.
+
+    The body holds no .end. Each value must replace exactly one .param line.
+    """
+    path = BENCHES / f"{deck}.sp"
+    if not path.is_file():
+        raise SimulationError(f"{path} is missing")
+    title, *lines = path.read_text().splitlines()
+    while lines and not lines[-1].strip():
+        lines.pop()
+    if not lines or lines[-1].strip().lower() != ".end":
+        raise SimulationError(f"{path.name} does not end in .end")
+    body = "\n".join(lines[:-1])
+
+    # Set the parameters
+    for name, value in values.items():
+        text = f"{value:.12g}" if isinstance(value, (int, float)) else str(value)
+        body, count = re.subn(rf"(?im)^\.param\s+{re.escape(name)}\s*=.*$", f".param {name}={text}", body)
+        if count != 1:
+            raise SimulationError(f"{path.name} holds {count} .param lines for {name}, not one")
+
+    # Resolve includes against the deck's folder, since the run deck lies in the bench folder
+    def absolute(found):
+        target = Path(found.group(2))
+        if not target.is_absolute():
+            target = (path.parent / target).resolve()
+        if not target.is_file():
+            raise SimulationError(f"{path.name} includes {found.group(2)}, which is missing")
+        return f'{found.group(1)}"{target}"'
+
+    body = re.sub(r'(?im)^(\.include\s+)"?([^"\s]+)"?', absolute, body)
+    return title, body
+
+
+def renamed(body, deck, tag):
+    """The body with each file that it writes named after the tag in place of the deck."""
+    files = re.findall(r"(?im)^\s*wrdata\s+(\S+)", body)
+    if stray := [name for name in files if not name.startswith(deck)]:
+        raise SimulationError(f"{deck}.sp writes {', '.join(stray)}, whose name does not begin with {deck}")
+    return re.sub(rf"(?im)^(\s*wrdata\s+){re.escape(deck)}", lambda found: found.group(1) + tag, body)
+
+
+def run_deck(deck, tag=None, temp=None, vdd=None, minutes=20, **values):
+    """Run bench/DECK.sp with the given .param values as TAG in the bench folder, and return its log.
+
+    The files that the deck writes take the tag in place of its name, so that runs can share a folder.
+    """
+    tag = tag or deck
+    title, body = load(deck, **values)
+    return simulate(tag, title, renamed(body, deck, tag), temp, vdd, minutes)
+
+
 def printed(log, name):
     """The value of 'name = number' that a print or meas line wrote."""
     found = re.findall(rf"(?im)^\s*{re.escape(name)}\s*=\s*([-+0-9.eE]+)\s*$", log)
@@ -87,12 +159,21 @@ def printed(log, name):
     return float(found[-1])
 
 
-def table(path, columns):
-    """The columns of an ngspice wrdata file: one shared first column (the scale), then each vector."""
+def numbers(path):
+    """The rows of numbers in an ngspice wrdata file."""
     path = Path(path)
     if not path.exists():
         raise SimulationError(f"{path.name} was not written")
-    data = np.loadtxt(path, ndmin=2)
+    try:
+        return np.loadtxt(path, ndmin=2)
+    except ValueError as error:
+        raise SimulationError(f"{path.name} is not a table of numbers ({error})") from None
+
+
+def table(path, columns):
+    """The columns of an ngspice wrdata file: one shared first column (the scale), then each vector."""
+    path = Path(path)
+    data = numbers(path)
     if data.shape[1] != 2 * columns:
         raise SimulationError(f"{path.name} has {data.shape[1]} columns, not {2 * columns}")
     return data[:, 0], [data[:, 2 * index + 1] for index in range(columns)]
@@ -101,9 +182,7 @@ def table(path, columns):
 def complex_table(path, columns):
     """The columns of an ngspice wrdata file of an .ac run: the frequency, then each vector as a complex series."""
     path = Path(path)
-    if not path.exists():
-        raise SimulationError(f"{path.name} was not written")
-    data = np.loadtxt(path, ndmin=2)
+    data = numbers(path)
     if data.shape[1] != 3 * columns:
         raise SimulationError(f"{path.name} has {data.shape[1]} columns, not {3 * columns}")
     return data[:, 0], [data[:, 3 * index + 1] + 1j * data[:, 3 * index + 2] for index in range(columns)]

@@ -1,7 +1,8 @@
-"""Compression bench: the side-by-side fixed points against the plain search"""
+"""Command benches: the compression search and the whole-macro transient"""
 
 import threading
 
+import numpy as np
 import pytest
 
 from niara import bench, measure
@@ -48,3 +49,74 @@ def test_failed_fixed_point_fails_the_bench(monkeypatch, capsys):
 
     with pytest.raises(bench.spice.SimulationError):
         run_bench(monkeypatch, capsys, gain)
+
+
+def fake_transient(tmp_path, monkeypatch, stop=400e-9, if_peak=0.1, rf_peak=0.01):
+    """Replace ngspice by a writer of known waveforms; returns the bodies that it was given."""
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    bodies = []
+
+    def simulate(tag, title, body, temp=None, vdd=None, minutes=20):
+        bodies.append(body)
+        name, vectors = bench.written(body)
+        time = np.linspace(0, stop, 20001)
+        columns = [0.5 + if_peak / 2 * np.cos(2 * np.pi * 20e6 * time), 0.5 - if_peak / 2 * np.cos(2 * np.pi * 20e6 * time),
+                   rf_peak / 2 * np.cos(2 * np.pi * 2.44e9 * time), -rf_peak / 2 * np.cos(2 * np.pi * 2.44e9 * time),
+                   0.2 * np.cos(2 * np.pi * 2.42e9 * time), -0.2 * np.cos(2 * np.pi * 2.42e9 * time), np.full_like(time, -4e-3)]
+        columns += [np.full_like(time, 1e-4 * (index + 1)) for index in range(len(vectors) - len(columns))]
+        np.savetxt(tmp_path / name, np.column_stack([value for column in columns for value in (time, column)]))
+        return ""
+
+    monkeypatch.setattr(bench.spice, "simulate", simulate)
+    return bodies
+
+
+def test_mixing_reads_the_deck_it_ran(tmp_path, monkeypatch):
+    bodies = fake_transient(tmp_path, monkeypatch)
+    figures, means = bench.mixing(9, -24, "p-24_00", extra=["v(xmixer.vcmfb)"])
+    print(figures, means)
+    assert figures["gain_db"] == pytest.approx(20.0, abs=0.1)
+    assert figures["idd_ma"] == pytest.approx(4.0, rel=1e-6)
+    assert figures["if_cm_v"] == pytest.approx(0.5, abs=1e-6)
+    assert means == [pytest.approx(1e-4)]
+
+    # Check the code, level and file name set in the deck, and the extra vector saved and written
+    body = bodies[0]
+    assert ".param code=9\n" in body and ".param rf_dbm=-24\n" in body
+    assert "wrdata p-24_00.txt v(if_p)" in body and "wrdata mixer.txt" not in body
+    assert body.count("v(xmixer.vcmfb)") == 2
+
+
+def test_mixing_swapped_amplitudes_read_as_loss(tmp_path, monkeypatch):
+    fake_transient(tmp_path, monkeypatch, if_peak=0.01, rf_peak=0.1)
+    figures, _ = bench.mixing(7, -30, "mixer")
+    assert figures["gain_db"] == pytest.approx(-20.0, abs=0.1)
+
+
+def test_mixing_refuses_a_run_that_stops_early(tmp_path, monkeypatch):
+    fake_transient(tmp_path, monkeypatch, stop=300e-9)
+    with pytest.raises(bench.spice.SimulationError, match="stops at"):
+        bench.mixing(7, -30, "mixer")
+
+
+def test_load_currents_deck_writes_the_probes_in_order(tmp_path, monkeypatch):
+    fake_transient(tmp_path, monkeypatch)
+    _, vectors = bench.written(bench.spice.load("load_currents")[1])
+    assert vectors == bench.PROBES + bench.CMFB_SHARE + bench.RF_PAIR
+    _, means = bench.mixing(7, -30, "load_currents", deck="load_currents")
+    assert means == [pytest.approx(1e-4 * index) for index in range(1, 7)]
+
+
+def test_written_needs_one_wrdata_line():
+    with pytest.raises(bench.spice.SimulationError, match="0 wrdata"):
+        bench.written(".control\ntran 1n 10n\n.endc")
+    with pytest.raises(bench.spice.SimulationError, match="2 wrdata"):
+        bench.written("wrdata a.txt v(a)\nwrdata b.txt v(b)")
+
+
+def test_static_fixture_is_the_deck_circuit():
+    loop = bench.static_fixture(7, 0.447214)
+    quiet = bench.static_fixture(3, 0.1, probe=False)
+    assert ".control" not in loop and ".control" not in quiet
+    assert "Iprobe 0 vcmfb_g dc 0 ac 0" in loop and "Iprobe" not in quiet
+    assert ".param code=3\n" in quiet and ".param lo_offset=0.1\n" in quiet

@@ -1,8 +1,34 @@
-"""Stimulus levels of the macro fixture."""
+"""Stimulus levels of the macro fixture and the decks that apply them."""
+
+import math
+import re
 
 import pytest
 
-from niara.macro import macro, side_amplitude, trim_pins
+from niara import bench, macro, spice
+from niara.macro import side_amplitude
+
+MACRO_DECKS = ["trim", "mixer", "load_currents", "startup"]
+STATIC_DECKS = ["cmfb_loop", "noise"]
+
+
+def parameter(body, name):
+    found = re.findall(rf"(?im)^\.param\s+{name}\s*=\s*(.+)$", body)
+    assert len(found) == 1, f"{name}: {found}"
+    return found[0].strip()
+
+
+def evaluate(expression, **values):
+    """An ngspice brace expression of the decks, evaluated in Python."""
+    text = expression.strip("{}").replace("pow(", "math.pow(").replace("sqrt(", "math.sqrt(").replace("floor(", "math.floor(")
+    return eval(text, {"math": math}, values)
+
+
+def pin_levels(body, code, vdd=1.2):
+    levels = {}
+    for bit, expression in re.findall(r"(?im)^VTRIM(\d)\s+trim\d\s+0\s+(\{.*\})$", body):
+        levels[int(bit)] = evaluate(expression, vdd=vdd, code=code)
+    return levels
 
 
 def test_zero_dbm_lo_is_0_447_v_a_side_open_circuit():
@@ -14,12 +40,43 @@ def test_rf_level_scales_with_power():
     assert side_amplitude(-24) / side_amplitude(-30) == pytest.approx(10 ** (6 / 20), rel=1e-9)
 
 
-def test_trim_pins_follow_the_code():
-    lines = trim_pins(0b1010).split("\n")
-    assert lines == ["VTRIM0 trim0 0 0", "VTRIM1 trim1 0 {vdd}", "VTRIM2 trim2 0 0", "VTRIM3 trim3 0 {vdd}"]
+@pytest.mark.parametrize("deck", MACRO_DECKS + STATIC_DECKS)
+def test_trim_pins_follow_the_code(deck):
+    _, body = spice.load(deck)
+    assert pin_levels(body, 0b1010) == {0: 0, 1: 1.2, 2: 0, 3: 1.2}
+    assert pin_levels(body, 0b0101) == {0: 1.2, 1: 0, 2: 1.2, 3: 0}
+    assert pin_levels(body, 15) == {bit: 1.2 for bit in range(4)}
 
 
-def test_sources_in_antiphase():
-    text = macro(6, rf_dbm=-30, lo_dbm=0)
-    assert "sin(0 0.0141421 2.44e+09 0 0 0)" in text and "sin(0 0.0141421 2.44e+09 0 0 180)" in text
-    assert "sin(0 0.447214 2.42e+09 0 0 180)" in text
+def test_mixer_sources_match_the_measurement():
+    _, body = spice.load("mixer", rf_dbm=-24)
+    rf = evaluate(parameter(body, "rf_side"), rf_dbm=-24)
+    lo = evaluate(parameter(body, "lo_side"), lo_dbm=0)
+    print(f"rf side {rf:.6g} V, lo side {lo:.6g} V")
+    assert rf == pytest.approx(side_amplitude(-24), rel=1e-12)
+    assert lo == pytest.approx(side_amplitude(0), rel=1e-12)
+
+    # Check the frequencies, phases, the stop time and the loads against the measurement's constants
+    assert re.search(r"(?m)^VRFP rf_sp 0 dc 0 sin\(0 \{rf_side\} 2\.44g 0 0 0\)$", body)
+    assert re.search(r"(?m)^VRFN rf_sn 0 dc 0 sin\(0 \{rf_side\} 2\.44g 0 0 180\)$", body)
+    assert re.search(r"(?m)^VLOP lo_sp 0 dc 0 sin\(0 \{lo_side\} 2\.42g 0 0 0\)$", body)
+    assert re.search(r"(?m)^VLON lo_sn 0 dc 0 sin\(0 \{lo_side\} 2\.42g 0 0 180\)$", body)
+    assert (macro.RF_HZ, macro.LO_HZ, macro.STOP_S) == (2.44e9, 2.42e9, 400e-9)
+    assert re.search(r"(?m)^tran 2p 400n 0 8p$", body)
+
+
+@pytest.mark.parametrize("deck", MACRO_DECKS + STATIC_DECKS)
+def test_decks_load_the_pins_as_the_tester_does(deck):
+    _, body = spice.load(deck)
+    assert re.search(rf"(?m)^VTEST itest 0 {macro.ITEST_V:g}$", body)
+    assert re.search(rf"(?m)^CIFP if_p 0 {macro.IF_LOAD}$", body)
+    assert re.search(rf"(?m)^CIFN if_n 0 {macro.IF_LOAD}$", body)
+    if deck in MACRO_DECKS:
+        assert re.search(r'(?m)^\.include ".*/circuit/niara_mixer\.spice"$', body)
+        assert re.search(r"(?m)^RRFP rf_sp rf_p 50$", body) and re.search(r"(?m)^RLON lo_sn lo_n 50$", body)
+
+
+def test_static_decks_hold_the_peak_that_the_benches_pass():
+    assert bench.LO_PEAK_V == pytest.approx(side_amplitude(0), abs=5e-7)
+    assert parameter(spice.load("noise")[1], "lo_offset") == f"{bench.LO_PEAK_V:g}"
+    assert parameter(spice.load("cmfb_loop")[1], "lo_offset") == "0"

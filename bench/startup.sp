@@ -1,0 +1,56 @@
+* niara_mixer reference start-up on a supply ramp
+
+* trim code of the first pass, repeated at code 15 by the control block
+.param code=0
+
+.include ../circuit/niara_mixer.spice
+
+* supply at its dc value for the operating point, ramped from 0 V over 10 us for the transient
+VDD vdd 0 dc {vdd} pwl(0 0 1e-5 {vdd})
+VTRIM0 trim0 0 {vdd*(code-2*floor(code/2))}
+VTRIM1 trim1 0 {vdd*(floor(code/2)-2*floor(code/4))}
+VTRIM2 trim2 0 {vdd*(floor(code/4)-2*floor(code/8))}
+VTRIM3 trim3 0 {vdd*(floor(code/8)-2*floor(code/16))}
+VTEST itest 0 0.6
+
+* idle RF and LO sources, two 50 ohm halves each
+VRFP rf_sp 0 0
+VRFN rf_sn 0 0
+RRFP rf_sp rf_p 50
+RRFN rf_sn rf_n 50
+VLOP lo_sp 0 0
+VLON lo_sn 0 0
+RLOP lo_sp lo_p 50
+RLON lo_sn lo_n 50
+
+* next stage
+CIFP if_p 0 1p
+CIFN if_n 0 1p
+
+XMIXER vdd 0 rf_p rf_n lo_p lo_n if_p if_n trim0 trim1 trim2 trim3 itest niara_mixer
+
+.save i(VTEST)
+
+* Each analysis starts from a reset circuit, as in a run of its own. The running state is the
+* operating point at the default tolerances, and reset drops the transient options, so they
+* are set again before each ramp.
+.control
+op
+let running_code0_ua = -i(VTEST)*1e6
+print running_code0_ua
+reset
+option method=gear reltol=1e-4 maxord=2
+tran 10n 30u 0 20n
+wrdata startup_code0.txt i(VTEST)
+
+alterparam code=15
+reset
+op
+let running_code15_ua = -i(VTEST)*1e6
+print running_code15_ua
+reset
+option method=gear reltol=1e-4 maxord=2
+tran 10n 30u 0 20n
+wrdata startup_code15.txt i(VTEST)
+.endc
+.end
