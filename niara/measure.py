@@ -261,3 +261,69 @@ def noise_totals(log, share=0.01):
     if abs(power / total ** 2 - 1) > share:
         raise MeasureError(f"noise_totals: the devices add up to {math.sqrt(power):.4g}, not onoise_spectrum {total:.4g}")
     return totals
+
+
+# Two-tone intercept
+IM3_SLOPE = 3.0
+IM3_SLOPE_TOLERANCE = 0.3
+IM3_LEAST_LEVELS = 3
+
+
+def dbm(amplitude, ohms=100.0):
+    """Power in dBm of a sine of this peak amplitude (V) across `ohms`."""
+    return db20(amplitude) + 10 * math.log10(1e3 / (2 * ohms))
+
+
+def _two_tone_record(rows):
+    if rows is None or isinstance(rows, (str, bytes)):
+        raise MeasureError("two_tone: no record")
+    record = []
+    for row in rows:
+        if row is None or isinstance(row, (str, bytes)) or not hasattr(row, "__len__") or len(row) != 5:
+            raise MeasureError(f"two_tone: row {row!r} is not (tone_dbm, if_low, if_high, im3_low, im3_high)")
+        try:
+            values = [float(value) for value in row]
+        except (TypeError, ValueError):
+            raise MeasureError(f"two_tone: row {row!r} holds a value that is not a number") from None
+        if not all(math.isfinite(value) for value in values) or min(values[1:]) <= 0:
+            raise MeasureError(f"two_tone: row {row!r} holds a value that is not finite or an amplitude that is not positive")
+        record.append(values)
+    levels = [row[0] for row in record]
+    if len(set(levels)) != len(levels):
+        raise MeasureError("two_tone: a tone level appears twice")
+    if len(record) < IM3_LEAST_LEVELS:
+        raise MeasureError(f"two_tone: {len(record)} levels, the fit needs {IM3_LEAST_LEVELS} or more")
+    return np.array(sorted(record))
+
+
+def two_tone_fit(rows):
+    """IIP3 (dBm) and fitted IM3 slope of each product from a two-tone record, unjudged.
+
+    Each row is (tone_dbm, if_low, if_high, im3_low, im3_high): the level of one tone and the
+    output amplitudes of the lower and upper IF tones and of the IM3 products beside them.
+    Each product is taken against its neighbouring IF tone. Returns (worse IIP3, slope farther
+    from 3, {"low": (iip3, slope), "high": (iip3, slope)}).
+    """
+    record = _two_tone_record(rows)
+    levels = record[:, 0]
+    products = {}
+    for name, fundamental, product in (("low", record[:, 1], record[:, 3]), ("high", record[:, 2], record[:, 4])):
+        fundamental_db = 20 * np.log10(fundamental)
+        product_db = 20 * np.log10(product)
+
+        # Extrapolate with the slopes held at 1 and 3, and fit the product's own slope as the check
+        intercept = float(np.mean(levels + (fundamental_db - product_db) / 2))
+        slope = float(np.polyfit(levels, product_db, 1)[0])
+        products[name] = (intercept, slope)
+    worst = min(iip3 for iip3, _ in products.values())
+    farthest = max((slope for _, slope in products.values()), key=lambda slope: abs(slope - IM3_SLOPE))
+    return worst, farthest, products
+
+
+def two_tone_iip3(rows, tolerance=IM3_SLOPE_TOLERANCE):
+    """(IIP3 in dBm, IM3 slope) of a two-tone record: the worse product, refused when a slope is off 3 by more than tolerance."""
+    worst, farthest, products = two_tone_fit(rows)
+    for name, (_, slope) in products.items():
+        if abs(slope - IM3_SLOPE) > tolerance:
+            raise MeasureError(f"two_tone_iip3: the {name} IM3 product rises {slope:.3f} dB per dB, not {IM3_SLOPE:g} +- {tolerance:g}")
+    return worst, farthest

@@ -302,3 +302,107 @@ def test_noise_totals_refuses_missing_or_garbled_input():
         noise_totals(NOISE_LOG.replace("4.0000000000e-09\nonoise_n.xgil.xrrfp.nr1_body", "4.0e-0x\nonoise_n.xgil.xrrfp.nr1_body"))
     with pytest.raises(MeasureError):
         noise_totals(NOISE_LOG.replace("onoise_rrfp = 1.2000000000e-08", "onoise_rrfp = nan"))
+
+
+from niara.measure import dbm, two_tone_fit, two_tone_iip3  # noqa: E402
+
+
+def test_dbm_of_one_volt_peak_in_100_ohm():
+    # 1 V peak across 100 ohm is 5 mW
+    assert dbm(1.0) == pytest.approx(10 * math.log10(5), abs=1e-9)
+    with pytest.raises(MeasureError):
+        dbm(0.0)
+
+
+def cubic_record(iip3_dbm, levels=(-40.0, -35.0, -30.0), a1=4.0, sign=-1):
+    """Two-tone rows measured by tone() on y = a1 x + a3 x^3, with a3 set for this IIP3."""
+    # Each tone's amplitude A and its available power P obey A^2 = 0.2 x 10^(P/10), so the
+    # intercept amplitude A^2 = (4/3) a1/|a3| fixes a3
+    a3 = sign * (4 / 3) * a1 / (0.2 * 10 ** (iip3_dbm / 10))
+    time = np.linspace(0, 100e-9, 20001)
+    rows = []
+    for level in levels:
+        amplitude = math.sqrt(0.2 * 10 ** (level / 10))
+        x = amplitude * (np.cos(2 * math.pi * 20e6 * time) + np.cos(2 * math.pi * 30e6 * time))
+        y = a1 * x + a3 * x ** 3
+        found = [abs(tone(time, y, frequency, 0, 100e-9)) for frequency in (20e6, 30e6, 10e6, 40e6)]
+        rows.append((level, *found))
+    return rows
+
+
+@pytest.mark.parametrize("sign", [-1, 1])
+def test_two_tone_iip3_of_a_cubic(sign):
+    iip3, slope = two_tone_iip3(cubic_record(-3.0, sign=sign))
+    assert iip3 == pytest.approx(-3.0, abs=0.05)
+    assert slope == pytest.approx(3.0, abs=0.01)
+
+
+def test_two_tone_iip3_scales_with_the_cubic_term():
+    # twice the cubic term lowers the intercept by 3 dB
+    strong, _ = two_tone_iip3(cubic_record(-3.0))
+    weak, _ = two_tone_iip3(cubic_record(-3.0 - 10 * math.log10(2)))
+    assert strong - weak == pytest.approx(10 * math.log10(2), abs=0.02)
+
+
+def unequal_record(low_dbc, high_dbc):
+    """Rows with the IF tones at 0.1 V and the products low_dbc and high_dbc below them at -30 dBm."""
+    rows = []
+    for level in (-30.0, -26.0, -22.0):
+        fundamental = 0.1 * 10 ** ((level + 30) / 20)
+        rise = 10 ** (2 * (level + 30) / 20)
+        rows.append((level, fundamental, fundamental, fundamental * 10 ** (low_dbc / 20) * rise,
+                     fundamental * 10 ** (high_dbc / 20) * rise))
+    return rows
+
+
+@pytest.mark.parametrize("low_dbc, high_dbc", [(-50.0, -56.0), (-56.0, -50.0)])
+def test_two_tone_iip3_takes_the_worse_product(low_dbc, high_dbc):
+    # the -50 dBc product gives -30 + 25 = -5 dBm, the -56 dBc one -2 dBm
+    iip3, slope = two_tone_iip3(unequal_record(low_dbc, high_dbc))
+    assert iip3 == pytest.approx(-5.0, abs=1e-9)
+    assert slope == pytest.approx(3.0, abs=1e-9)
+    _, _, products = two_tone_fit(unequal_record(low_dbc, high_dbc))
+    assert products["low"][0] == pytest.approx(-30 - low_dbc / 2, abs=1e-9)
+    assert products["high"][0] == pytest.approx(-30 - high_dbc / 2, abs=1e-9)
+
+
+def test_two_tone_fit_reports_a_bad_slope_that_iip3_refuses():
+    # the lower product rises 0.5 dB per dB slower than a third-order one
+    rows = [(level, low_if, high_if, low * 10 ** (-0.5 * (level + 30) / 20), high)
+            for (level, low_if, high_if, low, high) in unequal_record(-50.0, -56.0)]
+    _, slope, products = two_tone_fit(rows)
+    assert slope == pytest.approx(2.5, abs=1e-9)
+    assert products["high"][1] == pytest.approx(3.0, abs=1e-9)
+    with pytest.raises(MeasureError):
+        two_tone_iip3(rows)
+
+
+@pytest.mark.parametrize("garble", ["empty", "none", "nan", "level_missing", "amplitude_missing", "short_row",
+                                    "too_few", "twice", "zero", "slope_2", "slope_3_4"])
+def test_two_tone_iip3_refuses_a_garbled_record(garble):
+    rows = unequal_record(-50.0, -56.0)
+    if garble == "empty":
+        rows = []
+    elif garble == "none":
+        rows = None
+    elif garble == "nan":
+        rows[1] = (rows[1][0], math.nan, *rows[1][2:])
+    elif garble == "level_missing":
+        rows[2] = (None, *rows[2][1:])
+    elif garble == "amplitude_missing":
+        rows[0] = (*rows[0][:4], None)
+    elif garble == "short_row":
+        rows[0] = rows[0][:4]
+    elif garble == "too_few":
+        rows = rows[:2]
+    elif garble == "twice":
+        rows[2] = (rows[1][0], *rows[2][1:])
+    elif garble == "zero":
+        rows[1] = (*rows[1][:3], 0.0, rows[1][4])
+    else:
+        # the products rise 2 or 3.4 dB per dB instead of 3
+        slope = 2.0 if garble == "slope_2" else 3.4
+        rows = [(level, 0.1, 0.1, 1e-4 * 10 ** (slope * (level + 30) / 20), 1e-4 * 10 ** (slope * (level + 30) / 20))
+                for level, *_ in rows]
+    with pytest.raises(MeasureError):
+        two_tone_iip3(rows)
