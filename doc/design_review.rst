@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work by reading the requirements, the plan and the locked limits and working concrete cases by hand. A second reading later added cases 11 to 13, and a review of the first cut, which read the netlists and the waveforms of a clean-clone CI run at tt, added cases 14 to 17. The table keeps each finding that held, how the design answers it, and the run or test that shows it. Severity is serious where a row would have passed or failed wrongly, and minor where only a margin moved.
+The plan was reviewed before design work by reading the requirements, the plan and the locked limits and working concrete cases by hand. A second reading later added cases 11 to 13, and a review of the first cut, which read the netlists and the waveforms of a clean-clone CI run at tt, added cases 14 to 17. The model's first block runs, read against the transistors, added cases 18 and 19, and case 20 is the last finding of the first cut's review. The table keeps each finding that held, how the design answers it, and the run or test that shows it. Severity is serious where a row would have passed or failed wrongly, and minor where only a margin moved.
 
 .. list-table::
    :header-rows: 1
@@ -97,3 +97,18 @@ The plan was reviewed before design work by reading the requirements, the plan a
      - make crossings ran the compression bench at ff, 85 C, 1.14 V alone, so P1dB at the two passives-against-transistors crossings was never seen.
      - make crossings runs the compression bench at all three crossings, on the extracted core.
      - make crossings, outside CI (the note on the crossings). On the extracted core P1dB is -12.85, -11.31 and -15.29 dBm at the three crossings, against -12.95, -11.42 and -15.32 dBm on the schematic.
+   * - 18
+     - serious
+     - The plan takes the model's conversion gain as half the fundamental of the static RF-to-IF gain over one LO cycle. At tt that is 13.10 dB against 11.50 dB from the transistors, so model_gain would fail. The IF transimpedance falls from 949 ohm at the LO peak to 552 ohm at the crossing, where both switches of a pair conduct, and the IF capacitors hold the IF voltage over the cycle, so the IF current meets the mean conductance.
+     - bench/model_blocks.sp reads the static gain and the IF transimpedance over the LO range, and the model bench takes both at 32 points of the cycle. The conversion gain is half the fundamental of their ratio, the commutated transconductance, over the mean IF conductance (11.89 dB at tt), and the model's tanh commutation is fitted to the transconductance (the note on the model's gain).
+     - model_gain row at tt and the own row model_gain_range at every corner through the model bench (model against transistors 11.51 against 11.50 dB at tt, 12.43 against 12.37 dB at ss_cold, 10.14 against 10.11 dB at ff_hot, `signoff sim signoff/niara_mixer.toml model`); tests/test_model.py
+   * - 19
+     - minor
+     - A compression placed ahead of the IF pole acts on the RF-rate products, whose peaks are about twice the IF swing, and put the model's P1dB near -19 dBm at tt against -13.1 dBm on the transistors.
+     - The model compresses after the IF pole, with vsat referred to the IF (0.40 V at tt) from the DC sweep at RFG with the LO at its peak (the note on the model's compression).
+     - model bench, which prints the model's P1dB beside the compression bench's (-14.9, -14.8 and -14.0 dBm at tt, ss_cold and ff_hot); gates nothing
+   * - 20
+     - minor
+     - The benches were decks assembled from Python strings, so a designer could neither read nor rerun one by hand.
+     - Each bench is a plain ngspice deck in bench/ with its trim code and stimulus as .param lines. The start-up deck runs from signoff with a post script, and the other benches stay commands that run the trim, pass the code and measure what the deck wrote.
+     - the figures of every bench, unchanged to their printed digits on the schematic at tt and on the extracted core at tt for startup and cmfb_loop, except three figures at the noise floor (IF drift, IF offset and the start-up running error) that moved in their last digits; tests/test_spice.py and tests/test_startup.py

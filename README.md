@@ -1,6 +1,8 @@
 # NIARA-MIXER
 
-NIARA-MIXER is a 2.44 GHz double-balanced downconversion mixer for the receive path of a 2.4 GHz radio, delivered as a hard macro in IHP SG13G2 (sg13_lv devices at 1.2 V). It converts RF at 2.44 GHz with a 2.42 GHz LO into a 20 MHz IF with about 11.5 dB of conversion gain. The core is an active-load Gilbert cell. PMOS current sources carry its DC current, rppd sense resistors set the load of each IF side, and a common-mode feedback loop holds the IF level at 0.75 VDD. A constant-gm reference with a 4-bit trim sets every current, and a copy of it leaves on the ITEST pin so that the tester can trim each part at 27 C.
+NIARA-MIXER is a 2.44 GHz double-balanced downconversion mixer for the receive path of a 2.4 GHz radio, delivered as a hard macro in IHP SG13G2 (sg13_lv devices at 1.2 V). It converts RF at 2.44 GHz with a 2.42 GHz LO into a 20 MHz IF with about 11.5 dB of conversion gain. The core is an active-load Gilbert cell. PMOS current sources carry its DC current, rppd sense resistors set the load of each IF side, and a common-mode feedback loop holds the IF level at 0.75 VDD. A constant-gm reference with a 4-bit trim sets every current, and a copy of it leaves on the ITEST pin so that the tester can trim each part at 27 C. A Verilog-A model of the signal path (model/niara_mixer.va) takes its parameters from block simulations at each corner, and the datasheet (doc/datasheet.md) collects every figure by view and run.
+
+The project is signed off by `signoff`, the sign-off command installed on the machine, which the project needs beside ngspice, KLayout and OpenVAF. Only the last line SIGNOFF PASS of `signoff run` means that a configuration is signed off. The IP holds no logic, because the trim code arrives on four static pins, so there is no logic testbench, OpenROAD flow or logic fault.
 
 ```
  RF_P/N --cmim--> RFG --2x50R rppd-- VG_RF <------------+
@@ -26,6 +28,7 @@ Each figure comes from `signoff run signoff/niara_mixer.toml` as CI runs it thro
 | IF common mode at IF_P and IF_N | 0.38 V | | extracted core | same bench |
 | IF common-mode drift across the DFT window | 0.004 mV | at most 2 mV (own row) | extracted core | same bench |
 | Input P1dB, interpolated from the last two of four transients | -13.1 dBm | at least -22 dBm | extracted core | compression bench at tt |
+| Input IIP3, two tones at -30, -26 and -22 dBm | fit refused: IM3 slope 3.56, outside 3 +- 0.3 (3.24 dBm if extrapolated) | | extracted core | `make iip3` at tt, outside CI |
 | CMFB phase margin, worst of codes 0, 7, 15 and two LO states | 65.1 deg | at least 55 deg | extracted core | cmfb_loop bench at tt |
 | CMFB unity-gain frequency | 3.80 to 4.51 MHz | | extracted core | same bench |
 | CMFB share of the load current | 20.9 % | | schematic | `make load_currents` at tt, outside CI |
@@ -34,7 +37,9 @@ Each figure comes from `signoff run signoff/niara_mixer.toml` as CI runs it thro
 | ITEST change from 1.14 to 1.26 V | 0.38 to 0.43 % | | same | same bench |
 | SSB noise figure, static-LO estimate | 17.4 dB | at most 14 dB (stretch) | extracted core | noise bench at tt |
 | Area of niara_core | 19549 um2 (124.0 x 157.7 um) | | layout | `signoff run signoff/niara_core.toml` |
-| Model conversion gain error | not built | at most 1 dB | | |
+| Model conversion gain, -30 dBm | 11.51 dB | 7 to 13 dB (own row) | model | model bench at tt |
+| Model conversion gain error against the transistors | 0.01 dB (11.51 against 11.50 dB) | at most 1 dB | model and extracted core | same bench |
+| Model input P1dB | -14.9 dBm | | model | same bench |
 
 At the other locked corners (same run; the trim bench at each corner's process and passives, 27 C):
 
@@ -53,6 +58,10 @@ At the other locked corners (same run; the trim bench at each corner's process a
 | Trimmed ITEST error, 10 samples | 2.30 % | 2.89 % | at most 5 % | extracted core in the macro |
 | ITEST change from 1.14 to 1.26 V | 0.48 to 0.53 % | 0.32 to 0.38 % | | same |
 | SSB noise figure, static-LO estimate | 16.6 dB | 18.4 dB | at most 14 dB (stretch) | extracted core |
+| Model conversion gain | 12.43 dB | 10.14 dB | 7 to 13 dB (own row) | model |
+| Model gain error against the transistors | 0.05 dB | 0.03 dB | (bound at tt only) | model and extracted core |
+| Model input P1dB | -14.8 dBm | -14.0 dBm | | model |
+| Input IIP3, two tones (`make iip3`, outside CI) | 2.25 dBm (slope 3.14) | fit refused: slope 3.39 (3.68 dBm if extrapolated) | | extracted core |
 
 No limit is missed, though the noise-figure estimate stays 2.6 to 4.4 dB above the 14 dB stretch row after one attempt to lower it (the note on the noise figure). The gain at ss_cold, 12.37 dB, is the row with the least margin. Two budgets of the plan are missed. The ITEST change from 1.14 to 1.26 V reaches 0.53 % with the ss_cold process and passives, against the plan's 0.5 %, and the IF common mode at ss_cold is 0.27 V, under the plan's 0.35 V. The schematic reads 0.1 to 0.2 dB more gain than the extracted core at each corner (the note on the noise figure gives the schematic figures). The crossings are in doc/crossings.rst (`make crossings`). Every row holds there on the extracted core, P1dB included (-15.29 dBm worst, at ff, 85 C, 1.14 V with rppd and cap_cmim at their high end).
 
@@ -118,16 +127,53 @@ signoff/niara_core.toml is the configuration of the drawn core alone. It require
 
 The production procedure in niara/trim.py reads ITEST at 27 C and 1.2 V. It sets each bit from the MSB down and keeps it while the reading stays at or below 20.0 uA, then reads the result code and the code above it and keeps the nearer (the lower on a tie). It logs every reading. A missing, non-numeric or out-of-range reading stops it with an error, and so does a final reading more than one step from 20.0 uA. The procedure takes the reading as a function, so the same code drives a meter or ngspice.
 
+## Model
+
+model/niara_mixer.va is a Verilog-A model of the macro's signal path for OpenVAF. `make model` compiles it into build/model/niara_mixer.osdi, which the signoff configuration loads for every simulation through its [spice] osdi key. Load it by hand with `osdi build/model/niara_mixer.osdi` in .spiceinit, or `pre_osdi` in a control block, and instantiate it as an N device of the model type niara_mixer_va (bench/model_mixing.sp shows the fixture). The model is continuous in time and uses ddt() alone, because OpenVAF compiles cross, timer, transition, idtmod and absdelay and then gives wrong results.
+
+| Port | Function |
+|---|---|
+| rf_p, rf_n | RF pins, each through the 3.75 pF coupler to its gate node |
+| rfg_p, rfg_n | gate nodes behind the couplers, terminated to ground, where the gain is referred |
+| lo_p, lo_n | LO pins, through the couplers to internal gate nodes |
+| if_p, if_n | IF pins about their common mode |
+| vss | ground |
+
+The model's equations follow the signal. Each RF and LO gate node has its termination and input capacitance to ground. The differential RF voltage passes a single RF pole, is multiplied by gpeak tanh(V(LO) / vk), passes the IF pole, and is compressed as vsat tanh(v / vsat) before it reaches the IF pins with the offset and common mode added.
+
+| Parameter | Taken from (bench/model_blocks.sp, niara_core as extracted, code from the production trim) | tt |
+|---|---|---|
+| rterm_rf, cin_rf, rterm_lo, cin_lo | .ac at 2.44 and 2.42 GHz, LO at its crossing: the port voltage for a 1 V EMF behind two 50 ohm halves | 49.7 ohm, 170 fF, 49.8 ohm, 226 fF |
+| gpeak, vk | static gain and IF transimpedance from DC steps of the RF and of a test current into IFC at 129 LO levels, read at 32 points of one LO cycle; half the fundamental of the commutated transconductance over the mean IF conductance is the conversion gain, and the tanh is fitted to the transconductance with that fundamental held | -7.28, 250 mV (11.89 dB) |
+| fp_rf | switch drain current into IFC shorted for AC, at 2.44 GHz against 100 MHz, LO at its peak | 17.4 GHz |
+| fp_if | 3 dB point of the static IF response, LO at its peak | 105 MHz |
+| vsat | DC sweep of the differential RF at RFG with the LO at its peak: the 1 dB amplitude of the describing function, referred to the IF | 0.40 V |
+| voff, vcm | operating point, LO at its crossing | 0 mV, 0.379 V |
+
+The model bench (`python3 -m niara.model model`) runs the production trim, the block runs above, the model and the whole macro on transistors at -30 dBm with the same sources and loads, and prints model.gain_db, transistor_gain_db, gain_error_db and the model's P1dB. The transistors' transient runs beside the block runs, and the model's runs take seconds. The locked row model_gain holds the error at tt. The project's own row model_gain_range holds model.gain_db at 7 to 13 dB at every corner, so a slip in the circuit reaches a row of the model through the block runs: the planted fault sense_resistor_length_model, the sense-resistor slip that also fails gain_typical, fails that row. The datasheet's long sweeps (gain against RF power to +5 dBm, against LO power and against temperature) come from the model at each corner, made by `make model-sweeps` outside CI.
+
+The block runs apply two lessons, each with a note in doc/failures/. The conversion gain is averaged over the IF load of the cycle, because the static gain alone gives 13.10 dB at tt against the transistors' 11.50 dB. The compression acts after the IF pole on the IF swing alone.
+
 ## Set-up and use
 
-The project needs ngspice 45 with the IHP SG13G2 kit under $PDK_ROOT, KLayout and a Python that carries its klayout module (named by PYTHON_EXE), gdstk 1.0.3 in that Python and in python3, numpy and pytest, and the sign-off command `signoff`. Only the last line SIGNOFF PASS of `signoff run` means that the design is signed off. SIGNOFF OPEN means that every failing item is listed in signoff/pending.
+The project needs ngspice 45 with the IHP SG13G2 kit under $PDK_ROOT, OpenVAF, KLayout and a Python that carries its klayout module (named by PYTHON_EXE), gdstk 1.0.3 in that Python and in python3, numpy and pytest, and the sign-off command `signoff`. Only the last line SIGNOFF PASS of `signoff run` means that the design is signed off. SIGNOFF OPEN means that every failing item is listed in signoff/pending.
 
 Run the main job, the trim and then a whole-macro transient at tt that prints the results:
 
     make mixer
 
-Run the tests, which are the Python tests, `make layout`, `make rules` and `make lvs`, and then `signoff run` on every configuration in signoff/:
+Run the tests, which are the Python tests, `make layout`, `make rules`, `make lvs` and `make model`, and then `signoff run` on every configuration in signoff/:
 
     make test
 
-`make gmid` writes the gm/ID tables into build/gmid, and `make crossings` runs each block's shortest bench at the crossings, outside CI. `make mixer`, `make crossings` and every bench that holds niara_core need the drawn core, which `make layout` writes to build/gds/niara_core.gds. The CI entry is .ci/run, which installs what it uses and then runs `make test`.
+`make gmid` writes the gm/ID tables into build/gmid, and `make crossings` runs each block's shortest bench at the crossings, outside CI. `make iip3` runs the two-tone test at the three corners (doc/iip3.rst), and `make model-sweeps` the model's long sweeps for the datasheet, both outside CI. `make mixer`, `make crossings` and every bench that holds niara_core need the drawn core, which `make layout` writes to build/gds/niara_core.gds. The CI entry is .ci/run, which installs what it uses and then runs `make test`.
+
+## Testbenches
+
+Each testbench is a plain ngspice deck in bench/, which sets its trim code and stimulus in .param lines near its top and leaves the models, the corner and the cells to the run. The start-up deck needs no trimmed code, so signoff runs it itself and niara/startup.py reads the ramps it writes. Every other bench is a command in niara/, because it first runs the production trim on bench/trim.sp and then passes the picked code to its own deck and measures what the deck wrote. The mixer and compression benches share bench/mixer.sp.
+
+To rerun a deck by hand, go to a bench's run folder (for example build/signoff/niara_mixer/spec/mixer/tt), which holds the corner's header.spice and cells.spice, and give ngspice both files ahead of the deck:
+
+    SPICE_USERINIT_DIR=../../../spice ngspice -b header.spice cells.spice ../../../../../../bench/mixer.sp
+
+ngspice reads the three files as one deck, the deck finds circuit/niara_mixer.spice beside itself, and the .spiceinit in the run's spice folder loads the kit's OSDI models and the mixer model. Edit the .param lines of a copy to try another code or level. A command bench also leaves each deck as it ran, with its parameters set (trim_code7.sp, loop_code0_peak.sp), and `ngspice -b trim_code7.sp` in the run folder reruns it as it is. The start-up bench leaves run.sp beside cells.spice.
