@@ -6,7 +6,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORE_GDS := build/gds/niara_core.gds
 MODEL_OSDI := build/model/niara_mixer.osdi
 
-.PHONY: all gmid layout layout-plot model model-sweeps iip3 lvs rules mixer load_currents crossings pytest test clean
+.PHONY: all gmid layout layout-plot model model-sweeps iip3 datasheet record reference untrimmed lvs rules mixer load_currents crossings pytest test clean
 
 all: test
 
@@ -49,6 +49,24 @@ iip3: $(CORE_GDS) $(MODEL_OSDI)
 	done; \
 	$(PYTHON) tools/iip3_records.py build/iip3 doc/records/iip3.csv || status=1; \
 	exit $$status
+
+# Datasheet and its plots from the runs recorded in doc/records (doc/datasheet.md and doc/plots, committed)
+datasheet:
+	$(PYTHON) tools/datasheet.py
+
+# Copy a signoff output folder's bench logs into doc/records/RUN; OUT may name several folders, TREE replaces the tree git gives
+record:
+	$(PYTHON) tools/record.py --run "$(RUN)" $(foreach out,$(OUT),--out $(out)) --view "$(VIEW)" --command "$(COMMAND)" $(if $(TREE),--tree "$(TREE)")
+
+# Trimmed reference over code and temperature at each process corner, outside CI
+reference: $(CORE_GDS) $(MODEL_OSDI)
+	signoff sim datasheet/niara_mixer.toml reference --corner tt,ss_cold,ff_hot --samples 0 -j 2 --out build/datasheet/reference
+
+# Gain at the code that tt picks, at the corners and the tt mismatch samples, outside CI;
+# --samples runs samples alone at every corner listed, so the samples are a second run
+untrimmed: $(CORE_GDS) $(MODEL_OSDI)
+	signoff sim datasheet/niara_mixer.toml untrimmed --corner tt,ss_cold,ff_hot --samples 0 -j 2 --out build/datasheet/untrimmed/corners
+	signoff sim datasheet/niara_mixer.toml untrimmed --corner tt --samples 5 -j 2 --out build/datasheet/untrimmed/samples
 
 # Kit's KLayout LVS deck on the drawn core
 lvs: $(CORE_GDS)
