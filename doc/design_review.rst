@@ -101,7 +101,7 @@ The plan was reviewed before design work by reading the requirements, the plan a
      - serious
      - The plan takes the model's conversion gain as half the fundamental of the static RF-to-IF gain over one LO cycle. At tt that is 13.10 dB against 11.50 dB from the transistors, so model_gain would fail. The IF transimpedance falls from 949 ohm at the LO peak to 552 ohm at the crossing, where both switches of a pair conduct, and the IF capacitors hold the IF voltage over the cycle, so the IF current meets the mean conductance.
      - bench/model_blocks.sp reads the static gain and the IF transimpedance over the LO range, and the model bench takes both at 32 points of the cycle. The conversion gain is half the fundamental of their ratio, the commutated transconductance, over the mean IF conductance (11.89 dB at tt), and the model's tanh commutation is fitted to the transconductance (the note on the model's gain).
-     - model_gain row at tt and the own row model_gain_range at every corner through the model bench (model against transistors 11.51 against 11.50 dB at tt, 12.43 against 12.37 dB at ss_cold, 10.14 against 10.11 dB at ff_hot, `signoff sim signoff/niara_mixer.toml model`); tests/test_model.py
+     - model_gain row at tt and the own row model_gain_range at every corner through the model bench (model against transistors 11.505 against 11.499 dB at tt, 12.42 against 12.37 dB at ss_cold, 10.13 against 10.11 dB at ff_hot, `signoff sim signoff/niara_mixer.toml model`); tests/test_model.py
    * - 19
      - minor
      - A compression placed ahead of the IF pole acts on the RF-rate products, whose peaks are about twice the IF swing, and put the model's P1dB near -19 dBm at tt against -13.1 dBm on the transistors.

@@ -7,6 +7,6 @@ Cause
   The load that IFC sees changes over the LO cycle. Near the LO crossing both switches of a pair conduct, and their channels load IFC_P and IFC_N against each other. The static runs at tt read an IF transimpedance of 949 ohm at the LO peak and 552 ohm at the crossing. Each static gain is the transconductance of that LO state times the load of that state, so its fundamental weights the high load of the peak. In the mixer the IF capacitors hold the IF voltage over a whole LO cycle, so the IF current meets the mean of the load's conductance, which is set mostly near the crossings.
 
 Fix
-  bench/model_blocks.sp reads the static gain and the IF transimpedance for a differential test current into IFC at 129 LO levels, by DC steps of the RF and of the current, and the model bench reads both at 32 points of the LO cycle. The commutated transconductance is their ratio. The conversion gain is half its fundamental over the mean IF conductance of the cycle, which equals half the fundamental of the static gain wherever the load does not move. At tt this gives 11.89 dB. The model's tanh commutation is fitted to the transconductance, with its fundamental held to that gain. The model then reads 11.51 dB at -30 dBm against the transistors' 11.50 dB at tt (`signoff sim signoff/niara_mixer.toml model --corner tt`).
+  bench/model_blocks.sp reads the static gain and the IF transimpedance for a differential test current into IFC at 129 LO levels, by DC steps of the RF and of the current, and the model bench reads both at 32 points of the LO cycle. The commutated transconductance is their ratio. The conversion gain is half its fundamental over the mean IF conductance of the cycle, which equals half the fundamental of the static gain wherever the load does not move. At tt this gives 11.89 dB. The model's tanh commutation is fitted to the transconductance, with its fundamental held to that gain. The model then reads 11.505 dB at -30 dBm against the transistors' 11.499 dB at tt (`signoff sim signoff/niara_mixer.toml model --corner tt`).
 
   The first block runs took the points by one .ac run at each of the 17 LO points, 39 operating points in all, which took 11 to 20 minutes at tt beside other runs and ran past the 20 minute limit of a block run under the sense-resistor fault. The DC sweeps carry the solution from level to level and take about 2 minutes, for the same gain within 0.003 dB.

@@ -37,8 +37,8 @@ Each figure comes from `signoff run signoff/niara_mixer.toml` as CI runs it thro
 | ITEST change from 1.14 to 1.26 V | 0.38 to 0.43 % | | same | same bench |
 | SSB noise figure, static-LO estimate | 17.4 dB | at most 14 dB (stretch) | extracted core | noise bench at tt |
 | Area of niara_core | 19549 um2 (124.0 x 157.7 um) | | layout | `signoff run signoff/niara_core.toml` |
-| Model conversion gain, -30 dBm | 11.51 dB | 7 to 13 dB (own row) | model | model bench at tt |
-| Model conversion gain error against the transistors | 0.01 dB (11.51 against 11.50 dB) | at most 1 dB | model and extracted core | same bench |
+| Model conversion gain, -30 dBm | 11.50 dB | 7 to 13 dB (own row) | model | model bench at tt |
+| Model conversion gain error against the transistors | 0.01 dB (11.505 against 11.499 dB) | at most 1 dB | model and extracted core | same bench |
 | Model input P1dB | -14.9 dBm | | model | same bench |
 
 At the other locked corners (same run; the trim bench at each corner's process and passives, 27 C):
@@ -58,12 +58,14 @@ At the other locked corners (same run; the trim bench at each corner's process a
 | Trimmed ITEST error, 10 samples | 2.30 % | 2.89 % | at most 5 % | extracted core in the macro |
 | ITEST change from 1.14 to 1.26 V | 0.48 to 0.53 % | 0.32 to 0.38 % | | same |
 | SSB noise figure, static-LO estimate | 16.6 dB | 18.4 dB | at most 14 dB (stretch) | extracted core |
-| Model conversion gain | 12.43 dB | 10.14 dB | 7 to 13 dB (own row) | model |
+| Model conversion gain | 12.42 dB | 10.13 dB | 7 to 13 dB (own row) | model |
 | Model gain error against the transistors | 0.05 dB | 0.03 dB | (bound at tt only) | model and extracted core |
 | Model input P1dB | -14.8 dBm | -14.0 dBm | | model |
 | Input IIP3, two tones (`make iip3`, outside CI) | 2.25 dBm (slope 3.14) | fit refused: slope 3.39 (3.68 dBm if extrapolated) | | extracted core |
 
 No limit is missed, though the noise-figure estimate stays 2.6 to 4.4 dB above the 14 dB stretch row after one attempt to lower it (the note on the noise figure). The gain at ss_cold, 12.37 dB, is the row with the least margin. Two budgets of the plan are missed. The ITEST change from 1.14 to 1.26 V reaches 0.53 % with the ss_cold process and passives, against the plan's 0.5 %, and the IF common mode at ss_cold is 0.27 V, under the plan's 0.35 V. The schematic reads 0.1 to 0.2 dB more gain than the extracted core at each corner (the note on the noise figure gives the schematic figures). The crossings are in doc/crossings.rst (`make crossings`). Every row holds there on the extracted core, P1dB included (-15.29 dBm worst, at ff, 85 C, 1.14 V with rppd and cap_cmim at their high end).
+
+The two-tone test (`make iip3`, doc/iip3.rst) accepts an intercept at ss_cold alone, 2.25 dBm. At tt and ff_hot the IM3 products rise 3.56 and 3.39 dB per dB over -30 to -22 dBm, so the fit is refused there and two_tone_iip3 stays in signoff/pending. The trimmed ITEST rises by about 50 % from -40 to 85 C (about 4000 ppm/C) at every process corner, because the constant-gm reference holds the transconductance of the core rather than its current. The model puts the gain at tt from 11.76 dB at -40 C to 10.24 dB at 85 C. The datasheet (doc/datasheet.md) gives these and every other figure by view and run.
 
 Every row at every corner is judged by `signoff run`, and what is not met or not built yet is listed in signoff/pending.
 
