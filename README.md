@@ -168,7 +168,7 @@ Run the tests, which are the Python tests, `make layout`, `make rules`, `make lv
 
     make test
 
-`make gmid` writes the gm/ID tables into build/gmid, and `make crossings` runs each block's shortest bench at the crossings, outside CI. `make iip3` runs the two-tone test at the three corners (doc/iip3.rst), and `make model-sweeps` the model's long sweeps for the datasheet, both outside CI. `make mixer`, `make crossings` and every bench that holds niara_core need the drawn core, which `make layout` writes to build/gds/niara_core.gds. The CI entry is .ci/run, which installs what it uses and then runs `make test`.
+`make gmid` writes the gm/ID tables into build/gmid, and `make crossings` runs each block's shortest bench at the crossings, outside CI. `make iip3` runs the two-tone test at the three corners (doc/iip3.rst), `make model-sweeps` the model's long sweeps, and `make reference` and `make untrimmed` the reference's drift over temperature and the gain at the code that tt picks, all outside CI. `make record` copies the figures of such a run into doc/records, and `make datasheet` writes doc/datasheet.md and its plots from the records. `make mixer`, `make crossings` and every bench that holds niara_core need the drawn core, which `make layout` writes to build/gds/niara_core.gds. The CI entry is .ci/run, which installs what it uses and then runs `make test`.
 
 ## Testbenches
 
