@@ -6,3 +6,6 @@ One run of .ci/run on a clean clone (commit 1467a00), with an empty HOME, on a m
 Two later runs on clean clones of the same circuits, layout and benches took 2355 s (commit 0a01b8c) and 2696 s (commit 10b9b0a, where the spec group took 2150 s and the two faults 516 s), so the wall time varies by about 6 minutes from run to run on this machine.
 
 The aim is missed because every bench that holds niara_core simulates its extraction, 419 transistors with their wiring capacitance, where the schematic of the core has 39 device instances. One whole-macro transient of 400 ns takes 8 to 18 minutes on the extracted core beside the other benches, against 92 s on the schematic. The compression bench sets the run's length. Its first three transients run side by side and its fourth alone, after the trim, and it ended after 21.6 minutes at tt. The fault of the sense resistor then runs the trim and one more transient.
+
+The Verilog-A model added the model bench (the trim, one whole-macro transient beside the block runs, and about ten model runs at each corner) and a third planted fault, which runs the model bench at the three corners again under the sense-resistor slip. A run on a clean clone of commit a7037b4, with an empty HOME, took 3117 s (52 minutes) from start to end. `make test` took 3110 s, of which the spec group of `signoff run signoff/niara_mixer.toml` took 2306 s and its three faults 760 s. Up to 17 ngspice processes share the 8 cores in the spec group, so the limits of the mixer, CMFB-loop and model benches were raised beforehand to 45, 20 and 60 minutes. In this run the mixer bench took at most 16 minutes, the compression bench 23 and the model bench 11, each read from the times of its run folder.
+

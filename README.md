@@ -67,7 +67,7 @@ No limit is missed, though the noise-figure estimate stays 2.6 to 4.4 dB above t
 
 The two-tone test (`make iip3`, doc/iip3.rst) accepts an intercept at ss_cold alone, 2.25 dBm. At tt and ff_hot the IM3 products rise 3.56 and 3.39 dB per dB over -30 to -22 dBm, so the fit is refused there and two_tone_iip3 stays in signoff/pending. The trimmed ITEST rises by about 50 % from -40 to 85 C (about 4000 ppm/C) at every process corner, because the constant-gm reference holds the transconductance of the core rather than its current. The model puts the gain at tt from 11.76 dB at -40 C to 10.24 dB at 85 C. The datasheet (doc/datasheet.md) gives these and every other figure by view and run.
 
-Every row at every corner is judged by `signoff run`, and what is not met or not built yet is listed in signoff/pending.
+Every row at every corner is judged by `signoff run`, and what is not met or not built yet is listed in signoff/pending. In the CI run both configurations end SIGNOFF PASS, and the three planted faults are caught. signoff/pending keeps the project's own open items, which are the IIP3 fit, the noise-figure estimate and the quadrature pair.
 
 ## Pins
 
