@@ -1,4 +1,4 @@
-"""Verilog-A model of the macro: parameters from block runs, and its check against the transistors."""
+"""Verilog-A model parameters and bench."""
 
 import math
 import re

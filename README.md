@@ -141,7 +141,7 @@ model/niara_mixer.va is a Verilog-A model of the macro's signal path for OpenVAF
 | if_p, if_n | IF pins about their common mode |
 | vss | ground |
 
-The model's equations follow the signal. Each RF and LO gate node has its termination and input capacitance to ground. The differential RF voltage passes a single RF pole, is multiplied by gpeak tanh(V(LO) / vk), passes the IF pole, and is compressed as vsat tanh(v / vsat) before it reaches the IF pins with the offset and common mode added.
+The model's equations follow the signal. Each RF and LO gate node has its termination and input capacitance to ground. The differential RF voltage passes a single RF pole and is multiplied by gpeak tanh(V(LO) / vk). With the offset added, it passes the IF pole and is compressed as vsat tanh(v / vsat), and it reaches the IF pins about their common mode.
 
 | Parameter | Taken from (bench/model_blocks.sp, niara_core as extracted, code from the production trim) | tt |
 |---|---|---|
