@@ -30,17 +30,10 @@ def written(body):
     return name, vectors.split()
 
 
-def mixing(code, rf_dbm, tag, extra=(), deck="mixer"):
-    """Whole-macro transient at the corner: the figures over the DFT window, and the mean of each further vector.
-
-    The further vectors are those that the deck writes after PROBES, then the extra ones.
-    """
+def mixing(code, rf_dbm, tag, deck="mixer"):
+    """Whole-macro transient at the corner: the figures over the DFT window, and the mean of each vector that the deck writes after PROBES."""
     title, body = spice.load(deck, code=code, rf_dbm=rf_dbm)
     body = spice.renamed(body, deck, tag)
-    if extra:
-        body, count = re.subn(r"(?im)^(\.save\s.*|\s*wrdata\s.*)$", lambda found: f"{found.group(1)} {' '.join(extra)}", body)
-        if count != 2:
-            raise spice.SimulationError(f"{deck}.sp holds {count} .save and wrdata lines, not one of each")
     waveforms, saved = written(body)
     if [name.lower() for name in saved[:len(PROBES)]] != [name.lower() for name in PROBES]:
         raise spice.SimulationError(f"{deck}.sp writes {' '.join(saved[:len(PROBES)])}, not {' '.join(PROBES)}")
@@ -142,12 +135,6 @@ def compression_bench():
     say("code", code)
     say("gain_small_db", history[0][1])
     say("p1db_dbm", p1db)
-
-
-def static_fixture(code, lo_offset, probe=True):
-    """niara_core driven at RFG and LOG from bench sources through 50 ohm: the circuit of the CMFB loop deck, or of the noise deck without the probe."""
-    _, body = spice.load("cmfb_loop" if probe else "noise", code=code, lo_offset=lo_offset)
-    return re.split(r"(?im)^\.control\b", body)[0].rstrip()
 
 
 def cmfb_loop_bench():

@@ -4,6 +4,7 @@ import sys
 from concurrent.futures import ThreadPoolExecutor
 
 from . import macro, measure, spice, trim
+from .bench import progress, say
 
 DECK = "two_tone"
 LEVELS_DBM = (-30.0, -26.0, -22.0)
@@ -11,14 +12,6 @@ SPACING_HZ = 10e6
 IF_HZ = (macro.RF_HZ - macro.LO_HZ, macro.RF_HZ + SPACING_HZ - macro.LO_HZ)
 IM3_HZ = (2 * IF_HZ[0] - IF_HZ[1], 2 * IF_HZ[1] - IF_HZ[0])
 SIDE_BY_SIDE = 3
-
-
-def progress(text):
-    print(f"# {text}", flush=True)
-
-
-def say(name, value):
-    print(f"{name} = {value:.6g}", flush=True)
 
 
 def two_tone(code, level):

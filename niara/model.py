@@ -8,6 +8,7 @@ from concurrent.futures import ThreadPoolExecutor
 import numpy as np
 
 from . import bench, macro, measure, spice
+from .bench import progress, say
 
 LO_POINTS = 32
 TEST_CURRENT_A = 10e-6
@@ -218,14 +219,6 @@ def mixing(parameters, rf_dbm, tag, lo_dbm=0):
     rf = measure.tone(time, rfg_p - rfg_n, macro.RF_HZ, start, stop, points=65536)
     output = measure.tone(time, if_p - if_n, macro.IF_HZ, start, stop, points=65536)
     return measure.db20(abs(output) / abs(rf))
-
-
-def say(name, value):
-    print(f"{name} = {value:.6g}", flush=True)
-
-
-def progress(text):
-    print(f"# {text}", flush=True)
 
 
 def model_bench():

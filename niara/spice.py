@@ -8,7 +8,6 @@ from pathlib import Path
 import numpy as np
 
 ROOT = Path(__file__).resolve().parent.parent
-LEVELS = ["circuit/niara_mixer.spice"]
 BENCHES = ROOT / "bench"
 ERRORS = re.compile(r"(?im)^\s*(error\b|fatal\b)|simulation\(s\) aborted|timestep too small|"
                     r"unable to open|no such vector|too (few|many) parameters for subcircuit|could not find")
@@ -44,13 +43,6 @@ def header(temp=None, vdd=None):
     return text
 
 
-def cells():
-    """The leaf cells that signoff supplies, then the levels above them."""
-    lines = [f'.include "{environment("SIGNOFF_NETLIST")}"']
-    lines += [f'.include "{ROOT / level}"' for level in LEVELS]
-    return "\n".join(lines)
-
-
 def folder():
     path = Path(environment("SIGNOFF_DIR"))
     path.mkdir(parents=True, exist_ok=True)
@@ -81,11 +73,6 @@ def ngspice(name, text, minutes=20):
     if "Transient op finished" in log:
         print(f"# {name}: the operating point needed ngspice's transient fallback", flush=True)
     return log
-
-
-def run(name, title, body, temp=None, vdd=None, minutes=20):
-    """Run a body that holds no includes of its own in the bench folder, and return its log."""
-    return ngspice(name, f"{title}\n{header(temp, vdd)}\n{cells()}\n{body}\n.end\n", minutes)
 
 
 def simulate(name, title, body, temp=None, vdd=None, minutes=20):

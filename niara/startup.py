@@ -6,6 +6,7 @@ import sys
 import numpy as np
 
 from . import measure, spice
+from .bench import progress, say
 
 CODES = (0, 15)
 RAMP_S = 10e-6
@@ -15,14 +16,6 @@ WITHIN_PCT = 1.0
 # plan's tt value; 18.6 uA is read at tt). The start-up bench reads 0.64 of 19.5 uA at ss_cold and 1.32
 # at ff, 85 C, 1.14 V; the dead state and the 1 uA of injection lie far below.
 RUNNING_I0_UA = (0.50 * 19.5, 1.70 * 19.5)
-
-
-def say(name, value):
-    print(f"{name} = {value:.6g}", flush=True)
-
-
-def progress(text):
-    print(f"# {text}", flush=True)
 
 
 def running_range(code):

@@ -73,18 +73,17 @@ def fake_transient(tmp_path, monkeypatch, stop=400e-9, if_peak=0.1, rf_peak=0.01
 
 def test_mixing_reads_the_deck_it_ran(tmp_path, monkeypatch):
     bodies = fake_transient(tmp_path, monkeypatch)
-    figures, means = bench.mixing(9, -24, "p-24_00", extra=["v(xmixer.vcmfb)"])
+    figures, means = bench.mixing(9, -24, "p-24_00")
     print(figures, means)
     assert figures["gain_db"] == pytest.approx(20.0, abs=0.1)
     assert figures["idd_ma"] == pytest.approx(4.0, rel=1e-6)
     assert figures["if_cm_v"] == pytest.approx(0.5, abs=1e-6)
-    assert means == [pytest.approx(1e-4)]
+    assert means == []
 
-    # Check the code, level and file name set in the deck, and the extra vector saved and written
+    # Check the code, level and file name set in the deck
     body = bodies[0]
     assert ".param code=9\n" in body and ".param rf_dbm=-24\n" in body
     assert "wrdata p-24_00.txt v(if_p)" in body and "wrdata mixer.txt" not in body
-    assert body.count("v(xmixer.vcmfb)") == 2
 
 
 def test_mixing_swapped_amplitudes_read_as_loss(tmp_path, monkeypatch):
@@ -113,10 +112,3 @@ def test_written_needs_one_wrdata_line():
     with pytest.raises(bench.spice.SimulationError, match="2 wrdata"):
         bench.written("wrdata a.txt v(a)\nwrdata b.txt v(b)")
 
-
-def test_static_fixture_is_the_deck_circuit():
-    loop = bench.static_fixture(7, 0.447214)
-    quiet = bench.static_fixture(3, 0.1, probe=False)
-    assert ".control" not in loop and ".control" not in quiet
-    assert "Iprobe 0 vcmfb_g dc 0 ac 0" in loop and "Iprobe" not in quiet
-    assert ".param code=3\n" in quiet and ".param lo_offset=0.1\n" in quiet

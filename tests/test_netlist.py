@@ -5,7 +5,7 @@ from pathlib import Path
 
 import pytest
 
-from niara import bench, macro
+from niara import bench, macro, spice
 from niara.netlist import NetlistError, Netlist, noise_groups, read, read_cells
 
 CASES = Path(__file__).parent / "cases"
@@ -134,12 +134,13 @@ def test_refuses_missing_files_and_a_file_the_deck_does_not_include(tmp_path):
         read_cells(tmp_path / "absent.spice")
 
 
-def test_static_fixture_on_the_schematic_core(tmp_path):
+def test_noise_deck_on_the_schematic_core(tmp_path):
     # Read the noise bench's own fixture against the circuit as it stands
     levels = ["niara_ref", "niara_bias", "niara_gilbert", "niara_cmfb", "niara_core", "niara_ifbuf", "niara_mixer"]
     includes = "\n".join(f'.include "{ROOT / "circuit" / level}.spice"' for level in levels)
+    title, body = spice.load("noise", code=7, lo_offset=macro.side_amplitude(0))
     deck = tmp_path / "noise.sp"
-    deck.write_text(f"static-LO noise\n{includes}\n{bench.static_fixture(7, macro.side_amplitude(0), probe=False)}\n.end\n")
+    deck.write_text(f"{title}\n{includes}\n{body}\n.end\n")
     netlist = read(deck, [ROOT / "circuit" / f"{level}.spice" for level in levels])
     nets = {netlist.net(("xcore",), name) for name in bench.SWITCHED_NETS}
     touching = sorted(".".join(device.path) for device in netlist.devices()
