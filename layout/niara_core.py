@@ -1,9 +1,11 @@
 #!/usr/bin/env python3
 """niara_core layout"""
 
+import atexit
 import math
 import os
 import re
+import shutil
 import sys
 import tempfile
 from pathlib import Path
@@ -14,6 +16,11 @@ ROOT = Path(__file__).resolve().parents[1]
 KLAYOUT = Path(os.environ.get("PDK_ROOT", "/nonexistent")) / "ihp-sg13g2/libs.tech/klayout/python"
 sys.path[:0] = [str(KLAYOUT), str(KLAYOUT / "pycell4klayout-api/source/python")]
 import pya  # noqa: E402
+
+# Give the kit's PCell library a temporary folder of its own. While it loads, it writes and
+# removes files of fixed names there, so two layout runs side by side broke each other's load.
+tempfile.tempdir = tempfile.mkdtemp(prefix="niara_core_")
+atexit.register(shutil.rmtree, tempfile.tempdir, ignore_errors=True)
 import sg13g2_pycell_lib  # noqa: E402,F401
 
 ACTIV, POLY, CONT, PSD, NWELL = (1, 0), (5, 0), (6, 0), (14, 0), (31, 0)
