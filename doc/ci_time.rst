@@ -9,3 +9,5 @@ The aim is missed because every bench that holds niara_core simulates its extrac
 
 The Verilog-A model added the model bench (the trim, one whole-macro transient beside the block runs, and about ten model runs at each corner) and a third planted fault, which runs the model bench at the three corners again under the sense-resistor slip. A run on a clean clone of commit a7037b4, with an empty HOME, took 3117 s (52 minutes) from start to end. `make test` took 3110 s, of which the spec group of `signoff run signoff/niara_mixer.toml` took 2306 s and its three faults 760 s. Up to 17 ngspice processes share the 8 cores in the spec group, so the limits of the mixer, CMFB-loop and model benches were raised beforehand to 45, 20 and 60 minutes. In this run the mixer bench took at most 16 minutes, the compression bench 23 and the model bench 11, each read from the times of its run folder.
 
+The next clean-clone run (commit 20e8f67) ended SIGNOFF FAIL after 2317 s, because the two fault builds that redraw the layout ran side by side and broke each other's load of the kit's PCell library (the note on layout builds side by side). With that mended, a run on a clean clone of commit cd462d1, with an empty HOME, passed in 2606 s (43 minutes). `make test` took 2602 s, of which the spec group took 1842 s and the three faults 729 s, and every row's figure equals that of the a7037b4 run.
+

@@ -7,4 +7,4 @@ Cause
   While it loads, the kit's sg13g2_pycell_lib writes each preprocessed PCell module under a fixed name in the temporary folder, imports it and removes it. Two loads at once in the same folder remove each other's files.
 
 Fix
-  layout/niara_core.py points Python's temporary folder at a folder of its own before it imports the library, and removes that folder at exit. Three layout runs started together then all ended without error, and each gave the same geometry as build/gds/niara_core.gds (25599 polygons, 15 labels, the same digest of every polygon). The kit's files are not changed.
+  layout/niara_core.py points Python's temporary folder at a folder of its own before it imports the library, and removes that folder at exit. Three layout runs started together then all ended without error, and each gave the same geometry as build/gds/niara_core.gds (25599 polygons, 15 labels, the same digest of every polygon). The kit's files are not changed. In the clean-clone CI run of commit cd462d1 the three faults were caught and niara_mixer ended SIGNOFF PASS.
