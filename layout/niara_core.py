@@ -29,6 +29,9 @@ LAYER_NAME = {M1: "Metal1", M2: "Metal2", M3: "Metal3", M4: "Metal4", M5: "Metal
 RAIL = 0.4
 PITCH = 0.7
 STUB = 0.16
+SPACE = 0.3
+VIA_PITCH = 0.41
+VIA_SIDE = 0.19
 
 
 def snap(value):
@@ -113,6 +116,13 @@ class Core:
                         vn_columns=columns, vn_rows=rows)
         self.top.add(gdstk.Reference(cell, (snap(x), snap(y))))
 
+    def array(self, lower, upper, x, y, width, height):
+        """A via array that fills a width x height crossing of two wires; columns along x."""
+        columns = max(1, int((width - 0.1 - VIA_SIDE) / VIA_PITCH + 1e-6) + 1)
+        rows = max(1, int((height - 0.1 - VIA_SIDE) / VIA_PITCH + 1e-6) + 1)
+        self.via(lower, upper, x, y, columns, rows)
+        return columns * rows
+
     def place(self, cell, x, y, flip=False):
         self.top.add(gdstk.Reference(cell, (snap(x), snap(y)), x_reflection=flip))
 
@@ -151,14 +161,18 @@ class Row:
 
     Each unit's fingers keep the PCell's own diffusion and Metal1 strips. A poly bar with contacts
     joins the gates, and Metal1 stubs carry every strip and the gate to a Metal2 rail of its net.
+    A row may order its rails one way left of the axis and another way right of it.
     """
 
-    def __init__(self, core, base, height, flip=False, rails=(), gates=None, gate_levels=()):
+    def __init__(self, core, base, height, flip=False, rails=(), right=None, widths=None, gates=None, gate_levels=()):
         self.core = core
         self.base = base
         self.height = height
         self.flip = flip
-        self.rail_levels = [list(level) for level in rails]
+        self.rail_levels = {"left": [list(level) for level in rails]}
+        self.rail_levels["right"] = [list(level) for level in right] if right else self.rail_levels["left"]
+        self.split = right is not None
+        self.widths = dict(widths or {})
         self.gate_levels = [list(level) for level in gate_levels]
         self.gate_y = dict(gates or {})
         self.spans = {}
@@ -170,11 +184,28 @@ class Row:
         top = self.base + self.height
         return (self.base if gate else top) if self.flip else (top if gate else self.base)
 
-    def rail(self, net):
-        for level, nets in enumerate(self.rail_levels):
-            if net in nets:
-                return self.edge(False) + self.outward(False) * (0.6 + PITCH * level)
+    def width(self, net):
+        return self.widths.get(net, RAIL)
+
+    def depth(self):
+        """Distance from the row's edge to the far side of its last rail."""
+        levels = self.rail_levels["left"]
+        return 0.4 + sum(max(self.width(net) for net in level) for level in levels) + SPACE * (len(levels) - 1)
+
+    def half(self, x):
+        return "right" if self.split and x > 0 else "left"
+
+    def rail(self, net, x=0.0):
+        offset = 0.4
+        for level in self.rail_levels[self.half(x)]:
+            size = max(self.width(name) for name in level)
+            if net in level:
+                return self.edge(False) + self.outward(False) * (offset + size / 2)
+            offset += size + SPACE
         raise KeyError(f"no rail for {net}")
+
+    def far(self):
+        return self.edge(False) + self.outward(False) * self.depth()
 
     def gate(self, net):
         if net in self.gate_y:
@@ -184,9 +215,10 @@ class Row:
                 return self.edge(True) + self.outward(True) * (1.1 + PITCH * level)
         raise KeyError(f"no gate rail for {net}")
 
-    def reach(self, net, x, rails):
-        low, high = self.spans.get((net, rails), (x, x))
-        self.spans[(net, rails)] = (min(low, x), max(high, x))
+    def reach(self, net, x, side):
+        key = (net, side, self.half(x) if side == "rail" else "left")
+        low, high = self.spans.get(key, (x, x))
+        self.spans[key] = (min(low, x), max(high, x))
 
     def add(self, cell, x, source, drain, gate, stubs=None, pselect=False):
         """Place one unit with its left active edge at x; return its right active edge."""
@@ -207,9 +239,9 @@ class Row:
         rail_edge = self.edge(False)
         for index, centre in enumerate(centres):
             net = source if index % 2 == 0 else drain
-            y = self.rail(net)
+            y = self.rail(net, centre)
             core.box(M1, centre - STUB / 2, rail_edge, centre + STUB / 2, y)
-            core.via(M1, M2, centre, y)
+            core.via(M1, M2, centre, y, 1, 2 if self.width(net) >= 0.8 else 1)
             self.reach(net, centre, "rail")
 
         # Join the gates with a contacted poly bar under a Metal1 strip
@@ -235,18 +267,22 @@ class Row:
     def extend(self, net, x, gate=False):
         self.reach(net, x, "gate" if gate else "rail")
 
-    def finish(self):
-        """Draw each rail over the stubs that reach it, and refuse two nets of one level that touch."""
-        drawn = []
-        for (net, side), (low, high) in self.spans.items():
-            y = self.gate(net) if side == "gate" else self.rail(net)
-            box = (low - 0.3, y - RAIL / 2, high + 0.3, y + RAIL / 2)
+    def finish(self, drawn=None):
+        """Draw each rail over the stubs that reach it, and refuse two nets that touch."""
+        drawn = [] if drawn is None else drawn
+        for (net, side, half), (low, high) in self.spans.items():
+            if side == "gate":
+                y, half_width = self.gate(net), RAIL / 2
+            else:
+                y, half_width = self.rail(net, 1.0 if half == "right" else -1.0), self.width(net) / 2
+            box = (low - 0.3, y - half_width, high + 0.3, y + half_width)
             for other, placed in drawn:
-                if other != net and placed[1] < box[3] + 0.21 and box[1] < placed[3] + 0.21 \
-                        and placed[0] < box[2] + 0.21 and box[0] < placed[2] + 0.21:
+                if other != net and placed[1] < box[3] + 0.25 and box[1] < placed[3] + 0.25 \
+                        and placed[0] < box[2] + 0.25 and box[0] < placed[2] + 0.25:
                     raise ValueError(f"rails {net} and {other} touch at y {y:.3f}")
             drawn.append((net, box))
             self.core.box(M2, *box)
+        return drawn
 
 
 def finger(device):
@@ -260,6 +296,11 @@ def split(model, params, parts):
     if fingers % parts:
         raise SystemExit(f"layout: {fingers} fingers do not split into {parts} units")
     return dict(w=f"{snap(microns(params['w']) / parts)}u", l=params["l"], ng=str(fingers // parts))
+
+
+def active(cell):
+    """Width of a unit's diffusion, without the well and implant margins around it."""
+    return max(box[1][0] for box in (polygon.bounding_box() for polygon in cell.get_polygons(layer=ACTIV[0], datatype=ACTIV[1])))
 
 
 def main(out):
@@ -301,8 +342,9 @@ def main(out):
     bottom_tab("XCVBLO", 27.0)
     top_tab("XCVBLO", 45.0)
 
-    # Cross the IF plates over to their sides, and join the grounded plates
-    ifc_p_y, ifc_n_y, vss_y = 42.0, 43.0, 41.0
+    # Cross the IF plates over to their sides between two ground lines, so that each IF line
+    # has ground on one side and the other IF line on the other
+    vss_y, ifc_p_y, ifc_n_y, guard_y = 41.0, 42.0, 43.0, 44.0
     trunk = 34.0
     core.wire(M3, -14.0, tab_y, -14.0, ifc_p_y)
     core.wire(M3, 5.0, tab_y, 5.0, ifc_p_y)
@@ -312,10 +354,11 @@ def main(out):
     core.wire(M2, -5.0, ifc_n_y, trunk, ifc_n_y)
     for x, y in ((-14.0, ifc_p_y), (5.0, ifc_p_y), (14.0, ifc_n_y), (-5.0, ifc_n_y)):
         core.via(M2, M3, x, y)
-    core.wire(M2, -27.0, vss_y, 27.0, vss_y)
+    for y in (vss_y, guard_y):
+        core.wire(M2, -27.0, y, 27.0, y)
 
     # RF and LO terminations: RF next to the RF gates, LO outside
-    vg_rf_y, vb_lo_y = 44.2, 45.2
+    vg_rf_y, vb_lo_y = 45.2, 46.2
     rf_res, lo_res = 17.0, 47.0
     resistor_tops = {}
     for name, x, y in (("XRRFP", -rf_res, vg_rf_y), ("XRRFN", rf_res, vg_rf_y), ("XRLOP", -lo_res, vb_lo_y),
@@ -330,32 +373,61 @@ def main(out):
     core.wire(M2, -lo_res, vb_lo_y, lo_res, vb_lo_y)
 
     # Everything above stands on this line
-    y = 50.0
+    y = 51.0
 
-    # RF pair: interdigitated units, a dummy at each end, gates below
+    # RF pair: mirrored about the axis in two-finger units and one one-finger unit of each side
+    # next to the axis, since 11 equal units a side have no common centroid; a dummy at each end
     rf_units = int(devices["XMRFP"][1]["ng"]) // 2
-    unit = mos("XMRFP", rf_units)
+    pair_unit = mos("XMRFP", rf_units)
+    _, rf_params = devices["XMRFP"]
+    single = kit("nmos", w=f"{finger(devices['XMRFP'])}u", l=rf_params["l"], ng="1")
     dummy = mos("XMRFD1")
+    pattern = ["P", "N", "N", "P"] * ((rf_units - 1) // 4 + 1)
+    outward = [("P", single), ("N", single)] + [(side, pair_unit) for side in pattern[2:rf_units + 1]]
+    if sum(1 for side, cell in outward if cell is pair_unit and side == "P") != (rf_units - 1) // 2:
+        raise SystemExit("layout: the RF row needs an odd number of two-finger units a side")
     gap = 0.7
-    unit_width = unit.bounding_box()[1][0]
-    count = 2 * rf_units + 2
-    rf_half = (count * unit_width + (count - 1) * gap) / 2
-    switch = mos("XMSW1")
-    quad_gap = 3.0
-    switch_width = switch.bounding_box()[1][0]
-    tie = max(rf_half, switch_width + quad_gap / 2) + 1.5
+    half_row = [(None, dummy)] + outward[::-1]
+    rf_half = sum(active(cell) for _, cell in half_row) + gap * (len(half_row) - 1) + gap / 2
+
+    # Switching quad: each switch in two halves, the lower row a half turn of the upper,
+    # so that every switch, IF side and LO phase has its centroid at the quad's centre
+    switch = mos("XMSW1", 2)
+    switch_width = active(switch)
+    quad_gap, side_gap = 3.0, 1.0
+    quad_half = quad_gap / 2 + side_gap + 2 * switch_width
+    tie = max(rf_half, quad_half) + 1.5
     tap_y = y
     core.tap("ptap1", -tie - 1.0, tap_y, tie + 1.0, tap_y + 1.0)
+
     base = tap_y + 1.0 + 0.5 + 1.1 + PITCH * 2 + 0.3
-    rf = Row(core, base, finger(devices["XMRFP"]), flip=True, rails=[["VSS"], ["SRC_P"], ["SRC_N"]], gate_levels=[["RFG_P"], ["RFG_N"]],
+    source_widths = {"VSS": 3.0, "SRC_P": 1.2, "SRC_N": 1.2}
+    rf = Row(core, base, finger(devices["XMRFP"]), flip=True, rails=[["VSS"], ["SRC_P"], ["SRC_N"]],
+             right=[["VSS"], ["SRC_N"], ["SRC_P"]], widths=source_widths, gate_levels=[["RFG_P"], ["RFG_N"]],
              gates={"VSS": tap_y + 0.5})
     x = -rf_half
-    for index in range(count):
-        if index in (0, count - 1):
-            x = rf.add(dummy, x, "VSS", "VSS", "VSS") + gap
+    for side, cell in half_row:
+        if side is None:
+            x = rf.add(cell, x, "VSS", "VSS", "VSS") + gap
         else:
-            side = "P" if index % 2 else "N"
-            x = rf.add(unit, x, "VSS", f"SRC_{side}", f"RFG_{side}") + gap
+            x = rf.add(cell, x, "VSS", f"SRC_{side}", f"RFG_{side}") + gap
+    x = gap / 2
+    for side, cell in half_row[::-1]:
+        if side is None:
+            rf.add(cell, x, "VSS", "VSS", "VSS")
+        elif cell is single:
+            # Mirror the one-finger unit: drain next to the axis on both sides
+            x = rf.add(cell, x, f"SRC_{side}", "VSS", f"RFG_{side}") + gap
+        else:
+            x = rf.add(cell, x, "VSS", f"SRC_{side}", f"RFG_{side}") + gap
+
+    # Source verticals: a short-rail and a long-rail one for each side, mirrored
+    verticals = {"SRC_P": (-6.0, 10.0), "SRC_N": (6.0, -10.0)}
+    for net, places in verticals.items():
+        for x in places:
+            rf.extend(net, x)
+    rf.extend("VSS", -0.01)
+    rf.extend("VSS", 0.01)
     rf.extend("RFG_P", -rf_res, gate=True)
     rf.extend("RFG_N", rf_res, gate=True)
     rf.finish()
@@ -363,49 +435,62 @@ def main(out):
         x, top = resistor_tops[name]
         core.wire(M3, x, top, x, rf.gate(net))
         core.via(M2, M3, x, rf.gate(net))
-    rf_top = rf.rail("SRC_N") + RAIL / 2
+    rf_top = rf.far()
 
-    # Switching quad: LO_P switches on one diagonal, the LO rails between the two rows
-    lower_base = rf_top + 0.5 + 0.6 + PITCH + RAIL / 2
-    lower = Row(core, lower_base, finger(devices["XMSW1"]), rails=[["SRC_N"], ["IFC_P", "IFC_N"]])
+    # Quad rows: the lower row's rails face the RF pair, the upper row's the OTA, in reversed order
+    quad_widths = {"IFC_P": 1.2, "IFC_N": 1.2, "SRC_P": 1.2, "SRC_N": 1.2}
+    lower = Row(core, 0.0, finger(devices["XMSW1"]), rails=[["IFC_P"], ["SRC_P"], ["SRC_N"], ["IFC_N"]], widths=quad_widths)
+    lower.base = rf_top + 1.0 + lower.depth()
     lo_n_y = lower.base + lower.height + 1.1
     lo_p_y = lo_n_y + PITCH
-    upper_base = lo_p_y + 1.1
-    lower.gate_y = {"LOG_N": lo_n_y, "LOG_P": lo_p_y}
-    upper = Row(core, upper_base, finger(devices["XMSW1"]), flip=True, rails=[["SRC_P"], ["IFC_P", "IFC_N"]], gates={"LOG_N": lo_n_y, "LOG_P": lo_p_y})
-    left = -quad_gap / 2 - switch_width
-    quarter = switch_width / 4
-    stubs_left = [left + quarter * (k + 0.5) for k in range(4)]
-    stubs_right = [quad_gap / 2 + quarter * (k + 0.5) for k in range(4)]
-    lower.add(switch, left, "SRC_N", "IFC_P", "LOG_N", stubs=stubs_left)
-    lower.add(switch, quad_gap / 2, "SRC_N", "IFC_N", "LOG_P", stubs=stubs_right)
-    upper.add(switch, left, "SRC_P", "IFC_P", "LOG_P", stubs=stubs_left)
-    upper.add(switch, quad_gap / 2, "SRC_P", "IFC_N", "LOG_N", stubs=[x + 1.0 for x in stubs_right])
-    for row in (lower, upper):
+    gates = {"LOG_N": lo_n_y, "LOG_P": lo_p_y}
+    lower.gate_y = dict(gates)
+    upper = Row(core, lo_p_y + 1.1, finger(devices["XMSW1"]), flip=True, rails=[["IFC_N"], ["SRC_N"], ["SRC_P"], ["IFC_P"]],
+                widths=quad_widths, gates=gates)
+    switches = {1: ("SRC_P", "IFC_P", "LOG_P"), 2: ("SRC_P", "IFC_N", "LOG_N"), 3: ("SRC_N", "IFC_N", "LOG_P"), 4: ("SRC_N", "IFC_P", "LOG_N")}
+    lefts = [-quad_half, -quad_half + switch_width + side_gap, quad_gap / 2, quad_gap / 2 + switch_width + side_gap]
+    for row, order, turned in ((lower, (1, 3, 2, 4), False), (upper, (4, 2, 3, 1), True)):
+        for left, number in zip(lefts, order):
+            source, drain, gate = switches[number]
+            # Stubs of the two rows 1 um apart, since a stub reaching the far LO rail passes the near one
+            shift = 0.5 if turned else -0.5
+            stubs = [left + switch_width / 4 + shift, left + 3 * switch_width / 4 + shift]
+            if turned:
+                source, drain = drain, source
+            row.add(switch, left, source, drain, gate, stubs=stubs)
+        for net in ("SRC_P", "SRC_N"):
+            row.extend(net, -quad_half)
+            row.extend(net, quad_half)
         row.extend("IFC_P", -trunk)
+        row.extend("IFC_P", quad_half)
+        row.extend("IFC_N", -quad_half)
         row.extend("IFC_N", trunk)
-    lower.extend("LOG_P", -lo_res, gate=True)
-    lower.extend("LOG_N", lo_res, gate=True)
-    lower.finish()
-    upper.finish()
-    quad_top = upper.rail("IFC_P") + RAIL / 2
+    for row in (lower, upper):
+        row.extend("LOG_P", -lo_res, gate=True)
+        row.extend("LOG_P", quad_half, gate=True)
+        row.extend("LOG_N", -quad_half, gate=True)
+        row.extend("LOG_N", lo_res, gate=True)
+    drawn = lower.finish()
+    upper.finish(drawn)
+    quad_top = upper.far()
 
-    # Join the source nodes of the RF pair and the quad
-    for x in (-6.0, 6.0):
-        core.wire(M3, x, rf.rail("SRC_P"), x, upper.rail("SRC_P"))
-        core.via(M2, M3, x, rf.rail("SRC_P"))
-        core.via(M2, M3, x, upper.rail("SRC_P"))
-    for x in (-9.0, 9.0):
-        core.wire(M3, x, rf.rail("SRC_N"), x, lower.rail("SRC_N"))
-        core.via(M2, M3, x, rf.rail("SRC_N"))
-        core.via(M2, M3, x, lower.rail("SRC_N"))
+    # Join the RF pair's source rails to both quad rows; every vertical spans the same height
+    column = 1.6
+    bottom = min(rf.rail("SRC_P", -1.0), rf.rail("SRC_N", -1.0))
+    top = max(upper.rail("SRC_P"), upper.rail("SRC_N"))
+    for net, places in verticals.items():
+        for x in places:
+            core.wire(M3, x, bottom, x, top, width=column)
+            core.array(M2, M3, x, rf.rail(net, x), column, source_widths[net])
+            for row in (lower, upper):
+                core.array(M2, M3, x, row.rail(net), column, quad_widths[net])
     for x, net in ((-lo_res, "LOG_P"), (lo_res, "LOG_N")):
         core.wire(M3, x, resistor_tops[f"XRLO{net[-1]}"][1], x, lower.gate(net))
         core.via(M2, M3, x, lower.gate(net))
 
     # Substrate ties around and between the switches
-    core.tap("ptap1", -0.5, lower.rail("IFC_P") + 0.6, 0.5, upper.rail("IFC_P") - 0.6)
-    for y in (lower.base + lower.height / 2, upper.base + lower.height / 2):
+    core.tap("ptap1", -0.5, lower.base, 0.5, upper.base + upper.height)
+    for y in (lower.base + lower.height / 2, upper.base + upper.height / 2):
         core.via(M1, M2, 0.0, y)
         core.via(M2, M3, 0.0, y)
         core.pad(M2, 0.0, y)
@@ -417,19 +502,19 @@ def main(out):
         core.box(M1, x + 0.08, tap_y + 0.5, x + 0.92, ota_tap_y + 0.5)
 
     # Sense resistors beside the quad, mirrored
+    trunk_width = 2.0
     sense_x = trunk + 5.0
     sense_bottom = lower.base + 0.5
     for name, x in (("XRSP", -sense_x), ("XRSN", sense_x)):
         sense_top = core.resistor(devices[name][1], x, sense_bottom)
         core.wire(M2, x, sense_bottom, math.copysign(trunk, x), sense_bottom)
-        core.via(M2, M3, math.copysign(trunk, x), sense_bottom)
 
     # CMFB amplifier: input pair mirrored about the tail, ties below
     core.tap("ptap1", -tie - 1.0, ota_tap_y, tie + 1.0, ota_tap_y + 1.0)
     pair = mos("XMINP")
     tail = mos("XMTAIL")
-    pair_width = pair.bounding_box()[1][0]
-    tail_width = tail.bounding_box()[1][0]
+    pair_width = active(pair)
+    tail_width = active(tail)
     ota_base = ota_tap_y + 1.0 + 0.6 + 1.5 * PITCH + 0.6
     ota = Row(core, ota_base, max(finger(devices["XMINP"]), finger(devices["XMTAIL"])), rails=[["TAIL"], ["DIODE", "VSS", "VCMFB_O"]], gate_levels=[["SENSE", "VB_OTA", "VCM_REF"]])
     ota.add(pair, -tail_width / 2 - 1.5 - pair_width, "TAIL", "DIODE", "SENSE")
@@ -437,7 +522,7 @@ def main(out):
     ota.add(pair, tail_width / 2 + 1.5, "TAIL", "VCMFB_O", "VCM_REF")
     ota.extend("VSS", 0.0)
     ota.extend("SENSE", -sense_x, gate=True)
-    ota.extend("VCM_REF", sense_x - 4.0, gate=True)
+    ota.extend("VCM_REF", sense_x - 2.0, gate=True)
     ota.finish()
     sense_y = ota.gate("SENSE") + PITCH
     for x in (-sense_x, sense_x):
@@ -448,9 +533,17 @@ def main(out):
     core.wire(M2, -sense_x, sense_y, sense_x, sense_y)
     ota_top = sense_y + RAIL / 2
 
-    # Ground on the axis: RF ties, RF sources, quad ties, OTA ties and tail, capacitor plates
-    core.wire(M3, 0.0, vss_y, 0.0, ota.rail("VSS"))
-    for y in (vss_y, tap_y + 0.5, rf.rail("VSS"), ota_tap_y + 0.5, ota.rail("VSS")):
+    # Ground strap on the axis: the RF pair's return to the VSS port, wide up to the RF row
+    strap = 8.0
+    core.wire(M3, 0.0, vss_y, 0.0, rf.rail("VSS"), width=strap)
+    core.array(M2, M3, 0.0, rf.rail("VSS"), strap, source_widths["VSS"])
+    core.array(M2, M3, 0.0, tap_y + 0.5, strap, 0.6)
+    for y in (vss_y, guard_y):
+        core.array(M2, M3, 0.0, y, strap, RAIL)
+
+    # Ties, OTA tail and capacitor plates on a narrow axis line above the RF row
+    core.wire(M3, 0.0, rf.rail("VSS"), 0.0, ota.rail("VSS"), width=0.6)
+    for y in (ota_tap_y + 0.5, ota.rail("VSS")):
         core.via(M2, M3, 0.0, y)
     for x in (-27.0, 27.0):
         core.wire(M3, x, tab_y, x, vss_y)
@@ -459,13 +552,13 @@ def main(out):
     # NWell: the OTA mirror, then four rows of PMOS loads
     well_bottom = ota_top + 2.0
     load = mos("XMLFP1")
-    load_width = load.bounding_box()[1][0]
+    load_width = active(load)
     load_gap = 0.9
     sides = ["PNNP", "NPPN", "NPPN", "PNNP"]
     shares = ["CCFF", "FFFF", "FFFF", "FFCC"]
     row_half = (4 * load_width + 3 * load_gap) / 2
     mirror = mos("XMPD")
-    mirror_width = mirror.bounding_box()[1][0]
+    mirror_width = active(mirror)
     vdd_trunk = 60.0
     well_half = max(row_half, vdd_trunk + 1.0)
     y = well_bottom + 0.6
@@ -487,13 +580,16 @@ def main(out):
     core.via(M2, M3, -10.0, cmfb.gate("DIODE"))
     y = cmfb.gate("DIODE") + RAIL / 2 + 0.6
 
-    # PMOS loads: a 4 x 4 common centroid, the two sides ABBA in each row, the CMFB share on one diagonal pair
+    # PMOS loads: a 4 x 4 common centroid, the two sides ABBA in each row, the CMFB share on
+    # one diagonal pair; the IF rails swap places from row to row, so each has VDD beside it twice
+    load_widths = {"IFC_P": 0.8, "IFC_N": 0.8, "VDD": 1.0}
     fixed_x, cmfb_x = 44.0, 40.0
     rows, ties = [], [y]
-    for side_row, share_row in zip(sides, shares):
+    for index, (side_row, share_row) in enumerate(zip(sides, shares)):
         core.tap("ntap1", -well_half, y, well_half, y + 1.0)
-        row = Row(core, y + 4.1, finger(devices["XMLFP1"]), rails=[["IFC_P"], ["IFC_N"], ["VDD"]],
-                  gate_levels=[["VB_LOAD"], ["VCMFB_G"]])
+        order = [["IFC_P"], ["IFC_N"], ["VDD"]] if index % 2 == 0 else [["IFC_N"], ["IFC_P"], ["VDD"]]
+        row = Row(core, 0.0, finger(devices["XMLFP1"]), rails=order, widths=load_widths, gate_levels=[["VB_LOAD"], ["VCMFB_G"]])
+        row.base = y + 1.0 + 0.9 + row.depth()
         x = -row_half
         for side, share in zip(side_row, share_row):
             gate = "VCMFB_G" if share == "C" else "VB_LOAD"
@@ -512,18 +608,34 @@ def main(out):
     core.tap("ntap1", -well_half, y, well_half, y + 1.0)
     well_top = y + 1.6
 
+    # VDD strap across the top, fed by a trunk at each end of the load rows
+    supply_y, supply_width = y + 1.2, 3.0
+    core.wire(M3, -vdd_trunk - trunk_width / 2, supply_y, vdd_trunk + trunk_width / 2, supply_y, width=supply_width)
+
+    # VDD strap down the axis, feeding each load row's rail at its middle as the trunks feed its ends
+    core.wire(M3, 0.0, rows[0].rail("VDD"), 0.0, supply_y, width=strap)
+    for row in rows:
+        core.array(M2, M3, 0.0, row.rail("VDD"), strap, load_widths["VDD"])
+
     # Trunks through the loads
     for sign in (-1, 1):
         ifc = "IFC_P" if sign < 0 else "IFC_N"
-        core.wire(M3, sign * trunk, ifc_p_y if sign < 0 else ifc_n_y, sign * trunk, rows[-1].rail(ifc))
-        core.via(M2, M3, sign * trunk, ifc_p_y if sign < 0 else ifc_n_y)
-        for row in (lower, upper, *rows):
-            core.via(M2, M3, sign * trunk, row.rail(ifc))
-        core.wire(M3, sign * vdd_trunk, well_bottom + 1.1, sign * vdd_trunk, well_top)
-        for y in (well_bottom + 1.1, cmfb.rail("VDD"), *(tie + 0.5 for tie in ties), *(row.rail("VDD") for row in rows)):
-            core.via(M2, M3, sign * vdd_trunk, y)
-        core.wire(M3, sign * fixed_x, rows[0].gate("VB_LOAD"), sign * fixed_x, well_top)
-        core.wire(M3, sign * cmfb_x, rows[0].gate("VCMFB_G"), sign * cmfb_x, well_top)
+        start = ifc_p_y if sign < 0 else ifc_n_y
+        core.wire(M3, sign * trunk, start, sign * trunk, rows[-1].rail(ifc), width=trunk_width)
+        core.array(M2, M3, sign * trunk, start, trunk_width, RAIL)
+        core.array(M2, M3, sign * trunk, sense_bottom, trunk_width, RAIL)
+        for row in (lower, upper):
+            core.array(M2, M3, sign * trunk, row.rail(ifc), trunk_width, quad_widths[ifc])
+        for row in rows:
+            core.array(M2, M3, sign * trunk, row.rail(ifc), trunk_width, load_widths[ifc])
+        core.wire(M3, sign * vdd_trunk, well_bottom + 1.1, sign * vdd_trunk, supply_y, width=trunk_width)
+        core.array(M2, M3, sign * vdd_trunk, cmfb.rail("VDD"), trunk_width, RAIL)
+        for y in (well_bottom + 1.1, *(tie + 0.5 for tie in ties)):
+            core.array(M2, M3, sign * vdd_trunk, y, trunk_width, 0.6)
+        for row in rows:
+            core.array(M2, M3, sign * vdd_trunk, row.rail("VDD"), trunk_width, load_widths["VDD"])
+        core.wire(M3, sign * fixed_x, rows[0].gate("VB_LOAD"), sign * fixed_x, rows[-1].gate("VB_LOAD"))
+        core.wire(M3, sign * cmfb_x, rows[0].gate("VCMFB_G"), sign * cmfb_x, rows[-1].gate("VCMFB_G"))
         for row in rows:
             core.via(M2, M3, sign * fixed_x, row.gate("VB_LOAD"))
         for row in (rows[0], rows[-1]):
@@ -532,14 +644,14 @@ def main(out):
 
     # Ports on Metal3
     ports = {
-        "VDD": (-vdd_trunk, well_top), "VSS": (0.0, vss_y), "RFG_P": (-rf_res, rf.gate("RFG_P")),
+        "VDD": (0.0, supply_y), "VSS": (0.0, vss_y), "RFG_P": (-rf_res, rf.gate("RFG_P")),
         "RFG_N": (rf_res, rf.gate("RFG_N")), "LOG_P": (-lo_res, lower.gate("LOG_P")), "LOG_N": (lo_res, lower.gate("LOG_N")),
-        "VG_RF": (-45.0, vg_rf_y), "VB_LO": (45.0, vb_lo_y), "VB_LOAD": (-fixed_x, well_top), "VCM_REF": (sense_x - 4.0, ota.gate("VCM_REF")),
-        "VB_OTA": (0.0, ota.gate("VB_OTA")), "IFC_P": (-trunk, ifc_p_y), "IFC_N": (trunk, ifc_n_y),
-        "VCMFB_O": (10.0, ota.rail("VCMFB_O")), "VCMFB_G": (-cmfb_x, well_top),
+        "VG_RF": (-45.0, vg_rf_y), "VB_LO": (45.0, vb_lo_y), "VB_LOAD": (-fixed_x, rows[-1].gate("VB_LOAD")),
+        "VCM_REF": (sense_x - 2.0, ota.gate("VCM_REF")), "VB_OTA": (0.0, ota.gate("VB_OTA")), "IFC_P": (-trunk, ifc_p_y),
+        "IFC_N": (trunk, ifc_n_y), "VCMFB_O": (10.0, ota.rail("VCMFB_O")), "VCMFB_G": (-cmfb_x, rows[-1].gate("VCMFB_G")),
     }
-    core.via(M2, M3, sense_x - 4.0, ota.gate("VCM_REF"))
-    core.pad(M3, sense_x - 4.0, ota.gate("VCM_REF"))
+    core.via(M2, M3, sense_x - 2.0, ota.gate("VCM_REF"))
+    core.pad(M3, sense_x - 2.0, ota.gate("VCM_REF"))
     for name, (x, y) in ports.items():
         core.label(M2 if name == "VB_OTA" else M3, name, x, y)
 
