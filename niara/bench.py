@@ -38,8 +38,8 @@ def mixing(code, rf_dbm, tag, deck="mixer"):
     if [name.lower() for name in saved[:len(PROBES)]] != [name.lower() for name in PROBES]:
         raise spice.SimulationError(f"{deck}.sp writes {' '.join(saved[:len(PROBES)])}, not {' '.join(PROBES)}")
 
-    # One transient on the extracted core takes 8 to 18 minutes beside the other benches
-    spice.simulate(tag, title, body, minutes=40)
+    # One transient on the merged extraction takes up to 3 minutes beside the other benches
+    spice.simulate(tag, title, body, minutes=10)
     time, columns = spice.table(spice.folder() / waveforms, len(saved))
     if abs(time[-1] - macro.STOP_S) > 1e-12:
         raise spice.SimulationError(f"{deck}.sp stops at {time[-1]:g} s, not at {macro.STOP_S:g} s")

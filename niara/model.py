@@ -188,7 +188,7 @@ def port(voltage, frequency, source_ohm=macro.SOURCE_OHM):
 
 def extract(code, lo_dbm=0, tag="blocks", temp=None):
     """Model parameters from the static runs of bench/model_blocks.sp at this corner."""
-    log = spice.run_deck("model_blocks", tag, temp=temp, minutes=40, code=code,
+    log = spice.run_deck("model_blocks", tag, temp=temp, minutes=15, code=code,
                          lo_peak=macro.side_amplitude(lo_dbm), test_current=TEST_CURRENT_A)
     folder = spice.folder()
 
