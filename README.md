@@ -36,7 +36,7 @@ Each figure comes from `signoff run signoff/niara_mixer.toml` as CI runs it thro
 | Trimmed ITEST error at 1.14 and 1.26 V, 10 samples | 2.54 % | at most 5 % | extracted core in the macro | trim bench at tt |
 | ITEST change from 1.14 to 1.26 V | 0.38 to 0.43 % | | same | same bench |
 | SSB noise figure, static-LO estimate | 17.4 dB | at most 14 dB (stretch) | extracted core | noise bench at tt |
-| Area of niara_core | 19549 um2 (124.0 x 157.7 um) | | layout | `signoff run signoff/niara_core.toml` |
+| Area of niara_core | 22694 um2 (125.0 x 181.6 um) | | layout | `signoff run signoff/niara_core.toml` |
 | Model conversion gain, -30 dBm | 11.50 dB | 7 to 13 dB (own row) | model | model bench at tt |
 | Model conversion gain error against the transistors | 0.01 dB (11.505 against 11.499 dB) | at most 1 dB | model and extracted core | same bench |
 | Model input P1dB | -14.9 dBm | | model | same bench |
@@ -98,32 +98,50 @@ Each block is one hand-written SPICE subcircuit in circuit/, with the reason for
 
 ![niara_core as drawn](doc/niara_core.png)
 
-layout/niara_core.py draws niara_core with gdstk. It places the kit's own PCells, drawn one at a time through the klayout module of Python, and joins them with straight wires. The script reads every device size from circuit/niara_gilbert.spice and circuit/niara_cmfb.spice, so `make layout` redraws a changed size, and no GDS is kept in the repository. The drawn core measures 124.0 x 157.7 um and its area is 19549 um2 (the niara_core.area_um2 figure of `signoff run signoff/niara_core.toml`).
+layout/niara_core.py draws niara_core with gdstk. It places the kit's own PCells, drawn one at a time through the klayout module of Python, and joins them with straight wires and via arrays. The script reads every device size from circuit/niara_gilbert.spice and circuit/niara_cmfb.spice, so `make layout` redraws a changed size, and no GDS is kept in the repository. The drawn core measures 125.0 x 181.6 um and its area is 22694 um2 (the niara_core.area_um2 figure of `signoff run signoff/niara_core.toml`).
 
 From the bottom up, the core is placed as follows:
 
 | Group | Placement |
 |---|---|
 | MIM capacitors | one row, mirrored about the vertical axis, the termination centres outside and the two IF halves inside |
-| RF pair | one interdigitated row of two-finger units, P and N alternating, with a dummy at each end |
-| Switching quad | a 2 x 2 common centroid with the LO_P switches on one diagonal and both LO rails in the channel between the two rows |
+| RF pair | one row mirrored about the axis, ten two-finger units of each side in the order P N N P, one one-finger unit of each side next to the axis, and a dummy at each end |
+| Switching quad | each switch in two halves of 11 fingers, two rows of four halves, the upper row a half turn of the lower, so that each switch, IF side and LO phase has its centroid at the quad's centre; both LO rails run in the channel between the rows |
 | Sense resistors | one on each side of the quad, mirrored |
 | CMFB OTA | the input pair mirrored about the tail, the PMOS mirror above |
 | PMOS loads | sixteen instances in four rows of four in one NWell, the two sides ABBA in each row and the CMFB share on one diagonal pair of corners |
 
-IFC_P and IFC_N run on Metal3 trunks of equal length at 34 um either side of the axis, and VSS runs on the axis. Substrate ties surround the NMOS rows, with a column between the two switch pairs, so that no N+ area lies farther than 20 um from a tie. Every port is labelled on Metal3, VB_OTA on Metal2.
+Diffusion, poly and NWell are mirror images about the axis to the last nanometre. Only the wiring differs from side to side, and it is ordered so that each net of a differential pair has the same neighbours. The load rows alternate their rails (IFC_P, IFC_N, VDD and IFC_N, IFC_P, VDD), the two quad rows hold their four rails in reversed orders, and the RF row swaps its two source rails at the axis. The IF lines between the IF capacitors run between two VSS lines.
 
-Three checks of the project run on the drawn core besides signoff's own:
+Every piece of the DC path is drawn for its current at ff_hot, with via arrays wherever it changes layer. The RF pair returns to the VSS port through an 8 um Metal3 strap on the axis, and the loads take VDD from Metal3 trunks at both ends of their rows and from an 8 um strap down the axis, which meet in a 3 um strap across the top. IFC_P and IFC_N run on 2 um Metal3 trunks at 34 um either side of the axis. The table of the DC paths, with each width and via count against the kit's current-density limits, and the effect of the wiring resistance are in doc/dc_paths.rst. Substrate ties surround the NMOS rows, with a column between the two inner halves of the quad, so that no N+ area lies farther than 20 um from a tie. Every port is labelled on Metal3, VB_OTA on Metal2.
+
+The project runs these checks on the drawn core besides signoff's own:
 
 | Command | Check |
 |---|---|
 | `make lvs` | the kit's KLayout LVS deck (run_lvs.py, deep mode) against the circuit files; tools/lvs.py writes the schematic with the kit devices as M, R and C lines, because the deck's reader builds no device from an X line |
 | `make rules` | tools/rules.py measures LU.b and the wide-metal spacing rules of the kit on the GDS, prints the worst distance and spacing of each rule with its place, and fails on a violation |
+| `make symmetry` | tools/symmetry.py reads Magic's capacitance-only netlist of the core and prints, for IFC_P/IFC_N, LOG_P/LOG_N, RFG_P/RFG_N and the two quad sources, the total wiring capacitance of each net and its capacitance to every other net; it fails when the two totals of a pair differ by more than 2 % or 1 fF, whichever is larger |
 | `make layout-plot` | redraws doc/niara_core.png |
 
 The rule script is not a copy of the kit's deck. On two small layouts built by tests/cases/rule_layouts.py, a 0.22 um gap beside a 0.5 um Metal2 line over a 5 um run (M2.e) and a 0.4 um gap between two 11 um Metal2 lines over a 12 um run (M2.f), the kit's KLayout DRC deck (run_drc.py, maximal rule set) reported no error, and tools/rules.py reported both. Until the deck catches them, the rule script is the only check of these rules on the drawn core.
 
-signoff/niara_core.toml is the configuration of the drawn core alone. It requires zero errors in the kit's KLayout DRC deck and an LVS match, and holds the static IF common mode of the extracted core within 10 mV of VCM_REF (bench/core_static.sp, biased by bench current sources into diode-connected devices at the bias block's currents).
+The symmetry check on the present layout:
+
+| Pair | Totals | Apart |
+|---|---|---|
+| IFC_P, IFC_N | 261.1 and 262.8 fF | 0.6 % |
+| LOG_P, LOG_N | 24.2 and 24.1 fF | 0.2 % |
+| RFG_P, RFG_N | 17.2 and 17.9 fF | 0.7 fF (3.8 %, inside the 1 fF floor) |
+| SRC_P, SRC_N | 92.4 and 91.2 fF | 1.3 % |
+
+signoff/niara_core.toml is the configuration of the drawn core alone. It requires zero errors in the kit's KLayout DRC deck and an LVS match, extracts the core with its wiring resistance (parasitics = "rc"), and holds the static IF common mode of that extraction within 10 mV of VCM_REF (bench/core_static.sp, biased by bench current sources into diode-connected devices at the bias block's currents).
+
+### Merged fingers
+
+Magic's netlist holds one device a finger, 409 MOS where the schematic has 29 instances, and a whole-macro transient on it takes several times as long as on the schematic. `make extract` therefore writes two netlists of the core. `signoff extract` gives Magic's own, capacitance only, in build/magic/niara_core.spice. tools/merge_fingers.py then merges the devices that share all four nets, the model, the length and the finger width into one device each, in build/merged/niara_core.spice. A merged device carries the summed width, finger count and junction areas and perimeters in w, ng, ad, as, pd and ps, as the kit's sg13_lv_nmos and sg13_lv_pmos read them, and never an m. Every wiring capacitor and every other element is kept as it is. The core then holds 16 MOS devices. signoff/niara_mixer.toml names the merged netlist under the cell's extracted key, and signoff checks that it matches the schematic and keeps at least half of Magic's capacitance. Every simulation of the whole macro uses it.
+
+Two properties of the merged netlist follow from the kit's models. Merged fingers share one mismatch draw, as the fingers of an ng device of the schematic do. The kit's subcircuits scale the outer fringe capacitance of a device as 1/ng, so a merged device has the fringe of the schematic's ng device where Magic's one-finger devices each carry their own. doc/merged_fingers.rst compares the figures at tt on both netlists.
 
 ## Trim
 
@@ -158,17 +176,19 @@ The block runs apply two lessons, each with a note in doc/failures/. The convers
 
 ## Set-up and use
 
-The project needs ngspice 45 with the IHP SG13G2 kit under $PDK_ROOT, OpenVAF, KLayout and a Python that carries its klayout module (named by PYTHON_EXE), gdstk 1.0.3 in that Python and in python3, numpy and pytest, and the sign-off command `signoff`. Only the last line SIGNOFF PASS of `signoff run` means that the design is signed off. SIGNOFF OPEN means that every failing item is listed in signoff/pending.
+The project needs ngspice 45 with the IHP SG13G2 kit under $PDK_ROOT, OpenVAF, KLayout, Magic (through signoff) and a Python that carries its klayout module (named by PYTHON_EXE), and the sign-off command `signoff`. It runs as root on a Debian machine, because `make setup` installs patch from Debian where it is missing. Only the last line SIGNOFF PASS of `signoff run` means that the design is signed off. SIGNOFF OPEN means that every failing item is listed in signoff/pending.
+
+`make setup` installs the Python packages at pinned versions (numpy 2.4.6, pytest 9.2.0, gdstk 1.0.3 and matplotlib 3.11.2 in python3, and gdstk 1.0.3 in the Python that carries KLayout). The two commands below run it first, and they build what they need: the layout, the merged netlist and the model.
 
 Run the main job, the trim and then a whole-macro transient at tt that prints the results:
 
     make mixer
 
-Run the tests, which are the Python tests, `make layout`, `make rules`, `make lvs` and `make model`, and then `signoff run` on every configuration in signoff/:
+Run the tests, which are the Python tests, `make layout`, `make rules`, `make lvs`, `make symmetry`, `make extract` and `make model`, and then `signoff run` on every configuration in signoff/:
 
     make test
 
-`make gmid` writes the gm/ID tables into build/gmid, and `make crossings` runs each block's shortest bench at the crossings, outside CI. `make iip3` runs the two-tone test at the three corners (doc/iip3.rst), `make model-sweeps` the model's long sweeps, and `make reference` and `make untrimmed` the reference's drift over temperature and the gain at the code that tt picks, all outside CI. `make record` copies the figures of such a run into doc/records, and `make datasheet` writes doc/datasheet.md and its plots from the records. `make mixer`, `make crossings` and every bench that holds niara_core need the drawn core, which `make layout` writes to build/gds/niara_core.gds. The CI entry is .ci/run, which installs what it uses and then runs `make test`.
+`make gmid` writes the gm/ID tables into build/gmid, and `make crossings` runs each block's shortest bench at the crossings, outside CI. `make iip3` runs the two-tone test at the three corners (doc/iip3.rst), `make model-sweeps` the model's long sweeps, and `make reference` and `make untrimmed` the reference's drift over temperature and the gain at the code that tt picks, all outside CI. `make record` copies the figures of such a run into doc/records, and `make datasheet` writes doc/datasheet.md and its plots from the records. `make mixer`, `make crossings` and every bench that holds niara_core need the merged netlist of the drawn core, which `make extract` writes to build/merged/niara_core.spice after `make layout`. The CI entry is .ci/run, which installs make, runs `make setup`, then `make test` and then `make mixer`.
 
 ## Testbenches
 
