@@ -11,3 +11,7 @@ The Verilog-A model added the model bench (the trim, one whole-macro transient b
 
 The next clean-clone run (commit 20e8f67) ended SIGNOFF FAIL after 2317 s, because the two fault builds that redraw the layout ran side by side and broke each other's load of the kit's PCell library (the note on layout builds side by side). With that mended, a run on a clean clone of commit cd462d1, with an empty HOME, passed in 2606 s (43 minutes). `make test` took 2602 s, of which the spec group took 1842 s and the three faults 729 s, and every row's figure equals that of the a7037b4 run.
 
+
+With the core redrawn for its currents and every bench on its merged extraction (16 MOS devices in place of Magic's 409), a run of .ci/run on a clean clone of commit e594c4f, with an empty HOME and a read-only copy of the shared folder beside it, took 727 s (12 minutes) from start to end. `make test` took 644 s and `make mixer` 79 s, and the installation of make and `make setup` the 4 s left. Within `make test`, the spec group of `signoff run signoff/niara_mixer.toml` took 428 s and its three faults 168 s. Everything before them, from the Python tests to `signoff run signoff/niara_core.toml` (which now extracts the core with its resistance), took about 50 s.
+
+The compression bench sets the spec group's length, about 4 minutes at each corner (its first three transients side by side, then the fourth), beside the mixer bench's 2.5 to 3 minutes and the model bench's 1.5 to 2 minutes, each read from the times of its run folder. One whole-macro transient on the merged extraction takes 69 s on an idle machine, against 405 s on Magic's netlist (the note on merged fingers). The bench limits were lowered to 15 minutes for the mixer and CMFB-loop benches, 20 for the compression and model benches and 5 for the start-up bench, and one transient of the mixer bench to 10 minutes.

@@ -16,7 +16,7 @@ The plan was reviewed before design work by reading the requirements, the plan a
      - serious
      - The sense resistors carry no common-mode current, so the IF common-mode node sees about 2.5 kohm, not 1.5 kohm. At ss_cold with code 0 the second pole of the CMFB loop falls onto its unity-gain frequency and the margin drops below 55 degrees.
      - Most of the IF filter capacitance sits across IFC_P and IFC_N. The OTA steers its whole tail current into VCMFB, and the gates of the four CMFB load devices (about 6 pF) make the dominant pole, with no compensation capacitor. A strong VB_LOAD diode keeps the pole-zero pair of the fixed loads' gates above the crossover (case 14). The loop is measured at codes 0, 15 and the picked code, with the LO at its crossing and at its peak.
-     - cmfb_pm row at every corner through the cmfb_loop bench on the extracted core, which breaks the loop at the VCMFB_O and VCMFB_G ports (65.1 degrees worst at tt, 61.6 degrees at ss_cold and 69.2 degrees at ff_hot, each on code 0, in CI)
+     - cmfb_pm row at every corner through the cmfb_loop bench on the extracted core, which breaks the loop at the VCMFB_O and VCMFB_G ports (64.9 degrees worst at tt, 61.1 degrees at ss_cold and 69.1 degrees at ff_hot, each on code 0, in the CI run of commit e594c4f on the merged extraction)
    * - 2
      - serious
      - A trim step is 5.4 % of I0, so at ff_hot the half step and the DNL leave too little for the supply term, and at tt the nominal fell on a tie between codes 5 and 6.
@@ -70,7 +70,7 @@ The plan was reviewed before design work by reading the requirements, the plan a
    * - 12
      - serious
      - The gain, compression and feedthrough rows bind the extracted core, but the plan ran them on the schematic core alone, so a drawn core that loses gain would pass.
-     - niara_core is drawn by layout/niara_core.py, and signoff/niara_mixer.toml lists it with its layout, so the mixer, compression and feedthrough benches simulate the extracted core that CI builds, at every corner and sample. A run without the GDS fails these rows as not measured.
+     - niara_core is drawn by layout/niara_core.py, and signoff/niara_mixer.toml lists it with its layout, so the mixer, compression and feedthrough benches simulate the extracted core that CI builds, at every corner and sample, as the merged extraction (case 26). A run without that netlist fails these rows as not measured.
      - gain, p1db and lo_if_feedthrough rows in CI, whose notes name the extraction; signoff/niara_core.toml for the kit's DRC and LVS decks
    * - 13
      - serious
@@ -81,17 +81,17 @@ The plan was reviewed before design work by reading the requirements, the plan a
      - serious
      - The CMFB loop crossed unity at 0.36 to 0.56 MHz against the plan's 3 to 4 MHz. In the mixer bench at tt the IF common mode dipped about 20 mV when the LO started and was still moving across the DFT window (0.311 V over 100 to 200 ns, 0.321 V over 300 to 400 ns), and the 6 pF compensation capacitor would have been the largest device of the core.
      - The OTA's dump fingers and the compensation capacitor were removed, and the VB_LOAD diode was made eight times stronger (the note on the slow CMFB loop). The mixer bench prints the change of the IF common mode across the DFT window, and a row of the project's own configuration holds it at most 2 mV.
-     - cmfb_pm row and the project's if_cm_drift row at every corner on the extracted core (unity gain at 3.1 to 5.4 MHz, and a drift of 0.004, 0.025 and 0.019 mV at tt, ss_cold and ff_hot, in CI)
+     - cmfb_pm row and the project's if_cm_drift row at every corner on the extracted core (unity gain at 3.3 to 5.9 MHz, and a drift of 0.0007, 0.006 and 0.008 mV at tt, ss_cold and ff_hot, in the CI run of commit e594c4f on the merged extraction)
    * - 15
      - minor
      - At tt the RF pair put 2 x 9.4 nV/rtHz and the PMOS loads 16 x 4.1 nV/rtHz at the IF against 4.5 nV/rtHz from the source, so nf_ssb read 19.6 dB against the 14 dB stretch row while P1dB had about 10 dB of margin.
      - One attempt, kept: the RF pair runs at gm/ID 9.4 (66 um) and the loads at half their width (the note on the noise figure). nf_ssb falls by 2.0 to 2.1 dB at every corner, P1dB by 2.1 to 2.6 dB, and the fixed loads keep 0.057 V above Vdsat at ff, 85 C, 1.14 V. The row stays a stretch row.
-     - nf_ssb stretch row through the noise bench (17.4 dB at tt and 16.6 to 18.4 dB over the corners on the extracted core, in CI), listed in signoff/pending
+     - nf_ssb stretch row through the noise bench (17.5 dB at tt and 16.7 to 18.5 dB over the corners on the merged extraction, in the CI run of commit e594c4f), listed in signoff/pending
    * - 16
      - minor
      - The differential DC offset at IF_P and IF_N was not reported, though the model and the datasheet need it.
      - The mixer bench prints if_offset_mv, the mean of IF_P minus IF_N over whole IF periods of the DFT window. With the five mismatch samples that the feedthrough row runs it is a figure, not a row.
-     - mixer bench in CI (0.06 mV nominal and 0.42 to 6.85 mV over the five samples at tt on the extracted core); tests/test_measure.py for the measurement
+     - mixer bench in CI (-0.005 mV nominal and -9.42 to 7.60 mV over the five samples at tt on the merged extraction, run of commit e594c4f); tests/test_measure.py for the measurement
    * - 17
      - minor
      - make crossings ran the compression bench at ff, 85 C, 1.14 V alone, so P1dB at the two passives-against-transistors crossings was never seen.
@@ -130,7 +130,7 @@ The plan was reviewed before design work by reading the requirements, the plan a
    * - 24
      - minor
      - The RF row was ordered P N P N, so the centroids of the two RF devices lay one unit (2.02 um) apart. The eleven two-finger units of each device cannot share one centroid in a row of 22, because the 22 positions sum to an odd number.
-     - The RF row is mirrored about the axis, ten two-finger units a side in the order P N N P and one one-finger unit a side next to the axis. Diffusion, poly and NWell of the whole core are mirror images about the axis.
+     - The RF row is mirrored about the axis. Each half holds ten two-finger units in the order P N N P and, next to the axis, a one-finger unit of each device. Diffusion, poly and NWell of the whole core are mirror images about the axis.
      - LVS match; `make symmetry` (RFG_P and RFG_N 17.2 and 17.9 fF)
    * - 25
      - minor

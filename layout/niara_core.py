@@ -375,8 +375,8 @@ def main(out):
     # Everything above stands on this line
     y = 51.0
 
-    # RF pair: mirrored about the axis in two-finger units and one one-finger unit of each side
-    # next to the axis, since 11 equal units a side have no common centroid; a dummy at each end
+    # RF pair: mirrored about the axis, each half in two-finger units and a one-finger unit of
+    # each device next to the axis, since 11 equal units of each device have no common centroid
     rf_units = int(devices["XMRFP"][1]["ng"]) // 2
     pair_unit = mos("XMRFP", rf_units)
     _, rf_params = devices["XMRFP"]
@@ -385,7 +385,7 @@ def main(out):
     pattern = ["P", "N", "N", "P"] * ((rf_units - 1) // 4 + 1)
     outward = [("P", single), ("N", single)] + [(side, pair_unit) for side in pattern[2:rf_units + 1]]
     if sum(1 for side, cell in outward if cell is pair_unit and side == "P") != (rf_units - 1) // 2:
-        raise SystemExit("layout: the RF row needs an odd number of two-finger units a side")
+        raise SystemExit("layout: the RF pair's fingers do not fill a mirrored row of P N N P units")
     gap = 0.7
     half_row = [(None, dummy)] + outward[::-1]
     rf_half = sum(active(cell) for _, cell in half_row) + gap * (len(half_row) - 1) + gap / 2
@@ -421,7 +421,7 @@ def main(out):
         else:
             x = rf.add(cell, x, "VSS", f"SRC_{side}", f"RFG_{side}") + gap
 
-    # Source verticals: a short-rail and a long-rail one for each side, mirrored
+    # Source verticals: two a side, one from each level of the RF row's source rails, mirrored
     verticals = {"SRC_P": (-6.0, 10.0), "SRC_N": (6.0, -10.0)}
     for net, places in verticals.items():
         for x in places:

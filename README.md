@@ -16,56 +16,58 @@ The project is signed off by `signoff`, the sign-off command installed on the ma
 
 ## Results
 
-Each figure comes from `signoff run signoff/niara_mixer.toml` as CI runs it through `make test`, in the run whose wall time the note on CI time records, unless the row names another command. The view says what was simulated. In the extracted view the gain, compression and feedthrough benches simulate niara_core as extracted from the drawn layout with its wiring capacitance, beside the schematics of niara_ref, niara_bias and niara_ifbuf. Every bench that holds niara_core simulates its extraction, so the CMFB, noise, trim and start-up figures are taken with the extracted core too. The trim procedure picked code 7 at tt.
+Each figure comes from `signoff run signoff/niara_mixer.toml` as CI runs it through `make test`, in the clean-clone run of commit e594c4f that the note on CI time records, unless the row names another command. The view says what was simulated. In the merged view every bench simulates niara_core as Magic extracts it from the drawn layout, with its wiring capacitance and its parallel fingers merged (doc/merged_fingers.rst), beside the schematics of niara_ref, niara_bias and niara_ifbuf. The trim procedure picked code 7 at tt.
 
 | Figure | Value | Limit | View | Run |
 |---|---|---|---|---|
-| Conversion gain, RF 2.44 GHz to IF 20 MHz, -30 dBm | 11.50 dB | 7 to 13 dB | extracted core | mixer bench at tt |
-| Conversion gain, 5 mismatch samples | 11.42 to 11.55 dB | 7 to 13 dB | extracted core | same bench |
-| Supply current while mixing | 4.87 mA | at most 8 mA | extracted core | same bench |
-| LO-to-IF feedthrough, worst of 5 samples | -62.1 dBc | at most -25 dBc (stretch) | extracted core | same bench |
-| IF offset, IF_P less IF_N, nominal and 5 samples | 0.06 mV, 0.42 to 6.85 mV | | extracted core | same bench |
-| IF common mode at IF_P and IF_N | 0.38 V | | extracted core | same bench |
-| IF common-mode drift across the DFT window | 0.004 mV | at most 2 mV (own row) | extracted core | same bench |
-| Input P1dB, interpolated from the last two of four transients | -13.1 dBm | at least -22 dBm | extracted core | compression bench at tt |
-| Input IIP3, two tones at -30, -26 and -22 dBm | fit refused: IM3 slope 3.56, outside 3 +- 0.3 (3.24 dBm if extrapolated) | | extracted core | `make iip3` at tt, outside CI |
-| CMFB phase margin, worst of codes 0, 7, 15 and two LO states | 65.1 deg | at least 55 deg | extracted core | cmfb_loop bench at tt |
-| CMFB unity-gain frequency | 3.80 to 4.51 MHz | | extracted core | same bench |
+| Conversion gain, RF 2.44 GHz to IF 20 MHz, -30 dBm | 11.47 dB | 7 to 13 dB | merged extraction | mixer bench at tt |
+| Conversion gain, 5 mismatch samples | 11.43 to 11.48 dB | 7 to 13 dB | merged extraction | same bench |
+| Supply current while mixing | 4.87 mA | at most 8 mA | merged extraction | same bench |
+| LO-to-IF feedthrough, worst of 5 samples | -53.5 dBc | at most -25 dBc (stretch) | merged extraction | same bench |
+| IF offset, IF_P less IF_N, nominal and 5 samples | -0.005 mV, -9.42 to 7.60 mV | | merged extraction | same bench |
+| IF common mode at IF_P and IF_N | 0.38 V | | merged extraction | same bench |
+| IF common-mode drift across the DFT window | 0.0007 mV | at most 2 mV (own row) | merged extraction | same bench |
+| Input P1dB, interpolated from the last two of four transients | -12.9 dBm | at least -22 dBm | merged extraction | compression bench at tt |
+| Input IIP3, two tones at -30, -26 and -22 dBm | fit refused: IM3 slope 3.56, outside 3 +- 0.3 (3.24 dBm if extrapolated) | | Magic's extraction of the core as drawn before its wiring was redrawn | `make iip3` at tt, recorded in commit 535e206, outside CI |
+| CMFB phase margin, worst of codes 0, 7, 15 and two LO states | 64.9 deg | at least 55 deg | merged extraction | cmfb_loop bench at tt |
+| CMFB unity-gain frequency | 4.21 to 4.94 MHz | | merged extraction | same bench |
 | CMFB share of the load current | 20.9 % | | schematic | `make load_currents` at tt, outside CI |
-| Start-up, settling after the 10 us ramp, codes 0 and 15 | 0 us | at most 5 us | extracted core | startup bench at tt, ss_cold and ff_hot |
-| Trimmed ITEST error at 1.14 and 1.26 V, 10 samples | 2.54 % | at most 5 % | extracted core in the macro | trim bench at tt |
+| Start-up, settling after the 10 us ramp, codes 0 and 15 | 0 us | at most 5 us | merged extraction | startup bench at tt, ss_cold and ff_hot |
+| Trimmed ITEST error at 1.14 and 1.26 V, 10 samples | 2.54 % | at most 5 % | merged extraction in the macro | trim bench at tt |
 | ITEST change from 1.14 to 1.26 V | 0.38 to 0.43 % | | same | same bench |
-| SSB noise figure, static-LO estimate | 17.4 dB | at most 14 dB (stretch) | extracted core | noise bench at tt |
-| Area of niara_core | 22694 um2 (125.0 x 181.6 um) | | layout | `signoff run signoff/niara_core.toml` |
-| Model conversion gain, -30 dBm | 11.50 dB | 7 to 13 dB (own row) | model | model bench at tt |
-| Model conversion gain error against the transistors | 0.01 dB (11.505 against 11.499 dB) | at most 1 dB | model and extracted core | same bench |
+| SSB noise figure, static-LO estimate | 17.5 dB | at most 14 dB (stretch) | merged extraction | noise bench at tt |
+| Static IF common-mode error of the core alone | 1.76 mV | at most 10 mV (own row) | rc extraction of the core | `signoff run signoff/niara_core.toml` at tt |
+| Area of niara_core | 22694 um2 (125.0 x 181.6 um) | | layout | same run |
+| Model conversion gain, -30 dBm | 11.51 dB | 7 to 13 dB (own row) | model | model bench at tt |
+| Model conversion gain error against the transistors | 0.04 dB (11.510 against 11.470 dB) | at most 1 dB | model and merged extraction | same bench |
 | Model input P1dB | -14.9 dBm | | model | same bench |
 
 At the other locked corners (same run; the trim bench at each corner's process and passives, 27 C):
 
 | Figure | ss_cold (ss, -40 C, 1.14 V) | ff_hot (ff, 85 C, 1.26 V) | Limit | View |
 |---|---|---|---|---|
-| Trim code picked | 9 | 4 | | extracted core in the macro |
-| Conversion gain | 12.37 dB | 10.11 dB | 7 to 13 dB | extracted core |
-| Supply current while mixing | 3.51 mA | 5.94 mA | (bound at tt only) | extracted core |
-| IF common mode | 0.27 V | 0.49 V | | extracted core |
-| IF common-mode drift | 0.025 mV | 0.019 mV | at most 2 mV (own row) | extracted core |
-| IF offset, nominal | 0.12 mV | 0.04 mV | | extracted core |
-| Input P1dB | -13.3 dBm | -12.0 dBm | at least -22 dBm | extracted core |
-| CMFB phase margin, worst | 61.6 deg (code 0) | 69.2 deg | at least 55 deg | extracted core |
-| CMFB unity-gain frequency | 3.92 to 5.38 MHz | 3.11 to 3.91 MHz | | extracted core |
-| Start-up settling | 0 us | 0 us | at most 5 us | extracted core |
-| Trimmed ITEST error, 10 samples | 2.30 % | 2.89 % | at most 5 % | extracted core in the macro |
+| Trim code picked | 9 | 4 | | merged extraction in the macro |
+| Conversion gain | 12.32 dB | 10.09 dB | 7 to 13 dB | merged extraction |
+| Supply current while mixing | 3.51 mA | 5.94 mA | (bound at tt only) | merged extraction |
+| IF common mode | 0.27 V | 0.49 V | | merged extraction |
+| IF common-mode drift | 0.006 mV | 0.008 mV | at most 2 mV (own row) | merged extraction |
+| IF offset, nominal | -0.002 mV | -0.006 mV | | merged extraction |
+| Input P1dB | -13.1 dBm | -11.8 dBm | at least -22 dBm | merged extraction |
+| CMFB phase margin, worst | 61.1 deg (code 0) | 69.1 deg (code 0) | at least 55 deg | merged extraction |
+| CMFB unity-gain frequency | 4.40 to 5.92 MHz | 3.30 to 4.28 MHz | | merged extraction |
+| Start-up settling | 0 us | 0 us | at most 5 us | merged extraction |
+| Trimmed ITEST error, 10 samples | 2.30 % | 2.89 % | at most 5 % | merged extraction in the macro |
 | ITEST change from 1.14 to 1.26 V | 0.48 to 0.53 % | 0.32 to 0.38 % | | same |
-| SSB noise figure, static-LO estimate | 16.6 dB | 18.4 dB | at most 14 dB (stretch) | extracted core |
-| Model conversion gain | 12.42 dB | 10.13 dB | 7 to 13 dB (own row) | model |
-| Model gain error against the transistors | 0.05 dB | 0.03 dB | (bound at tt only) | model and extracted core |
+| SSB noise figure, static-LO estimate | 16.7 dB | 18.5 dB | at most 14 dB (stretch) | merged extraction |
+| Static IF common-mode error of the core alone | 1.55 mV | 2.14 mV | at most 10 mV (own row) | rc extraction of the core |
+| Model conversion gain | 12.42 dB | 10.14 dB | 7 to 13 dB (own row) | model |
+| Model gain error against the transistors | 0.10 dB | 0.05 dB | (bound at tt only) | model and merged extraction |
 | Model input P1dB | -14.8 dBm | -14.0 dBm | | model |
-| Input IIP3, two tones (`make iip3`, outside CI) | 2.25 dBm (slope 3.14) | fit refused: slope 3.39 (3.68 dBm if extrapolated) | | extracted core |
+| Input IIP3, two tones (`make iip3`, recorded in commit 535e206, outside CI) | 2.25 dBm (slope 3.14) | fit refused: slope 3.39 (3.68 dBm if extrapolated) | | Magic's extraction of the core as drawn before its wiring was redrawn |
 
-No limit is missed, though the noise-figure estimate stays 2.6 to 4.4 dB above the 14 dB stretch row after one attempt to lower it (the note on the noise figure). The gain at ss_cold, 12.37 dB, is the row with the least margin. Two budgets of the plan are missed. The ITEST change from 1.14 to 1.26 V reaches 0.53 % with the ss_cold process and passives, against the plan's 0.5 %, and the IF common mode at ss_cold is 0.27 V, under the plan's 0.35 V. The schematic reads 0.1 to 0.2 dB more gain than the extracted core at each corner (the note on the noise figure gives the schematic figures). The crossings are in doc/crossings.rst (`make crossings`). Every row holds there on the extracted core, P1dB included (-15.29 dBm worst, at ff, 85 C, 1.14 V with rppd and cap_cmim at their high end).
+No limit is missed, though the noise-figure estimate stays 2.7 to 4.5 dB above the 14 dB stretch row after one attempt to lower it (the note on the noise figure). The gain at ss_cold, 12.32 dB, is the row with the least margin. Two budgets of the plan are missed. The ITEST change from 1.14 to 1.26 V reaches 0.53 % with the ss_cold process and passives, against the plan's 0.5 %, and the IF common mode at ss_cold is 0.27 V, under the plan's 0.35 V. At tt the merged extraction reads 0.10 dB more gain than Magic's own netlist of the same layout (11.47 against 11.37 dB), because the kit gives an ng device the outer fringe capacitance of one finger (doc/merged_fingers.rst). The wiring resistance, which only the core's own configuration extracts, lowers the core current by 2.1 % in its static bench (doc/dc_paths.rst), and the whole-macro figures above leave it out. The crossings are in doc/crossings.rst (`make crossings`). Every row held there on Magic's extraction of the core as drawn before its wiring was redrawn, P1dB included (-15.29 dBm worst, at ff, 85 C, 1.14 V with rppd and cap_cmim at their high end). They have not been rerun on the redrawn core.
 
-The two-tone test (`make iip3`, doc/iip3.rst) accepts an intercept at ss_cold alone, 2.25 dBm. At tt and ff_hot the IM3 products rise 3.56 and 3.39 dB per dB over -30 to -22 dBm, so the fit is refused there and two_tone_iip3 stays in signoff/pending. The trimmed ITEST rises by about 50 % from -40 to 85 C (about 4000 ppm/C) at every process corner, because the constant-gm reference holds the transconductance of the core rather than its current. The model puts the gain at tt from 11.76 dB at -40 C to 10.24 dB at 85 C. The datasheet (doc/datasheet.md) gives these and every other figure by view and run.
+The two-tone test (`make iip3`, doc/iip3.rst) accepted an intercept at ss_cold alone, 2.25 dBm, on the core as drawn before its wiring was redrawn. At tt and ff_hot the IM3 products rose 3.56 and 3.39 dB per dB over -30 to -22 dBm, so the fit was refused there and two_tone_iip3 stays in signoff/pending. It has not been rerun on the redrawn core. The trimmed ITEST rises by about 50 % from -40 to 85 C (about 4000 ppm/C) at every process corner, because the constant-gm reference holds the transconductance of the core rather than its current. The model puts the gain at tt from 11.76 dB at -40 C to 10.24 dB at 85 C (model sweeps recorded in commit 680306d). The datasheet (doc/datasheet.md) gives these and every other figure by view and run, from the runs recorded before the core's wiring was redrawn.
 
 Every row at every corner is judged by `signoff run`, and what is not met or not built yet is listed in signoff/pending. In the CI run both configurations end SIGNOFF PASS, and the three planted faults are caught. signoff/pending keeps the project's own open items, which are the IIP3 fit, the noise-figure estimate and the quadrature pair.
 
@@ -105,7 +107,7 @@ From the bottom up, the core is placed as follows:
 | Group | Placement |
 |---|---|
 | MIM capacitors | one row, mirrored about the vertical axis, the termination centres outside and the two IF halves inside |
-| RF pair | one row mirrored about the axis, ten two-finger units of each side in the order P N N P, one one-finger unit of each side next to the axis, and a dummy at each end |
+| RF pair | one row mirrored about the axis; each half holds ten two-finger units in the order P N N P, a one-finger unit of each device next to the axis, and a dummy at its end |
 | Switching quad | each switch in two halves of 11 fingers, two rows of four halves, the upper row a half turn of the lower, so that each switch, IF side and LO phase has its centroid at the quad's centre; both LO rails run in the channel between the rows |
 | Sense resistors | one on each side of the quad, mirrored |
 | CMFB OTA | the input pair mirrored about the tail, the PMOS mirror above |
@@ -161,18 +163,18 @@ model/niara_mixer.va is a Verilog-A model of the macro's signal path for OpenVAF
 
 The model's equations follow the signal. Each RF and LO gate node has its termination and input capacitance to ground. The differential RF voltage passes a single RF pole and is multiplied by gpeak tanh(V(LO) / vk). With the offset added, it passes the IF pole and is compressed as vsat tanh(v / vsat), and it reaches the IF pins about their common mode.
 
-| Parameter | Taken from (bench/model_blocks.sp, niara_core as extracted, code from the production trim) | tt |
+| Parameter | Taken from (bench/model_blocks.sp, niara_core as the merged extraction, code from the production trim) | tt, CI run of e594c4f |
 |---|---|---|
-| rterm_rf, cin_rf, rterm_lo, cin_lo | .ac at 2.44 and 2.42 GHz, LO at its crossing: the port voltage for a 1 V EMF behind two 50 ohm halves | 49.7 ohm, 170 fF, 49.8 ohm, 226 fF |
+| rterm_rf, cin_rf, rterm_lo, cin_lo | .ac at 2.44 and 2.42 GHz, LO at its crossing: the port voltage for a 1 V EMF behind two 50 ohm halves | 49.8 ohm, 138 fF, 49.8 ohm, 179 fF |
 | gpeak, vk | static gain and IF transimpedance from DC steps of the RF and of a test current into IFC at 129 LO levels, read at 32 points of one LO cycle; half the fundamental of the commutated transconductance over the mean IF conductance is the conversion gain, and the tanh is fitted to the transconductance with that fundamental held | -7.28, 250 mV (11.89 dB) |
-| fp_rf | switch drain current into IFC shorted for AC, at 2.44 GHz against 100 MHz, LO at its peak | 17.4 GHz |
-| fp_if | 3 dB point of the static IF response, LO at its peak | 105 MHz |
+| fp_rf | switch drain current into IFC shorted for AC, at 2.44 GHz against 100 MHz, LO at its peak | 15.5 GHz |
+| fp_if | 3 dB point of the static IF response, LO at its peak | 110 MHz |
 | vsat | DC sweep of the differential RF at RFG with the LO at its peak: the 1 dB amplitude of the describing function, referred to the IF | 0.40 V |
 | voff, vcm | operating point, LO at its crossing | 0 mV, 0.379 V |
 
 The model bench (`python3 -m niara.model model`) runs the production trim, the block runs above, the model and the whole macro on transistors at -30 dBm with the same sources and loads, and prints model.gain_db, transistor_gain_db, gain_error_db and the model's P1dB. The transistors' transient runs beside the block runs, and the model's runs take seconds. The locked row model_gain holds the error at tt. The project's own row model_gain_range holds model.gain_db at 7 to 13 dB at every corner, so a slip in the circuit reaches a row of the model through the block runs: the planted fault sense_resistor_length_model, the sense-resistor slip that also fails gain_typical, fails that row. The datasheet's long sweeps (gain against RF power to +5 dBm, against LO power and against temperature) come from the model at each corner, made by `make model-sweeps` outside CI.
 
-The block runs apply two lessons, each with a note in doc/failures/. The conversion gain is averaged over the IF load of the cycle, because the static gain alone gives 13.10 dB at tt against the transistors' 11.50 dB. The compression acts after the IF pole on the IF swing alone.
+The block runs apply two lessons, each with a note in doc/failures/. The conversion gain is averaged over the IF load of the cycle, because the static gain alone gave 13.10 dB at tt against the transistors' 11.50 dB on the core as first drawn. The compression acts after the IF pole on the IF swing alone.
 
 ## Set-up and use
 
