@@ -2,11 +2,30 @@
 
 import re
 from dataclasses import dataclass
+from decimal import Decimal
 from pathlib import Path
 
 
 class NetlistError(Exception):
     pass
+
+
+SCALES = {"t": 12, "g": 9, "meg": 6, "k": 3, "": 0, "m": -3, "u": -6, "n": -9, "p": -12, "f": -15, "a": -18}
+MIL = Decimal("25.4e-6")
+
+
+def value(text, unit=""):
+    """A SPICE number with its scale suffix, exactly; the unit's letters may follow the scale."""
+    unit = re.escape(unit)
+    found = re.fullmatch(rf"([+-]?(?:\d+\.?\d*|\.\d+)(?:e[+-]?\d+)?)(meg|mil|[tgkmunpfa])?(?:{unit})?", text.strip(),
+                         re.IGNORECASE)
+    if not found:
+        raise NetlistError(f"not a number: {text!r}")
+    number = Decimal(found.group(1))
+    suffix = (found.group(2) or "").lower()
+    if suffix == "mil":
+        return number * MIL
+    return number.scaleb(SCALES[suffix])
 
 
 @dataclass(frozen=True)

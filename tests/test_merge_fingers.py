@@ -5,7 +5,8 @@ from pathlib import Path
 
 import pytest
 
-from tools.merge_fingers import MergeError, format_value, main, merge, merge_counted, parse_value
+from niara.netlist import value
+from tools.merge_fingers import MergeError, format_value, main, merge, merge_counted
 
 CASE = Path(__file__).parent / "cases" / "merge_fingers.spice"
 FIRST = "X1 A G B VSS sg13_lv_nmos ad=0.57p pd=3.38u as=1.02p ps=6.68u w=3u l=0.13u pre_layout=0"
@@ -20,26 +21,13 @@ def devices(text):
 
 
 def parameters(words):
-    return {key: parse_value(value) for key, _, value in (word.partition("=") for word in words[6:])}
-
-
-@pytest.mark.parametrize("text, value", [("3u", "3e-6"), ("0.57p", "0.57e-12"), ("0.17714n", "0.17714e-9"),
-                                         ("0.74257m", "0.74257e-3"), ("2MEG", "2e6"), ("4.02205e-14", "4.02205e-14"),
-                                         ("10", "10"), (".5f", "0.5e-15")])
-def test_parse_value_reads_scale_suffixes(text, value):
-    assert parse_value(text) == Decimal(value)
+    return {key: value(text) for key, _, text in (word.partition("=") for word in words[6:])}
 
 
 @pytest.mark.parametrize("value, text", [("66e-6", "66u"), ("12.54e-12", "12.54p"), ("0.97e-12", "970f"),
                                          ("1.12008e-3", "1.12008m"), ("1.234567e-6", "1.234567u"), ("0", "0")])
 def test_format_value_writes_engineering_form(value, text):
     assert format_value(Decimal(value)) == text
-
-
-@pytest.mark.parametrize("text", ["3x", "u", "3 u", "'3u'", "1e"])
-def test_parse_value_refuses_other_text(text):
-    with pytest.raises(MergeError):
-        parse_value(text)
 
 
 def test_three_fingers_sum_into_one_device():

@@ -1,12 +1,13 @@
 """Netlist reading and noise generator groups."""
 
 import shutil
+from decimal import Decimal
 from pathlib import Path
 
 import pytest
 
 from niara import bench, macro, spice
-from niara.netlist import NetlistError, Netlist, noise_groups, read, read_cells
+from niara.netlist import NetlistError, Netlist, noise_groups, read, read_cells, value
 
 CASES = Path(__file__).parent / "cases"
 ROOT = Path(__file__).parent.parent
@@ -156,3 +157,21 @@ def test_netlist_skips_titles_comments_and_control_blocks():
     netlist = Netlist().add("xtitle a b cell\n* comment\nR1 a b 1k $ inline\n.control\nR2 c d 1\n.endc\n", title=True)
     assert list(netlist.top) == ["r1"]
     assert netlist.device("r1").nets == ("a", "b")
+
+
+@pytest.mark.parametrize("text, number", [("3u", "3e-6"), ("0.57p", "0.57e-12"), ("0.17714n", "0.17714e-9"),
+                                          ("0.74257m", "0.74257e-3"), ("2MEG", "2e6"), ("4.02205e-14", "4.02205e-14"),
+                                          ("10", "10"), (".5f", "0.5e-15")])
+def test_value_reads_scale_suffixes(text, number):
+    assert value(text) == Decimal(number)
+
+
+@pytest.mark.parametrize("text", ["3x", "u", "3 u", "'3u'", "1e", "3fF"])
+def test_value_refuses_other_text(text):
+    with pytest.raises(NetlistError):
+        value(text)
+
+
+@pytest.mark.parametrize("text, number", [("3fF", "3e-15"), ("2.5F", "2.5e-15"), ("1.2e-15", "1.2e-15"), ("7pf", "7e-12")])
+def test_value_takes_the_unit_after_the_scale(text, number):
+    assert value(text, unit="f") == Decimal(number)

@@ -3,31 +3,22 @@
 
 import re
 import sys
-from decimal import Decimal
 from pathlib import Path
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT))
+
+from niara import netlist  # noqa: E402
 
 MODELS = {"sg13_lv_nmos", "sg13_lv_pmos"}
 SUMMED = ("w", "ng", "ad", "as", "pd", "ps")
 REQUIRED = ("w", "l", "ad", "as", "pd", "ps")
 SWAPPED = {"ad": "as", "as": "ad", "pd": "ps", "ps": "pd"}
-SCALES = {"t": 12, "g": 9, "meg": 6, "k": 3, "": 0, "m": -3, "u": -6, "n": -9, "p": -12, "f": -15, "a": -18}
-SUFFIXES = {exponent: suffix for suffix, exponent in SCALES.items()}
-VALUE = re.compile(r"([+-]?(?:\d+\.?\d*|\.\d+)(?:e[+-]?\d+)?)(meg|mil|[tgkmunpfa])?", re.IGNORECASE)
+SUFFIXES = {exponent: suffix for suffix, exponent in netlist.SCALES.items()}
 
 
 class MergeError(Exception):
     pass
-
-
-def parse_value(text):
-    match = VALUE.fullmatch(text.strip())
-    if not match:
-        raise MergeError(f"not a number: {text!r}")
-    number = Decimal(match.group(1))
-    suffix = (match.group(2) or "").lower()
-    if suffix == "mil":
-        return number * Decimal("25.4e-6")
-    return number.scaleb(SCALES[suffix])
 
 
 def format_value(value):
@@ -74,9 +65,9 @@ def finger(number, words):
         if key not in texts:
             raise MergeError(f"line {number}: {name} has no {key}")
     try:
-        values = {key: parse_value(texts[key]) for key in REQUIRED}
-        values["ng"] = parse_value(texts.get("ng", "1"))
-    except MergeError as error:
+        values = {key: netlist.value(texts[key]) for key in REQUIRED}
+        values["ng"] = netlist.value(texts.get("ng", "1"))
+    except netlist.NetlistError as error:
         raise MergeError(f"line {number}: {name}: {error}") from None
 
     # Check values
@@ -101,8 +92,8 @@ def finger(number, words):
     for key in order:
         if key not in SUMMED and key != "l":
             try:
-                others.append((key, parse_value(texts[key]).normalize()))
-            except MergeError:
+                others.append((key, netlist.value(texts[key]).normalize()))
+            except netlist.NetlistError:
                 others.append((key, texts[key].lower()))
     group = (model.lower(), drain, gate, source, bulk, values["l"].normalize(),
              (values["w"] / values["ng"]).normalize(), tuple(sorted(others)))

@@ -7,12 +7,15 @@ import sys
 from dataclasses import dataclass
 from pathlib import Path
 
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT))
+
+from niara import netlist  # noqa: E402
+
 PAIRS = [("IFC_P", "IFC_N"), ("LOG_P", "LOG_N"), ("RFG_P", "RFG_N"), ("xgilbert_src_p", "xgilbert_src_n")]
 SHARE = 0.02
 FLOOR = 1.0
 BETWEEN = "(each other)"
-SCALES = {"a": 1e-18, "f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6, "g": 1e9, "t": 1e12}
-NUMBER = re.compile(r"([+-]?(?:\d+\.?\d*|\.\d+)(?:e[+-]?\d+)?)(meg|[afpnumkgt])?f?", re.IGNORECASE)
 
 
 class SymmetryError(Exception):
@@ -43,11 +46,10 @@ class Result:
 
 
 def farads(word):
-    match = NUMBER.fullmatch(word)
-    if not match:
-        raise SymmetryError(f"not a capacitance: {word!r}")
-    scale = SCALES[match.group(2).lower()] if match.group(2) else 1.0
-    return float(match.group(1)) * scale
+    try:
+        return float(netlist.value(word, unit="f"))
+    except netlist.NetlistError:
+        raise SymmetryError(f"not a capacitance: {word!r}") from None
 
 
 def net(node):
