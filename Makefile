@@ -110,7 +110,7 @@ mixer: $(MERGED) $(MODEL_OSDI) | $(SETUP)
 	signoff sim signoff/niara_mixer.toml mixer --corner tt --samples 0
 
 # Device currents of the schematic core at tt (CMFB share against the RF pair), outside CI
-load_currents: $(MERGED) $(MODEL_OSDI)
+load_currents: $(MODEL_OSDI)
 	signoff sim probes/niara_mixer.toml load_currents --corner tt --samples 0 --schematic
 
 # Shortest benches of each block at the crossings, once, outside CI (crossings/niara_mixer.toml);

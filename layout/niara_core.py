@@ -121,7 +121,6 @@ class Core:
         columns = max(1, int((width - 0.1 - VIA_SIDE) / VIA_PITCH + 1e-6) + 1)
         rows = max(1, int((height - 0.1 - VIA_SIDE) / VIA_PITCH + 1e-6) + 1)
         self.via(lower, upper, x, y, columns, rows)
-        return columns * rows
 
     def place(self, cell, x, y, flip=False):
         self.top.add(gdstk.Reference(cell, (snap(x), snap(y)), x_reflection=flip))
@@ -426,6 +425,8 @@ def main(out):
     for net, places in verticals.items():
         for x in places:
             rf.extend(net, x)
+
+    # Join the two halves of the VSS rail, which the split rail order draws apart, across the axis
     rf.extend("VSS", -0.01)
     rf.extend("VSS", 0.01)
     rf.extend("RFG_P", -rf_res, gate=True)
