@@ -92,7 +92,7 @@ The stubs of the PMOS loads carry 0.05 mA a strip.
 Wiring resistance
 -----------------
 
-signoff/niara_core.toml extracts the core with its wiring resistance (parasitics = "rc"), and its static bench (bench/core_static.sp) biases the core by bench current sources into copies of the bias block's devices, with the CMFB loop closed and the LO at its crossing. The rc netlist of the `signoff run signoff/niara_core.toml` run holds a mean of 0.56 ohm from the RF pair's source strips to the VSS port and 0.47 ohm from the loads' source strips to the VDD port, computed from its resistors with 1 A spread evenly over the strips. The static bench then reads:
+signoff/niara_core.toml extracts the core with its wiring resistance (parasitics = "rc"), and its static bench (bench/core_static.sp) biases the core by bench current sources into copies of the bias block's devices, with the CMFB loop closed and the LO at its crossing. The rc netlist of `signoff run signoff/niara_core.toml` in the clean-clone CI run of commit e594c4f holds a mean of 0.56 ohm from the RF pair's source strips to the VSS port and 0.47 ohm from the loads' source strips to the VDD port, computed from its resistors with 1 A spread evenly over the strips. The static bench then reads, in the same CI run for the rc extraction:
 
 .. list-table::
    :header-rows: 1

@@ -116,22 +116,22 @@ The plan was reviewed before design work by reading the requirements, the plan a
      - serious
      - Every wire of the first drawn core was 0.4 um wide and every via single. The RF pair's 3.5 mA at tt left its Metal2 rail by one Via2 and ran 17 um down a 0.4 um Metal3 line to the VSS port, about 8.8 mA/um and 13 ohm. The extraction held capacitance only, so no bench saw it. With 9 ohm put in series with the RF pair's sources, the static IF common mode moved by 144 mV, and with 13 ohm VCMFB pinned at 1.185 V.
      - Every piece of the DC path is drawn for its current at ff_hot against the kit's current-density limits, with via arrays, an 8 um VSS strap from the RF row to the VSS port, and VDD fed to each load row at both ends and the middle. signoff/niara_core.toml extracts the core with its resistance (parasitics = "rc"). The RF pair's sources see 0.56 ohm to the VSS port and the loads 0.47 ohm to the VDD port.
-     - core_if_cm on the rc extraction at the three corners in signoff/niara_core.toml (1.76, 1.55 and 2.14 mV at tt, ss_cold and ff_hot, against 1.75, 1.49 and 2.18 mV on the schematic; the core current 2.1 % under the schematic's); the table of DC paths (the note on the DC paths)
+     - core_if_cm on the rc extraction at the three corners in signoff/niara_core.toml (in the CI run of commit e594c4f, 1.76, 1.55 and 2.14 mV at tt, ss_cold and ff_hot, against 1.75, 1.49 and 2.18 mV on the schematic; the core current 2.1 % under the schematic's); the table of DC paths (the note on the DC paths)
    * - 22
      - serious
      - Every load row ordered its rails IFC_P, IFC_N, VDD, so IFC_N had 108 fF to VDD and IFC_P 62.8 fF, and the totals were 237 and 198 fF. The RF row's rail order gave SRC_P 18.7 fF to VSS and SRC_N 12.5 fF.
      - The load rows alternate the two IF rails. The two quad rows hold their four rails in reversed orders, and the RF row swaps its two source rails at the axis. The IF lines between the IF capacitors run between two VSS lines.
-     - `make symmetry` in `make test` (IFC_P and IFC_N 261.1 and 262.8 fF, the quad sources 92.4 and 91.2 fF, within 2 % or 1 fF); tests/test_symmetry.py
+     - `make symmetry` in `make test` (in the CI run of commit e594c4f, IFC_P and IFC_N 261.1 and 262.8 fF, the quad sources 92.4 and 91.2 fF, within 2 % or 1 fF); tests/test_symmetry.py
    * - 23
      - serious
      - The quad was a common centroid for the LO phase only. Both IFC_P switches stood in the left column and both IFC_N switches in the right, so a horizontal gradient gave an IF offset that the CMFB loop cannot remove.
      - Each switch is drawn as two halves, and the upper quad row is a half turn of the lower, so that each switch, IF side and LO phase has its centroid at the quad's centre.
-     - LVS match in both configurations; `make symmetry` (LOG_P and LOG_N 24.2 and 24.1 fF); the mixer bench's offset over five mismatch samples (the note on merged fingers)
+     - LVS match in both configurations; `make symmetry` (LOG_P and LOG_N 24.2 and 24.1 fF in the CI run of commit e594c4f); the mixer bench's offset over five mismatch samples (the note on merged fingers)
    * - 24
      - minor
      - The RF row was ordered P N P N, so the centroids of the two RF devices lay one unit (2.02 um) apart. The eleven two-finger units of each device cannot share one centroid in a row of 22, because the 22 positions sum to an odd number.
      - The RF row is mirrored about the axis. Each half holds ten two-finger units in the order P N N P and, next to the axis, a one-finger unit of each device. Diffusion, poly and NWell of the whole core are mirror images about the axis.
-     - LVS match; `make symmetry` (RFG_P and RFG_N 17.2 and 17.9 fF)
+     - LVS match; `make symmetry` (RFG_P and RFG_N 17.2 and 17.9 fF in the CI run of commit e594c4f)
    * - 25
      - minor
      - The load array and the PMOS mirror of the OTA stood 0.3 to 0.6 um off the axis, because the script placed them by the PCell's outline, which includes the NWell margin on one side only.

@@ -36,7 +36,7 @@ Each figure comes from `signoff run signoff/niara_mixer.toml` as CI runs it thro
 | Trimmed ITEST error at 1.14 and 1.26 V, 10 samples | 2.54 % | at most 5 % | merged extraction in the macro | trim bench at tt |
 | ITEST change from 1.14 to 1.26 V | 0.38 to 0.43 % | | same | same bench |
 | SSB noise figure, static-LO estimate | 17.5 dB | at most 14 dB (stretch) | merged extraction | noise bench at tt |
-| Static IF common-mode error of the core alone | 1.76 mV | at most 10 mV (own row) | rc extraction of the core | `signoff run signoff/niara_core.toml` at tt |
+| Static IF common-mode error of the core alone | 1.76 mV | at most 10 mV (own row) | rc extraction of the core | `signoff run signoff/niara_core.toml` at tt, in the same CI run |
 | Area of niara_core | 22694 um2 (125.0 x 181.6 um) | | layout | same run |
 | Model conversion gain, -30 dBm | 11.51 dB | 7 to 13 dB (own row) | model | model bench at tt |
 | Model conversion gain error against the transistors | 0.04 dB (11.510 against 11.470 dB) | at most 1 dB | model and merged extraction | same bench |
