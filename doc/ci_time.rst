@@ -15,3 +15,5 @@ The next clean-clone run (commit 20e8f67) ended SIGNOFF FAIL after 2317 s, becau
 With the core redrawn for its currents and every bench on its merged extraction (16 MOS devices in place of Magic's 409), a run of .ci/run on a clean clone of commit e594c4f, with an empty HOME and a read-only copy of the shared folder beside it, took 727 s (12 minutes) from start to end. `make test` took 644 s and `make mixer` 79 s, and the installation of make and `make setup` the 4 s left. Within `make test`, the spec group of `signoff run signoff/niara_mixer.toml` took 428 s and its three faults 168 s. Everything before them, from the Python tests to `signoff run signoff/niara_core.toml` (which now extracts the core with its resistance), took about 50 s.
 
 The compression bench sets the spec group's length, about 4 minutes at each corner (its first three transients side by side, then the fourth), beside the mixer bench's 2.5 to 3 minutes and the model bench's 1.5 to 2 minutes, each read from the times of its run folder. One whole-macro transient on the merged extraction takes 69 s on an idle machine, against 405 s on Magic's netlist (the note on merged fingers). The bench limits were lowered to 15 minutes for the mixer and CMFB-loop benches, 20 for the compression and model benches and 5 for the start-up bench, and one transient of the mixer bench to 10 minutes.
+
+After the finger merge and the symmetry check were given one shared reader of SPICE values, a run of .ci/run on a clean clone of commit 2ee64d0, under the same conditions, took 630 s from start to end (`make test` 552 s, with the spec group 359 s and the faults 153 s, and `make mixer` 75 s). Every row's figure equals that of the e594c4f run.
