@@ -29,26 +29,50 @@ CW_LOG_N log_n 0 40f
 CW_IFC_P ifc_p 0 30f
 CW_IFC_N ifc_n 0 30f
 
-* Static RF and LO sources through 50 ohm, linear followers of the bias levels with the LO
-* offset in a plain source so that source stepping ramps all of it. With behavioural sources
-* the code-0 operating point at ss_cold did not converge at the LO peak. The RF source
-* resistors sit at 290 K, the reference temperature of the noise figure.
-ERFP rf_sp 0 vg_rf 0 1
-VRFIN rf_sp rf_sp2 dc 0 ac 0
-RRFP rf_sp2 rfg_p 50 temp=16.85
-ERFN rf_sn 0 vg_rf 0 1
-RRFN rf_sn rfg_n 50 temp=16.85
-ELOP lo_sp lo_offp vb_lo 0 1
-VLOOFFP lo_offp 0 {lo_offset}
+* Static RF and LO sources through 50 ohm halves. The centre of each source is a plain source,
+* an AC ground at the IF and at the RF, which the control block sets to the level that its bias
+* node (VG_RF, VB_LO) takes with the source open. A follower of VG_RF carried VG_RF's own noise
+* and swing onto both halves, and VG_RF is a 1.3 kohm node at 20 MHz. The centre must match
+* the open level to the microvolt, because the macro's couplers carry no DC and VG_RF follows a
+* centre that pulls it through 100 ohm. The LO offset is a plain source so that source stepping
+* ramps all of it. The RF source resistors sit at 290 K, the reference temperature of the noise
+* figure.
+VRFC rf_c 0 dc 0.5
+VRFIN rf_c rf_sp dc 0 ac 0
+RRFP rf_sp rfg_p 50 temp=16.85
+RRFN rf_c rfg_n 50 temp=16.85
+VLOC lo_c 0 dc 0.5
+VLOOFFP lo_sp lo_c {lo_offset}
 RLOP lo_sp log_p 50
-ELON lo_sn lo_offn vb_lo 0 1
-VLOOFFN lo_offn 0 {-lo_offset}
+VLOOFFN lo_sn lo_c {-lo_offset}
 RLON lo_sn log_n 50
 
-* noise density of every generator at the IF, at 20 MHz
+* Set each centre to its bias level with the sources open
 .control
+alter RRFP = 1e12
+alter RRFN = 1e12
+alter RLOP = 1e12
+alter RLON = 1e12
+op
+alter @VRFC[dc] = v(vg_rf)
+alter @VLOC[dc] = v(vb_lo)
+alter RRFP = 50
+alter RRFN = 50
+alter RLOP = 50
+alter RLON = 50
+op
+let rf_centre_error_mv = (v(rf_c) - v(vg_rf)) * 1e3
+let lo_centre_error_mv = (v(lo_c) - v(vb_lo)) * 1e3
+print rf_centre_error_mv lo_centre_error_mv
+
+* Read the noise density of every generator at the IF output, with the run at 20 MHz (the IF),
+* where the source and every later stage are read, then at 2.44 GHz (the RF), where the
+* switches take the noise of the termination and the RF pair from in the mixer
 noise v(if_p,if_n) VRFIN lin 1 20meg 20meg 1
-setplot noise1
+echo "noise at 20 MHz"
+print all
+noise v(if_p,if_n) VRFIN lin 1 2.44g 2.44g 1
+echo "noise at 2.44 GHz"
 print all
 .endc
 .end

@@ -158,31 +158,53 @@ def cmfb_loop_bench():
     say("phase_margin_deg", worst)
 
 
-# Nets of niara_core whose devices reach the IF through the switches as the signal does; every
-# other generator but the source adds at the IF directly
-SWITCHED_NETS = ("rfg_p", "rfg_n", "log_p", "log_n", "xgilbert_src_p", "xgilbert_src_n")
+# Nets of niara_core whose devices add their noise ahead of the switches, so the mixer converts
+# it as it does the signal: the termination and the RF pair, which reach the RF gates. The
+# switches, the LO port and everything after them add at the IF directly. A switch in a
+# commutating pair passes its own noise to the IF unconverted while both switches of the pair
+# conduct, so with the LO held static its noise counts after the switches.
+AHEAD_NETS = ("rfg_p", "rfg_n")
 SOURCE = ("rrfp", "rrfn")
+NOISE_AT = {"if": "20 MHz", "rf": "2.44 GHz"}
+CENTRE_ERROR_MV = 0.01
+# Open-circuit noise of the 100 ohm source at 290 K, in nV/sqrt(Hz)
+SOURCE_NV = math.sqrt(4 * 1.380649e-23 * 290 * 100) * 1e9
 
 
 def noise_bench():
-    """SSB noise-figure estimate: .noise at 20 MHz with the LO held at its peak, 100 ohm source at RFG."""
+    """SSB noise-figure estimate: .noise with the LO held at its peak, 100 ohm source at RFG."""
     code, _ = macro.trimmed(log=progress)
     log = spice.run_deck("noise", code=code, lo_offset=LO_PEAK_V)
-    totals = measure.noise_totals(log)
+    for name in ("rf_centre_error_mv", "lo_centre_error_mv"):
+        if abs(spice.printed(log, name)) > CENTRE_ERROR_MV:
+            raise spice.SimulationError(f"{name} is {spice.printed(log, name):g}, beyond {CENTRE_ERROR_MV:g} mV")
+    at_if = measure.noise_totals(measure.noise_section(log, NOISE_AT["if"]))
+    at_rf = measure.noise_totals(measure.noise_section(log, NOISE_AT["rf"]))
 
     # Group the generators by the nets of their devices in the netlist simulated
     simulated = netlist.read(spice.folder() / "noise.sp", [spice.environment("SIGNOFF_NETLIST")])
-    nets = [simulated.net(("xcore",), name) for name in SWITCHED_NETS]
-    source, translated, direct = netlist.noise_groups(simulated, totals, SOURCE, nets)
-    progress(f"{len(source)} source, {len(translated)} translated and {len(direct)} direct generators; "
-             f"translated: {', '.join(sorted(translated))}")
-    for name, density in sorted(totals.items(), key=lambda item: -item[1])[:8]:
-        group = "translated" if name in translated else "source" if name in source else "direct"
-        progress(f"{name}: {density * 1e9:.3f} nV/rtHz at the IF, {group}")
-    progress("estimate: LO held static at its peak, switching noise not modelled")
+    nets = [simulated.net(("xcore",), name) for name in AHEAD_NETS]
+    source, ahead, after = netlist.noise_groups(simulated, at_if, SOURCE, nets)
+    progress(f"{len(source)} source, {len(ahead)} ahead of the switches and {len(after)} after them; "
+             f"ahead: {', '.join(sorted(ahead))}")
+    for name, density in sorted(at_if.items(), key=lambda item: -item[1])[:8]:
+        group = "ahead" if name in ahead else "source" if name in source else "after"
+        progress(f"{name}: {density * 1e9:.3f} nV/rtHz at the IF with the run at 20 MHz, {group}")
+
+    # Refer the RF pair's noise to the input at both frequencies
+    pair = [name for name in ahead if simulated.device(name).cell.endswith("nmos")]
+    if len(pair) != 2:
+        raise spice.SimulationError(f"the RF pair is {len(pair)} devices ahead of the switches, not 2")
+    for key, totals in (("if", at_if), ("rf", at_rf)):
+        ratio = sum(totals[name] ** 2 for name in pair) / sum(totals[name] ** 2 for name in source)
+        progress(f"RF pair referred to the input at {NOISE_AT[key]}: {SOURCE_NV * math.sqrt(ratio):.3f} nV/rtHz")
+        say(f"rf_pair_input_nv_{key}", SOURCE_NV * math.sqrt(ratio))
+    progress("estimate: LO held static at its peak, switching noise not modelled; the termination and "
+             "the RF pair are read at 2.44 GHz, where the switches take their noise from, every later "
+             "generator at 20 MHz")
     say("code", code)
-    say("source_nv", math.sqrt(sum(totals[name] ** 2 for name in source)) * 1e9)
-    say("nf_ssb_db", measure.noise_figure_ssb(totals, source, translated))
+    say("source_nv", math.sqrt(sum(at_if[name] ** 2 for name in source)) * 1e9)
+    say("nf_ssb_db", measure.noise_figure_ssb(at_if, at_rf, source, ahead))
 
 
 BENCHES = {"trim": trim_bench, "mixer": mixer_bench, "compression": compression_bench,

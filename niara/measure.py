@@ -147,7 +147,7 @@ def phase_margin(frequencies, loop):
     return 180 + math.degrees(angle), unity
 
 
-# Small-signal reference and the search's first two guesses (dBm at RFG)
+# Small-signal reference and the search's first two guesses, as available power of the 100 ohm source (dBm)
 COMPRESSION_REFERENCE_DBM = -40.0
 COMPRESSION_GUESSES_DBM = (-22.0, -14.0)
 
@@ -196,35 +196,59 @@ def compression_secant(gain_at, reference_dbm=COMPRESSION_REFERENCE_DBM, guesses
         points.append((estimate, compression(estimate)))
 
 
-def noise_figure_ssb(contributions, source, translated):
-    """SSB noise figure estimate (dB) from the output noise densities (V/sqrt(Hz)) of a static-LO .noise run.
-
-    contributions maps each noise generator to its output density. Names in `source` are the
-    signal source, names in `translated` reach the IF through the switches like the signal.
-    Every other generator adds at the IF directly, so it is scaled by (pi/2)^2 against the
-    signal's 2/pi conversion loss; the image adds 3 dB.
-    """
+def _noise_powers(contributions, at):
     if not contributions:
-        raise MeasureError("noise_figure_ssb: no noise contributions")
+        raise MeasureError(f"noise_figure_ssb: no noise contributions at {at}")
     power = {}
     for name, density in contributions.items():
         try:
             value = float(density)
         except (TypeError, ValueError):
-            raise MeasureError(f"noise_figure_ssb: {name} has density {density!r}, not a number") from None
+            raise MeasureError(f"noise_figure_ssb: {name} has density {density!r} at {at}, not a number") from None
         if not math.isfinite(value) or value < 0:
-            raise MeasureError(f"noise_figure_ssb: {name} has density {density!r}")
+            raise MeasureError(f"noise_figure_ssb: {name} has density {density!r} at {at}")
         power[name] = value ** 2
-    missing = [name for name in list(source) + list(translated) if name not in power]
-    if missing:
-        raise MeasureError(f"noise_figure_ssb: no contribution of {', '.join(missing)}")
-    signal = sum(power[name] for name in source)
-    if signal <= 0:
-        raise MeasureError("noise_figure_ssb: the source makes no output noise")
-    switched = sum(power[name] for name in translated if name not in source)
-    direct = sum(value for name, value in power.items() if name not in source and name not in translated)
-    factor = (signal + switched + (math.pi / 2) ** 2 * direct) / signal
-    return 10 * math.log10(factor) + 10 * math.log10(2)
+    return power
+
+
+def noise_figure_ssb(at_if, at_rf, source, ahead):
+    """SSB noise figure estimate (dB) from the output noise densities (V/sqrt(Hz)) of a static-LO .noise run.
+
+    at_if and at_rf map each noise generator to its output density with the run at the IF and
+    at the RF. Names in `source` are the signal source; names in `ahead` enter ahead of the
+    switches (termination, RF pair), so the mixer converts them from the signal band and the
+    image band alike, as it does the source's own noise. Every other generator adds at the IF
+    after the switches, without the signal's 2/pi conversion loss:
+
+        F = 2 (S + W) / S + (pi/2)^2 D / S
+
+    W/S is read at the RF, where the switches take that noise from, and D/S at the IF.
+    """
+    powers = {"the IF": _noise_powers(at_if, "the IF"), "the RF": _noise_powers(at_rf, "the RF")}
+    for at, power in powers.items():
+        missing = [name for name in list(source) + list(ahead) if name not in power]
+        if missing:
+            raise MeasureError(f"noise_figure_ssb: no contribution of {', '.join(missing)} at {at}")
+        if sum(power[name] for name in source) <= 0:
+            raise MeasureError(f"noise_figure_ssb: the source makes no output noise at {at}")
+    at_if, at_rf = powers["the IF"], powers["the RF"]
+    signal_if = sum(at_if[name] for name in source)
+    signal_rf = sum(at_rf[name] for name in source)
+    entering = sum(at_rf[name] for name in ahead if name not in source)
+    after = sum(value for name, value in at_if.items() if name not in source and name not in ahead)
+    factor = 2 * (signal_rf + entering) / signal_rf + (math.pi / 2) ** 2 * after / signal_if
+    return 10 * math.log10(factor)
+
+
+def noise_section(log, label):
+    """The part of a noise log that follows the line 'noise at LABEL', up to the next such line."""
+    marks = [found for found in re.finditer(r"(?m)^noise at (.+?)\s*$", log)]
+    hits = [index for index, found in enumerate(marks) if found.group(1) == label]
+    if len(hits) != 1:
+        raise MeasureError(f"noise_section: the log holds {len(hits)} lines 'noise at {label}', not one")
+    index = hits[0]
+    end = marks[index + 1].start() if index + 1 < len(marks) else len(log)
+    return log[marks[index].end():end]
 
 
 NOISE_LINE = re.compile(r"^\s*onoise_(?P<name>.+?)\s*=\s*(?P<value>\S+)\s*$")

@@ -284,12 +284,12 @@ def piece(net):
 
 
 def noise_groups(netlist, generators, source, nets):
-    """(source, translated, direct) lists of noise generator names.
+    """(source, ahead, after) lists of noise generator names.
 
-    source names the signal source's top-level devices. A generator is translated when its
-    device touches one of `nets` (top-level names, as Netlist.net gives them), and direct
-    otherwise. Every generator must map to a device, every source device and every net must
-    be found, and some generator must be translated.
+    source names the signal source's top-level devices. A generator is ahead (of the switches) when
+    its device touches one of `nets` (top-level names, as Netlist.net gives them), and after
+    them otherwise. Every generator must map to a device, every source device and every net must
+    be found, and some generator must be ahead.
     """
     source = {name.lower() for name in source}
     nets = {net.lower() for net in nets}
@@ -299,7 +299,7 @@ def noise_groups(netlist, generators, source, nets):
     untouched = sorted(nets - touched)
     if untouched:
         raise NetlistError(f"noise_groups: no device touches {', '.join(untouched)}")
-    groups = {"source": [], "translated": [], "direct": []}
+    groups = {"source": [], "ahead": [], "after": []}
     found = set()
     for generator in generators:
         device = netlist.device(generator)
@@ -307,12 +307,12 @@ def noise_groups(netlist, generators, source, nets):
             groups["source"].append(generator)
             found.add(device.path[0])
         elif nets & {piece(net) for net in device.nets}:
-            groups["translated"].append(generator)
+            groups["ahead"].append(generator)
         else:
-            groups["direct"].append(generator)
+            groups["after"].append(generator)
     missing = sorted(source - found)
     if missing:
         raise NetlistError(f"noise_groups: no generator of the source {', '.join(missing)}")
-    if not groups["translated"]:
-        raise NetlistError("noise_groups: no generator touches the switched nets")
-    return groups["source"], groups["translated"], groups["direct"]
+    if not groups["ahead"]:
+        raise NetlistError("noise_groups: no generator touches the nets ahead of the switches")
+    return groups["source"], groups["ahead"], groups["after"]

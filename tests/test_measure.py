@@ -6,8 +6,8 @@ import math
 import numpy as np
 import pytest
 
-from niara.measure import (MeasureError, compression_secant, dc_offset, drift, mean_over, noise_figure_ssb, noise_totals,
-                           phase_margin, settle_time, tian_loop_gain, tone)
+from niara.measure import (MeasureError, compression_secant, dc_offset, drift, mean_over, noise_figure_ssb, noise_section,
+                           noise_totals, phase_margin, settle_time, tian_loop_gain, tone)
 
 
 def uneven_time(stop, count=20000, seed=3):
@@ -242,31 +242,74 @@ def test_compression_secant_refuses_a_missing_gain():
         compression_secant(lambda power: math.nan)
 
 
+def _densities(**powers):
+    return {name: math.sqrt(power) for name, power in powers.items()}
+
+
 def test_noise_figure_known_answer():
-    # source 1, translated 1, direct 1: (1 + 1 + pi^2/4) / 1, then 3 dB for the image
-    found = noise_figure_ssb({"rs": 1.0, "rf": 1.0, "load": 1.0}, ["rs"], ["rf"])
-    assert found == pytest.approx(10 * math.log10(2 + math.pi ** 2 / 4) + 3.0103, abs=1e-3)
+    # S = 27.5, W/S = 7.5, D/S = 7.8: 2 (1 + 7.5) + (pi/2)^2 7.8 = 36.25, 15.59 dB
+    both = _densities(rs=27.5, pair=7.5 * 27.5, load=7.8 * 27.5)
+    found = noise_figure_ssb(both, both, ["rs"], ["pair"])
+    assert found == pytest.approx(10 * math.log10(2 * 8.5 + math.pi ** 2 / 4 * 7.8), abs=1e-6)
+    assert found == pytest.approx(15.59, abs=0.01)
 
 
-def test_noise_figure_scales_only_direct_noise():
-    translated = noise_figure_ssb({"rs": 1.0, "a": 2.0, "b": 0.5}, ["rs"], ["a"])
-    direct = noise_figure_ssb({"rs": 1.0, "a": 2.0, "b": 0.5}, ["rs"], ["b"])
-    assert translated == pytest.approx(10 * math.log10(1 + 4 + 0.25 * math.pi ** 2 / 4) + 3.0103, abs=1e-3)
-    assert direct == pytest.approx(10 * math.log10(1 + 0.25 + 4 * math.pi ** 2 / 4) + 3.0103, abs=1e-3)
-    assert direct > translated
+def test_noise_figure_doubles_only_the_noise_ahead_of_the_switches():
+    # one unit each of source, ahead and after: 2 (1 + 1) + pi^2/4
+    both = _densities(rs=1.0, rf=1.0, load=1.0)
+    assert noise_figure_ssb(both, both, ["rs"], ["rf"]) == pytest.approx(10 * math.log10(4 + math.pi ** 2 / 4), abs=1e-9)
+    ahead = noise_figure_ssb(_densities(rs=1.0, a=4.0, b=0.25), _densities(rs=1.0, a=4.0, b=0.25), ["rs"], ["a"])
+    after = noise_figure_ssb(_densities(rs=1.0, a=4.0, b=0.25), _densities(rs=1.0, a=4.0, b=0.25), ["rs"], ["b"])
+    assert ahead == pytest.approx(10 * math.log10(2 * 5 + 0.25 * math.pi ** 2 / 4), abs=1e-9)
+    assert after == pytest.approx(10 * math.log10(2 * 1.25 + 4 * math.pi ** 2 / 4), abs=1e-9)
 
 
-def test_noise_figure_refuses_bad_input():
+def test_noise_figure_reads_each_group_at_its_own_frequency():
+    # ahead: W/S 10 at the IF (flicker) and 1 at the RF; after: D/S 2 at the IF and 50 at the RF
+    at_if = _densities(rs=4.0, pair=40.0, load=8.0)
+    at_rf = _densities(rs=0.01, pair=0.01, load=0.5)
+    expected = 10 * math.log10(2 * (1 + 1) + math.pi ** 2 / 4 * 2)
+    assert noise_figure_ssb(at_if, at_rf, ["rs"], ["pair"]) == pytest.approx(expected, abs=1e-9)
+    assert noise_figure_ssb(at_rf, at_if, ["rs"], ["pair"]) != pytest.approx(expected, abs=0.5)
+
+
+@pytest.mark.parametrize("at_if, at_rf", [
+    ({}, {"rs": 1.0, "rf": 1.0}),
+    ({"rs": 1.0, "rf": 1.0}, {}),
+    ({"rs": 1.0, "rf": "nan"}, {"rs": 1.0, "rf": 1.0}),
+    ({"rs": 1.0, "rf": 1.0}, {"rs": 1.0, "rf": "garbled"}),
+    ({"rs": 1.0, "rf": -1.0}, {"rs": 1.0, "rf": 1.0}),
+    ({"rf": 1.0}, {"rs": 1.0, "rf": 1.0}),
+    ({"rs": 1.0, "rf": 1.0}, {"rs": 1.0}),
+    ({"rs": 0.0, "rf": 1.0}, {"rs": 1.0, "rf": 1.0}),
+    ({"rs": 1.0, "rf": 1.0}, {"rs": 0.0, "rf": 1.0}),
+])
+def test_noise_figure_refuses_bad_input(at_if, at_rf):
     with pytest.raises(MeasureError):
-        noise_figure_ssb({}, ["rs"], [])
+        noise_figure_ssb(at_if, at_rf, ["rs"], ["rf"])
+
+
+TWO_RUNS = """\
+rf_centre_error_mv = 1e-06
+noise at 20 MHz
+onoise_rrfp = 2.0e-09
+onoise_spectrum = 2.0e-09
+noise at 2.44 GHz
+onoise_rrfp = 3.0e-11
+onoise_spectrum = 3.0e-11
+"""
+
+
+def test_noise_section_splits_the_two_runs():
+    assert noise_totals(noise_section(TWO_RUNS, "20 MHz")) == {"rrfp": 2e-9}
+    assert noise_totals(noise_section(TWO_RUNS, "2.44 GHz")) == {"rrfp": 3e-11}
+
+
+@pytest.mark.parametrize("log", ["", TWO_RUNS.replace("noise at 20 MHz\n", ""),
+                                 TWO_RUNS + "noise at 20 MHz\nonoise_spectrum = 1e-9\n"])
+def test_noise_section_refuses_a_missing_or_repeated_run(log):
     with pytest.raises(MeasureError):
-        noise_figure_ssb({"rs": 1.0, "rf": "nan"}, ["rs"], ["rf"])
-    with pytest.raises(MeasureError):
-        noise_figure_ssb({"rs": 1.0, "rf": "garbled"}, ["rs"], ["rf"])
-    with pytest.raises(MeasureError):
-        noise_figure_ssb({"rf": 1.0}, ["rs"], ["rf"])
-    with pytest.raises(MeasureError):
-        noise_figure_ssb({"rs": 0.0, "rf": 1.0}, ["rs"], ["rf"])
+        noise_section(log, "20 MHz")
 
 
 NOISE_LOG = """\

@@ -11,13 +11,15 @@ from niara.netlist import NetlistError, Netlist, noise_groups, read, read_cells,
 
 CASES = Path(__file__).parent / "cases"
 ROOT = Path(__file__).parent.parent
-SWITCHED = ["rfg_p", "rfg_n", "log_p", "log_n", "xcore_xgilbert_src_p", "xcore_xgilbert_src_n"]
+AHEAD = ["rfg_p", "rfg_n"]
 
 HIERARCHY = {
     "source": ["rrfp", "rrfn"],
-    "translated": ["rlop", "rlon"] + [f"n.xcore.xgilbert.{name}.nr1" for name in ("xrrfp", "xrrfn", "xrlop", "xrlon")]
-    + [f"n.xcore.xgilbert.{name}.nsg13_lv_nmos" for name in ("xmrfp", "xmrfn", "xmsw1", "xmsw2", "xmsw3", "xmsw4")],
-    "direct": ["rload", "n.xcore.xgilbert.xmlfp.nsg13_lv_pmos", "n.xcore.xgilbert.xmlcp.nsg13_lv_pmos",
+    "ahead": [f"n.xcore.xgilbert.{name}.nr1" for name in ("xrrfp", "xrrfn")]
+    + [f"n.xcore.xgilbert.{name}.nsg13_lv_nmos" for name in ("xmrfp", "xmrfn")],
+    "after": ["rlop", "rlon"] + [f"n.xcore.xgilbert.{name}.nr1" for name in ("xrlop", "xrlon")]
+    + [f"n.xcore.xgilbert.{name}.nsg13_lv_nmos" for name in ("xmsw1", "xmsw2", "xmsw3", "xmsw4")]
+    + ["rload", "n.xcore.xgilbert.xmlfp.nsg13_lv_pmos", "n.xcore.xgilbert.xmlcp.nsg13_lv_pmos",
                "n.xcore.xgilbert.xmlcn.nsg13_lv_pmos", "r.xcore.xgilbert.xcif.r1", "n.xcore.xcmfb.xrsp.nr1",
                "n.xcore.xcmfb.xrsn.nr1", "n.xcore.xcmfb.xmtail.nsg13_lv_nmos", "n.xcore.xcmfb.xminp.nsg13_lv_nmos",
                "n.xcore.xcmfb.xminn.nsg13_lv_nmos", "n.xcore.xcmfb.xmpd.nsg13_lv_pmos", "n.xcore.xcmfb.xmpo.nsg13_lv_pmos"],
@@ -25,9 +27,10 @@ HIERARCHY = {
 
 FLAT = {
     "source": ["rrfp", "rrfn"],
-    "translated": ["rlop", "rlon", "r.xcore.r0"] + [f"n.xcore.x{number}.nr1" for number in (0, 1, 4, 5)]
-    + [f"n.xcore.x{number}.nsg13_lv_nmos" for number in (2, 3, 6, 7, 8, 9)],
-    "direct": ["rload", "r.xcore.r1", "r.xcore.x13.r1"] + [f"n.xcore.x{number}.nr1" for number in (14, 15)]
+    "ahead": [f"n.xcore.x{number}.nr1" for number in (0, 1)] + [f"n.xcore.x{number}.nsg13_lv_nmos" for number in (2, 3)],
+    "after": ["rlop", "rlon", "r.xcore.r0"] + [f"n.xcore.x{number}.nr1" for number in (4, 5)]
+    + [f"n.xcore.x{number}.nsg13_lv_nmos" for number in (6, 7, 8, 9)]
+    + ["rload", "r.xcore.r1", "r.xcore.x13.r1"] + [f"n.xcore.x{number}.nr1" for number in (14, 15)]
     + [f"n.xcore.x{number}.nsg13_lv_{kind}" for number, kind in
        ((10, "pmos"), (11, "pmos"), (12, "pmos"), (16, "nmos"), (17, "nmos"), (18, "nmos"), (19, "pmos"), (20, "pmos"))],
 }
@@ -41,19 +44,19 @@ def deck_with(tmp_path, cells):
 
 
 def everything(groups):
-    return groups["source"] + groups["translated"] + groups["direct"]
+    return groups["source"] + groups["ahead"] + groups["after"]
 
 
 @pytest.mark.parametrize("cells, groups", [("core_hierarchy.spice", HIERARCHY), ("core_flat.spice", FLAT)])
 def test_known_groups(tmp_path, cells, groups):
     netlist = read(*deck_with(tmp_path, cells))
-    nets = [netlist.net(("xcore",), name) for name in bench.SWITCHED_NETS]
-    assert nets == SWITCHED
-    source, translated, direct = noise_groups(netlist, everything(groups), bench.SOURCE, nets)
-    print(f"{cells}: {len(source)} source, {len(translated)} translated, {len(direct)} direct")
+    nets = [netlist.net(("xcore",), name) for name in bench.AHEAD_NETS]
+    assert nets == AHEAD
+    source, ahead, after = noise_groups(netlist, everything(groups), bench.SOURCE, nets)
+    print(f"{cells}: {len(source)} source, {len(ahead)} ahead of the switches, {len(after)} after them")
     assert sorted(source) == sorted(groups["source"])
-    assert sorted(translated) == sorted(groups["translated"])
-    assert sorted(direct) == sorted(groups["direct"])
+    assert sorted(ahead) == sorted(groups["ahead"])
+    assert sorted(after) == sorted(groups["after"])
 
 
 def test_both_netlists_give_the_switch_the_same_nets(tmp_path):
@@ -83,23 +86,23 @@ def test_both_netlists_give_the_switch_the_same_nets(tmp_path):
 def test_refuses_a_generator_without_a_device(tmp_path, generator):
     netlist = read(*deck_with(tmp_path, "core_hierarchy.spice"))
     with pytest.raises(NetlistError):
-        noise_groups(netlist, HIERARCHY["source"] + HIERARCHY["translated"] + [generator], bench.SOURCE, SWITCHED)
+        noise_groups(netlist, HIERARCHY["source"] + HIERARCHY["ahead"] + [generator], bench.SOURCE, AHEAD)
 
 
-def test_refuses_a_missing_source_or_translated_group(tmp_path):
+def test_refuses_a_missing_source_or_ahead_group(tmp_path):
     netlist = read(*deck_with(tmp_path, "core_hierarchy.spice"))
     with pytest.raises(NetlistError):
-        noise_groups(netlist, ["rrfp"] + HIERARCHY["translated"], bench.SOURCE, SWITCHED)
+        noise_groups(netlist, ["rrfp"] + HIERARCHY["ahead"], bench.SOURCE, AHEAD)
     with pytest.raises(NetlistError):
-        noise_groups(netlist, HIERARCHY["source"] + HIERARCHY["direct"], bench.SOURCE, SWITCHED)
+        noise_groups(netlist, HIERARCHY["source"] + HIERARCHY["after"], bench.SOURCE, AHEAD)
     with pytest.raises(NetlistError):
-        noise_groups(netlist, [], bench.SOURCE, SWITCHED)
+        noise_groups(netlist, [], bench.SOURCE, AHEAD)
 
 
-def test_refuses_a_switched_net_that_no_device_touches(tmp_path):
+def test_refuses_a_net_that_no_device_touches(tmp_path):
     netlist = read(*deck_with(tmp_path, "core_hierarchy.spice"))
     with pytest.raises(NetlistError):
-        noise_groups(netlist, everything(HIERARCHY), bench.SOURCE, SWITCHED + ["xcore_xgilbert_tail_p"])
+        noise_groups(netlist, everything(HIERARCHY), bench.SOURCE, AHEAD + ["xcore_xgilbert_tail_p"])
 
 
 @pytest.mark.parametrize("garble", [
@@ -113,7 +116,7 @@ def test_refuses_a_garbled_netlist(tmp_path, garble):
     deck, files = deck_with(tmp_path, "core_hierarchy.spice")
     files[0].write_text(garble(files[0].read_text()))
     with pytest.raises(NetlistError):
-        noise_groups(read(deck, files), everything(HIERARCHY), bench.SOURCE, SWITCHED)
+        noise_groups(read(deck, files), everything(HIERARCHY), bench.SOURCE, AHEAD)
 
 
 def test_refuses_a_port_count_that_does_not_match(tmp_path):
@@ -143,13 +146,11 @@ def test_noise_deck_on_the_schematic_core(tmp_path):
     deck = tmp_path / "noise.sp"
     deck.write_text(f"{title}\n{includes}\n{body}\n.end\n")
     netlist = read(deck, [ROOT / "circuit" / f"{level}.spice" for level in levels])
-    nets = {netlist.net(("xcore",), name) for name in bench.SWITCHED_NETS}
+    nets = {netlist.net(("xcore",), name) for name in bench.AHEAD_NETS}
     touching = sorted(".".join(device.path) for device in netlist.devices()
                       if nets & set(device.nets) and device.cell != "c")
-    print(f"devices on the switched nets: {', '.join(touching)}")
-    expected = ["rlon", "rlop", "rrfn", "rrfp"]
-    expected += [f"xcore.xgilbert.{name}" for name in
-                 ("xmrfn", "xmrfp", "xmsw1", "xmsw2", "xmsw3", "xmsw4", "xrlon", "xrlop", "xrrfn", "xrrfp")]
+    print(f"devices on the RF gates: {', '.join(touching)}")
+    expected = ["rrfn", "rrfp"] + [f"xcore.xgilbert.{name}" for name in ("xmrfn", "xmrfp", "xrrfn", "xrrfp")]
     assert touching == expected
 
 
