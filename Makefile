@@ -67,11 +67,14 @@ model-sweeps: $(MERGED) $(MODEL_OSDI)
 	  echo "sweep,corner,x,gain_db"; \
 	  for corner in tt ss_cold ff_hot; do tail -n +3 build/model_sweeps/spec/sweeps/$$corner/model_sweeps.csv; done; } > doc/records/model_sweeps.csv
 
-# Two-tone IIP3 of the whole macro at the locked corners, one after another, outside CI;
-# the records are written even when a corner's fit is refused
+# Two-tone IIP3 of the whole macro at the locked corners, one after another, outside CI, after
+# the lowest level at tt with reltol a decade tighter; the records are written even when a
+# corner's fit is refused
 IIP3_CORNERS := tt ss_cold ff_hot
 iip3: $(MERGED) $(MODEL_OSDI)
 	@status=0; \
+	echo "iip3: signoff sim linearity/niara_mixer.toml iip3_tolerance --corner tt"; \
+	signoff sim linearity/niara_mixer.toml iip3_tolerance --corner tt --samples 0 -j 1 --out build/iip3/tolerance || status=1; \
 	for corner in $(IIP3_CORNERS); do \
 		echo "iip3: signoff sim linearity/niara_mixer.toml iip3 --corner $$corner"; \
 		signoff sim linearity/niara_mixer.toml iip3 --corner $$corner --samples 0 -j 1 --out build/iip3/$$corner || status=1; \

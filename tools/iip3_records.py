@@ -3,6 +3,7 @@
 
 import datetime
 import re
+import subprocess
 import sys
 from pathlib import Path
 
@@ -23,6 +24,18 @@ def figures(log):
             except ValueError:
                 raise SystemExit(f"iip3_records: unparsed line {line!r} in {log}") from None
     return found
+
+
+def tree(root):
+    """The commit of a clean tree, or 'working tree after COMMIT'."""
+    try:
+        head = subprocess.run(["git", "-C", str(root), "rev-parse", "--short", "HEAD"],
+                              capture_output=True, text=True, check=True).stdout.strip()
+        changes = subprocess.run(["git", "-C", str(root), "status", "--porcelain"],
+                                 capture_output=True, text=True, check=True).stdout.strip()
+    except (OSError, subprocess.CalledProcessError):
+        raise SystemExit(f"iip3_records: {root} is not a git tree") from None
+    return f"working tree after {head}" if changes else head
 
 
 def view(folder):
@@ -88,7 +101,8 @@ def main(argv):
     # Write what was read, then fail on anything missing
     if lines:
         stamp = max(days).isoformat()
-        first = f"# made by make iip3 (signoff sim linearity/niara_mixer.toml iip3), {' and '.join(sorted(views))}, {stamp}"
+        first = (f"# made by make iip3 (signoff sim linearity/niara_mixer.toml iip3), {' and '.join(sorted(views))}, "
+                 f"tree {tree(Path(__file__).resolve().parent.parent)}, {stamp}")
         target.parent.mkdir(parents=True, exist_ok=True)
         target.write_text("\n".join([first, HEADER, *lines]) + "\n")
         print(f"iip3_records: wrote {len(lines)} rows to {target}", flush=True)
