@@ -7,10 +7,13 @@
 
 * supply at its dc value for the operating point, ramped from 0 V over 10 us for the transient
 VDD vdd 0 dc {vdd} pwl(0 0 1e-5 {vdd})
-VTRIM0 trim0 0 {vdd*(code-2*floor(code/2))}
-VTRIM1 trim1 0 {vdd*(floor(code/2)-2*floor(code/4))}
-VTRIM2 trim2 0 {vdd*(floor(code/4)-2*floor(code/8))}
-VTRIM3 trim3 0 {vdd*(floor(code/8)-2*floor(code/16))}
+
+* Each trim pin at 1 is strapped to the ramped supply, so it follows VDD as a pin tied to the
+* supply does. A fixed source would hold the trim gates at vdd while VDD is still at 0 V.
+ETRIM0 trim0 0 vdd 0 {code-2*floor(code/2)}
+ETRIM1 trim1 0 vdd 0 {floor(code/2)-2*floor(code/4)}
+ETRIM2 trim2 0 vdd 0 {floor(code/4)-2*floor(code/8)}
+ETRIM3 trim3 0 vdd 0 {floor(code/8)-2*floor(code/16)}
 VTEST itest 0 0.6
 
 * idle RF and LO sources, two 50 ohm halves each
@@ -29,7 +32,8 @@ CIFN if_n 0 1p
 
 XMIXER vdd 0 rf_p rf_n lo_p lo_n if_p if_n trim0 trim1 trim2 trim3 itest niara_mixer
 
-.save i(VTEST)
+* ITEST, the core's IF common mode and the CMFB output, which the level above joins to the load gates
+.save i(VTEST) v(xmixer.ifc_p) v(xmixer.ifc_n) v(xmixer.vcmfb)
 
 * Each analysis starts from a reset circuit, as in a run of its own. The running state is the
 * operating point at the default tolerances, and reset drops the transient options, so they
@@ -37,20 +41,22 @@ XMIXER vdd 0 rf_p rf_n lo_p lo_n if_p if_n trim0 trim1 trim2 trim3 itest niara_m
 .control
 op
 let running_code0_ua = -i(VTEST)*1e6
-print running_code0_ua
+let running_if_cm_code0_v = (v(xmixer.ifc_p)+v(xmixer.ifc_n))/2
+print running_code0_ua running_if_cm_code0_v
 reset
 option method=gear reltol=1e-4 maxord=2
 tran 10n 30u 0 20n
-wrdata startup_code0.txt i(VTEST)
+wrdata startup_code0.txt i(VTEST) v(xmixer.ifc_p) v(xmixer.ifc_n) v(xmixer.vcmfb)
 
 alterparam code=15
 reset
 op
 let running_code15_ua = -i(VTEST)*1e6
-print running_code15_ua
+let running_if_cm_code15_v = (v(xmixer.ifc_p)+v(xmixer.ifc_n))/2
+print running_code15_ua running_if_cm_code15_v
 reset
 option method=gear reltol=1e-4 maxord=2
 tran 10n 30u 0 20n
-wrdata startup_code15.txt i(VTEST)
+wrdata startup_code15.txt i(VTEST) v(xmixer.ifc_p) v(xmixer.ifc_n) v(xmixer.vcmfb)
 .endc
 .end

@@ -8,7 +8,7 @@ import pytest
 from niara import bench, macro, spice
 from niara.macro import side_amplitude
 
-MACRO_DECKS = ["trim", "mixer", "load_currents", "startup"]
+MACRO_DECKS = ["trim", "mixer", "load_currents", "startup", "supply_step"]
 STATIC_DECKS = ["cmfb_loop", "noise"]
 
 
@@ -28,6 +28,10 @@ def pin_levels(body, code, vdd=1.2):
     levels = {}
     for bit, expression in re.findall(r"(?im)^VTRIM(\d)\s+trim\d\s+0\s+(\{.*\})$", body):
         levels[int(bit)] = evaluate(expression, vdd=vdd, code=code)
+
+    # Read pins strapped to the supply, a controlled source of gain 0 or 1 from vdd
+    for bit, expression in re.findall(r"(?im)^ETRIM(\d)\s+trim\d\s+0\s+vdd\s+0\s+(\{.*\})$", body):
+        levels[int(bit)] = vdd * evaluate(expression, code=code)
     return levels
 
 
