@@ -1,12 +1,11 @@
 """Datasheet generator and run records."""
 
-import csv
 import importlib.util
 import shutil
 import sys
+import tomllib
 from pathlib import Path
 
-import numpy as np
 import pytest
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -23,7 +22,22 @@ def _load(name):
 
 
 datasheet = _load("datasheet")
-record = _load("record")
+SPEC_ROWS = datasheet.spec_rows()
+
+
+@pytest.fixture(autouse=True)
+def stand_in_rows(monkeypatch):
+    """Judge the stand-in records on the rows they carry, so that a row the project adds later needs no stand-in."""
+    rows = [row for row in SPEC_ROWS if row["name"] in datasheet_records.ROWS]
+    monkeypatch.setattr(datasheet, "spec_rows", lambda: rows)
+
+
+def test_the_stand_in_carries_every_locked_row():
+    with open(ROOT / "signoff" / "niara_mixer.limits.toml", "rb") as stream:
+        locked = [row["name"] for row in tomllib.load(stream)["spec"]]
+    assert len(locked) >= 10
+    assert set(locked) <= set(datasheet_records.ROWS)
+    assert set(datasheet_records.ROWS) <= {row["name"] for row in SPEC_ROWS}
 
 
 @pytest.fixture(scope="module")
@@ -73,19 +87,96 @@ def test_every_run_is_named_with_its_view(records, tmp_path):
     text = generated(records, tmp_path)
     for name, view in (("schematic_10b9b0a", "schematic"), ("ci_10b9b0a", "extracted core"),
                        ("reference_10b9b0a", "extracted core"), ("untrimmed_10b9b0a", "extracted core"),
-                       ("model_standin", "model")):
+                       ("model_standin", "model"), ("sweeps_standin", "model"),
+                       ("temperature_standin", "extracted core")):
         assert table_row(text, name)[1] == view
 
 
+def test_every_plot_names_its_runs(records, tmp_path, monkeypatch):
+    import matplotlib.figure
+
+    footers = []
+    original = matplotlib.figure.Figure.text
+
+    def kept(figure, x, y, text, *args, **kwargs):
+        footers.append(text)
+        return original(figure, x, y, text, *args, **kwargs)
+
+    monkeypatch.setattr(matplotlib.figure.Figure, "text", kept)
+    generated(records, tmp_path)
+    assert len(footers) == 5
+    assert "sweeps_standin" in footers[0] and "ci_10b9b0a (extracted core" in footers[0]
+    assert "schematic_10b9b0a (schematic" in footers[0]
+    assert "temperature_standin (extracted core)" in footers[1]
+    assert footers[2] == "model: sweeps bench of sweeps_standin"
+    assert footers[3] == "extracted core: reference bench of reference_10b9b0a"
+    assert footers[4] == "schematic: cmfb_loop bench of schematic_10b9b0a at tt"
+
+
 def test_pending_parts_are_said_not_dashed(records, tmp_path):
-    shutil.rmtree(records / datasheet_records.MODEL_RUN)
-    (records / "model_sweeps.csv").unlink()
+    for name in (datasheet_records.MODEL_RUN, datasheet_records.SWEEPS_RUN, datasheet_records.TEMPERATURE_RUN):
+        shutil.rmtree(records / name)
     (records / "iip3.csv").unlink()
-    text = generated(records, tmp_path, pending=("model", "model_sweeps", "iip3"))
+    text = generated(records, tmp_path, pending=("model", "model_sweeps", "temperature", "iip3"))
     assert table_row(text, "gain")[9:] == ["not recorded"] * 3
     assert table_row(text, "cmfb_pm")[9:] == ["-"] * 3
     assert "IIP3 is not recorded yet" in text
-    assert not (tmp_path / "plots" / "gain_vs_rf_power.png").exists()
+    assert "The model sweeps are not recorded yet" in text
+    assert "| ff_hot | -12.00 | 10.50 | not recorded | not recorded |" in text
+    assert "not recorded yet (`make gain-temperature`)" in text
+    assert (tmp_path / "plots" / "gain_vs_rf_power.png").is_file()
+    assert (tmp_path / "plots" / "gain_vs_temperature.png").is_file()
+    assert not (tmp_path / "plots" / "gain_vs_lo_power.png").exists()
+    assert "sweeps_standin" not in text and "temperature_standin" not in text
+
+
+# Gain against RF power and temperature
+
+def test_transistor_points_sit_beside_the_model_up_to_compression(records, tmp_path):
+    text = generated(records, tmp_path)
+    assert "| tt | -40.00 | 10.00 | 11.30 | +1.30 |" in text
+    assert "| tt | -22.00 | 9.90 | 10.97 | +1.07 |" in text
+    assert "| tt | -13.10 | 9.00 | 10.57 | +1.57 |" in text
+    assert "| ss_cold | -22.00 | 12.30 | 11.77 | -0.53 |" in text
+    assert "| ff_hot | -12.00 | 10.50 | 9.61 | -0.89 |" in text
+    assert "(-13.1 dBm at tt, -13.3 dBm at ss_cold, -12.0 dBm at ff_hot)" in text
+    assert "within 1.57 dB of the extracted core, farthest at tt and -13.1 dBm, where it reads 1.57 dB more" in text
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_the_last_checked_power_and_the_worst_error_in_either_order(order):
+    rows = [("tt", -40.0, 11.5, 11.4), ("tt", -13.1, 10.5, 10.1), ("ss_cold", -13.3, 11.4, 11.9),
+            ("ss_cold", -40.0, 12.4, 12.5)][::order]
+    assert datasheet.last_checked(rows, "tt") == -13.1
+    assert datasheet.last_checked(rows, "ss_cold") == -13.3
+    assert datasheet.worst_model_error(rows) == pytest.approx((0.5, "ss_cold", -13.3))
+    rows = [("tt", -40.0, 11.5, 11.4), ("ff_hot", -12.0, 10.5, 9.8), ("ff_hot", -20.0, 10.5, 11.1)][::order]
+    assert datasheet.worst_model_error(rows) == pytest.approx((-0.7, "ff_hot", -12.0))
+
+
+def test_model_at_interpolates_inside_its_curve_only():
+    curve = [(-40.0, 11.0), (-35.0, 10.0), (5.0, 2.0)]
+    assert datasheet.model_at(curve, -38.0) == pytest.approx(10.6)
+    assert datasheet.model_at(curve, -35.0) == 10.0
+    assert datasheet.model_at(curve, 5.5) is None
+    assert datasheet.model_at(curve, -41.0) is None
+
+
+def test_the_tt_points_against_temperature(records, tmp_path):
+    text = generated(records, tmp_path)
+    assert "| -40 | 7 | 10.60 | temperature_standin | 11.97 |" in text
+    assert "| 27 | 7 | 10.00 | ci_10b9b0a | 11.30 |" in text
+    assert "| 85 | 7 | 9.20 | temperature_standin | 10.72 |" in text
+    run = datasheet.Run(records, datasheet_records.TEMPERATURE_RUN)
+    extracted = datasheet.Run(records, "ci_10b9b0a")
+    assert datasheet.temperature_points(run, extracted, [85, -40, 27]) == [(-40.0, 7, 10.6), (85.0, 7, 9.2)]
+
+
+def test_the_model_sweeps_are_read_from_their_run(records, tmp_path):
+    sweeps = datasheet.model_sweeps(datasheet.Run(records, datasheet_records.SWEEPS_RUN))
+    assert sweeps[("rf_power_dbm", "ss_cold")][0] == (-40.0, 12.1)
+    assert sweeps[("temp_c", "ff_hot")] == [(-40.0, 11.07), (27.0, 10.4), (85.0, 9.82)]
+    assert len(sweeps[("lo_power_dbm", "tt")]) == 7
 
 
 # Picking min, typ and max
@@ -142,12 +233,32 @@ def _fails(records, tmp_path, match, pending=()):
 
 def test_missing_model_fails_with_a_message(records, tmp_path):
     shutil.rmtree(records / datasheet_records.MODEL_RUN)
-    _fails(records, tmp_path, "model is not recorded")
+    _fails(records, tmp_path, "the model is not recorded: no model_\\* run")
 
 
 def test_missing_model_sweeps_fail(records, tmp_path):
-    (records / "model_sweeps.csv").unlink()
-    _fails(records, tmp_path, "model_sweeps.csv is missing")
+    shutil.rmtree(records / datasheet_records.SWEEPS_RUN)
+    (records / "model_sweeps.csv").write_text("# an old table beside the runs\nsweep,corner,x,gain_db\n")
+    _fails(records, tmp_path, "the model sweeps bench is not recorded: no sweeps_\\* run .*make model-sweeps")
+
+
+def test_missing_temperature_points_fail(records, tmp_path):
+    shutil.rmtree(records / datasheet_records.TEMPERATURE_RUN)
+    _fails(records, tmp_path, "the tt gain against temperature is not recorded: no temperature_\\* run")
+
+
+def test_two_sweeps_runs_fail(records, tmp_path):
+    shutil.copytree(records / datasheet_records.SWEEPS_RUN, records / "sweeps_older")
+    _fails(records, tmp_path, "more than one sweeps_\\* run")
+
+
+@pytest.mark.parametrize("name, view", [(datasheet_records.SWEEPS_RUN, "extracted core"),
+                                        (datasheet_records.TEMPERATURE_RUN, "schematic")])
+def test_a_run_of_the_wrong_view_fails(records, tmp_path, name, view):
+    path = records / name / "run.txt"
+    text = path.read_text()
+    path.write_text(text.replace(f"view: {'model' if 'sweeps' in name else 'extracted core'}", f"view: {view}"))
+    _fails(records, tmp_path, f"is recorded with view '{view}'")
 
 
 def test_missing_iip3_fails(records, tmp_path):
@@ -177,9 +288,29 @@ def test_a_missing_record_fails(records, tmp_path, path, match):
     _fails(records, tmp_path, match)
 
 
-def test_a_missing_run_fails(records, tmp_path):
-    shutil.rmtree(records / "reference_10b9b0a")
-    _fails(records, tmp_path, "run reference_10b9b0a is not recorded")
+@pytest.mark.parametrize("name, match", [
+    ("reference_10b9b0a", "the reference bench is not recorded: no reference_\\* run"),
+    ("untrimmed_10b9b0a", "the untrimmed bench is not recorded: no untrimmed_\\* run"),
+    ("ci_10b9b0a", "the extracted core run is not recorded: no ci_\\* run"),
+    ("schematic_10b9b0a", "the schematic run is not recorded: no schematic_\\* run"),
+])
+def test_a_missing_run_fails(records, tmp_path, name, match):
+    shutil.rmtree(records / name)
+    _fails(records, tmp_path, match)
+
+
+def test_runs_are_found_by_the_start_of_their_name(records, tmp_path):
+    (records / "ci_10b9b0a").rename(records / "ci_abc1234")
+    text = generated(records, tmp_path)
+    assert table_row(text, "ci_abc1234")[1] == "extracted core"
+    shutil.copytree(records / "ci_abc1234", records / "ci_10b9b0a")
+    _fails(records, tmp_path, "more than one ci_\\* run")
+
+
+def test_a_transistor_run_of_the_other_view_fails(records, tmp_path):
+    path = records / "schematic_10b9b0a" / "run.txt"
+    path.write_text(path.read_text().replace("view: schematic", "view: extracted core"))
+    _fails(records, tmp_path, "run schematic_10b9b0a is recorded with view 'extracted core', not schematic")
 
 
 @pytest.mark.parametrize("path, old, new, match", [
@@ -194,7 +325,14 @@ def test_a_missing_run_fails(records, tmp_path):
     ("reference_10b9b0a/reference/tt.log", "drift_pct = 3.5", "drift_pct = 7", "from the curve"),
     ("reference_10b9b0a/reference/tt.csv", "temp_c,85,20.3\n", "", "lacks a code or a temperature"),
     ("ci_10b9b0a/niara_core.size.txt", "height_um = 157.65", "height_um = 150", "report gives"),
-    ("model_sweeps.csv", "temp_c,ff_hot,", "temp,ff_hot,", "unknown sweep"),
+    ("sweeps_standin/sweeps/ff_hot.csv", "temp_c,ff_hot,", "temp,ff_hot,", "unknown sweep"),
+    ("sweeps_standin/sweeps/ff_hot.csv", "temp_c,ff_hot,", "temp_c,tt,", "unknown sweep or corner"),
+    ("sweeps_standin/sweeps/ss_cold.csv", "rf_power_dbm,ss_cold,-40,12.1000", "rf_power_dbm,ss_cold,-40,12.2",
+     "the curve gives 12.2 dB at -40 dBm, the log 12.1 dB"),
+    ("sweeps_standin/sweeps/tt.csv", "lo_power_dbm,tt,6,", "lo_power_dbm,tt,6,,", "unparsed line"),
+    ("sweeps_standin/sweeps/tt.log", "gain_small_db = 11.3", "gain_small_db = 1.13", "the log 1.13 dB"),
+    ("temperature_standin/mixer/tt_temp_85.0.log", "code = 7", "code = 6", "used code 6, not the code 7"),
+    ("temperature_standin/mixer/tt_temp_85.0.log", "gain_db = 9.2", "gain_db = hot", "not a number"),
     ("iip3.csv", "ss_cold,-30,-17.6", "ss_cold,-30,low", "not a number"),
 ])
 def test_a_garbled_record_fails(records, tmp_path, path, old, new, match):
@@ -217,91 +355,12 @@ def test_a_transistor_row_without_values_fails(records, tmp_path):
     _fails(records, tmp_path, "no value of row p1db")
 
 
-# Run records
-
-def signoff_folder(folder):
-    """A signoff output folder with two benches; the loop bench keeps its probe files at tt."""
-    spec = folder / "spec"
-    (spec / "mixer" / "tt").mkdir(parents=True)
-    (spec / "mixer" / "tt" / "command.log").write_text("# picked code 7\ncode = 7\ngain_db = 11.5\n")
-    (spec / "mixer" / "tt" / "mixer.txt").write_text("0 1\n")
-    (spec / "cmfb_loop" / "tt").mkdir(parents=True)
-    (spec / "cmfb_loop" / "tt" / "command.log").write_text("code = 7\nphase_margin_deg = 65\n")
-    frequencies = np.logspace(3, 10, 281)
-    v1, i1, v2, i2 = datasheet_records.loop_readings(frequencies)
-    for state in ("crossing", "peak"):
-        for run, pair in (("v", (v1, i1)), ("i", (v2, i2))):
-            columns = []
-            for value in pair:
-                columns += [frequencies, value.real, value.imag]
-            np.savetxt(spec / "cmfb_loop" / "tt" / f"loop_code7_{state}_{run}.txt", np.column_stack(columns))
-    (spec / "values.csv").write_text("row,where,value,unit,netlist\ngain,tt,11.5,dB,schematic\n")
-    return folder
-
-
-def test_record_copies_logs_and_keeps_a_small_loop_curve(tmp_path):
-    out = signoff_folder(tmp_path / "out")
-    record.record("trial", out, "schematic", "signoff sim x", "abc1234", tmp_path / "records")
-    run = tmp_path / "records" / "trial"
-    lines = (run / "run.txt").read_text().splitlines()
-    assert lines[:3] == ["command: signoff sim x", "view: schematic", "tree: abc1234"]
-    assert lines[3].startswith("made: ")
-    assert (run / "mixer" / "tt.log").read_text() == "# picked code 7\ncode = 7\ngain_db = 11.5\n"
-    assert not (run / "mixer" / "tt.csv").exists()
-    curve = (run / "cmfb_loop" / "tt.csv").read_text().splitlines()
-    assert curve[0].startswith("# written by tools/record.py")
-    assert 100 < len(curve) - 2 <= 200
-    with open(run / "cmfb_loop" / "tt.csv", newline="") as stream:
-        rows = [row for row in csv.DictReader(line for line in stream if not line.startswith("#"))]
-    first = rows[0]
-    loop = datasheet.measure.tian_loop_gain(complex(float(first["v1_re"]), float(first["v1_im"])),
-                                            complex(float(first["i1_re"]), float(first["i1_im"])),
-                                            complex(float(first["v2_re"]), float(first["v2_im"])),
-                                            complex(float(first["i2_re"]), float(first["i2_im"])))
-    assert abs(loop) == pytest.approx(abs(300 / (1 + 1j * 1e3 / 2e4)), rel=1e-5)
-
-
-def test_record_refuses_a_missing_folder_or_an_empty_log(tmp_path):
-    with pytest.raises(record.RecordError, match="is missing"):
-        record.record("trial", tmp_path / "nowhere", "schematic", "x", "abc", tmp_path / "records")
-    out = signoff_folder(tmp_path / "out")
-    (out / "spec" / "mixer" / "tt" / "command.log").write_text("\n")
-    with pytest.raises(record.RecordError, match="is empty"):
-        record.record("trial", out, "schematic", "x", "abc", tmp_path / "records")
-    assert not (tmp_path / "records" / "trial").exists()
-
-
-def test_record_refuses_an_unknown_view_and_a_half_set_of_probe_files(tmp_path):
-    out = signoff_folder(tmp_path / "out")
-    with pytest.raises(record.RecordError, match="view"):
-        record.record("trial", out, "layout", "x", "abc", tmp_path / "records")
-    (out / "spec" / "cmfb_loop" / "tt" / "loop_code7_peak_i.txt").unlink()
-    with pytest.raises(record.RecordError, match="loop_code7_peak_i.txt"):
-        record.record("trial", out, "schematic", "x", "abc", tmp_path / "records")
-    assert not list((tmp_path / "records").iterdir())
-
-
 def test_iip3_records_may_come_without_a_writer_line(records, tmp_path):
     path = records / "iip3.csv"
     path.write_text("\n".join(path.read_text().splitlines()[1:]) + "\n")
     text = generated(records, tmp_path)
     assert "| ss_cold | 9 | 3.01 | 1.5 |" in text
     assert "read from doc/records/iip3.csv (`make iip3`)" in text
-
-
-def test_record_joins_two_runs_and_refuses_a_corner_in_both(tmp_path):
-    first = signoff_folder(tmp_path / "first")
-    second = tmp_path / "second"
-    (second / "spec" / "mixer" / "tt_sample_1").mkdir(parents=True)
-    (second / "spec" / "mixer" / "tt_sample_1" / "command.log").write_text("code = 7\ngain_db = 11.4\n")
-    record.record("trial", [first, second], "extracted core", "x", "abc", tmp_path / "records")
-    run = tmp_path / "records" / "trial"
-    assert sorted(path.name for path in (run / "mixer").iterdir()) == ["tt.log", "tt_sample_1.log"]
-    assert (run / "values.csv").read_text() == "row,where,value,unit,netlist\ngain,tt,11.5,dB,schematic\n"
-    (second / "spec" / "mixer" / "tt").mkdir()
-    (second / "spec" / "mixer" / "tt" / "command.log").write_text("code = 7\n")
-    with pytest.raises(record.RecordError, match="mixer/tt is in both"):
-        record.record("trial", [first, second], "extracted core", "x", "abc", tmp_path / "records")
 
 
 def test_a_row_keeps_only_the_places_where_it_is_judged():
@@ -332,8 +391,31 @@ def test_the_model_sweeps_are_drawn_without_the_model_run(records, tmp_path):
     shutil.rmtree(records / datasheet_records.MODEL_RUN)
     text = generated(records, tmp_path, pending=("model",))
     assert table_row(text, "p1db")[9:] == ["not recorded"] * 3
-    assert (tmp_path / "plots" / "gain_vs_rf_power.png").is_file()
-    assert "a stand-in of the model sweeps" in text
+    assert (tmp_path / "plots" / "gain_vs_lo_power.png").is_file()
+    assert "(sweeps bench of run sweeps_standin, view model)" in text
+
+
+@pytest.mark.parametrize("path, match", [
+    ("sweeps_standin/sweeps/ss_cold.csv", "ss_cold.csv is missing"),
+    ("sweeps_standin/sweeps/tt.log", "tt.log is missing"),
+    ("temperature_standin/mixer/tt_temp_85.0.log", "holds no tt mixer run at 85 C"),
+    ("temperature_standin/mixer/tt_temp_-40.0.log", "holds no tt mixer run at -40 C"),
+])
+def test_a_missing_sweep_or_temperature_record_fails(records, tmp_path, path, match):
+    (records / path).unlink()
+    _fails(records, tmp_path, match)
+
+
+def test_a_model_sweep_without_its_writer_line_fails(records, tmp_path):
+    target = records / "sweeps_standin" / "sweeps" / "tt.csv"
+    target.write_text("\n".join(target.read_text().splitlines()[1:]) + "\n")
+    _fails(records, tmp_path, "does not name what wrote it")
+
+
+def test_a_temperature_run_at_another_corner_fails(records, tmp_path):
+    folder = records / "temperature_standin" / "mixer"
+    (folder / "tt_temp_85.0.log").rename(folder / "ff_hot.log")
+    _fails(records, tmp_path, "mixer/ff_hot.log is not a tt run at a set temperature")
 
 
 def test_a_loop_curve_that_disagrees_with_its_log_fails(records, tmp_path):
@@ -344,19 +426,3 @@ def test_a_loop_curve_that_disagrees_with_its_log_fails(records, tmp_path):
     _fails(records, tmp_path, "kept loop-gain curve")
 
 
-def test_record_takes_the_post_log_of_a_deck_bench(tmp_path):
-    out = signoff_folder(tmp_path / "out")
-    folder = out / "spec" / "startup" / "tt"
-    folder.mkdir(parents=True)
-    (folder / "run.log").write_text("Circuit: * run at tt\nrunning_code0_ua = 1.3e+01\n")
-    (folder / "post.log").write_text("# code 0: settles 0 us\nsettle_us = 0\n")
-    record.record("trial", out, "schematic", "x", "abc", tmp_path / "records")
-    assert (tmp_path / "records" / "trial" / "startup" / "tt.log").read_text() == "# code 0: settles 0 us\nsettle_us = 0\n"
-
-
-def test_record_refuses_a_bench_folder_without_its_log(tmp_path):
-    out = signoff_folder(tmp_path / "out")
-    (out / "spec" / "mixer" / "ss_cold").mkdir()
-    (out / "spec" / "mixer" / "ss_cold" / "mixer.sp").write_text("* deck\n")
-    with pytest.raises(record.RecordError, match="ss_cold holds no command.log or post.log"):
-        record.record("trial", out, "schematic", "x", "abc", tmp_path / "records")

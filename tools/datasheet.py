@@ -21,22 +21,27 @@ from niara import macro, measure, reference, trim, untrimmed  # noqa: E402
 
 CORNERS = ("tt", "ss_cold", "ff_hot")
 VIEWS = ("schematic", "extracted core", "model")
-TRANSISTOR_RUNS = {"schematic": "schematic_10b9b0a", "extracted core": "ci_10b9b0a"}
-REFERENCE_RUN = "reference_10b9b0a"
-UNTRIMMED_RUN = "untrimmed_10b9b0a"
+TRANSISTOR_PREFIXES = {"schematic": "schematic_", "extracted core": "ci_"}
+REFERENCE_PREFIX = "reference_"
+UNTRIMMED_PREFIX = "untrimmed_"
 MODEL_PREFIX = "model_"
+SWEEPS_PREFIX = "sweeps_"
+TEMPERATURE_PREFIX = "temperature_"
 MODEL_FIGURES = {"gain_typical": "gain_db", "gain": "gain_db", "p1db": "p1db_dbm"}
 MODEL_SWEEPS = ("rf_power_dbm", "lo_power_dbm", "temp_c")
+SWEEPS_HEADER = ["sweep", "corner", "x", "gain_db"]
+SWEEP_LOG_DB = 1e-3
 IIP3_HEADER = ["corner", "tone_dbm", "if_dbm", "im3_low_dbc", "im3_high_dbc", "iip3_dbm", "im3_slope", "code"]
 IIP3_VIEW = "extracted core"
 LO_DBM = 0
-PARTS = ("model", "model_sweeps", "iip3")
+PARTS = ("model", "model_sweeps", "temperature", "iip3")
 LOOP_MARGIN_DEG = 0.5
 DECIMALS = {"dB": 2, "dBm": 1, "dBc": 1, "deg": 1, "us": 2, "mA": 2, "mV": 3, "%": 2, "V": 3, "MHz": 2, "uA": 2}
 
 FIGURE_LINE = re.compile(r"^(?P<name>[A-Za-z_][A-Za-z0-9_]*) = (?P<value>\S+)$")
 GAIN_POINT = re.compile(r"^# gain (?P<gain>\S+) dB at (?P<power>\S+) dBm$")
 SAMPLE = re.compile(r"^tt_sample_(\d+)$")
+TEMPERATURE_FOLDER = re.compile(r"^tt_temp_(-?\d+(?:\.\d+)?)$")
 
 
 class DatasheetError(Exception):
@@ -182,32 +187,101 @@ class Run:
         return commented_csv(self.folder / bench / f"{corner}.csv", header)
 
 
-def model_run(records):
-    found = sorted(path.name for path in Path(records).glob(f"{MODEL_PREFIX}*") if path.is_dir())
+def recorded_run(records, prefix, view, what, rule):
+    """The one run whose name begins with prefix, recorded with this view."""
+    found = sorted(path.name for path in Path(records).glob(f"{prefix}*") if path.is_dir())
     if not found:
-        raise DatasheetError(f"the model is not recorded: no {MODEL_PREFIX}* run in {relative(records)} "
-                             "(record the model bench with make record)")
+        raise DatasheetError(f"{what} is not recorded: no {prefix}* run in {relative(records)} ({rule})")
     if len(found) > 1:
-        raise DatasheetError(f"more than one model run in {relative(records)}: {', '.join(found)}")
+        raise DatasheetError(f"more than one {prefix}* run in {relative(records)}: {', '.join(found)}")
     run = Run(records, found[0])
-    if run.view != "model":
-        raise DatasheetError(f"run {run.name} is recorded with view {run.view!r}, not model")
+    if run.view != view:
+        raise DatasheetError(f"run {run.name} is recorded with view {run.view!r}, not {view}")
     return run
 
 
-def model_sweeps(records):
-    comments, rows = commented_csv(Path(records) / "model_sweeps.csv", ["sweep", "corner", "x", "gain_db"])
+def model_run(records):
+    return recorded_run(records, MODEL_PREFIX, "model", "the model", "record the model bench with make record")
+
+
+def sweeps_run(records):
+    return recorded_run(records, SWEEPS_PREFIX, "model", "the model sweeps bench", "make model-sweeps")
+
+
+def temperature_run(records):
+    return recorded_run(records, TEMPERATURE_PREFIX, "extracted core", "the tt gain against temperature",
+                        "make gain-temperature")
+
+
+def model_sweeps(run):
+    """Each corner's model curves, checked against the small-signal gain that the corner's log printed."""
     sweeps = {}
-    for row in rows:
-        if row["sweep"] not in MODEL_SWEEPS or row["corner"] not in CORNERS:
-            raise DatasheetError(f"model_sweeps.csv: unknown sweep or corner in {row}")
-        sweeps.setdefault((row["sweep"], row["corner"]), []).append(
-            (number(row["x"], "model_sweeps.csv"), number(row["gain_db"], "model_sweeps.csv")))
-    for sweep in MODEL_SWEEPS:
-        for corner in CORNERS:
+    for corner in CORNERS:
+        where = f"run {run.name}, sweeps at {corner}"
+        _, rows = run.curve("sweeps", corner, SWEEPS_HEADER)
+        for row in rows:
+            if row["sweep"] not in MODEL_SWEEPS or row["corner"] != corner:
+                raise DatasheetError(f"{where}: unknown sweep or corner in {row}")
+            sweeps.setdefault((row["sweep"], corner), []).append((number(row["x"], where), number(row["gain_db"], where)))
+        for sweep in MODEL_SWEEPS:
             if len(sweeps.get((sweep, corner), [])) < 2:
-                raise DatasheetError(f"model_sweeps.csv holds no {sweep} sweep at {corner}")
-    return comments, {key: sorted(points) for key, points in sweeps.items()}
+                raise DatasheetError(f"{where}: the curve holds no {sweep} sweep")
+        lowest = min(sweeps[("rf_power_dbm", corner)])
+        logged = run.figure("sweeps", corner, "gain_small_db")
+        if abs(lowest[1] - logged) > SWEEP_LOG_DB:
+            raise DatasheetError(f"{where}: the curve gives {lowest[1]:g} dB at {lowest[0]:g} dBm, the log {logged:g} dB")
+    return {key: sorted(points) for key, points in sweeps.items()}
+
+
+def model_at(curve, x):
+    """The model's gain at x, interpolated along its curve, or None outside the curve."""
+    xs, gains = zip(*curve)
+    if not xs[0] <= x <= xs[-1]:
+        return None
+    return float(numpy.interp(x, xs, gains))
+
+
+def temperature_points(run, extracted, temperatures):
+    """(temperature, code, gain) of each tt mixer run at a set temperature, all at the code that tt trims."""
+    code = extracted.figure("mixer", "tt", "code")
+    points = []
+    for folder in run.corners("mixer"):
+        found = TEMPERATURE_FOLDER.match(folder)
+        if not found:
+            raise DatasheetError(f"run {run.name}: mixer/{folder}.log is not a tt run at a set temperature")
+        used = run.figure("mixer", folder, "code")
+        if used != code:
+            raise DatasheetError(f"run {run.name} at {folder} used code {used:g}, not the code {code:g} "
+                                 f"that tt trims in run {extracted.name}")
+        points.append((float(found[1]), int(used), run.figure("mixer", folder, "gain_db")))
+    held = [temperature for temperature, _, _ in points]
+    missing = [f"{end:g} C" for end in (min(temperatures), max(temperatures)) if end not in held]
+    if missing:
+        raise DatasheetError(f"run {run.name} holds no tt mixer run at {' or '.join(missing)}")
+    return sorted(points)
+
+
+def compression_table(extracted, sweeps):
+    """Each corner's transistor points up to compression, with the model's gain at the same power beside them."""
+    rows = []
+    for corner in CORNERS:
+        for power, gain in compression_points(extracted, corner):
+            modelled = None if sweeps is None else model_at(sweeps[("rf_power_dbm", corner)], power)
+            rows.append((corner, power, gain, modelled))
+    return rows
+
+
+def last_checked(rows, corner):
+    """The highest RF power of a corner at which the model is checked against a transient."""
+    return max(power for found, power, _, _ in rows if found == corner)
+
+
+def worst_model_error(rows):
+    """The point where the model lies farthest from the transistors, as (error in dB, corner, power)."""
+    errors = [(modelled - gain, corner, power) for corner, power, gain, modelled in rows if modelled is not None]
+    if not errors:
+        raise DatasheetError("the model's RF power sweep reaches no transistor point")
+    return max(errors, key=lambda error: abs(error[0]))
 
 
 def iip3_table(records):
@@ -457,7 +531,8 @@ def core_size(run):
 
 # Plots
 
-def plots(folder, transistor, sweeps, reference_run, schematic):
+def plots(folder, transistor, reference_run, gain):
+    """The plots; gain holds the model sweeps and the tt temperature points, each None where not recorded."""
     import matplotlib
 
     matplotlib.use("Agg")
@@ -468,61 +543,73 @@ def plots(folder, transistor, sweeps, reference_run, schematic):
     written = []
 
     def save(figure, name, source):
-        figure.text(0.01, 0.01, source, fontsize=6, color="0.35")
-        figure.tight_layout(rect=(0, 0.03, 1, 1))
+        figure.text(0.01, 0.01, source, fontsize=6, color="0.35", verticalalignment="bottom")
+        figure.tight_layout(rect=(0, 0.03 + 0.025 * source.count("\n"), 1, 1))
         figure.savefig(folder / name, dpi=100, metadata={"Software": None})
         pyplot.close(figure)
         written.append(name)
         print(f"datasheet: plot {folder.name}/{name}", flush=True)
 
-    extracted = transistor["extracted core"]
+    extracted, schematic = transistor["extracted core"], transistor["schematic"]
+    sweeps, sweeps_record = gain["sweeps"], gain["sweeps_run"]
     temperatures = {corner["name"]: corner["temp"] for corner in limits_corners()}
+    points = f"points: {extracted.name} (extracted core, filled) and {schematic.name} (schematic, open)"
+    model_source = "" if sweeps is None else f"curves: model, sweeps bench of {sweeps_record.name}"
 
-    # Gain against RF power
-    if sweeps is not None:
-        figure, axes = pyplot.subplots(figsize=(6, 3.6))
-        for corner in CORNERS:
-            x, y = zip(*sweeps[1][("rf_power_dbm", corner)])
-            axes.plot(x, y, color=colours[corner], label=f"{corner}, model")
-            for run, marker in ((extracted, "o"), (schematic, "s")):
-                px, py = zip(*compression_points(run, corner))
-                axes.plot(px, py, marker, color=colours[corner], fillstyle="full" if marker == "o" else "none",
-                          label=f"{corner}, {run.view}")
-        axes.set_xlabel("RF power (dBm)")
-        axes.set_ylabel("conversion gain (dB)")
-        axes.grid(alpha=0.3)
-        axes.legend(fontsize=6, ncol=3)
-        save(figure, "gain_vs_rf_power.png",
-             f"model: model_sweeps.csv; points: compression bench of {extracted.name} and {schematic.name}")
+    # Gain against RF power, the model dashed above the last transistor point
+    figure, axes = pyplot.subplots(figsize=(6, 3.6))
+    for corner in CORNERS:
+        if sweeps is not None:
+            curve = sweeps[("rf_power_dbm", corner)]
+            limit = last_checked(gain["compression"], corner)
+            end = (limit, model_at(curve, limit))
+            checked = [point for point in curve if point[0] < limit] + [end]
+            beyond = [end] + [point for point in curve if point[0] > limit]
+            axes.plot(*zip(*checked), color=colours[corner], label=f"{corner}, model")
+            axes.plot(*zip(*beyond), "--", color=colours[corner], linewidth=1)
+        for run, marker in ((extracted, "o"), (schematic, "s")):
+            px, py = zip(*compression_points(run, corner))
+            axes.plot(px, py, marker, color=colours[corner], fillstyle="full" if marker == "o" else "none",
+                      label=f"{corner}, {run.view}")
+    axes.set_xlabel("RF power (dBm)")
+    axes.set_ylabel("conversion gain (dB)")
+    axes.grid(alpha=0.3)
+    axes.legend(fontsize=6, ncol=3)
+    save(figure, "gain_vs_rf_power.png",
+         (f"{model_source}, dashed above the last transistor point\n" if sweeps is not None else "") +
+         f"{points}, compression bench")
 
     # Gain against temperature
-    if sweeps is not None:
-        figure, axes = pyplot.subplots(figsize=(6, 3.6))
-        for corner in CORNERS:
-            x, y = zip(*sweeps[1][("temp_c", corner)])
-            axes.plot(x, y, color=colours[corner], label=f"{corner}, model")
-            for run, marker in ((extracted, "o"), (schematic, "s")):
-                axes.plot([temperatures[corner]], [run.figure("mixer", corner, "gain_db")], marker,
-                          color=colours[corner], fillstyle="full" if marker == "o" else "none",
-                          label=f"{corner}, {run.view}")
-        axes.set_xlabel("temperature (C)")
-        axes.set_ylabel("conversion gain (dB)")
-        axes.grid(alpha=0.3)
-        axes.legend(fontsize=6, ncol=3)
-        save(figure, "gain_vs_temperature.png",
-             f"model: model_sweeps.csv; points: mixer bench of {extracted.name} and {schematic.name}")
+    figure, axes = pyplot.subplots(figsize=(6, 3.6))
+    for corner in CORNERS:
+        if sweeps is not None:
+            axes.plot(*zip(*sweeps[("temp_c", corner)]), color=colours[corner], label=f"{corner}, model")
+        for run, marker in ((extracted, "o"), (schematic, "s")):
+            axes.plot([temperatures[corner]], [run.figure("mixer", corner, "gain_db")], marker,
+                      color=colours[corner], fillstyle="full" if marker == "o" else "none",
+                      label=f"{corner}, {run.view}")
+    if gain["temperature"] is not None:
+        held, _, gains = zip(*gain["temperature"])
+        axes.plot(held, gains, "D", color=colours["tt"], label=f"tt trim, extracted core, {gain['temperature_run'].name}")
+    axes.set_xlabel("temperature (C)")
+    axes.set_ylabel("conversion gain (dB)")
+    axes.grid(alpha=0.3)
+    axes.legend(fontsize=6, ncol=3)
+    save(figure, "gain_vs_temperature.png",
+         (f"{model_source}\n" if sweeps is not None else "") + f"{points}, mixer bench" +
+         ("" if gain["temperature"] is None else
+          f"\ndiamonds: {gain['temperature_run'].name} (extracted core), mixer bench at tt with the tt code"))
 
     # Gain against LO power
     if sweeps is not None:
         figure, axes = pyplot.subplots(figsize=(6, 3.6))
         for corner in CORNERS:
-            x, y = zip(*sweeps[1][("lo_power_dbm", corner)])
-            axes.plot(x, y, color=colours[corner], label=f"{corner}, model")
+            axes.plot(*zip(*sweeps[("lo_power_dbm", corner)]), color=colours[corner], label=f"{corner}, model")
         axes.set_xlabel("LO power (dBm)")
         axes.set_ylabel("conversion gain (dB)")
         axes.grid(alpha=0.3)
         axes.legend(fontsize=7)
-        save(figure, "gain_vs_lo_power.png", "model: model_sweeps.csv")
+        save(figure, "gain_vs_lo_power.png", f"model: sweeps bench of {sweeps_record.name}")
 
     # ITEST against code and temperature
     figure, (by_code, by_temperature) = pyplot.subplots(1, 2, figsize=(7, 3.2))
@@ -598,14 +685,16 @@ def generate(records, plots_folder, pending=()):
 
     # Read every record first
     print("datasheet: reading the records", flush=True)
-    transistor = {view: Run(records, name) for view, name in TRANSISTOR_RUNS.items()}
-    for view, run in transistor.items():
-        if run.view != view:
-            raise DatasheetError(f"run {run.name} is recorded with view {run.view!r}, not {view}")
+    transistor = {view: recorded_run(records, prefix, view, f"the {view} run", "make record")
+                  for view, prefix in TRANSISTOR_PREFIXES.items()}
     extracted, schematic = transistor["extracted core"], transistor["schematic"]
-    reference_run, untrimmed_run = Run(records, REFERENCE_RUN), Run(records, UNTRIMMED_RUN)
+    reference_run = recorded_run(records, REFERENCE_PREFIX, "extracted core", "the reference bench",
+                                 "make reference, then make record")
+    untrimmed_run = recorded_run(records, UNTRIMMED_PREFIX, "extracted core", "the untrimmed bench",
+                                 "make untrimmed, then make record")
     model = None if "model" in pending else model_run(records)
-    sweeps = None if "model_sweeps" in pending else model_sweeps(records)
+    sweeps_record = None if "model_sweeps" in pending else sweeps_run(records)
+    temperature_record = None if "temperature" in pending else temperature_run(records)
     iip3 = None if "iip3" in pending else iip3_table(records)
     rows = spec_rows()
     corners = {corner["name"]: corner for corner in limits_corners()}
@@ -625,7 +714,13 @@ def generate(records, plots_folder, pending=()):
     drifts = {corner: reference_drift(reference_run, corner) for corner in CORNERS}
     width, height, core_um2 = core_size(extracted)
     ratio, blocks, couplers, macro_um2 = macro_area(core_um2)
-    written = plots(Path(plots_folder), transistor, sweeps, reference_run, schematic)
+    sweeps = None if sweeps_record is None else model_sweeps(sweeps_record)
+    compression = compression_table(extracted, sweeps)
+    temperature = (None if temperature_record is None else
+                   temperature_points(temperature_record, extracted, [corner["temp"] for corner in corners.values()]))
+    gain = {"sweeps": sweeps, "sweeps_run": sweeps_record, "compression": compression,
+            "temperature": temperature, "temperature_run": temperature_record}
+    written = plots(Path(plots_folder), transistor, reference_run, gain)
     plot_link = {name: f"plots/{name}" for name in written}
 
     # Title and design
@@ -634,7 +729,8 @@ def generate(records, plots_folder, pending=()):
     say("# NIARA-MIXER datasheet")
     say("")
     say("This file is generated by `make datasheet` (tools/datasheet.py) from the runs recorded in doc/records. "
-        "After you record a new run with `make record`, run `make datasheet` again.")
+        "After you record a new run with `make record`, `make model-sweeps` or `make gain-temperature`, run "
+        "`make datasheet` again.")
     if pending:
         say(f"This copy was generated with the {' and '.join(pending)} records left out on purpose "
             f"(`python3 tools/datasheet.py --pending {','.join(pending)}`), so the parts that need them say that "
@@ -736,20 +832,75 @@ def generate(records, plots_folder, pending=()):
     for label, values in (("After trim", trimmed_values), ("Untrimmed", untrimmed_values)):
         say(f"| {label} | {min(values):.2f} | {max(values):.2f} | {max(values) - min(values):.2f} |")
     say("")
-    for name, caption in (("gain_vs_rf_power.png", "Conversion gain against the RF power"),
-                          ("gain_vs_temperature.png", "Conversion gain against temperature"),
-                          ("gain_vs_lo_power.png", "Conversion gain against the LO power")):
-        if name in plot_link:
-            say(f"![{caption}]({plot_link[name]})")
-            say("")
+
+    # Gain against RF power, temperature and LO power
+    say("## Gain against RF power, temperature and LO power")
+    say("")
     if sweeps is None:
-        say("The plots of the gain against RF power, temperature and LO power need the model sweeps, which are "
-            "not recorded yet.")
-        say("")
+        say("The model sweeps are not recorded yet, so the plots show the transistor points alone and the gain "
+            "against LO power is left out.")
     else:
-        say(f"The curves are the model, read from doc/records/model_sweeps.csv ({'; '.join(sweeps[0])}). The filled points are the "
-            f"extracted core (run {extracted.name}) and the open points the schematic (run {schematic.name}), "
-            "from the compression and mixer benches at each corner's own temperature.")
+        say(f"The curves are the model, its parameters taken from block runs on the extracted core at each corner "
+            f"(sweeps bench of run {sweeps_record.name}, view model).")
+    say("")
+    if "gain_vs_rf_power.png" in plot_link:
+        say(f"![Conversion gain against the RF power]({plot_link['gain_vs_rf_power.png']})")
+        say("")
+    paragraph = (f"The points are the transients of the compression bench up to P1dB, filled for the extracted core "
+                 f"(run {extracted.name}) and open for the schematic (run {schematic.name}).")
+    if sweeps is not None:
+        ends = ", ".join(f"{last_checked(compression, corner):.1f} dBm at {corner}" for corner in CORNERS)
+        error, corner, power = worst_model_error(compression)
+        paragraph += (
+            " The model is checked against the transistors only up to the last transient of each corner "
+            f"({ends}), and its curve is dashed above it. Its compression is a tanh whose swing is matched to the "
+            "1 dB point of a static sweep of the core, so above that power the curve is an extrapolation that no "
+            "transient confirms. Do not read the gain from the dashed part, least of all a few dB past P1dB. Up to "
+            f"the last transient the model lies within {abs(error):.2f} dB of the extracted core, farthest at "
+            f"{corner} and {power:.1f} dBm, where it reads {abs(error):.2f} dB {'more' if error > 0 else 'less'}.")
+    say(paragraph)
+    say("")
+    say("| Corner | RF power (dBm) | Gain, extracted core (dB) | Gain, model (dB) | Model less extracted core (dB) |")
+    say("|---|---|---|---|---|")
+    for corner, power, measured, modelled in compression:
+        if modelled is None:
+            beside = ["not recorded"] * 2 if sweeps is None else ["-"] * 2
+        else:
+            beside = [f"{modelled:.2f}", f"{modelled - measured:+.2f}"]
+        say(f"| {corner} | {power:.2f} | {measured:.2f} | " + " | ".join(beside) + " |")
+    say("")
+    if "gain_vs_temperature.png" in plot_link:
+        say(f"![Conversion gain against temperature]({plot_link['gain_vs_temperature.png']})")
+        say("")
+    paragraph = (f"The circles and squares are the mixer bench at each corner's own temperature, the extracted core "
+                 f"from run {extracted.name} and the schematic from run {schematic.name}. Each corner there runs at "
+                 "the code that its own trim picks.")
+    if temperature is None:
+        paragraph += " The tt points at the ends of the temperature range are not recorded yet (`make gain-temperature`)."
+    else:
+        paragraph += (
+            f" The diamonds are the tt process at the ends of the temperature range with the code that tt trims at "
+            f"{macro.TRIM_TEMP:g} C and {macro.TRIM_VDD:g} V, as a part trimmed in production runs when it is colder "
+            f"or hotter (mixer bench of run {temperature_record.name}, extracted core). The table gives them beside "
+            f"the tt point of run {extracted.name}"
+            + ("." if sweeps is None else f" and the model of run {sweeps_record.name} at the same temperature."))
+    say(paragraph)
+    say("")
+    if temperature is not None:
+        say("| Temperature (C) | Code | Gain, extracted core (dB) | Run | Gain, model (dB) |")
+        say("|---|---|---|---|---|")
+        tt_point = (corners["tt"]["temp"], int(extracted.figure("mixer", "tt", "code")),
+                    extracted.figure("mixer", "tt", "gain_db"), extracted.name)
+        for held, code, measured, name in sorted([*(point + (temperature_record.name,) for point in temperature),
+                                                  tt_point]):
+            modelled = None if sweeps is None else model_at(sweeps[("temp_c", "tt")], held)
+            shown_model = "not recorded" if sweeps is None else shown(modelled, "dB")
+            say(f"| {held:g} | {code} | {measured:.2f} | {name} | {shown_model} |")
+        say("")
+    if "gain_vs_lo_power.png" in plot_link:
+        say(f"![Conversion gain against the LO power]({plot_link['gain_vs_lo_power.png']})")
+        say("")
+        say(f"The gain against LO power is the model alone (run {sweeps_record.name}), at -30 dBm of RF.")
         say("")
 
     # Linearity
@@ -875,7 +1026,8 @@ def generate(records, plots_folder, pending=()):
     say("")
     say("| Run | View | Command | Tree | Made |")
     say("|---|---|---|---|---|")
-    for run in (schematic, extracted, reference_run, untrimmed_run, *([model] if model else [])):
+    for run in (schematic, extracted, reference_run, untrimmed_run,
+                *(run for run in (model, sweeps_record, temperature_record) if run is not None)):
         say(f"| {run.name} | {run.view} | `{run.command}` | {run.tree} | {run.made} |")
     say("")
     return "\n".join(lines)
@@ -884,8 +1036,9 @@ def generate(records, plots_folder, pending=()):
 def main(argv=None):
     parser = argparse.ArgumentParser(description="Write doc/datasheet.md and its plots from doc/records.")
     parser.add_argument("--records", default=str(ROOT / "doc" / "records"))
-    parser.add_argument("--out", default=str(ROOT / "doc" / "datasheet.md"))
-    parser.add_argument("--plots", default=str(ROOT / "doc" / "plots"))
+    parser.add_argument("--out", default=str(ROOT / "doc" / "datasheet.md"), help="the datasheet to write")
+    parser.add_argument("--plots", default=str(ROOT / "doc" / "plots"),
+                        help="the folder of its plots, plots/ beside --out for the links to hold")
     parser.add_argument("--pending", default="", help=f"parts to leave out on purpose, of {', '.join(PARTS)}")
     options = parser.parse_args(argv)
     pending = tuple(part for part in options.pending.split(",") if part)
@@ -896,6 +1049,7 @@ def main(argv=None):
         text = generate(options.records, options.plots, pending)
     except (DatasheetError, measure.MeasureError, reference.ReferenceError, OSError) as error:
         raise SystemExit(f"datasheet: {error}") from None
+    Path(options.out).parent.mkdir(parents=True, exist_ok=True)
     Path(options.out).write_text(text)
     print(f"datasheet: wrote {relative(options.out)}" + (f" without {', '.join(pending)}" if pending else ""), flush=True)
 

@@ -18,7 +18,7 @@ sys.path.insert(0, str(ROOT))
 from niara import spice  # noqa: E402
 
 VIEWS = ("schematic", "extracted core", "model")
-CURVE_FILES = ("reference.csv",)
+CURVE_FILES = ("reference.csv", "model_sweeps.csv")
 LARGEST_CURVE_BYTES = 64 * 1024
 LOOP_POINTS = 100
 
@@ -106,8 +106,12 @@ def folder_log(folder):
     raise RecordError(f"{folder} holds no command.log or post.log")
 
 
-def merged_values(paths):
-    """The rows of each values.csv under one header, or None where no folder holds one."""
+def merged_values(paths, view):
+    """The rows of each values.csv under one header, with the view that the run simulated in its netlist column.
+
+    signoff writes "schematic" in that column for a run of kind models even where it simulated the extracted
+    core or the model, so the column is written from the view that the run is recorded with.
+    """
     header, rows = None, []
     for path in paths:
         with open(path, newline="") as stream:
@@ -115,8 +119,14 @@ def merged_values(paths):
         if not table or (header and table[0] != header):
             raise RecordError(f"{path} has no header, or not the header of the other values.csv")
         header = table[0]
+        if "netlist" not in header:
+            raise RecordError(f"{path}: the header {','.join(header)} has no netlist column")
+        for count, row in enumerate(table[1:], 2):
+            if len(row) != len(header):
+                raise RecordError(f"{path}:{count}: unparsed line {','.join(row)[:80]!r}")
         rows += table[1:]
-    return None if header is None else [header, *rows]
+    column = header.index("netlist")
+    return [header, *(row[:column] + [view] + row[column + 1:] for row in rows)]
 
 
 def record(run, outs, view, command, tree, records, values=None, reports=(), gds=None):
@@ -129,10 +139,11 @@ def record(run, outs, view, command, tree, records, values=None, reports=(), gds
     for spec in specs:
         if not spec.is_dir():
             raise RecordError(f"{spec} is missing: OUT must be a signoff output folder")
-    if values and not Path(values).is_file():
-        raise RecordError(f"{values} is missing")
-    sources = [Path(values)] if values else [spec / "values.csv" for spec in specs if (spec / "values.csv").is_file()]
-    table = merged_values(sources)
+    sources = [Path(values)] if values else [spec / "values.csv" for spec in specs]
+    for source in sources:
+        if not source.is_file():
+            raise RecordError(f"{source} is missing" + ("" if values else ": give the run's values.csv with --values"))
+    table = merged_values(sources, view)
 
     # Gather the command logs
     logs, seen = [], {}
@@ -159,18 +170,20 @@ def record(run, outs, view, command, tree, records, values=None, reports=(), gds
         newest = max(path.stat().st_mtime for path in logs)
         made = datetime.datetime.fromtimestamp(newest, datetime.timezone.utc).date().isoformat()
         (target / "run.txt").write_text(f"command: {command}\nview: {view}\ntree: {tree}\nmade: {made}\n")
-        if table is None:
-            print("record: no values.csv in the run, so none is kept", flush=True)
-        elif len(sources) == 1:
-            shutil.copyfile(sources[0], target / "values.csv")
-        else:
-            with open(target / "values.csv", "w", newline="") as stream:
-                csv.writer(stream, lineterminator="\n").writerows(table)
+        with open(target / "values.csv", "w", newline="") as stream:
+            csv.writer(stream, lineterminator="\n").writerows(table)
+        print(f"record: {run}/values.csv, {len(table) - 1} values, netlist {view}", flush=True)
         for report in reports:
             report = Path(report)
             if not report.is_file():
                 raise RecordError(f"{report} is missing")
-            shutil.copyfile(report, target / report.name)
+
+            # Name signoff's build/signoff/NAME/report.json after its configuration
+            name = f"{report.parent.name}.report.json" if report.name == "report.json" else report.name
+            if (target / name).exists():
+                raise RecordError(f"two reports would be kept as {name}")
+            shutil.copyfile(report, target / name)
+            print(f"record: {run}/{name}", flush=True)
         if gds:
             path, cell = gds
             (target / f"{cell}.size.txt").write_text(gds_size(Path(path), cell))
@@ -182,10 +195,12 @@ def record(run, outs, view, command, tree, records, values=None, reports=(), gds
             (target / bench).mkdir(exist_ok=True)
             shutil.copyfile(path, target / bench / f"{corner}.log")
             print(f"record: {run}/{bench}/{corner}.log", flush=True)
-            for name in CURVE_FILES:
-                if (corner_folder / name).is_file():
-                    copied_curve(corner_folder / name, target / bench / f"{corner}.csv")
-                    print(f"record: {run}/{bench}/{corner}.csv from {name}", flush=True)
+            curves = [name for name in CURVE_FILES if (corner_folder / name).is_file()]
+            if len(curves) > 1:
+                raise RecordError(f"{corner_folder} holds {' and '.join(curves)}, and a corner keeps one curve")
+            for name in curves:
+                copied_curve(corner_folder / name, target / bench / f"{corner}.csv")
+                print(f"record: {run}/{bench}/{corner}.csv from {name}", flush=True)
             # Keep the loop-gain probe readings where the run left them; a copy of logs alone has none
             if bench == "cmfb_loop" and corner == "tt" and any(corner_folder.glob("loop_code*.txt")):
                 loop_curves(corner_folder, corner, printed_code(path.read_text()), target / bench / f"{corner}.csv")
@@ -208,8 +223,9 @@ def main(argv=None):
     parser.add_argument("--command", required=True)
     parser.add_argument("--tree", help="the commit the run was made from (default: this tree's)")
     parser.add_argument("--records", default=str(ROOT / "doc" / "records"))
-    parser.add_argument("--values", help="the run's values.csv, in place of those in OUT/spec")
-    parser.add_argument("--report", action="append", default=[], help="a report.json to keep beside the logs")
+    parser.add_argument("--values", help="the run's values.csv, in place of those in OUT/spec (for a run stopped early)")
+    parser.add_argument("--report", action="append", default=[],
+                        help="a report.json to keep beside the logs, as NAME.report.json for build/signoff/NAME/report.json")
     parser.add_argument("--gds", nargs=2, metavar=("GDS", "CELL"), help="record the size of a drawn cell")
     options = parser.parse_args(argv)
     try:

@@ -10,6 +10,8 @@ from niara import measure, reference
 CORNERS = ("tt", "ss_cold", "ff_hot")
 SAMPLES = ("tt_sample_1", "tt_sample_2")
 MODEL_RUN = "model_standin"
+SWEEPS_RUN = "sweeps_standin"
+TEMPERATURE_RUN = "temperature_standin"
 
 # Mixer figures of each transistor view; the lowest gain is at ff_hot in one and at tt in the other
 MIXER = {
@@ -45,6 +47,14 @@ MODEL = {"tt": dict(gain_db=11.3, transistor_gain_db=11.5, gain_error_db=-0.2, p
          "ss_cold": dict(gain_db=12.1, transistor_gain_db=12.4, gain_error_db=-0.3, p1db_dbm=-13.9, code=9),
          "ff_hot": dict(gain_db=10.4, transistor_gain_db=10.1, gain_error_db=0.3, p1db_dbm=-12.2, code=4)}
 RUNS = {"schematic": "schematic_10b9b0a", "extracted core": "ci_10b9b0a"}
+
+# Rows of the specification that these records carry, every locked row among them
+ROWS = ("ref_trimmed", "gain_typical", "gain", "p1db", "cmfb_pm", "ref_startup", "supply_current", "model_gain",
+        "nf_ssb", "lo_if_feedthrough", "if_cm_drift", "model_gain_range")
+TEMPERATURES = {"ss_cold": -40, "tt": 27, "ff_hot": 85}
+
+# Extracted-core gain at tt, trimmed at 27 C, at the ends of the temperature range
+TEMPERATURE_GAIN = {-40.0: 10.60, 85.0: 9.20}
 
 
 def _log(path, lines):
@@ -170,18 +180,53 @@ def untrimmed_run(folder):
     return run
 
 
+def _values_header(run):
+    (run / "values.csv").write_text("row,where,value,unit,netlist\n")
+
+
 def model_run(folder):
     run = folder / MODEL_RUN
     _run_file(run, "signoff sim model/niara_mixer.toml model", "model")
     for corner, figures in MODEL.items():
         _log(run / "model" / f"{corner}.log", _figures(figures))
-    lines = ["# written by tests/cases/datasheet_records.py, a stand-in of the model sweeps", "sweep,corner,x,gain_db"]
+    return run
+
+
+def sweep_gain(sweep, corner, x):
+    """The stand-in model curves: a square-law fall with RF power, a V in LO power and a slope in temperature."""
+    gain = MODEL[corner]["gain_db"]
+    return {"rf_power_dbm": gain - 0.01 * (x + 40) ** 2 / 10, "lo_power_dbm": gain - 0.05 * abs(x),
+            "temp_c": gain - 0.01 * (x - 27)}[sweep]
+
+
+def sweeps_run(folder):
+    run = folder / SWEEPS_RUN
+    _run_file(run, "signoff sim model/niara_mixer.toml sweeps --corner tt,ss_cold,ff_hot --samples 0", "model")
+    _values_header(run)
     for corner, figures in MODEL.items():
-        gain = figures["gain_db"]
-        lines += [f"rf_power_dbm,{corner},{power},{gain - 0.01 * (power + 40) ** 2 / 10:.4f}" for power in range(-40, 6, 5)]
-        lines += [f"lo_power_dbm,{corner},{power},{gain - 0.05 * abs(power):.4f}" for power in range(-6, 7, 2)]
-        lines += [f"temp_c,{corner},{temperature},{gain - 0.01 * (temperature - 27):.4f}" for temperature in (-40, 27, 85)]
-    (folder / "model_sweeps.csv").write_text("\n".join(lines) + "\n")
+        points = [("rf_power_dbm", power) for power in range(-40, 6, 5)]
+        points += [("lo_power_dbm", power) for power in range(-6, 7, 2)]
+        points += [("temp_c", temperature) for temperature in (-40, 27, 85)]
+        lines = [f"# written by python3 -m niara.model sweeps: model sweeps at {corner} "
+                 f"({TEMPERATURES[corner]} C), code {figures['code']}", "sweep,corner,x,gain_db"]
+        lines += [f"{sweep},{corner},{x},{sweep_gain(sweep, corner, x):.4f}" for sweep, x in points]
+        _log(run / "sweeps" / f"{corner}.csv", lines)
+        _log(run / "sweeps" / f"{corner}.log", [
+            f"# picked code {figures['code']}", f"code = {figures['code']}",
+            f"gain_small_db = {sweep_gain('rf_power_dbm', corner, -40):g}",
+            f"gain_at_5dbm_db = {sweep_gain('rf_power_dbm', corner, 5):g}"])
+    return run
+
+
+def temperature_run(folder):
+    run = folder / TEMPERATURE_RUN
+    _run_file(run, "signoff sim signoff/niara_mixer.toml mixer --corner tt --at temp=-40,85 --samples 0 -j 2",
+              "extracted core")
+    _values_header(run)
+    code = MIXER["extracted core"]["tt"]["code"]
+    for temperature, gain in TEMPERATURE_GAIN.items():
+        _log(run / "mixer" / f"tt_temp_{temperature}.log", [
+            f"# picked code {code}", f"code = {code}", f"gain_db = {gain:g}", "idd_ma = 4.8"])
     return run
 
 
@@ -194,14 +239,14 @@ def iip3(folder):
         "ff_hot,-30,-19.9,-60.2,-60.0,0.1,2.95,4\n")
 
 
-def build(folder, model=True, linearity=True):
-    """Write a whole set of records into folder; model and linearity add the records made elsewhere."""
+def build(folder):
+    """Write a whole set of records into folder."""
     for view in RUNS:
         transistor_run(folder, view)
     reference_run(folder)
     untrimmed_run(folder)
-    if model:
-        model_run(folder)
-    if linearity:
-        iip3(folder)
+    model_run(folder)
+    sweeps_run(folder)
+    temperature_run(folder)
+    iip3(folder)
     return folder
