@@ -8,12 +8,14 @@
 * supply at its dc value for the operating point, ramped from 0 V over 10 us for the transient
 VDD vdd 0 dc {vdd} pwl(0 0 1e-5 {vdd})
 
-* Each trim pin at 1 is strapped to the ramped supply, so it follows VDD as a pin tied to the
-* supply does. A fixed source would hold the trim gates at vdd while VDD is still at 0 V.
-ETRIM0 trim0 0 vdd 0 {code-2*floor(code/2)}
-ETRIM1 trim1 0 vdd 0 {floor(code/2)-2*floor(code/4)}
-ETRIM2 trim2 0 vdd 0 {floor(code/4)-2*floor(code/8)}
-ETRIM3 trim3 0 vdd 0 {floor(code/8)-2*floor(code/16)}
+* Each trim pin at 1 is strapped to the supply, so it ramps with VDD as a pin tied to the supply
+* does: its own source repeats VDD's ramp. A fixed source would hold the trim gates at vdd while
+* VDD is still at 0 V. Controlled sources that follow VDD gave the same ramp, but the operating
+* point at ss_cold with code 15 then converged on the schematic to a state with every current off.
+VTRIM0 trim0 0 dc {vdd*(code-2*floor(code/2))} pwl(0 0 1e-5 {vdd*(code-2*floor(code/2))})
+VTRIM1 trim1 0 dc {vdd*(floor(code/2)-2*floor(code/4))} pwl(0 0 1e-5 {vdd*(floor(code/2)-2*floor(code/4))})
+VTRIM2 trim2 0 dc {vdd*(floor(code/4)-2*floor(code/8))} pwl(0 0 1e-5 {vdd*(floor(code/4)-2*floor(code/8))})
+VTRIM3 trim3 0 dc {vdd*(floor(code/8)-2*floor(code/16))} pwl(0 0 1e-5 {vdd*(floor(code/8)-2*floor(code/16))})
 VTEST itest 0 0.6
 
 * idle RF and LO sources, two 50 ohm halves each

@@ -29,6 +29,11 @@ def pin_levels(body, code, vdd=1.2):
     for bit, expression in re.findall(r"(?im)^VTRIM(\d)\s+trim\d\s+0\s+(\{.*\})$", body):
         levels[int(bit)] = evaluate(expression, vdd=vdd, code=code)
 
+    # Read pins that ramp with the supply: the dc level, and the same level at the end of VDD's ramp
+    for bit, expression, ramped in re.findall(r"(?im)^VTRIM(\d)\s+trim\d\s+0\s+dc\s+(\{.*?\})\s+pwl\(0 0 1e-5 (\{.*\})\)$", body):
+        assert expression == ramped, f"trim{bit} ramps to {ramped}, not to its dc level {expression}"
+        levels[int(bit)] = evaluate(expression, vdd=vdd, code=code)
+
     # Read pins strapped to the supply, a controlled source of gain 0 or 1 from vdd
     for bit, expression in re.findall(r"(?im)^ETRIM(\d)\s+trim\d\s+0\s+vdd\s+0\s+(\{.*\})$", body):
         levels[int(bit)] = vdd * evaluate(expression, code=code)
