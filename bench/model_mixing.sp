@@ -7,19 +7,38 @@
 .param lo_side={sqrt(0.2 * pwr(10, lo_dbm / 10))}
 
 * model parameters, as the model bench extracts them at tt
-.param gpeak=-7.28
-.param vk=0.250
-.param vsat=0.403
-.param fp_rf=17.4e9
-.param fp_if=105e6
+.param rterm_rf=49.76
+.param cin_rf=1.381e-13
+.param rterm_lo=49.84
+.param cin_lo=1.792e-13
+.param fp_rf=1.55e+10
+.param rf_cubic=-0.02117
+.param gsw=-0.007957
+.param vk=0.2598
+.param sharpness=6.5
+.param gsw_slope=0.1552
+.param yload=0.0008358
+.param yload_slope=9.554e-05
+.param ycross=0.0006866
+.param cross_power=1.1
+.param cif=1.253e-12
+.param load_cubic=-3.306e-05
+.param load_fifth=0.0006309
+.param cmfb_cubic=0.000869
+.param cmfb_extra=0.004006
+.param cmfb_knee=0.39
+.param cmfb_power=2.05
+.param fp_cmfb=7.39e+06
+.param gbuf=0.8392
+.param rout=188.5
 .param voff=0
-.param vcm=0.379
-.param rterm_rf=49.7
-.param cin_rf=170e-15
-.param rterm_lo=49.8
-.param cin_lo=226e-15
+.param vcm=0.3789
+.param idd0=0.004693
+.param idd1=0.0006679
+.param idd2=0.0001339
 
-* RF and LO sources, two 50 ohm halves in antiphase
+* supply, and RF and LO sources, two 50 ohm halves in antiphase
+VDD vdd 0 {vdd}
 Vrfp rf_sp 0 dc 0 sin(0 {rf_side} 2.44g 0 0 0)
 Vrfn rf_sn 0 dc 0 sin(0 {rf_side} 2.44g 0 0 180)
 Rrfp rf_sp rf_p 50
@@ -30,16 +49,20 @@ Rlop lo_sp lo_p 50
 Rlon lo_sn lo_n 50
 
 * model and next stage
-NMIXER rf_p rf_n rfg_p rfg_n lo_p lo_n if_p if_n 0 niara_model
-.model niara_model niara_mixer_va gpeak={gpeak} vk={vk} vsat={vsat} fp_rf={fp_rf} fp_if={fp_if}
-+ voff={voff} vcm={vcm} rterm_rf={rterm_rf} cin_rf={cin_rf} rterm_lo={rterm_lo} cin_lo={cin_lo}
+NMIXER rf_p rf_n rfg_p rfg_n lo_p lo_n if_p if_n vdd 0 niara_model
+.model niara_model niara_mixer_va rterm_rf={rterm_rf} cin_rf={cin_rf} rterm_lo={rterm_lo} cin_lo={cin_lo}
++ fp_rf={fp_rf} rf_cubic={rf_cubic} gsw={gsw} vk={vk} sharpness={sharpness} gsw_slope={gsw_slope}
++ yload={yload} yload_slope={yload_slope} ycross={ycross} cross_power={cross_power} cif={cif}
++ load_cubic={load_cubic} load_fifth={load_fifth} cmfb_cubic={cmfb_cubic} cmfb_extra={cmfb_extra}
++ cmfb_knee={cmfb_knee} cmfb_power={cmfb_power} fp_cmfb={fp_cmfb}
++ gbuf={gbuf} rout={rout} voff={voff} vcm={vcm} idd0={idd0} idd1={idd1} idd2={idd2}
 CIFP if_p 0 1p
 CIFN if_n 0 1p
 
 .options method=gear reltol=1e-4 maxord=2
-.save v(if_p) v(if_n) v(rfg_p) v(rfg_n)
+.save v(if_p) v(if_n) v(rfg_p) v(rfg_n) i(VDD)
 .control
 tran 2p 400n 0 8p
-wrdata model_mixing.txt v(if_p) v(if_n) v(rfg_p) v(rfg_n)
+wrdata model_mixing.txt v(if_p) v(if_n) v(rfg_p) v(rfg_n) i(VDD)
 .endc
 .end
