@@ -426,3 +426,17 @@ def test_a_loop_curve_that_disagrees_with_its_log_fails(records, tmp_path):
     _fails(records, tmp_path, "kept loop-gain curve")
 
 
+
+
+def test_model_section_gives_the_edges_beside_the_transistors(records, tmp_path):
+    text = generated(records, tmp_path)
+    assert "| Gain at -14 dBm, model | dB | 10.80 | 11.80 | 9.60 |" in text
+    assert "| Gain at -14 dBm, extracted core | dB | 10.70 | 11.50 | 9.50 |" in text
+    assert "| Gain at an LO of -6 dBm, model | dB | 6.50 | - | - |" in text
+    assert "| IF output resistance, model | ohm | 188.5 | 233.4 | 166.1 |" in text
+    assert "The model leaves out noise, offset and LO feedthrough from mismatch" in text
+
+
+def test_model_section_refuses_a_missing_edge(records, tmp_path):
+    (records / datasheet_records.MODEL_RUN / "model_edges" / "ss_cold.log").unlink()
+    _fails(records, tmp_path, "model_edges/ss_cold.log is missing")

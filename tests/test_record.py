@@ -128,6 +128,39 @@ def test_values_keep_every_other_column(tmp_path):
         'gain,extracted core,ff_hot,10.1143,dB\n')
 
 
+def test_model_rows_keep_the_model_view(tmp_path):
+    out = signoff_outputs.signoff_folder(tmp_path / "out")
+    (out / "spec" / "values.csv").write_text(
+        "row,where,value,unit,netlist\n"
+        "gain,tt,11.47,dB,schematic\n"
+        "model_gain,tt,0.12,dB,schematic\n"
+        "model_compressed,ff_hot,0.14,dB,schematic\n")
+    run = _recorded(out, tmp_path / "records", view="extracted core")
+    assert (run / "values.csv").read_text() == (
+        "row,where,value,unit,netlist\n"
+        "gain,tt,11.47,dB,extracted core\n"
+        "model_gain,tt,0.12,dB,model\n"
+        "model_compressed,ff_hot,0.14,dB,model\n")
+
+
+def test_model_rows_come_from_the_configuration_and_its_limits(tmp_path):
+    found = record.model_rows()
+    assert {"model_gain", "model_gain_range", "model_weak_lo", "model_compressed"} <= found
+    assert not found & {"gain", "gain_typical", "p1db", "nf_ssb", "ref_startup"}
+    (tmp_path / "config.toml").write_text('[[spec]]\nname = "gain"\nfigure = "mixer.gain_db"\n'
+                                          '[[spec]]\nname = "mine"\nfigure = "model.gain_db"\n')
+    assert record.model_rows(tmp_path / "config.toml") == {"mine"}
+
+
+@pytest.mark.parametrize("text", ["", "[[spec]]\nname = \"gain\"\n", "[[spec\nname = 1\n"])
+def test_model_rows_refuse_a_configuration_without_rows(tmp_path, text):
+    (tmp_path / "config.toml").write_text(text)
+    with pytest.raises(record.RecordError):
+        record.model_rows(tmp_path / "config.toml")
+    with pytest.raises(record.RecordError):
+        record.model_rows(tmp_path / "missing.toml")
+
+
 def test_record_joins_two_runs_and_refuses_a_corner_in_both(tmp_path):
     first = signoff_outputs.signoff_folder(tmp_path / "first")
     second = tmp_path / "second"

@@ -28,6 +28,20 @@ MODEL_PREFIX = "model_"
 SWEEPS_PREFIX = "sweeps_"
 TEMPERATURE_PREFIX = "temperature_"
 MODEL_FIGURES = {"gain_typical": "gain_db", "gain": "gain_db", "p1db": "p1db_dbm"}
+MODEL_BENCHES = ("model", "model_edges")
+MODEL_TABLE = (
+    ("Gain at -30 dBm, model", "model", "gain_db", "dB"),
+    ("Gain at -30 dBm, extracted core", "model", "transistor_gain_db", "dB"),
+    ("Gain at -14 dBm, model", "model_edges", "compressed_gain_db", "dB"),
+    ("Gain at -14 dBm, extracted core", "model_edges", "compressed_transistor_gain_db", "dB"),
+    ("Gain at an LO of -6 dBm, model", "model_edges", "weak_lo_gain_db", "dB"),
+    ("Gain at an LO of -6 dBm, extracted core", "model_edges", "weak_lo_transistor_gain_db", "dB"),
+    ("Input P1dB, model", "model", "p1db_dbm", "dBm"),
+    ("Supply current, model", "model", "idd_ma", "mA"),
+    ("Supply current, extracted core", "model", "transistor_idd_ma", "mA"),
+    ("IF output resistance, model", "model", "rout_ohm", "ohm"),
+    ("IF pole, model", "model", "fp_if_mhz", "MHz"),
+)
 MODEL_SWEEPS = ("rf_power_dbm", "lo_power_dbm", "temp_c")
 SWEEPS_HEADER = ["sweep", "corner", "x", "gain_db"]
 SWEEP_LOG_DB = 1e-3
@@ -36,7 +50,7 @@ IIP3_VIEW = "extracted core"
 LO_DBM = 0
 PARTS = ("model", "model_sweeps", "temperature", "iip3")
 LOOP_MARGIN_DEG = 0.5
-DECIMALS = {"dB": 2, "dBm": 1, "dBc": 1, "deg": 1, "us": 2, "mA": 2, "mV": 3, "%": 2, "V": 3, "MHz": 2, "uA": 2}
+DECIMALS = {"dB": 2, "dBm": 1, "dBc": 1, "deg": 1, "us": 2, "mA": 2, "mV": 3, "%": 2, "V": 3, "MHz": 2, "uA": 2, "ohm": 1}
 
 FIGURE_LINE = re.compile(r"^(?P<name>[A-Za-z_][A-Za-z0-9_]*) = (?P<value>\S+)$")
 GAIN_POINT = re.compile(r"^# gain (?P<gain>\S+) dB at (?P<power>\S+) dBm$")
@@ -350,7 +364,7 @@ def judged(row, where):
 def transistor_row(run, row):
     """min, typ and max of a row in a transistor run, each value checked against its bench log."""
     bench, name = row["figure"].split(".", 1)
-    if bench == "model":
+    if bench in MODEL_BENCHES:
         return None
     entries = [(where, value) for found, where, value, _ in run.values() if found == row["name"] and judged(row, where)]
     if not entries:
@@ -371,12 +385,12 @@ def transistor_row(run, row):
 def model_row(run, row):
     """The model's own figure of a row: a model row's figure, or the model's gain or P1dB for the transistor rows."""
     bench, name = row["figure"].split(".", 1)
-    if bench != "model":
-        name = MODEL_FIGURES.get(row["name"])
+    if bench not in MODEL_BENCHES:
+        bench, name = "model", MODEL_FIGURES.get(row["name"])
     if name is None:
         return None
     corners = row.get("corners", list(CORNERS))
-    values = {corner: run.figure("model", corner, name) for corner in corners}
+    values = {corner: run.figure(bench, corner, name) for corner in corners}
     return spread(list(values.values()), values.get("tt"))
 
 
@@ -792,7 +806,7 @@ def generate(records, plots_folder, pending=()):
         parts = []
         for view in VIEWS:
             cell = cells[view]
-            if view == "model" and model is None and (row["name"] in MODEL_FIGURES or row["figure"].startswith("model.")):
+            if view == "model" and model is None and (row["name"] in MODEL_FIGURES or row["figure"].split(".")[0] in MODEL_BENCHES):
                 parts += ["not recorded"] * 3
             elif cell is None:
                 parts += ["-"] * 3
@@ -938,6 +952,49 @@ def generate(records, plots_folder, pending=()):
         for row in iip3_rows:
             say(f"| {row['corner']} | {row['tone_dbm']:.1f} | {row['if_dbm']:.1f} | {row['im3_low_dbc']:.1f} | "
                 f"{row['im3_high_dbc']:.1f} |")
+    say("")
+
+    # Model
+    say("## Verilog-A model")
+    say("")
+    say("model/niara_mixer.va models the signal path, the supply current and the IF output. Every parameter comes "
+        "from static and small-signal runs of the blocks at the corner (bench/model_blocks.sp), never from the "
+        "transient that the model is compared with. It holds the RF and LO terminations and their capacitance, one "
+        "RF pole with the RF pair's third-order term, the commutated transconductance and the IF load as functions "
+        "of the instantaneous LO level (fitted from -7 to +7 dBm, so the gain follows the LO level and the IF pole "
+        "the load averaged over the LO cycle), the IF capacitor, the load's own third- and fifth-order terms, the "
+        "compression that the CMFB loop adds to IF swings slower than its bandwidth, the IF buffer's gain and "
+        "output resistance, the IF common mode and the supply current against the LO level.")
+    say("")
+    say("The model leaves out noise, offset and LO feedthrough from mismatch, any dependence on the supply voltage "
+        "or the trim code within a corner, the rise of the supply current with the RF level, the common-mode node "
+        "of the IF (so its two IM3 products differ by 1 to 2 dB where the transistors' are equal), start-up and "
+        "bias settling, and any frequency dependence beyond one RF pole and one IF pole.")
+    say("")
+    if model is None:
+        say("The model bench is not recorded yet.")
+    else:
+        say("| Figure | Unit | tt | ss_cold | ff_hot |")
+        say("|---|---|---|---|---|")
+        for label, bench, name, unit in MODEL_TABLE:
+            values = []
+            for corner in CORNERS:
+                try:
+                    values.append(shown(model.figure(bench, corner, name), unit))
+                except DatasheetError:
+                    if bench == "model_edges" and corner != "tt" and name.startswith("weak_lo"):
+                        values.append("-")
+                    else:
+                        raise
+            say(f"| {label} | {unit} | " + " | ".join(values) + " |")
+        say("")
+        say(f"The figures come from the model and model_edges benches of run {model.name}, which compare the model "
+            "with the extracted core in the same fixture. The LO at -6 dBm is compared at tt only.")
+        if iip3 is not None:
+            _, _, iip3_corners = iip3
+            pairs = ", ".join(f"{model.figure('model_edges', corner, 'iip3_dbm'):.1f} against {iip3_corners[corner][1]:.1f} dBm "
+                              f"at {corner}" for corner in CORNERS if corner in iip3_corners)
+            say(f"The model's two-tone IIP3 over the same levels as `make iip3` is {pairs} on the extracted core.")
     say("")
 
     # Figures by corner

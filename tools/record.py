@@ -21,6 +21,9 @@ VIEWS = ("schematic", "extracted core", "model")
 CURVE_FILES = ("reference.csv", "model_sweeps.csv")
 LARGEST_CURVE_BYTES = 64 * 1024
 LOOP_POINTS = 100
+# The models configuration, and its benches that simulate the Verilog-A model
+CONFIG = ROOT / "signoff" / "niara_mixer.toml"
+MODEL_BENCHES = ("model", "model_edges")
 
 
 class RecordError(Exception):
@@ -106,11 +109,38 @@ def folder_log(folder):
     raise RecordError(f"{folder} holds no command.log or post.log")
 
 
-def merged_values(paths, view):
-    """The rows of each values.csv under one header, with the view that the run simulated in its netlist column.
+def model_rows(config=CONFIG):
+    """Names of the configuration's rows whose figure a model bench prints, its included files read too."""
+    import tomllib
+
+    rows, seen, pending = {}, set(), [Path(config)]
+    while pending:
+        path = pending.pop()
+        if path in seen:
+            continue
+        seen.add(path)
+        try:
+            with open(path, "rb") as stream:
+                table = tomllib.load(stream)
+        except (OSError, tomllib.TOMLDecodeError) as error:
+            raise RecordError(f"{path}: {error}") from None
+        if "include" in table:
+            pending.append(ROOT / table["include"])
+        for spec in table.get("spec", []):
+            if "name" not in spec or "figure" not in spec:
+                raise RecordError(f"{path}: a [[spec]] without a name or a figure")
+            rows[spec["name"]] = spec["figure"].split(".")[0]
+    if not rows:
+        raise RecordError(f"{config} holds no rows")
+    return {name for name, bench in rows.items() if bench in MODEL_BENCHES}
+
+
+def merged_values(paths, view, modelled=()):
+    """The rows of each values.csv under one header, with the view that each row simulated in its netlist column.
 
     signoff writes "schematic" in that column for a run of kind models even where it simulated the extracted
-    core or the model, so the column is written from the view that the run is recorded with.
+    core or the model, so the column is written from the view that the run is recorded with, and "model" for
+    the rows in `modelled`, whose figures the model benches print.
     """
     header, rows = None, []
     for path in paths:
@@ -126,7 +156,7 @@ def merged_values(paths, view):
                 raise RecordError(f"{path}:{count}: unparsed line {','.join(row)[:80]!r}")
         rows += table[1:]
     column = header.index("netlist")
-    return [header, *(row[:column] + [view] + row[column + 1:] for row in rows)]
+    return [header, *(row[:column] + ["model" if row[0] in modelled else view] + row[column + 1:] for row in rows)]
 
 
 def record(run, outs, view, command, tree, records, values=None, reports=(), gds=None):
@@ -143,7 +173,7 @@ def record(run, outs, view, command, tree, records, values=None, reports=(), gds
     for source in sources:
         if not source.is_file():
             raise RecordError(f"{source} is missing" + ("" if values else ": give the run's values.csv with --values"))
-    table = merged_values(sources, view)
+    table = merged_values(sources, view, model_rows())
 
     # Gather the command logs
     logs, seen = [], {}

@@ -43,9 +43,20 @@ REFERENCE = {
     "ss_cold": (9, {-40.0: 19.2, -20.0: 19.4, 0.0: 19.5, 27.0: 19.6, 50.0: 19.8, 85.0: 20.0}),
     "ff_hot": (4, {-40.0: 19.1, -20.0: 19.3, 0.0: 19.5, 27.0: 19.6, 50.0: 19.7, 85.0: 20.1}),
 }
-MODEL = {"tt": dict(gain_db=11.3, transistor_gain_db=11.5, gain_error_db=-0.2, p1db_dbm=-13.5, code=7),
-         "ss_cold": dict(gain_db=12.1, transistor_gain_db=12.4, gain_error_db=-0.3, p1db_dbm=-13.9, code=9),
-         "ff_hot": dict(gain_db=10.4, transistor_gain_db=10.1, gain_error_db=0.3, p1db_dbm=-12.2, code=4)}
+MODEL = {"tt": dict(gain_db=11.3, transistor_gain_db=11.5, gain_error_db=-0.2, p1db_dbm=-13.5, code=7,
+                    idd_ma=4.87, transistor_idd_ma=4.86, rout_ohm=188.5, fp_if_mhz=105.0),
+         "ss_cold": dict(gain_db=12.1, transistor_gain_db=12.4, gain_error_db=-0.3, p1db_dbm=-13.9, code=9,
+                         idd_ma=3.51, transistor_idd_ma=3.52, rout_ohm=233.4, fp_if_mhz=98.0),
+         "ff_hot": dict(gain_db=10.4, transistor_gain_db=10.1, gain_error_db=0.3, p1db_dbm=-12.2, code=4,
+                        idd_ma=5.95, transistor_idd_ma=5.94, rout_ohm=166.1, fp_if_mhz=112.0)}
+# The model's edges: near compression at every corner, a weak LO at tt alone
+EDGES = {"tt": dict(compressed_gain_db=10.8, compressed_transistor_gain_db=10.7, compressed_gain_error_db=0.1,
+                    weak_lo_gain_db=6.5, weak_lo_transistor_gain_db=6.4, weak_lo_gain_error_db=0.1,
+                    iip3_dbm=0.2, im3_slope=3.08, code=7),
+         "ss_cold": dict(compressed_gain_db=11.8, compressed_transistor_gain_db=11.5, compressed_gain_error_db=0.3,
+                         iip3_dbm=0.8, im3_slope=3.09, code=9),
+         "ff_hot": dict(compressed_gain_db=9.6, compressed_transistor_gain_db=9.5, compressed_gain_error_db=0.1,
+                        iip3_dbm=1.2, im3_slope=3.02, code=4)}
 RUNS = {"schematic": "schematic_10b9b0a", "extracted core": "ci_10b9b0a"}
 
 # Rows of the specification that these records carry, every locked row among them
@@ -189,6 +200,8 @@ def model_run(folder):
     _run_file(run, "signoff sim model/niara_mixer.toml model", "model")
     for corner, figures in MODEL.items():
         _log(run / "model" / f"{corner}.log", _figures(figures))
+    for corner, figures in EDGES.items():
+        _log(run / "model_edges" / f"{corner}.log", _figures(figures))
     return run
 
 
