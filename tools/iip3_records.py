@@ -3,9 +3,10 @@
 
 import datetime
 import re
-import subprocess
 import sys
 from pathlib import Path
+
+from record import RecordError, tree_of
 
 CORNERS = ("tt", "ss_cold", "ff_hot")
 HEADER = "corner,tone_dbm,if_dbm,im3_low_dbc,im3_high_dbc,iip3_dbm,im3_slope,code"
@@ -24,18 +25,6 @@ def figures(log):
             except ValueError:
                 raise SystemExit(f"iip3_records: unparsed line {line!r} in {log}") from None
     return found
-
-
-def tree(root):
-    """The commit of a clean tree, or 'working tree after COMMIT'."""
-    try:
-        head = subprocess.run(["git", "-C", str(root), "rev-parse", "--short", "HEAD"],
-                              capture_output=True, text=True, check=True).stdout.strip()
-        changes = subprocess.run(["git", "-C", str(root), "status", "--porcelain"],
-                                 capture_output=True, text=True, check=True).stdout.strip()
-    except (OSError, subprocess.CalledProcessError):
-        raise SystemExit(f"iip3_records: {root} is not a git tree") from None
-    return f"working tree after {head}" if changes else head
 
 
 def view(folder):
@@ -100,9 +89,13 @@ def main(argv):
 
     # Write what was read, then fail on anything missing
     if lines:
+        try:
+            tree = tree_of(Path(__file__).resolve().parent.parent)
+        except RecordError as error:
+            raise SystemExit(f"iip3_records: {error}") from None
         stamp = max(days).isoformat()
         first = (f"# made by make iip3 (signoff sim linearity/niara_mixer.toml iip3), {' and '.join(sorted(views))}, "
-                 f"tree {tree(Path(__file__).resolve().parent.parent)}, {stamp}")
+                 f"tree {tree}, {stamp}")
         target.parent.mkdir(parents=True, exist_ok=True)
         target.write_text("\n".join([first, HEADER, *lines]) + "\n")
         print(f"iip3_records: wrote {len(lines)} rows to {target}", flush=True)
