@@ -17,3 +17,5 @@ With the core redrawn for its currents and every bench on its merged extraction 
 The compression bench sets the spec group's length, about 4 minutes at each corner (its first three transients side by side, then the fourth), beside the mixer bench's 2.5 to 3 minutes and the model bench's 1.5 to 2 minutes, each read from the times of its run folder. One whole-macro transient on the merged extraction takes 69 s on an idle machine, against 405 s on Magic's netlist (the note on merged fingers). The bench limits were lowered to 15 minutes for the mixer and CMFB-loop benches, 20 for the compression and model benches and 5 for the start-up bench, and one transient of the mixer bench to 10 minutes.
 
 After the finger merge and the symmetry check were given one shared reader of SPICE values, a run of .ci/run on a clean clone of commit 2ee64d0, under the same conditions, took 630 s from start to end (`make test` 552 s, with the spec group 359 s and the faults 153 s, and `make mixer` 75 s). Every row's figure equals that of the e594c4f run.
+
+The start-up and reference-stability benches (supply_step), the model's second bench (model_edges) and their four own rows added about 90 s to the spec group. A run of .ci/run on a clean clone of commit 88106e4, with an empty HOME and a read-only copy of the shared folder beside it, took 703 s (12 minutes) from start to end. `make test` took 619 s, of which the spec group of `signoff run signoff/niara_mixer.toml` took 410 s and its three faults 162 s, and `make mixer` took 79 s. The model fault still aims at the model bench, so it reruns none of the model_edges transients.

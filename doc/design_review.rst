@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work by reading the requirements, the plan and the locked limits and working concrete cases by hand. A second reading later added cases 11 to 13, and a review of the first cut, which read the netlists and the waveforms of a clean-clone CI run at tt, added cases 14 to 17. The model's first block runs, read against the transistors, added cases 18 and 19, and case 20 is the last finding of the first cut's review. A review of the drawn core, which read the layout script, the GDS and its extracted netlist and put parts of that netlist into the static core bench, added cases 21 to 26, and a try of the README's commands on a fresh machine case 27. The table keeps each finding that held, how the design answers it, and the run or test that shows it. Severity is serious where a row would have passed or failed wrongly, and minor where only a margin moved.
+The plan was reviewed before design work by reading the requirements, the plan and the locked limits and working concrete cases by hand. A second reading later added cases 11 to 13, and a review of the first cut, which read the netlists and the waveforms of a clean-clone CI run at tt, added cases 14 to 17. The model's first block runs, read against the transistors, added cases 18 and 19, and case 20 is the last finding of the first cut's review. A review of the drawn core, which read the layout script, the GDS and its extracted netlist and put parts of that netlist into the static core bench, added cases 21 to 26, and a try of the README's commands on a fresh machine case 27. A review of every bench, the measurement code, the model and its extraction, the datasheet and its records, with reruns of the start-up bench, the noise deck and a two-tone run of the model, added cases 28 to 41. The table keeps each finding that held, how the design answers it, and the run or test that shows it. Severity is serious where a row would have passed or failed wrongly, and minor where only a margin moved.
 
 .. list-table::
    :header-rows: 1
@@ -147,3 +147,73 @@ The plan was reviewed before design work by reading the requirements, the plan a
      - On a fresh clone with an empty HOME, `make mixer` drew the layout and stopped, because the model that the configuration loads was built only by `make test`. Both commands also needed packages that only .ci/run installed.
      - `make setup` installs the pinned packages and patch, and `make mixer` and `make test` run it and build the layout, the merged netlist and the model they need. .ci/run runs `make setup`, `make test` and then `make mixer`.
      - .ci/run on a clean clone with an empty HOME (the note on CI time)
+   * - 28
+     - serious
+     - The noise estimate formed (S + W + (pi/2)^2 D) / S and added 3 dB for the image, so the noise D added after the switches, which the image band does not bring, was counted twice. With the bench's own contributions at tt it printed 17.45 dB where the single-sideband form gives 15.6 dB.
+     - niara/measure.py forms F = 2 (S + W) / S + (pi/2)^2 D / S, and the row's figure says so (the note on the noise figure).
+     - tests/test_measure.py (the known answer 15.59 dB for S = 27.5, W/S = 7.5, D/S = 7.8, and each group read at its own frequency in both orders); noise bench in CI (14.85, 14.09 and 15.81 dB at tt, ss_cold and ff_hot, CI run of commit 88106e4)
+   * - 29
+     - minor
+     - The noise bench counted the switches' noise ahead of the switches, with the RF pair's, because they touch the RF pair's drains and the LO nets.
+     - Only devices on RFG_P and RFG_N, the termination and the RF pair, count ahead of the switches. A switch passes its own noise to the IF unconverted while both switches of its pair conduct, so the switches, the LO port and everything after them count after the switches.
+     - tests/test_netlist.py (the groups of a hierarchical and a flat core); the bench's printed groups (4 devices ahead of the switches on the merged extraction)
+   * - 30
+     - minor
+     - W was read at 20 MHz, where the RF pair's flicker noise counts, while a switching mixer converts the RF pair's noise from around the LO.
+     - The deck reads every generator at 20 MHz and at 2.44 GHz. The estimate takes W/S at 2.44 GHz and D/S at 20 MHz, and the bench prints the RF pair's input-referred noise at both.
+     - noise bench in CI (3.26 and 2.38 nV/rtHz at tt, CI run of commit 88106e4); tests/test_measure.py
+   * - 31
+     - minor
+     - Each 50 ohm source half of the noise deck returned to a follower of VG_RF, a 1.3 kohm node at 20 MHz, so the source carried VG_RF's own swing and noise onto both halves. A first mend held the centre with 1 F, which the transient fallback at ss_cold left at 0 V (a failure note).
+     - The centre is a plain source that the deck sets to the level that VG_RF takes with the source open, an AC ground at every frequency, and likewise for the LO about VB_LO. The bench refuses a centre more than 10 uV from its bias level.
+     - noise bench at every corner in CI (both source halves 3.69 nV/rtHz at the IF at tt)
+   * - 32
+     - minor
+     - The start-up bench saved ITEST alone, held the trim gates of code 15 at 1.2 V while VDD was still at 0 V, and printed 0 us where ITEST entered its band 0.8 to 2 us before the ramp's end.
+     - The deck saves IFC_P, IFC_N and VCMFB and ramps each trim pin at 1 with the supply. It prints the entry time before the ramp's end as a figure of its own, and the IF common mode's settling after the ramp, which the own row if_cm_startup holds at 5 us. Trim pins that followed VDD through controlled sources let the operating point at ss_cold converge to a dead state on the schematic (a failure note), so each pin is a source that repeats VDD's ramp.
+     - if_cm_startup and ref_startup at every corner in CI (entry 1.68, 1.22 and 0.79 us before the ramp's end, IF common mode 0 us after it, CI run of commit 88106e4); tests/test_startup.py
+   * - 33
+     - serious
+     - The reference's beta multiplier, with its cascodes and start-up, was shown stable only by the slow 10 us ramp.
+     - bench/supply_step.sp steps VDD by 60 mV up and down with 1 ns edges from the steady state at codes 0 and 15, and prints ITEST's settling to 1 % and its overshoot after each step. The own row ref_supply_step holds the settling at 2 us.
+     - ref_supply_step at every corner in CI (18, 34 and 14 ns at tt, ss_cold and ff_hot, overshoot at most 5.4 %, CI run of commit 88106e4); tests/test_supply_step.py
+   * - 34
+     - serious
+     - The two-tone levels (-30, -26 and -22 dBm a tone) straddled two limits. At -22 dBm the peak envelope is 3 dB from P1dB, so fifth-order terms steepened the slope, and at -30 dBm the products read 1.1 to 1.4 dB high at reltol=1e-4. The fit was refused at tt and ff_hot.
+     - The test runs -34, -30 and -26 dBm at reltol=1e-6, and a tolerance bench reruns -34 dBm at 1e-7 and fails when a product moves by more than 0.5 dB.
+     - `make iip3` at commit f0a436d on the merged extraction (fit accepted at every corner, IIP3 1.13, 0.34 and 1.69 dBm, slopes 3.05 to 3.10; the products move 0.16 dB at 1e-7), recorded in doc/records/iip3.csv and doc/records/iip3_tolerance_f0a436d; tests/test_iip3.py
+   * - 35
+     - serious
+     - The model took its IF conductance and vk from the 0 dBm LO cycle and reused them at every LO level. At tt it gave 8.21 dB at an LO of -6 dBm against 6.51 dB on the schematic.
+     - The commutated transconductance and the IF load are fitted over the instantaneous LO level from -7 to +7 dBm, so one parameter set follows the LO level. The model_edges bench compares the model with the transistors at an LO of -6 dBm at tt, held by the own row model_weak_lo at 1 dB.
+     - model_weak_lo in CI (0.09 dB, 6.52 against 6.43 dB, CI run of commit 88106e4); the model's sweep and hand transients on the merged extraction at tt (model against transistors 6.52, 11.59 and 13.22 dB against 6.43, 11.47 and 12.96 dB at -6, 0 and +6 dBm); tests/test_model.py
+   * - 36
+     - serious
+     - One vsat tanh() fixed the model's IIP3 at P1dB + 9.6 dB, about 20 dB above the transistors' products, and put its P1dB 1.8 to 2.0 dB early at every corner.
+     - The model carries the RF pair's third-order term, the load's third- and fifth-order terms and the compression that the CMFB loop adds to IF swings slower than its bandwidth, each fitted from static block runs. The model_edges bench compares it at RF -14 dBm at every corner, held by the own row model_compressed at 0.5 dB, and prints its two-tone IIP3.
+     - model_compressed in CI (0.12, 0.25 and 0.14 dB); the model's P1dB -13.07, -13.07 and -11.73 dBm against the compression bench's -12.94, -13.12 and -11.81 dBm; the model's IIP3 0.18, 0.83 and 1.17 dBm against the transistors' 1.13, 0.34 and 1.69 dBm (CI run of commit 88106e4 and `make iip3` at commit f0a436d)
+   * - 37
+     - minor
+     - The model fault's report, which shows the model's gain under the sense-resistor slip, was not kept.
+     - The CI record keeps signoff's report of both configurations, faults included.
+     - doc/records/ci_88106e4/niara_mixer.report.json (the model gives -3.01 to -4.00 dB under the slip, the transistors -3.24 dB at tt)
+   * - 38
+     - minor
+     - The model drew no supply current, fixed its output resistance at 10 ohm and took its IF pole at the LO peak alone.
+     - The model has a vdd pin whose current follows the LO level from the block runs, takes the buffer's gain and output resistance from the IF pins' impedance, and takes its IF pole with the load averaged over the LO cycle. The datasheet's model section lists what it still leaves out.
+     - model bench in CI (4.874 against 4.871 mA at tt, 188.5 ohm); model_edges (4.754 against 4.757 mA at an LO of -6 dBm)
+   * - 39
+     - minor
+     - The records labelled the extracted-core and model figures "schematic", the model sweeps named no tree and kept no log, the README called P1dB interpolated where it is the level of the search's last transient, and niara/measure.py called the compression levels dBm at RFG.
+     - tools/record.py writes the view that each row simulated (the model benches' rows as the model), `make model-sweeps` records the sweeps with their logs and tree, and both labels name the available power of the 100 ohm source and the search's transient.
+     - tests/test_record.py; doc/records/ci_88106e4/values.csv and doc/records/sweeps_88106e4
+   * - 40
+     - minor
+     - Gain against temperature came from the model alone.
+     - `make gain-temperature` runs the mixer bench on the merged extraction at tt at -40 and 85 C with the code that tt trims at 27 C, and the datasheet plots those points beside the model's curve.
+     - doc/records/temperature_898c4c8 (11.65 and 10.24 dB at -40 and 85 C); tests/test_datasheet.py
+   * - 41
+     - minor
+     - The noise-figure estimate stays above the 14 dB stretch row after the correction.
+     - A second recorded attempt widened the RF pair at the same current. It lowered the estimate by 0.7 dB and lifted the ss_cold gain past 13 dB, so it was not kept, and the row stays in signoff/pending with its figures.
+     - the note on the noise figure; signoff/pending

@@ -26,7 +26,7 @@ Both netlists were simulated from the same drawn core (commit 52bf703), in runs 
    * - CMFB unity-gain frequency
      - 3.80 to 4.51 MHz
      - 4.21 to 4.94 MHz
-   * - SSB noise figure, static-LO estimate
+   * - SSB noise figure, static-LO estimate in its earlier form (the note on the noise figure)
      - 17.50 dB
      - 17.50 dB
    * - Supply current while mixing

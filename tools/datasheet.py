@@ -867,9 +867,9 @@ def generate(records, plots_folder, pending=()):
         error, corner, power = worst_model_error(compression)
         paragraph += (
             " The model is checked against the transistors only up to the last transient of each corner "
-            f"({ends}), and its curve is dashed above it. Its compression is a tanh whose swing is matched to the "
-            "1 dB point of a static sweep of the core, so above that power the curve is an extrapolation that no "
-            "transient confirms. Do not read the gain from the dashed part, least of all a few dB past P1dB. Up to "
+            f"({ends}), and its curve is dashed above it. Its compression comes from static sweeps of the core's "
+            "IF load and CMFB answer, fitted over a bounded range of IF swing, so above that power the curve is "
+            "an extrapolation that no transient confirms. Do not read the gain from the dashed part, least of all a few dB past P1dB. Up to "
             f"the last transient the model lies within {abs(error):.2f} dB of the extracted core, farthest at "
             f"{corner} and {power:.1f} dBm, where it reads {abs(error):.2f} dB {'more' if error > 0 else 'less'}.")
     say(paragraph)
@@ -991,6 +991,7 @@ def generate(records, plots_folder, pending=()):
         say(f"The figures come from the model and model_edges benches of run {model.name}, which compare the model "
             "with the extracted core in the same fixture. The LO at -6 dBm is compared at tt only.")
         if iip3 is not None:
+            say("")
             _, _, iip3_corners = iip3
             pairs = ", ".join(f"{model.figure('model_edges', corner, 'iip3_dbm'):.1f} against {iip3_corners[corner][1]:.1f} dBm "
                               f"at {corner}" for corner in CORNERS if corner in iip3_corners)

@@ -16,7 +16,7 @@ The project is signed off by `signoff`, the sign-off command installed on the ma
 
 ## Results
 
-Each figure comes from `signoff run signoff/niara_mixer.toml` as CI runs it through `make test`, in the clean-clone run of commit e594c4f that the note on CI time records, unless the row names another command. The view says what was simulated. In the merged view every bench simulates niara_core as Magic extracts it from the drawn layout, with its wiring capacitance and its parallel fingers merged (doc/merged_fingers.rst), beside the schematics of niara_ref, niara_bias and niara_ifbuf. The trim procedure picked code 7 at tt.
+Each figure comes from `signoff run signoff/niara_mixer.toml` as CI runs it through `make test`, in the clean-clone run of commit 88106e4 that the note on CI time records, unless the row names another command. The view says what was simulated. In the merged view every bench simulates niara_core as Magic extracts it from the drawn layout, with its wiring capacitance and its parallel fingers merged (doc/merged_fingers.rst), beside the schematics of niara_ref, niara_bias and niara_ifbuf. The trim procedure picked code 7 at tt.
 
 | Figure | Value | Limit | View | Run |
 |---|---|---|---|---|
@@ -27,20 +27,29 @@ Each figure comes from `signoff run signoff/niara_mixer.toml` as CI runs it thro
 | IF offset, IF_P less IF_N, nominal and 5 samples | -0.005 mV, -9.42 to 7.60 mV | | merged extraction | same bench |
 | IF common mode at IF_P and IF_N | 0.38 V | | merged extraction | same bench |
 | IF common-mode drift across the DFT window | 0.0007 mV | at most 2 mV (own row) | merged extraction | same bench |
-| Input P1dB, interpolated from the last two of four transients | -12.9 dBm | at least -22 dBm | merged extraction | compression bench at tt |
-| Input IIP3, two tones at -30, -26 and -22 dBm | fit refused: IM3 slope 3.56, outside 3 +- 0.3 (3.24 dBm if extrapolated) | | Magic's extraction of the core as drawn before its wiring was redrawn | `make iip3` at tt, recorded in commit 535e206, outside CI |
+| Input P1dB, the level of the search's transient that reads 1 dB of compression within 0.05 dB (at most four transients) | -12.9 dBm | at least -22 dBm | merged extraction | compression bench at tt |
+| Input IIP3, two tones at -34, -30 and -26 dBm | 1.13 dBm (IM3 slope 3.10) | | merged extraction | `make iip3` at tt, recorded at commit f0a436d, outside CI |
 | CMFB phase margin, worst of codes 0, 7, 15 and two LO states | 64.9 deg | at least 55 deg | merged extraction | cmfb_loop bench at tt |
 | CMFB unity-gain frequency | 4.21 to 4.94 MHz | | merged extraction | same bench |
 | CMFB share of the load current | 20.9 % | | schematic | `make load_currents` at tt, outside CI |
-| Start-up, settling after the 10 us ramp, codes 0 and 15 | 0 us | at most 5 us | merged extraction | startup bench at tt, ss_cold and ff_hot |
+| Start-up, settling after the 10 us ramp, codes 0 and 15 | 0 us | at most 5 us | merged extraction | startup bench at tt |
+| Start-up, ITEST within 1 % for good, before the ramp's end (least of codes 0 and 15) | 1.68 us | | merged extraction | same bench |
+| Start-up, IF common mode within 10 mV, after the ramp's end | 0 us | at most 5 us (own row) | merged extraction | same bench |
+| ITEST settling to 1 % after 60 mV supply steps, worst of four steps and codes 0 and 15 | 0.018 us | at most 2 us (own row) | merged extraction | supply_step bench at tt |
+| ITEST overshoot after those steps | 3.7 % | | merged extraction | same bench |
 | Trimmed ITEST error at 1.14 and 1.26 V, 10 samples | 2.54 % | at most 5 % | merged extraction in the macro | trim bench at tt |
 | ITEST change from 1.14 to 1.26 V | 0.38 to 0.43 % | | same | same bench |
-| SSB noise figure, static-LO estimate | 17.5 dB | at most 14 dB (stretch) | merged extraction | noise bench at tt |
+| SSB noise figure, static-LO estimate F = 2 (S + W) / S + (pi/2)^2 D / S | 14.85 dB | at most 14 dB (stretch) | merged extraction | noise bench at tt |
+| RF pair noise referred to the input, at 20 MHz and at 2.44 GHz | 3.26 and 2.38 nV/rtHz | | merged extraction | same bench |
 | Static IF common-mode error of the core alone | 1.76 mV | at most 10 mV (own row) | rc extraction of the core | `signoff run signoff/niara_core.toml` at tt, in the same CI run |
 | Area of niara_core | 22694 um2 (125.0 x 181.6 um) | | layout | same run |
-| Model conversion gain, -30 dBm | 11.51 dB | 7 to 13 dB (own row) | model | model bench at tt |
-| Model conversion gain error against the transistors | 0.04 dB (11.510 against 11.470 dB) | at most 1 dB | model and merged extraction | same bench |
-| Model input P1dB | -14.9 dBm | | model | same bench |
+| Model conversion gain, -30 dBm | 11.59 dB | 7 to 13 dB (own row) | model | model bench at tt |
+| Model conversion gain error against the transistors | 0.12 dB (11.590 against 11.470 dB) | at most 1 dB | model and merged extraction | same bench |
+| Model input P1dB | -13.1 dBm (transistors -12.9 dBm) | | model | same bench |
+| Model supply current | 4.87 mA (transistors 4.87 mA) | | model | same bench |
+| Model gain error with the LO at -6 dBm | 0.09 dB (6.52 against 6.43 dB) | at most 1 dB (own row) | model and merged extraction | model_edges bench at tt |
+| Model gain error at RF -14 dBm | 0.12 dB (10.83 against 10.71 dB) | at most 0.5 dB (own row) | model and merged extraction | same bench |
+| Model two-tone IIP3 over -34, -30 and -26 dBm | 0.18 dBm (transistors 1.13 dBm) | | model | same bench |
 
 At the other locked corners (same run; the trim bench at each corner's process and passives, 27 C):
 
@@ -56,20 +65,26 @@ At the other locked corners (same run; the trim bench at each corner's process a
 | CMFB phase margin, worst | 61.1 deg (code 0) | 69.1 deg (code 0) | at least 55 deg | merged extraction |
 | CMFB unity-gain frequency | 4.40 to 5.92 MHz | 3.30 to 4.28 MHz | | merged extraction |
 | Start-up settling | 0 us | 0 us | at most 5 us | merged extraction |
+| Start-up, ITEST within 1 % before the ramp's end | 1.22 us | 0.79 us | | merged extraction |
+| Start-up, IF common-mode settling | 0 us | 0 us | at most 5 us (own row) | merged extraction |
+| ITEST settling after 60 mV supply steps | 0.034 us | 0.014 us | at most 2 us (own row) | merged extraction |
+| ITEST overshoot after those steps | 5.4 % | 2.4 % | | merged extraction |
 | Trimmed ITEST error, 10 samples | 2.30 % | 2.89 % | at most 5 % | merged extraction in the macro |
 | ITEST change from 1.14 to 1.26 V | 0.48 to 0.53 % | 0.32 to 0.38 % | | same |
-| SSB noise figure, static-LO estimate | 16.7 dB | 18.5 dB | at most 14 dB (stretch) | merged extraction |
+| SSB noise figure, static-LO estimate | 14.09 dB | 15.81 dB | at most 14 dB (stretch) | merged extraction |
 | Static IF common-mode error of the core alone | 1.55 mV | 2.14 mV | at most 10 mV (own row) | rc extraction of the core |
-| Model conversion gain | 12.42 dB | 10.14 dB | 7 to 13 dB (own row) | model |
-| Model gain error against the transistors | 0.10 dB | 0.05 dB | (bound at tt only) | model and merged extraction |
-| Model input P1dB | -14.8 dBm | -14.0 dBm | | model |
-| Input IIP3, two tones (`make iip3`, recorded in commit 535e206, outside CI) | 2.25 dBm (slope 3.14) | fit refused: slope 3.39 (3.68 dBm if extrapolated) | | Magic's extraction of the core as drawn before its wiring was redrawn |
+| Model conversion gain | 12.49 dB | 10.20 dB | 7 to 13 dB (own row) | model |
+| Model gain error against the transistors | 0.17 dB | 0.11 dB | (bound at tt only) | model and merged extraction |
+| Model input P1dB | -13.1 dBm | -11.7 dBm | | model |
+| Model gain error at RF -14 dBm | 0.25 dB | 0.14 dB | at most 0.5 dB (own row) | model and merged extraction |
+| Model two-tone IIP3 | 0.83 dBm | 1.17 dBm | | model |
+| Input IIP3, two tones at -34, -30 and -26 dBm (`make iip3`, recorded at commit f0a436d, outside CI) | 0.34 dBm (slope 3.07) | 1.69 dBm (slope 3.05) | | merged extraction |
 
-No limit is missed, though the noise-figure estimate stays 2.7 to 4.5 dB above the 14 dB stretch row after one attempt to lower it (the note on the noise figure). The gain at ss_cold, 12.32 dB, is the row with the least margin. Two budgets of the plan are missed. The ITEST change from 1.14 to 1.26 V reaches 0.53 % with the ss_cold process and passives, against the plan's 0.5 %, and the IF common mode at ss_cold is 0.27 V, under the plan's 0.35 V. At tt the merged extraction reads 0.10 dB more gain than Magic's own netlist of the same layout (11.47 against 11.37 dB), because the kit gives an ng device the outer fringe capacitance of one finger (doc/merged_fingers.rst). The wiring resistance, which only the core's own configuration extracts, lowers the core current by 2.1 % in its static bench (doc/dc_paths.rst), and the whole-macro figures above leave it out. The crossings are in doc/crossings.rst (`make crossings`). Every row held there on Magic's extraction of the core as drawn before its wiring was redrawn, P1dB included (-15.29 dBm worst, at ff, 85 C, 1.14 V with rppd and cap_cmim at their high end). They have not been rerun on the redrawn core.
+No limit is missed, though the noise-figure estimate stays 0.1 to 1.8 dB above the 14 dB stretch row after two recorded attempts at the sizes (the note on the noise figure). The estimate counts the noise of the source and of everything ahead of the switches twice, for the signal band and the image band, and the noise added after the switches once, scaled by (pi/2)^2 against the signal's conversion loss. The earlier form counted the latter twice and gave 17.5 dB at tt. The gain at ss_cold, 12.32 dB, is the row with the least margin. Two budgets of the plan are missed. The ITEST change from 1.14 to 1.26 V reaches 0.53 % with the ss_cold process and passives, against the plan's 0.5 %, and the IF common mode at ss_cold is 0.27 V, under the plan's 0.35 V. At tt the merged extraction reads 0.10 dB more gain than Magic's own netlist of the same layout (11.47 against 11.37 dB), because the kit gives an ng device the outer fringe capacitance of one finger (doc/merged_fingers.rst). The wiring resistance, which only the core's own configuration extracts, lowers the core current by 2.1 % in its static bench (doc/dc_paths.rst), and the whole-macro figures above leave it out. The crossings are in doc/crossings.rst (`make crossings`). Every row held there on Magic's extraction of the core as drawn before its wiring was redrawn, P1dB included (-15.29 dBm worst, at ff, 85 C, 1.14 V with rppd and cap_cmim at their high end). They have not been rerun on the redrawn core.
 
-The two-tone test (`make iip3`, doc/iip3.rst) accepted an intercept at ss_cold alone, 2.25 dBm, on the core as drawn before its wiring was redrawn. At tt and ff_hot the IM3 products rose 3.56 and 3.39 dB per dB over -30 to -22 dBm, so the fit was refused there and two_tone_iip3 stays in signoff/pending. It has not been rerun on the redrawn core. The trimmed ITEST rises by about 50 % from -40 to 85 C (about 4000 ppm/C) at every process corner, because the constant-gm reference holds the transconductance of the core rather than its current. The model puts the gain at tt from 11.76 dB at -40 C to 10.24 dB at 85 C (model sweeps recorded in commit 680306d). The datasheet (doc/datasheet.md) gives these and every other figure by view and run, from the runs recorded before the core's wiring was redrawn.
+The two-tone test (`make iip3`, doc/iip3.rst) accepts the fit at every corner over -34, -30 and -26 dBm a tone at reltol=1e-6, with IIP3 of 1.13, 0.34 and 1.69 dBm at tt, ss_cold and ff_hot and IM3 slopes of 3.05 to 3.10. The products at -34 dBm move by 0.16 dB when reltol is a decade tighter. At tt the IIP3 lies 14.1 dB above P1dB. The trimmed ITEST rises by about 50 % from -40 to 85 C (about 4000 ppm/C) at every process corner, because the constant-gm reference holds the transconductance of the core rather than its current. With the code that tt trims at 27 C, the merged extraction reads a gain of 11.65 dB at -40 C and 10.24 dB at 85 C (`make gain-temperature`, run temperature_898c4c8), and the model's sweep gives 11.83 and 10.35 dB there (run sweeps_88106e4). The datasheet (doc/datasheet.md) gives these and every other figure by view and run.
 
-Every row at every corner is judged by `signoff run`, and what is not met or not built yet is listed in signoff/pending. In the CI run both configurations end SIGNOFF PASS, and the three planted faults are caught. signoff/pending keeps the project's own open items, which are the IIP3 fit, the noise-figure estimate and the quadrature pair.
+Every row at every corner is judged by `signoff run`, and what is not met or not built yet is listed in signoff/pending. In the CI run both configurations end SIGNOFF PASS, and the three planted faults are caught. Under the sense-resistor slip the transistors' gain at tt falls to -3.24 dB, and the model, whose parameters come from block runs of the slipped circuit, gives -3.01 to -4.00 dB over the corners (the faults section of niara_mixer.report.json in doc/records/ci_88106e4). signoff/pending keeps the project's own open items, which are the noise-figure estimate and the quadrature pair.
 
 ## Pins
 
@@ -158,21 +173,29 @@ model/niara_mixer.va is a Verilog-A model of the macro's signal path for OpenVAF
 | rf_p, rf_n | RF pins, each through the 3.75 pF coupler to its gate node |
 | rfg_p, rfg_n | gate nodes behind the couplers, terminated to ground, where the gain is referred |
 | lo_p, lo_n | LO pins, through the couplers to internal gate nodes |
-| if_p, if_n | IF pins about their common mode |
+| if_p, if_n | IF pins about their common mode, behind the buffer's output resistance |
+| vdd | supply, which draws the macro's current |
 | vss | ground |
 
-The model's equations follow the signal. Each RF and LO gate node has its termination and input capacitance to ground. The differential RF voltage passes a single RF pole and is multiplied by gpeak tanh(V(LO) / vk). With the offset added, it passes the IF pole and is compressed as vsat tanh(v / vsat), and it reaches the IF pins about their common mode.
+The model's equations follow the signal. Each RF and LO gate node has its termination and input capacitance to ground. The differential RF voltage passes one RF pole and the RF pair's third-order term. The switching quad turns it into a current into the IF node whose transconductance is a function of the instantaneous LO level, a soft sign of the LO level over vk whose height grows with the LO's magnitude. The IF node holds the IF capacitor and a load conductance that also follows the LO level, so that the IF pole and the gain follow the load averaged over the LO cycle, as on the transistors, and the gain follows the LO power. The load adds its own third- and fifth-order terms, and the CMFB loop adds a compression that grows with the square of the IF swing low-passed at the loop's bandwidth, because the loop holds the common mode only against slower swings. The IF buffer's gain, its output resistance and the common mode set the IF pins, and the supply current follows the LO level with a time constant of a few LO periods.
 
-| Parameter | Taken from (bench/model_blocks.sp, niara_core as the merged extraction, code from the production trim) | tt, CI run of e594c4f |
+| Parameter | Taken from (bench/model_blocks.sp, niara_core as the merged extraction, code from the production trim) | tt, CI run of 88106e4 |
 |---|---|---|
 | rterm_rf, cin_rf, rterm_lo, cin_lo | .ac at 2.44 and 2.42 GHz, LO at its crossing: the port voltage for a 1 V EMF behind two 50 ohm halves | 49.8 ohm, 138 fF, 49.8 ohm, 179 fF |
-| gpeak, vk | static gain and IF transimpedance from DC steps of the RF and of a test current into IFC at 129 LO levels, read at 32 points of one LO cycle; half the fundamental of the commutated transconductance over the mean IF conductance is the conversion gain, and the tanh is fitted to the transconductance with that fundamental held | -7.28, 250 mV (11.89 dB) |
-| fp_rf | switch drain current into IFC shorted for AC, at 2.44 GHz against 100 MHz, LO at its peak | 15.5 GHz |
-| fp_if | 3 dB point of the static IF response, LO at its peak | 110 MHz |
-| vsat | DC sweep of the differential RF at RFG with the LO at its peak: the 1 dB amplitude of the describing function, referred to the IF | 0.40 V |
+| gsw, vk, sharpness, gsw_slope | static gain to IFC and IFC transimpedance from DC steps of the RF and of a test current into IFC at 257 LO levels up to the peak of a +7 dBm LO; their ratio is the commutated transconductance, fitted over the LO level | -7.96 mS, 260 mV |
+| yload, yload_slope, ycross, cross_power | the IFC conductance over the same LO levels | 0.84 mS at the peak |
+| fp_rf, rf_cubic | switch drain current into IFC shorted for AC, at 2.44 GHz against 100 MHz, and a DC sweep of the RF at RFG, LO at its peak | 15.5 GHz |
+| cif | the IF response at IFC, LO at its peak; the bench prints the IF pole that it gives with the load averaged over the LO cycle | 1.25 pF (IF pole 134 MHz) |
+| load_cubic, load_fifth, cmfb_cubic, cmfb_extra, cmfb_knee, cmfb_power, fp_cmfb | DC sweeps of a test current into IFC with the CMFB loop closed and with the load gates held, and the load gates' answer to a common-mode current at IFC | fp_cmfb 7.39 MHz |
+| gbuf, rout | the buffer's gain from IFC to the IF pins and the IF pins' differential impedance at 20 MHz | 0.84, 188.5 ohm |
 | voff, vcm | operating point, LO at its crossing | 0 mV, 0.379 V |
+| idd0, idd1, idd2 | the supply current over the LO levels of the static sweep | 4.87 mA at 0 dBm |
 
-The model bench (`python3 -m niara.model model`) runs the production trim, the block runs above, the model and the whole macro on transistors at -30 dBm with the same sources and loads, and prints model.gain_db, transistor_gain_db, gain_error_db and the model's P1dB. The transistors' transient runs beside the block runs, and the model's runs take seconds. The locked row model_gain holds the error at tt. The project's own row model_gain_range holds model.gain_db at 7 to 13 dB at every corner, so a slip in the circuit reaches a row of the model through the block runs: the planted fault sense_resistor_length_model, the sense-resistor slip that also fails gain_typical, fails that row. The datasheet's long sweeps (gain against RF power to +5 dBm, against LO power and against temperature) come from the model at each corner, made by `make model-sweeps` outside CI.
+The model bench (`python3 -m niara.model model`) runs the production trim, the block runs above, the model and the whole macro on transistors at -30 dBm with the same sources and loads, and prints model.gain_db, transistor_gain_db, gain_error_db, the supply currents and the model's P1dB. The transistors' transient runs beside the block runs, and the model's runs take seconds. The locked row model_gain holds the error at tt. The project's own row model_gain_range holds model.gain_db at 7 to 13 dB at every corner, so a slip in the circuit reaches a row of the model through the block runs: the planted fault sense_resistor_length_model, the sense-resistor slip that also fails gain_typical, fails that row. The fault aims at this bench, so that it reruns none of the model_edges transients.
+
+The model_edges bench (`python3 -m niara.model edges`) compares the model with the transistors at the edges of its range, with the parameters from the corner's block runs: RF -14 dBm, near compression, at every corner (own row model_compressed, at most 0.5 dB), and an LO of -6 dBm at tt (own row model_weak_lo, at most 1 dB). It also runs the model in the two-tone fixture (bench/model_two_tone.sp) over the levels of `make iip3` and prints the model's IIP3. The datasheet's long sweeps (gain against RF power to +5 dBm, against LO power and against temperature) come from the model at each corner, made by `make model-sweeps` outside CI.
+
+The model leaves out noise, offset and LO feedthrough from mismatch, any dependence on the supply voltage or the trim code within a corner, the rise of the supply current with the RF level, the IF common-mode node (so its two IM3 products differ by 1 to 2 dB where the transistors' are equal), start-up and bias settling, and any frequency dependence beyond one RF pole and one IF pole.
 
 The block runs apply two lessons, each with a note in doc/failures/. The conversion gain is averaged over the IF load of the cycle, because the static gain alone gave 13.10 dB at tt against the transistors' 11.50 dB on the core as first drawn. The compression acts after the IF pole on the IF swing alone.
 
@@ -190,11 +213,11 @@ Run the tests, which are the Python tests, `make layout`, `make rules`, `make lv
 
     make test
 
-`make gmid` writes the gm/ID tables into build/gmid, and `make crossings` runs each block's shortest bench at the crossings, outside CI. `make iip3` runs the two-tone test at the three corners (doc/iip3.rst), `make model-sweeps` the model's long sweeps, and `make reference` and `make untrimmed` the reference's drift over temperature and the gain at the code that tt picks, all outside CI. `make record` copies the figures of such a run into doc/records, and `make datasheet` writes doc/datasheet.md and its plots from the records. `make mixer`, `make crossings` and every bench that holds niara_core need the merged netlist of the drawn core, which `make extract` writes to build/merged/niara_core.spice after `make layout`. The CI entry is .ci/run, which installs make, runs `make setup`, then `make test` and then `make mixer`.
+`make gmid` writes the gm/ID tables into build/gmid, and `make crossings` runs each block's shortest bench at the crossings, outside CI. `make iip3` runs the two-tone test at the three corners after its tolerance check at tt (doc/iip3.rst) and writes doc/records/iip3.csv. `make model-sweeps` runs the model's long sweeps and records them as doc/records/sweeps_COMMIT, `make gain-temperature` runs the mixer bench at tt at -40 and 85 C with the code that tt trims and records it as doc/records/temperature_COMMIT, and `make reference` and `make untrimmed` run the reference's drift over temperature and the gain at the code that tt picks, all outside CI. `make record` copies the logs and values of any other run into doc/records with its command, view and tree, and `make datasheet` writes doc/datasheet.md and its plots from the records. `make mixer`, `make crossings` and every bench that holds niara_core need the merged netlist of the drawn core, which `make extract` writes to build/merged/niara_core.spice after `make layout`. The CI entry is .ci/run, which installs make, runs `make setup`, then `make test` and then `make mixer`.
 
 ## Testbenches
 
-Each testbench is a plain ngspice deck in bench/, which sets its trim code and stimulus in .param lines near its top and leaves the models, the corner and the cells to the run. The start-up deck needs no trimmed code, so signoff runs it itself and niara/startup.py reads the ramps it writes. Every other bench is a command in niara/, because it first runs the production trim on bench/trim.sp and then passes the picked code to its own deck and measures what the deck wrote. The mixer and compression benches share bench/mixer.sp.
+Each testbench is a plain ngspice deck in bench/, which sets its trim code and stimulus in .param lines near its top and leaves the models, the corner and the cells to the run. The start-up and supply-step decks need no trimmed code, so signoff runs them itself and niara/startup.py and niara/supply_step.py read what they write. The start-up deck ramps VDD from 0 V in 10 us at codes 0 and 15, with each trim pin at 1 ramping with the supply, and its post script prints when ITEST last leaves 1 % of its final value after the ramp (row ref_startup), how long before the ramp's end it entered that band for good, and when the IF common mode last leaves 10 mV of its final value (own row if_cm_startup). The supply-step deck starts from the steady state and steps VDD 60 mV up and back, then 60 mV down and back, with 1 ns edges and 4 us holds at codes 0 and 15, and prints the settling of ITEST to 1 % and its overshoot after each step (own row ref_supply_step). The noise deck holds the LO at its peak, sets the centre of each 50 ohm source to the open level of its bias node so that it is an AC ground, and reads every generator's output noise at 20 MHz and at 2.44 GHz for the estimate of doc/nf_attempt.rst. Every other bench is a command in niara/, because it first runs the production trim on bench/trim.sp and then passes the picked code to its own deck and measures what the deck wrote. The mixer and compression benches share bench/mixer.sp.
 
 To rerun a deck by hand, go to a bench's run folder (for example build/signoff/niara_mixer/spec/mixer/tt), which holds the corner's header.spice and cells.spice, and give ngspice both files ahead of the deck:
 
