@@ -35,7 +35,7 @@ The bench prints the RF pair's noise referred to the input at both frequencies. 
 Results
 -------
 
-The figures below are from `signoff sim signoff/niara_mixer.toml noise --corner CORNER --samples 0 -j 1` on the merged extraction of niara_core beside the schematics of the other blocks, one corner per call, on the tree of this note.
+The figures below are from `signoff sim signoff/niara_mixer.toml noise --corner CORNER --samples 0 -j 1` on the merged extraction of niara_core beside the schematics of the other blocks, one corner per call, at commit e1ef1bf. The noise bench of the CI run of commit 88106e4 printed the same figures.
 
 .. list-table::
    :header-rows: 1
