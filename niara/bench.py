@@ -30,9 +30,12 @@ def written(body):
     return name, vectors.split()
 
 
-def mixing(code, rf_dbm, tag, deck="mixer"):
-    """Whole-macro transient at the corner: the figures over the DFT window, and the mean of each vector that the deck writes after PROBES."""
-    title, body = spice.load(deck, code=code, rf_dbm=rf_dbm)
+def mixing(code, rf_dbm, tag, deck="mixer", **values):
+    """Whole-macro transient at the corner: the figures over the DFT window, and the mean of each vector that the deck writes after PROBES.
+
+    values sets further .param lines of the deck, such as lo_dbm.
+    """
+    title, body = spice.load(deck, code=code, rf_dbm=rf_dbm, **values)
     body = spice.renamed(body, deck, tag)
     waveforms, saved = written(body)
     if [name.lower() for name in saved[:len(PROBES)]] != [name.lower() for name in PROBES]:

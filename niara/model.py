@@ -448,18 +448,8 @@ def two_tone(parameters, level, tag):
 
 def transistors(code, rf_dbm, lo_dbm, tag):
     """(gain in dB, supply current in mA) of the whole macro on transistors at these source levels."""
-    title, body = spice.load("mixer", code=code, rf_dbm=rf_dbm, lo_dbm=lo_dbm)
-    body = spice.renamed(body, "mixer", tag)
-    waveforms, saved = bench.written(body)
-    if [name.lower() for name in saved[:len(bench.PROBES)]] != [name.lower() for name in bench.PROBES]:
-        raise spice.SimulationError(f"mixer.sp writes {' '.join(saved[:len(bench.PROBES)])}, not {' '.join(bench.PROBES)}")
-    spice.simulate(tag, title, body, minutes=10)
-    time, columns = spice.table(spice.folder() / waveforms, len(saved))
-    if_p, if_n, rfg_p, rfg_n, _, _, supply = columns[:len(bench.PROBES)]
-    start, stop = macro.STOP_S - macro.WINDOW_S, macro.STOP_S
-    rf = measure.tone(time, rfg_p - rfg_n, macro.RF_HZ, start, stop, points=65536)
-    output = measure.tone(time, if_p - if_n, macro.IF_HZ, start, stop, points=65536)
-    return measure.db20(abs(output) / abs(rf)), -measure.mean_over(time, supply, start, stop) * 1e3
+    figures, _ = bench.mixing(code, rf_dbm, tag, lo_dbm=lo_dbm)
+    return figures["gain_db"], figures["idd_ma"]
 
 
 def say_parameters(parameters, figures):
