@@ -242,7 +242,7 @@ def noise_figure_ssb(at_if, at_rf, source, ahead):
 
 def noise_section(log, label):
     """The part of a noise log that follows the line 'noise at LABEL', up to the next such line."""
-    marks = [found for found in re.finditer(r"(?m)^noise at (.+?)\s*$", log)]
+    marks = list(re.finditer(r"(?m)^noise at (.+?)\s*$", log))
     hits = [index for index, found in enumerate(marks) if found.group(1) == label]
     if len(hits) != 1:
         raise MeasureError(f"noise_section: the log holds {len(hits)} lines 'noise at {label}', not one")

@@ -29,6 +29,18 @@ def _full_run(code, time):
         raise measure.MeasureError(f"code {code}: the ramp run stops at {time[-1] if len(time) else 0:g} s, before {STOP_S:g} s")
 
 
+def _bounded(code, what, settle, refusals):
+    """The settle time in us, or the time simulated after the ramp, a lower bound that fails every row,
+    where a refusal stands or the signal has not settled by STOP_S."""
+    window = (STOP_S - RAMP_S) * 1e6
+    for refusal in refusals:
+        progress(f"code {code}: {refusal}")
+    if refusals or settle > window:
+        progress(f"code {code}: {what} is not settled in the {window:g} us after the ramp; {window:g} us is printed as a lower bound")
+        return window
+    return settle
+
+
 def settling(code, running, time, current):
     """(settle time in us, error at STOP_S in %) of one ramp; current is ITEST in uA.
 
@@ -39,21 +51,15 @@ def settling(code, running, time, current):
     final = float(np.interp(STOP_S, time, current))
     off = abs(final / running - 1) * 100
     settle = measure.settle_time(time, current, RAMP_S, final) * 1e6
-    window = (STOP_S - RAMP_S) * 1e6
     low, high = running_range(code)
 
     # Refuse a reference that settled somewhere other than its running state
+    refusals = []
     if not low <= running <= high:
-        progress(f"code {code}: the operating point gives ITEST {running:.3f} uA, outside the running range {low:.2f} to {high:.2f} uA")
-        settle = math.inf
+        refusals.append(f"the operating point gives ITEST {running:.3f} uA, outside the running range {low:.2f} to {high:.2f} uA")
     if off > WITHIN_PCT:
-        progress(f"code {code}: ITEST at 30 us is {final:.3f} uA, {off:.2f} % from the running state {running:.3f} uA")
-        settle = math.inf
-    if settle > window:
-        # Not within 1 % of the running state in all the time simulated after the ramp: the
-        # figure printed is that time, a lower bound that fails the 5 us limit
-        progress(f"code {code}: not settled in the {window:g} us after the ramp; {window:g} us is printed as a lower bound")
-        settle = window
+        refusals.append(f"ITEST at 30 us is {final:.3f} uA, {off:.2f} % from the running state {running:.3f} uA")
+    settle = _bounded(code, "ITEST", settle, refusals)
     progress(f"code {code}: running {running:.3f} uA, {final:.3f} uA at 30 us, settles {settle:.3g} us after the ramp")
     return settle, off
 
@@ -77,15 +83,12 @@ def if_cm_settling(code, running, time, common):
     if not final > IF_CM_WITHIN_V:
         raise measure.MeasureError(f"code {code}: the IF common mode at 30 us is {final:g} V, not a running level")
     settle = measure.settle_time(time, common, RAMP_S, final, share=IF_CM_WITHIN_V / final) * 1e6
-    window = (STOP_S - RAMP_S) * 1e6
 
     # Refuse a common mode that is still away from the operating point at the end of the run
+    refusals = []
     if abs(final - running) > IF_CM_WITHIN_V:
-        progress(f"code {code}: the IF common mode at 30 us is {final:.4f} V, {(final - running) * 1e3:+.1f} mV from the operating point")
-        settle = math.inf
-    if settle > window:
-        progress(f"code {code}: the IF common mode is not settled in the {window:g} us after the ramp; {window:g} us is printed as a lower bound")
-        settle = window
+        refusals.append(f"the IF common mode at 30 us is {final:.4f} V, {(final - running) * 1e3:+.1f} mV from the operating point")
+    settle = _bounded(code, "the IF common mode", settle, refusals)
     progress(f"code {code}: IF common mode {running:.4f} V at the operating point, {final:.4f} V at 30 us, settles {settle:.3g} us after the ramp")
     return settle
 

@@ -34,8 +34,8 @@ MODEL_TABLE = (
     ("Gain at -30 dBm, extracted core", "model", "transistor_gain_db", "dB"),
     ("Gain at -14 dBm, model", "model_edges", "compressed_gain_db", "dB"),
     ("Gain at -14 dBm, extracted core", "model_edges", "compressed_transistor_gain_db", "dB"),
-    ("Gain at an LO of -6 dBm, model", "model_edges", "weak_lo_gain_db", "dB"),
-    ("Gain at an LO of -6 dBm, extracted core", "model_edges", "weak_lo_transistor_gain_db", "dB"),
+    ("Gain at an LO of -6 dBm, model", "model_edges", "weak_lo_gain_db", "dB", ("tt",)),
+    ("Gain at an LO of -6 dBm, extracted core", "model_edges", "weak_lo_transistor_gain_db", "dB", ("tt",)),
     ("Input P1dB, model", "model", "p1db_dbm", "dBm"),
     ("Supply current, model", "model", "idd_ma", "mA"),
     ("Supply current, extracted core", "model", "transistor_idd_ma", "mA"),
@@ -976,16 +976,9 @@ def generate(records, plots_folder, pending=()):
     else:
         say("| Figure | Unit | tt | ss_cold | ff_hot |")
         say("|---|---|---|---|---|")
-        for label, bench, name, unit in MODEL_TABLE:
-            values = []
-            for corner in CORNERS:
-                try:
-                    values.append(shown(model.figure(bench, corner, name), unit))
-                except DatasheetError:
-                    if bench == "model_edges" and corner != "tt" and name.startswith("weak_lo"):
-                        values.append("-")
-                    else:
-                        raise
+        for label, bench, name, unit, *only in MODEL_TABLE:
+            values = [shown(model.figure(bench, corner, name), unit) if corner in (only[0] if only else CORNERS) else "-"
+                      for corner in CORNERS]
             say(f"| {label} | {unit} | " + " | ".join(values) + " |")
         say("")
         say(f"The figures come from the model and model_edges benches of run {model.name}, which compare the model "

@@ -10,6 +10,7 @@ import re
 import shutil
 import subprocess
 import sys
+import tomllib
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -111,8 +112,6 @@ def folder_log(folder):
 
 def model_rows(config=CONFIG):
     """Names of the configuration's rows whose figure a model bench prints, its included files read too."""
-    import tomllib
-
     rows, seen, pending = {}, set(), [Path(config)]
     while pending:
         path = pending.pop()
