@@ -67,7 +67,7 @@ To run the deck by hand, add includes of the header.spice and cells.spice of a r
 Results
 -------
 
-The figures below come from one run of `make iip3`, on the merged extraction of niara_core beside the schematics of the other blocks, without mismatch. The IF level is that of the 20 MHz tone. The records are in doc/records/iip3.csv, whose first line names the tree.
+The figures below come from one run of `make iip3` at commit f0a436d, on the merged extraction of niara_core beside the schematics of the other blocks, without mismatch. The IF level is that of the 20 MHz tone. The records are in doc/records/iip3.csv, whose first line names the tree.
 
 .. list-table::
    :header-rows: 1
@@ -197,7 +197,7 @@ The products lie 50 to 90 dB below the IF tones, close to the accuracy of the tr
      - -70.76 dBc
      - -71.02 dBc
 
-The products move by at most 0.16 dB, so reltol=1e-6 is used at every level. A hand run of the same level at reltol=1e-5 gave -71.39 and -71.97 dBc, 0.8 and 1.1 dB from 1e-6. One transient on the merged extraction took about 100 s at 1e-5, 190 s at 1e-6 and 330 s at 1e-7 on a loaded machine.
+The products move by at most 0.16 dB, so reltol=1e-6 is used at every level. A hand run of the same level at reltol=1e-5, with ngspice on the same deck and the same merged extraction, gave -71.39 and -71.97 dBc, 0.8 and 1.1 dB from 1e-6. One transient on the merged extraction took about 100 s at 1e-5, 190 s at 1e-6 and 330 s at 1e-7 on a loaded machine.
 
 The earlier runs at reltol=1e-4 over -30, -26 and -22 dBm, on Magic's extraction of the core as drawn before its wiring was redrawn, refused the fit at tt and ff_hot with slopes of 3.56 and 3.39. Two effects steepened them. At -22 dBm a tone the peak envelope is 3 dB from P1dB, so fifth-order terms add to the products, and at -30 dBm the products read 1.1 to 1.4 dB high at reltol=1e-4 against 1e-6. The study below, on the schematic at tt, showed the second.
 
