@@ -21,3 +21,5 @@ After the finger merge and the symmetry check were given one shared reader of SP
 The start-up and reference-stability benches (supply_step), the model's second bench (model_edges) and their four own rows added about 90 s to the spec group. A run of .ci/run on a clean clone of commit 88106e4, with an empty HOME and a read-only copy of the shared folder beside it, took 703 s (12 minutes) from start to end. `make test` took 619 s, of which the spec group of `signoff run signoff/niara_mixer.toml` took 410 s and its three faults 162 s, and `make mixer` took 79 s. The model fault still aims at the model bench, so it reruns none of the model_edges transients.
 
 After the records and the datasheet were regenerated, a run of .ci/run on a clean clone of commit b0d879d, under the same conditions, took 673 s from start to end (`make test` 597 s, with the spec group 394 s and the faults 152 s, and `make mixer` 72 s). Every row's figure equals that of the 88106e4 run.
+
+After the model benches' transistor transients were routed through the mixer bench's own transient, a run on a clean clone of commit 9976ede, under the same conditions, took 693 s from start to end (`make test` 614 s, with the spec group 406 s and the faults 153 s, and `make mixer` 75 s). Every row's figure equals that of the b0d879d run.
