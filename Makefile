@@ -4,6 +4,7 @@ PYTHON ?= python3
 KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORE_GDS := build/gds/niara_core.gds
+RFTERM_GDS := build/gds/niara_rfterm.gds
 MODEL_OSDI := build/model/niara_mixer.osdi
 MAGIC_NETLIST := build/magic/niara_core.spice
 MERGED := build/merged/niara_core.spice
@@ -30,10 +31,13 @@ $(SETUP): Makefile
 gmid:
 	$(PYTHON) tools/gmid.py --out build/gmid
 
-# Drawn core from its script and the sizes in the circuit files
-layout: $(CORE_GDS)
+# Drawn core and RF termination from their scripts and the sizes in the circuit files; one after
+# the other, since the kit's PCell library is loaded by each
+layout: $(CORE_GDS) $(RFTERM_GDS)
 $(CORE_GDS): layout/niara_core.py circuit/niara_gilbert.spice circuit/niara_cmfb.spice | $(SETUP)
 	$(KLAYOUT_PYTHON) layout/niara_core.py $@
+$(RFTERM_GDS): layout/niara_rfterm.py layout/niara_core.py circuit/niara_rfterm.spice | $(SETUP) $(CORE_GDS)
+	$(KLAYOUT_PYTHON) layout/niara_rfterm.py $@
 
 # Magic's netlist of the drawn core (capacitance only), and the same with its parallel fingers
 # merged into w and ng, which every simulation of the whole macro uses
@@ -113,9 +117,10 @@ untrimmed: $(MERGED) $(MODEL_OSDI)
 	signoff sim datasheet/niara_mixer.toml untrimmed --corner tt,ss_cold,ff_hot --samples 0 -j 2 --out build/datasheet/untrimmed/corners
 	signoff sim datasheet/niara_mixer.toml untrimmed --corner tt --samples 5 -j 2 --out build/datasheet/untrimmed/samples
 
-# Kit's KLayout LVS deck on the drawn core
-lvs: $(CORE_GDS)
-	$(KLAYOUT_PYTHON) tools/lvs.py $(CORE_GDS) build/lvs
+# Kit's KLayout LVS deck on the drawn cells
+lvs: $(CORE_GDS) $(RFTERM_GDS)
+	$(KLAYOUT_PYTHON) tools/lvs.py $(CORE_GDS) build/lvs/niara_core
+	$(KLAYOUT_PYTHON) tools/lvs.py $(RFTERM_GDS) build/lvs/niara_rfterm
 
 # Own measurement of LU.b and the wide-metal spacing rules
 rules: $(CORE_GDS)

@@ -15,7 +15,8 @@ VTEST itest 0 0.6
 * blocks of the macro, the CMFB loop opened at the load gates by the Tian probe
 xref vdd 0 trim0 trim1 trim2 trim3 iref niara_ref
 xbias vdd 0 iref vg_rf vb_lo vb_load vcm_ref vb_ota vb_buf itest niara_bias
-xcore vdd 0 rfg_p rfg_n log_p log_n vg_rf vb_lo vb_load vcm_ref vb_ota ifc_p ifc_n vcmfb vcmfb_g niara_core
+xrfterm 0 rfg_p rfg_n vg_rf niara_rfterm
+xcore vdd 0 rfg_p rfg_n log_p log_n vb_lo vb_load vcm_ref vb_ota ifc_p ifc_n vcmfb vcmfb_g niara_core
 Vprobe vcmfb_g vcmfb dc 0 ac 1
 Iprobe 0 vcmfb_g dc 0 ac 0
 xifbuf vdd 0 ifc_p ifc_n vb_buf if_p if_n niara_ifbuf

@@ -30,8 +30,11 @@ RLOP lo_sp log_p 50
 ELON lo_sn 0 vb_lo 0 1
 RLON lo_sn log_n 50
 
+* RF termination
+xrfterm 0 rfg_p rfg_n vg_rf niara_rfterm
+
 * core, with its CMFB loop closed as niara_mixer closes it, and the buffer's gates on IFC
-XCORE vdd 0 rfg_p rfg_n log_p log_n vg_rf vb_lo vb_load vcm_ref vb_ota ifc_p ifc_n vcmfb vcmfb niara_core
+XCORE vdd 0 rfg_p rfg_n log_p log_n vb_lo vb_load vcm_ref vb_ota ifc_p ifc_n vcmfb vcmfb niara_core
 CIFCP ifc_p 0 50f
 CIFCN ifc_n 0 50f
 

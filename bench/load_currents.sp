@@ -41,11 +41,11 @@ XMIXER vdd 0 rf_p rf_n lo_p lo_n if_p if_n trim0 trim1 trim2 trim3 itest niara_m
 
 * Device currents of the schematic core, the CMFB shares of the PMOS loads and then the
 * RF pair. The extracted core renumbers its devices, so this deck runs on the schematic only.
-.save v(if_p) v(if_n) v(xmixer.rfg_p) v(xmixer.rfg_n) v(xmixer.log_p) v(xmixer.log_n) i(VDD) @n.xmixer.xcore.xgilbert.xmlcp1.nsg13_lv_pmos[ids] @n.xmixer.xcore.xgilbert.xmlcp2.nsg13_lv_pmos[ids] @n.xmixer.xcore.xgilbert.xmlcn1.nsg13_lv_pmos[ids] @n.xmixer.xcore.xgilbert.xmlcn2.nsg13_lv_pmos[ids] @n.xmixer.xcore.xgilbert.xmrfp.nsg13_lv_nmos[ids] @n.xmixer.xcore.xgilbert.xmrfn.nsg13_lv_nmos[ids]
+.save v(if_p) v(if_n) v(xmixer.rfg_p) v(xmixer.rfg_n) v(xmixer.log_p) v(xmixer.log_n) i(VDD) v(rf_p) v(rf_n) v(rf_sp) v(rf_sn) @n.xmixer.xcore.xgilbert.xmlcp1.nsg13_lv_pmos[ids] @n.xmixer.xcore.xgilbert.xmlcp2.nsg13_lv_pmos[ids] @n.xmixer.xcore.xgilbert.xmlcn1.nsg13_lv_pmos[ids] @n.xmixer.xcore.xgilbert.xmlcn2.nsg13_lv_pmos[ids] @n.xmixer.xcore.xgilbert.xmrfp.nsg13_lv_nmos[ids] @n.xmixer.xcore.xgilbert.xmrfn.nsg13_lv_nmos[ids]
 
 * The DFT window is the last 100 ns, which holds whole periods of the RF, LO and IF
 .control
 tran 2p 400n 0 8p
-wrdata load_currents.txt v(if_p) v(if_n) v(xmixer.rfg_p) v(xmixer.rfg_n) v(xmixer.log_p) v(xmixer.log_n) i(VDD) @n.xmixer.xcore.xgilbert.xmlcp1.nsg13_lv_pmos[ids] @n.xmixer.xcore.xgilbert.xmlcp2.nsg13_lv_pmos[ids] @n.xmixer.xcore.xgilbert.xmlcn1.nsg13_lv_pmos[ids] @n.xmixer.xcore.xgilbert.xmlcn2.nsg13_lv_pmos[ids] @n.xmixer.xcore.xgilbert.xmrfp.nsg13_lv_nmos[ids] @n.xmixer.xcore.xgilbert.xmrfn.nsg13_lv_nmos[ids]
+wrdata load_currents.txt v(if_p) v(if_n) v(xmixer.rfg_p) v(xmixer.rfg_n) v(xmixer.log_p) v(xmixer.log_n) i(VDD) v(rf_p) v(rf_n) v(rf_sp) v(rf_sn) @n.xmixer.xcore.xgilbert.xmlcp1.nsg13_lv_pmos[ids] @n.xmixer.xcore.xgilbert.xmlcp2.nsg13_lv_pmos[ids] @n.xmixer.xcore.xgilbert.xmlcn1.nsg13_lv_pmos[ids] @n.xmixer.xcore.xgilbert.xmlcn2.nsg13_lv_pmos[ids] @n.xmixer.xcore.xgilbert.xmrfp.nsg13_lv_nmos[ids] @n.xmixer.xcore.xgilbert.xmrfn.nsg13_lv_nmos[ids]
 .endc
 .end

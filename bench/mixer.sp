@@ -38,11 +38,11 @@ CIFN if_n 0 1p
 XMIXER vdd 0 rf_p rf_n lo_p lo_n if_p if_n trim0 trim1 trim2 trim3 itest niara_mixer
 
 .options method=gear reltol=1e-4 maxord=2
-.save v(if_p) v(if_n) v(xmixer.rfg_p) v(xmixer.rfg_n) v(xmixer.log_p) v(xmixer.log_n) i(VDD)
+.save v(if_p) v(if_n) v(xmixer.rfg_p) v(xmixer.rfg_n) v(xmixer.log_p) v(xmixer.log_n) i(VDD) v(rf_p) v(rf_n) v(rf_sp) v(rf_sn)
 
 * The DFT window is the last 100 ns, which holds whole periods of the RF, LO and IF
 .control
 tran 2p 400n 0 8p
-wrdata mixer.txt v(if_p) v(if_n) v(xmixer.rfg_p) v(xmixer.rfg_n) v(xmixer.log_p) v(xmixer.log_n) i(VDD)
+wrdata mixer.txt v(if_p) v(if_n) v(xmixer.rfg_p) v(xmixer.rfg_n) v(xmixer.log_p) v(xmixer.log_n) i(VDD) v(rf_p) v(rf_n) v(rf_sp) v(rf_sn)
 .endc
 .end

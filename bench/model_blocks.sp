@@ -25,7 +25,8 @@ VTEST itest 0 0.6
 * blocks of the macro with the CMFB loop closed through RLOOP, RFG and LOG brought out
 xref vdd 0 trim0 trim1 trim2 trim3 iref niara_ref
 xbias vdd 0 iref vg_rf vb_lo vb_load vcm_ref vb_ota vb_buf itest niara_bias
-xcore vdd 0 rfg_p rfg_n log_p log_n vg_rf vb_lo vb_load vcm_ref vb_ota ifc_p ifc_n vcmfb_o vcmfb_g niara_core
+xrfterm 0 rfg_p rfg_n vg_rf niara_rfterm
+xcore vdd 0 rfg_p rfg_n log_p log_n vb_lo vb_load vcm_ref vb_ota ifc_p ifc_n vcmfb_o vcmfb_g niara_core
 xifbuf vdd 0 ifc_p ifc_n vb_buf if_p if_n niara_ifbuf
 
 * next stage and wire estimates

@@ -1,10 +1,7 @@
 * niara_gilbert
-.subckt niara_gilbert VDD VSS RFG_P RFG_N LOG_P LOG_N VG_RF VB_LO VB_LOAD VCMFB IFC_P IFC_N
+.subckt niara_gilbert VDD VSS RFG_P RFG_N LOG_P LOG_N VB_LO VB_LOAD VCMFB IFC_P IFC_N
 
-* RF termination
-xRRFP RFG_P VG_RF VSS rppd w=10u l=1.65u b=0 ; 50 ohm, half the 100 ohm differential termination; 10 um wide for the RF current
-xRRFN RFG_N VG_RF VSS rppd w=10u l=1.65u b=0
-xCVGRF VG_RF VSS cap_cmim w=36u l=36u        ; 1.9 pF holds the termination's centre at VG_RF: 34 ohm at 2.44 GHz
+* The RF termination is the block niara_rfterm, which the level above places on RFG_P and RFG_N
 
 * RF pair
 * gm/ID 9.4 at 1.76 mA (27 uA/um), L 0.13 for fT 103 GHz
@@ -18,7 +15,8 @@ xMRFD2 VSS VSS VSS VSS sg13_lv_nmos w=6u l=0.13u ng=2  ; end dummy at the other 
 * LO termination
 xRLOP LOG_P VB_LO VSS rppd w=10u l=1.65u b=0 ; 50 ohm, half the 100 ohm differential LO termination
 xRLON LOG_N VB_LO VSS rppd w=10u l=1.65u b=0
-xCVBLO VB_LO VSS cap_cmim w=36u l=36u        ; 1.9 pF holds the termination's centre at VB_LO
+xCVBLOA VB_LO VSS cap_cmim w=25.5u l=25.5u   ; 0.95 pF, half of the 1.9 pF that holds the termination's centre at VB_LO,
+xCVBLOB VB_LO VSS cap_cmim w=25.5u l=25.5u   ; in two halves mirrored about the core's axis
 
 * switching quad
 * gm/ID 12 at 0.88 mA (13 uA/um) at the LO crossing

@@ -20,7 +20,8 @@ CW_IFC_N IFC_N VSS 30f
 * blocks
 xref VDD VSS TRIM0 TRIM1 TRIM2 TRIM3 IREF niara_ref
 xbias VDD VSS IREF VG_RF VB_LO VB_LOAD VCM_REF VB_OTA VB_BUF ITEST niara_bias
-xcore VDD VSS RFG_P RFG_N LOG_P LOG_N VG_RF VB_LO VB_LOAD VCM_REF VB_OTA IFC_P IFC_N VCMFB VCMFB niara_core
+xrfterm VSS RFG_P RFG_N VG_RF niara_rfterm
+xcore VDD VSS RFG_P RFG_N LOG_P LOG_N VB_LO VB_LOAD VCM_REF VB_OTA IFC_P IFC_N VCMFB VCMFB niara_core
 xifbuf VDD VSS IFC_P IFC_N VB_BUF IF_P IF_N niara_ifbuf
 
 .ends niara_mixer

@@ -92,9 +92,11 @@ class Kit:
 
 
 class Core:
-    def __init__(self):
-        self.library = gdstk.Library("niara_core", unit=1e-6, precision=1e-9)
-        self.top = self.library.new_cell("niara_core")
+    """A drawn cell of the kit's device cells and straight wires; niara_rfterm draws with it too."""
+
+    def __init__(self, name="niara_core"):
+        self.library = gdstk.Library(name, unit=1e-6, precision=1e-9)
+        self.top = self.library.new_cell(name)
         self.kit = Kit(self.library)
 
     def box(self, layer, x0, y0, x1, y1):
@@ -312,9 +314,10 @@ def main(out):
         kind = "pmos" if "pmos" in model else "nmos"
         return kit(kind, **split(model, params, parts))
 
-    # MIM capacitors: the termination centres outside, the IF halves mirrored inside
+    # MIM capacitors: the halves of the LO termination's centre outside, the IF halves inside,
+    # each pair mirrored about the axis
     caps = {}
-    for name, centre in (("XCVGRF", -39.55), ("XCIFA", -9.775), ("XCIFB", 9.775), ("XCVBLO", 39.55)):
+    for name, centre in (("XCVBLOA", -39.55), ("XCIFA", -9.775), ("XCIFB", 9.775), ("XCVBLOB", 39.55)):
         _, params = devices[name]
         side = microns(params["w"])
         x0, y0 = snap(centre - side / 2), snap(36.6 - microns(params["l"]))
@@ -332,14 +335,14 @@ def main(out):
         core.box(M5, x - 0.35, caps[name][3], x + 0.35, tab_y)
         core.via(M2, M5, x, tab_y, 2, 2)
 
-    top_tab("XCVGRF", -45.0)
-    bottom_tab("XCVGRF", -27.0)
+    top_tab("XCVBLOA", -45.0)
+    bottom_tab("XCVBLOA", -27.0)
     top_tab("XCIFA", -14.0)
     bottom_tab("XCIFA", -5.0)
     top_tab("XCIFB", 14.0)
     bottom_tab("XCIFB", 5.0)
-    bottom_tab("XCVBLO", 27.0)
-    top_tab("XCVBLO", 45.0)
+    bottom_tab("XCVBLOB", 27.0)
+    top_tab("XCVBLOB", 45.0)
 
     # Cross the IF plates over to their sides between two ground lines, so that each IF line
     # has ground on one side and the other IF line on the other
@@ -356,19 +359,17 @@ def main(out):
     for y in (vss_y, guard_y):
         core.wire(M2, -27.0, y, 27.0, y)
 
-    # RF and LO terminations: RF next to the RF gates, LO outside
-    vg_rf_y, vb_lo_y = 45.2, 46.2
-    rf_res, lo_res = 17.0, 47.0
+    # LO termination outside the quad, its centre joined to both capacitor halves; the RF
+    # termination is niara_rfterm, outside the core, and the RF gates leave as ports at rf_port
+    vb_lo_y = 46.2
+    rf_port, lo_res = 17.0, 47.0
     resistor_tops = {}
-    for name, x, y in (("XRRFP", -rf_res, vg_rf_y), ("XRRFN", rf_res, vg_rf_y), ("XRLOP", -lo_res, vb_lo_y),
-                       ("XRLON", lo_res, vb_lo_y)):
-        resistor_tops[name] = (x, core.resistor(devices[name][1], x, y))
+    for name, x in (("XRLOP", -lo_res), ("XRLON", lo_res)):
+        resistor_tops[name] = (x, core.resistor(devices[name][1], x, vb_lo_y))
         core.via(M2, M3, x, resistor_tops[name][1])
-    core.wire(M3, -45.0, tab_y, -45.0, vg_rf_y)
-    core.via(M2, M3, -45.0, vg_rf_y)
-    core.wire(M2, -45.0, vg_rf_y, rf_res, vg_rf_y)
-    core.wire(M3, 45.0, tab_y, 45.0, vb_lo_y)
-    core.via(M2, M3, 45.0, vb_lo_y)
+    for x in (-45.0, 45.0):
+        core.wire(M3, x, tab_y, x, vb_lo_y)
+        core.via(M2, M3, x, vb_lo_y)
     core.wire(M2, -lo_res, vb_lo_y, lo_res, vb_lo_y)
 
     # Everything above stands on this line
@@ -429,13 +430,12 @@ def main(out):
     # Join the two halves of the VSS rail, which the split rail order draws apart, across the axis
     rf.extend("VSS", -0.01)
     rf.extend("VSS", 0.01)
-    rf.extend("RFG_P", -rf_res, gate=True)
-    rf.extend("RFG_N", rf_res, gate=True)
+    rf.extend("RFG_P", -rf_port, gate=True)
+    rf.extend("RFG_N", rf_port, gate=True)
     rf.finish()
-    for name, net in (("XRRFP", "RFG_P"), ("XRRFN", "RFG_N")):
-        x, top = resistor_tops[name]
-        core.wire(M3, x, top, x, rf.gate(net))
+    for x, net in ((-rf_port, "RFG_P"), (rf_port, "RFG_N")):
         core.via(M2, M3, x, rf.gate(net))
+        core.pad(M3, x, rf.gate(net))
     rf_top = rf.far()
 
     # Quad rows: the lower row's rails face the RF pair, the upper row's the OTA, in reversed order
@@ -645,9 +645,9 @@ def main(out):
 
     # Ports on Metal3
     ports = {
-        "VDD": (0.0, supply_y), "VSS": (0.0, vss_y), "RFG_P": (-rf_res, rf.gate("RFG_P")),
-        "RFG_N": (rf_res, rf.gate("RFG_N")), "LOG_P": (-lo_res, lower.gate("LOG_P")), "LOG_N": (lo_res, lower.gate("LOG_N")),
-        "VG_RF": (-45.0, vg_rf_y), "VB_LO": (45.0, vb_lo_y), "VB_LOAD": (-fixed_x, rows[-1].gate("VB_LOAD")),
+        "VDD": (0.0, supply_y), "VSS": (0.0, vss_y), "RFG_P": (-rf_port, rf.gate("RFG_P")),
+        "RFG_N": (rf_port, rf.gate("RFG_N")), "LOG_P": (-lo_res, lower.gate("LOG_P")), "LOG_N": (lo_res, lower.gate("LOG_N")),
+        "VB_LO": (45.0, vb_lo_y), "VB_LOAD": (-fixed_x, rows[-1].gate("VB_LOAD")),
         "VCM_REF": (sense_x - 2.0, ota.gate("VCM_REF")), "VB_OTA": (0.0, ota.gate("VB_OTA")), "IFC_P": (-trunk, ifc_p_y),
         "IFC_N": (trunk, ifc_n_y), "VCMFB_O": (10.0, ota.rail("VCMFB_O")), "VCMFB_G": (-cmfb_x, rows[-1].gate("VCMFB_G")),
     }

@@ -5,9 +5,10 @@ import re
 import sys
 from concurrent.futures import ThreadPoolExecutor
 
-from . import macro, measure, netlist, spice, trim
+from . import iq, macro, measure, netlist, spice, trim
 
-PROBES = ["v(if_p)", "v(if_n)", "v(xmixer.rfg_p)", "v(xmixer.rfg_n)", "v(xmixer.log_p)", "v(xmixer.log_n)", "i(VDD)"]
+PROBES = ["v(if_p)", "v(if_n)", "v(xmixer.rfg_p)", "v(xmixer.rfg_n)", "v(xmixer.log_p)", "v(xmixer.log_n)", "i(VDD)",
+          "v(rf_p)", "v(rf_n)", "v(rf_sp)", "v(rf_sn)"]
 # The static decks hold the peak of a 0 dBm LO to six digits. The benches pass the same value,
 # so that a hand run of a deck reproduces the bench to the last digit.
 LO_PEAK_V = float(f"{macro.side_amplitude(0):.6g}")
@@ -46,7 +47,7 @@ def mixing(code, rf_dbm, tag, deck="mixer", **values):
     time, columns = spice.table(spice.folder() / waveforms, len(saved))
     if abs(time[-1] - macro.STOP_S) > 1e-12:
         raise spice.SimulationError(f"{deck}.sp stops at {time[-1]:g} s, not at {macro.STOP_S:g} s")
-    if_p, if_n, rfg_p, rfg_n, log_p, log_n, supply = columns[:len(PROBES)]
+    if_p, if_n, rfg_p, rfg_n, log_p, log_n, supply, rf_p, rf_n, rf_sp, rf_sn = columns[:len(PROBES)]
     start, stop = macro.STOP_S - macro.WINDOW_S, macro.STOP_S
     output = if_p - if_n
     common = (if_p + if_n) / 2
@@ -59,6 +60,8 @@ def mixing(code, rf_dbm, tag, deck="mixer", **values):
         "if_cm_v": measure.mean_over(time, common, start, stop),
         "if_cm_change_mv": measure.drift(time, common, start, stop, macro.IF_HZ) * 1e3,
         "if_offset_mv": measure.dc_offset(time, output, start, stop, macro.IF_HZ) * 1e3,
+        "rf_return_loss_db": iq.return_loss_db(time, rf_p, rf_n, (rf_sp - rf_p) / macro.SOURCE_OHM,
+                                               (rf_sn - rf_n) / macro.SOURCE_OHM, start, stop, macro.RF_HZ),
     }
     means = [measure.mean_over(time, column, start, stop) for column in columns[len(PROBES):]]
     return figures, means
@@ -86,6 +89,7 @@ def mixer_bench():
         say(name, figures[name])
     say("if_cm_drift_mv", abs(figures["if_cm_change_mv"]))
     say("if_offset_mv", figures["if_offset_mv"])
+    say("rf_return_loss_db", figures["rf_return_loss_db"])
 
 
 # Device probes of the schematic core, for the load_currents bench only: an extracted core renumbers its devices
@@ -168,6 +172,9 @@ def cmfb_loop_bench():
 # conduct, so with the LO held static its noise counts after the switches.
 AHEAD_NETS = ("rfg_p", "rfg_n")
 SOURCE = ("rrfp", "rrfn")
+# The deck's RF termination, niara_rfterm: without it the source would see no 100 ohm and the
+# estimate would lose the termination's noise
+TERMINATION = ("xrfterm",)
 NOISE_AT = {"if": "20 MHz", "rf": "2.44 GHz"}
 CENTRE_ERROR_MV = 0.01
 # Open-circuit noise of the 100 ohm source at 290 K, in nV/sqrt(Hz)
@@ -187,7 +194,7 @@ def noise_bench():
     # Group the generators by the nets of their devices in the netlist simulated
     simulated = netlist.read(spice.folder() / "noise.sp", [spice.environment("SIGNOFF_NETLIST")])
     nets = [simulated.net(("xcore",), name) for name in AHEAD_NETS]
-    source, ahead, after = netlist.noise_groups(simulated, at_if, SOURCE, nets)
+    source, ahead, after = netlist.noise_groups(simulated, at_if, SOURCE, nets, TERMINATION)
     progress(f"{len(source)} source, {len(ahead)} ahead of the switches and {len(after)} after them; "
              f"ahead: {', '.join(sorted(ahead))}")
     for name, density in sorted(at_if.items(), key=lambda item: -item[1])[:8]:
@@ -210,9 +217,85 @@ def noise_bench():
     say("nf_ssb_db", measure.noise_figure_ssb(at_if, at_rf, source, ahead))
 
 
+# The pair's transient writes the two IF outputs, the RF gates, the RF pins and the source side
+# of their 50 ohm halves, and the supply current
+IQ_PROBES = ["v(ifi_p)", "v(ifi_n)", "v(ifq_p)", "v(ifq_n)", "v(xmixer.rfg_p)", "v(xmixer.rfg_n)",
+             "v(rf_p)", "v(rf_n)", "v(rf_sp)", "v(rf_sn)", "i(VDD)"]
+IQ_SUPPLIES = (1.14, 1.26)
+
+
+def iq_bench():
+    """The quadrature pair: its trim, then one transient with the LOs in exact quadrature."""
+    name, process, vdd, temp, seed = spice.corner()
+    progress(f"trim of the pair at {process}, {macro.TRIM_TEMP:g} C, {macro.TRIM_VDD:g} V" + (f", sample seed {seed}" if seed else ""))
+    code, reading = macro.trimmed(log=progress, deck="iq_trim")
+    held = {level: macro.itest_reader(vdd=level, tag=f"iq_read_{level:g}", deck="iq_trim")(code) for level in IQ_SUPPLIES}
+    for level, current in held.items():
+        progress(f"ITEST {current:.4f} uA at {level:g} V and {macro.TRIM_TEMP:g} C")
+
+    # Run the pair at the corner with the code picked
+    progress(f"pair transient with code {code}")
+    title, body = spice.load("iq", code=code, rf_dbm=-30)
+    waveforms, saved = written(body)
+    if [probe.lower() for probe in saved] != [probe.lower() for probe in IQ_PROBES]:
+        raise spice.SimulationError(f"iq.sp writes {' '.join(saved)}, not {' '.join(IQ_PROBES)}")
+    spice.simulate("iq", title, body, minutes=20)
+    time, columns = spice.table(spice.folder() / waveforms, len(saved))
+    if abs(time[-1] - macro.STOP_S) > 1e-12:
+        raise spice.SimulationError(f"iq.sp stops at {time[-1]:g} s, not at {macro.STOP_S:g} s")
+    ifi_p, ifi_n, ifq_p, ifq_n, rfg_p, rfg_n, rf_p, rf_n, rf_sp, rf_sn, supply = columns
+    start, stop = macro.STOP_S - macro.WINDOW_S, macro.STOP_S
+    figures = iq.path_figures(time, ifi_p - ifi_n, ifq_p - ifq_n, rfg_p - rfg_n, start, stop, macro.IF_HZ, macro.RF_HZ)
+    pins = (time, rf_p, rf_n, (rf_sp - rf_p) / macro.SOURCE_OHM, (rf_sn - rf_n) / macro.SOURCE_OHM, start, stop, macro.RF_HZ)
+    impedance = iq.input_impedance(*pins)
+    progress(f"RF input impedance {impedance.real:.1f} {impedance.imag:+.1f}j ohm at 2.44 GHz; the image rejection "
+             "is that of an ideal combination of the two IF outputs, which is not part of the IP")
+    say("code", code)
+    say("trim_error_pct", max(abs(current / trim.NOMINAL_UA - 1) * 100 for current in held.values()))
+    say("gain_i_db", figures["gain_i_db"])
+    say("gain_q_db", figures["gain_q_db"])
+    say("imbalance_db", abs(figures["imbalance_db"]))
+    say("phase_error_deg", abs(figures["phase_error_deg"]))
+    say("signed_phase_error_deg", figures["phase_error_deg"])
+    if figures["image_rejection_db"] >= iq.CEILING_DB:
+        progress(f"the paths agree beyond the DFT's resolution, so the image rejection is printed as {iq.CEILING_DB:g} dB")
+    say("image_rejection_db", figures["image_rejection_db"])
+    say("idd_ma", -measure.mean_over(time, supply, start, stop) * 1e3)
+    say("if_offset_i_mv", figures["offset_i_v"] * 1e3)
+    say("if_offset_q_mv", figures["offset_q_v"] * 1e3)
+    say("rf_return_loss_db", iq.return_loss_db(*pins))
+
+
+# The pair's LO states: while one core's LO crosses, the other's is at its peak
+IQ_LO_STATES = {"crossing": (0.0, LO_PEAK_V), "peak": (LO_PEAK_V, 0.0)}
+
+
+def cmfb_loop_iq_bench():
+    """Each core's CMFB loop in the pair, broken in turn with the other closed."""
+    picked, _ = macro.trimmed(log=progress, deck="iq_trim")
+    worst = math.inf
+    for code in sorted({0, 15, picked}):
+        for broken, core in ((1, "i"), (2, "q")):
+            for state, (own, other) in IQ_LO_STATES.items():
+                offsets = (own, other) if core == "i" else (other, own)
+                tag = f"loop_code{code}_{core}_{state}"
+                spice.run_deck("cmfb_loop_iq", tag, code=code, broken=broken, lo_offset_i=offsets[0], lo_offset_q=offsets[1])
+                frequencies, (vi, ii, vq, iq_) = spice.complex_table(spice.folder() / f"{tag}_v.txt", 4)
+                _, (vi2, ii2, vq2, iq2) = spice.complex_table(spice.folder() / f"{tag}_i.txt", 4)
+                v1, i1, v2, i2 = (vi, ii, vi2, ii2) if core == "i" else (vq, iq_, vq2, iq2)
+                loop = measure.tian_loop_gain(v1, i1, v2, i2)
+                margin, unity = measure.phase_margin(frequencies, loop)
+                progress(f"code {code}, core {core.upper()} broken, its LO at the {state}: dc loop gain "
+                         f"{20 * math.log10(abs(loop[0])):.1f} dB, unity {unity / 1e6:.2f} MHz, margin {margin:.1f} deg")
+                say(f"pm_code{code}_{core}_{state}_deg", margin)
+                worst = min(worst, margin)
+    say("code", picked)
+    say("phase_margin_deg", worst)
+
+
 BENCHES = {"trim": trim_bench, "mixer": mixer_bench, "compression": compression_bench,
            "cmfb_loop": cmfb_loop_bench, "noise": noise_bench,
-           "load_currents": load_currents_bench}
+           "load_currents": load_currents_bench, "iq": iq_bench, "cmfb_loop_iq": cmfb_loop_iq_bench}
 
 
 def main(argv):

@@ -22,17 +22,17 @@ def side_amplitude(dbm):
     return math.sqrt(200 * 1e-3 * 10 ** (dbm / 10))
 
 
-def itest_reader(vdd=TRIM_VDD, temp=TRIM_TEMP, tag="trim"):
-    """read(code) -> ITEST in uA from the operating point of the whole macro."""
+def itest_reader(vdd=TRIM_VDD, temp=TRIM_TEMP, tag=None, deck="trim"):
+    """read(code) -> ITEST in uA from the operating point of the whole macro (deck trim) or the pair (iq_trim)."""
 
     def read(code):
-        log = spice.run_deck("trim", f"{tag}_code{code}", temp=temp, vdd=vdd, code=code)
+        log = spice.run_deck(deck, f"{tag or deck}_code{code}", temp=temp, vdd=vdd, code=code)
         return spice.printed(log, "-i(vtest)*1e6")
 
     return read
 
 
-def trimmed(log=print):
+def trimmed(log=print, deck="trim"):
     """The production procedure at this corner's process, 27 C and 1.2 V."""
-    code, reading, _ = trim.trim(itest_reader(), log=log)
+    code, reading, _ = trim.trim(itest_reader(deck=deck), log=log)
     return code, reading

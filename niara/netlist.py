@@ -283,24 +283,29 @@ def piece(net):
     return net.split("__", 1)[0]
 
 
-def noise_groups(netlist, generators, source, nets):
+def noise_groups(netlist, generators, source, nets, termination):
     """(source, ahead, after) lists of noise generator names.
 
-    source names the signal source's top-level devices. A generator is ahead (of the switches) when
-    its device touches one of `nets` (top-level names, as Netlist.net gives them), and after
-    them otherwise. Every generator must map to a device, every source device and every net must
-    be found, and some generator must be ahead.
+    source names the signal source's top-level devices and termination the top-level instances
+    of the RF termination. A generator is ahead (of the switches) when its device touches one of
+    `nets` (top-level names, as Netlist.net gives them), and after them otherwise. Every
+    generator must map to a device, every source device and every net must be found, some
+    generator must be ahead, and each termination instance must add a generator ahead.
     """
     source = {name.lower() for name in source}
+    termination = {name.lower() for name in termination}
     nets = {net.lower() for net in nets}
     if not generators:
         raise NetlistError("noise_groups: no noise generators")
+    if not termination:
+        raise NetlistError("noise_groups: no termination instance named")
     touched = {piece(net) for device in netlist.devices() for net in device.nets}
     untouched = sorted(nets - touched)
     if untouched:
         raise NetlistError(f"noise_groups: no device touches {', '.join(untouched)}")
     groups = {"source": [], "ahead": [], "after": []}
     found = set()
+    terminated = set()
     for generator in generators:
         device = netlist.device(generator)
         if len(device.path) == 1 and device.path[0] in source:
@@ -308,6 +313,8 @@ def noise_groups(netlist, generators, source, nets):
             found.add(device.path[0])
         elif nets & {piece(net) for net in device.nets}:
             groups["ahead"].append(generator)
+            if device.path[0] in termination:
+                terminated.add(device.path[0])
         else:
             groups["after"].append(generator)
     missing = sorted(source - found)
@@ -315,4 +322,7 @@ def noise_groups(netlist, generators, source, nets):
         raise NetlistError(f"noise_groups: no generator of the source {', '.join(missing)}")
     if not groups["ahead"]:
         raise NetlistError("noise_groups: no generator touches the nets ahead of the switches")
+    unterminated = sorted(termination - terminated)
+    if unterminated:
+        raise NetlistError(f"noise_groups: no generator of the termination {', '.join(unterminated)} ahead of the switches")
     return groups["source"], groups["ahead"], groups["after"]

@@ -76,7 +76,12 @@ def test_whole_datasheet_from_the_stand_in(records, tmp_path):
     assert table_row(text, "After trim")[1:] == ["9.90", "12.40", "2.50"]
     assert table_row(text, "Untrimmed")[1:] == ["9.20", "13.10", "3.90"]
     assert table_row(text, "ss, wcs passives (ss_cold run)")[1:] == ["9", "19.600", "4.08", "327"]
-    assert table_row(text, "Macro")[1] == "about 37000"
+    assert table_row(text, "Macro")[1] == "about 40000"
+    assert table_row(text, "niara_rfterm")[1:] == ["1976", "drawn"]
+    assert table_row(text, "Conversion gain, Q path")[1:] == ["dB", "11.39", "12.29", "10.09", "11.39 to 11.39"]
+    assert table_row(text, "Phase error, IFQ against IFI less 90 degrees")[2:] == ["0.0", "0.0", "0.0", "-0.1 to 0.3"]
+    assert table_row(text, "Image rejection after an ideal combination")[5] == "42.70 to 55.10"
+    assert table_row(text, "CMFB phase margin of each core, the other closed, worst")[2:] == ["68.1", "65.5", "70.9", "-"]
     for name in ("gain_vs_rf_power.png", "gain_vs_temperature.png", "gain_vs_lo_power.png", "itest.png",
                  "cmfb_loop_gain.png"):
         assert (tmp_path / "plots" / name).stat().st_size > 1000

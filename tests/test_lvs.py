@@ -45,3 +45,14 @@ def test_outcome_refuses_a_log_without_a_verdict(log):
 def test_run_refuses_a_missing_layout(tmp_path):
     with pytest.raises(LvsError):
         run(tmp_path / "missing.gds", tmp_path / "lvs")
+
+
+def test_run_refuses_a_cell_without_a_known_schematic(tmp_path):
+    layout = tmp_path / "unknown_cell.gds"
+    layout.write_bytes(b"")
+    with pytest.raises(LvsError, match="no schematic"):
+        run(layout, tmp_path / "lvs")
+
+
+def test_cdl_names_the_cell_in_its_header():
+    assert cdl([SCHEMATIC], "niara_rfterm").splitlines()[0].startswith("* niara_rfterm ")

@@ -15,9 +15,9 @@ AHEAD = ["rfg_p", "rfg_n"]
 
 HIERARCHY = {
     "source": ["rrfp", "rrfn"],
-    "ahead": [f"n.xcore.xgilbert.{name}.nr1" for name in ("xrrfp", "xrrfn")]
+    "ahead": [f"n.xrfterm.{name}.nr1" for name in ("xrrfp", "xrrfn")]
     + [f"n.xcore.xgilbert.{name}.nsg13_lv_nmos" for name in ("xmrfp", "xmrfn")],
-    "after": ["rlop", "rlon"] + [f"n.xcore.xgilbert.{name}.nr1" for name in ("xrlop", "xrlon")]
+    "after": ["rlop", "rlon", "r.xrfterm.xcvgrf.r1"] + [f"n.xcore.xgilbert.{name}.nr1" for name in ("xrlop", "xrlon")]
     + [f"n.xcore.xgilbert.{name}.nsg13_lv_nmos" for name in ("xmsw1", "xmsw2", "xmsw3", "xmsw4")]
     + ["rload", "n.xcore.xgilbert.xmlfp.nsg13_lv_pmos", "n.xcore.xgilbert.xmlcp.nsg13_lv_pmos",
                "n.xcore.xgilbert.xmlcn.nsg13_lv_pmos", "r.xcore.xgilbert.xcif.r1", "n.xcore.xcmfb.xrsp.nr1",
@@ -27,8 +27,8 @@ HIERARCHY = {
 
 FLAT = {
     "source": ["rrfp", "rrfn"],
-    "ahead": [f"n.xcore.x{number}.nr1" for number in (0, 1)] + [f"n.xcore.x{number}.nsg13_lv_nmos" for number in (2, 3)],
-    "after": ["rlop", "rlon", "r.xcore.r0"] + [f"n.xcore.x{number}.nr1" for number in (4, 5)]
+    "ahead": [f"n.xrfterm.x{number}.nr1" for number in (0, 1)] + [f"n.xcore.x{number}.nsg13_lv_nmos" for number in (2, 3)],
+    "after": ["rlop", "rlon", "r.xrfterm.x2.r1", "r.xcore.r0"] + [f"n.xcore.x{number}.nr1" for number in (4, 5)]
     + [f"n.xcore.x{number}.nsg13_lv_nmos" for number in (6, 7, 8, 9)]
     + ["rload", "r.xcore.r1", "r.xcore.x13.r1"] + [f"n.xcore.x{number}.nr1" for number in (14, 15)]
     + [f"n.xcore.x{number}.nsg13_lv_{kind}" for number, kind in
@@ -52,7 +52,7 @@ def test_known_groups(tmp_path, cells, groups):
     netlist = read(*deck_with(tmp_path, cells))
     nets = [netlist.net(("xcore",), name) for name in bench.AHEAD_NETS]
     assert nets == AHEAD
-    source, ahead, after = noise_groups(netlist, everything(groups), bench.SOURCE, nets)
+    source, ahead, after = noise_groups(netlist, everything(groups), bench.SOURCE, nets, bench.TERMINATION)
     print(f"{cells}: {len(source)} source, {len(ahead)} ahead of the switches, {len(after)} after them")
     assert sorted(source) == sorted(groups["source"])
     assert sorted(ahead) == sorted(groups["ahead"])
@@ -86,23 +86,40 @@ def test_both_netlists_give_the_switch_the_same_nets(tmp_path):
 def test_refuses_a_generator_without_a_device(tmp_path, generator):
     netlist = read(*deck_with(tmp_path, "core_hierarchy.spice"))
     with pytest.raises(NetlistError):
-        noise_groups(netlist, HIERARCHY["source"] + HIERARCHY["ahead"] + [generator], bench.SOURCE, AHEAD)
+        noise_groups(netlist, HIERARCHY["source"] + HIERARCHY["ahead"] + [generator], bench.SOURCE, AHEAD, bench.TERMINATION)
 
 
 def test_refuses_a_missing_source_or_ahead_group(tmp_path):
     netlist = read(*deck_with(tmp_path, "core_hierarchy.spice"))
     with pytest.raises(NetlistError):
-        noise_groups(netlist, ["rrfp"] + HIERARCHY["ahead"], bench.SOURCE, AHEAD)
+        noise_groups(netlist, ["rrfp"] + HIERARCHY["ahead"], bench.SOURCE, AHEAD, bench.TERMINATION)
     with pytest.raises(NetlistError):
-        noise_groups(netlist, HIERARCHY["source"] + HIERARCHY["after"], bench.SOURCE, AHEAD)
+        noise_groups(netlist, HIERARCHY["source"] + HIERARCHY["after"], bench.SOURCE, AHEAD, bench.TERMINATION)
     with pytest.raises(NetlistError):
-        noise_groups(netlist, [], bench.SOURCE, AHEAD)
+        noise_groups(netlist, [], bench.SOURCE, AHEAD, bench.TERMINATION)
+
+
+@pytest.mark.parametrize("cells, groups", [("core_hierarchy.spice", HIERARCHY), ("core_flat.spice", FLAT)])
+def test_refuses_a_deck_without_the_termination(tmp_path, cells, groups):
+    # Drop the termination's generators, then the instance from the deck, then name no instance
+    netlist = read(*deck_with(tmp_path, cells))
+    kept = [name for name in everything(groups) if ".xrfterm." not in name]
+    with pytest.raises(NetlistError, match="termination"):
+        noise_groups(netlist, kept, bench.SOURCE, AHEAD, bench.TERMINATION)
+    with pytest.raises(NetlistError, match="termination"):
+        noise_groups(netlist, everything(groups), bench.SOURCE, AHEAD, ())
+    deck, files = deck_with(tmp_path, cells)
+    deck.write_text(deck.read_text().replace("xrfterm 0 rfg_p rfg_n vg_rf niara_rfterm\n", ""))
+    with pytest.raises(NetlistError):
+        noise_groups(read(deck, files), everything(groups), bench.SOURCE, AHEAD, bench.TERMINATION)
+    with pytest.raises(NetlistError, match="termination"):
+        noise_groups(read(deck, files), kept, bench.SOURCE, AHEAD, bench.TERMINATION)
 
 
 def test_refuses_a_net_that_no_device_touches(tmp_path):
     netlist = read(*deck_with(tmp_path, "core_hierarchy.spice"))
     with pytest.raises(NetlistError):
-        noise_groups(netlist, everything(HIERARCHY), bench.SOURCE, AHEAD + ["xcore_xgilbert_tail_p"])
+        noise_groups(netlist, everything(HIERARCHY), bench.SOURCE, AHEAD + ["xcore_xgilbert_tail_p"], bench.TERMINATION)
 
 
 @pytest.mark.parametrize("garble", [
@@ -116,7 +133,7 @@ def test_refuses_a_garbled_netlist(tmp_path, garble):
     deck, files = deck_with(tmp_path, "core_hierarchy.spice")
     files[0].write_text(garble(files[0].read_text()))
     with pytest.raises(NetlistError):
-        noise_groups(read(deck, files), everything(HIERARCHY), bench.SOURCE, AHEAD)
+        noise_groups(read(deck, files), everything(HIERARCHY), bench.SOURCE, AHEAD, bench.TERMINATION)
 
 
 def test_refuses_a_port_count_that_does_not_match(tmp_path):
@@ -140,7 +157,7 @@ def test_refuses_missing_files_and_a_file_the_deck_does_not_include(tmp_path):
 
 def test_noise_deck_on_the_schematic_core(tmp_path):
     # Read the noise bench's own fixture against the circuit as it stands
-    levels = ["niara_ref", "niara_bias", "niara_gilbert", "niara_cmfb", "niara_core", "niara_ifbuf", "niara_mixer"]
+    levels = ["niara_ref", "niara_bias", "niara_rfterm", "niara_gilbert", "niara_cmfb", "niara_core", "niara_ifbuf", "niara_mixer"]
     includes = "\n".join(f'.include "{ROOT / "circuit" / level}.spice"' for level in levels)
     title, body = spice.load("noise", code=7, lo_offset=macro.side_amplitude(0))
     deck = tmp_path / "noise.sp"
@@ -150,7 +167,7 @@ def test_noise_deck_on_the_schematic_core(tmp_path):
     touching = sorted(".".join(device.path) for device in netlist.devices()
                       if nets & set(device.nets) and device.cell != "c")
     print(f"devices on the RF gates: {', '.join(touching)}")
-    expected = ["rrfn", "rrfp"] + [f"xcore.xgilbert.{name}" for name in ("xmrfn", "xmrfp", "xrrfn", "xrrfp")]
+    expected = ["rrfn", "rrfp"] + [f"xcore.xgilbert.{name}" for name in ("xmrfn", "xmrfp")] + ["xrfterm.xrrfn", "xrfterm.xrrfp"]
     assert touching == expected
 
 

@@ -515,8 +515,8 @@ def device_areas(path, cell):
     return devices, capacitors
 
 
-def macro_area(core_um2):
-    """Estimate: the drawn core, the coupler plates, and each other block's device area scaled as in the core."""
+def macro_area(core_um2, rfterm_um2):
+    """Estimate: the drawn core and termination, the coupler plates, and each other block's device area scaled as in the core."""
     core = [device_areas(path, cell) for path, cell in (("circuit/niara_gilbert.spice", "niara_gilbert"),
                                                         ("circuit/niara_cmfb.spice", "niara_cmfb"))]
     core_devices = sum(devices for devices, _ in core)
@@ -524,7 +524,7 @@ def macro_area(core_um2):
     ratio = (core_um2 - core_capacitors) / core_devices
     blocks = {cell: device_areas(f"circuit/{cell}.spice", cell)[0] * ratio for cell in ("niara_ref", "niara_bias", "niara_ifbuf")}
     couplers = device_areas("circuit/niara_mixer.spice", "niara_mixer")[1]
-    return ratio, blocks, couplers, core_um2 + couplers + sum(blocks.values())
+    return ratio, blocks, couplers, core_um2 + rfterm_um2 + couplers + sum(blocks.values())
 
 
 def core_size(run):
@@ -535,12 +535,38 @@ def core_size(run):
     if not report.is_file():
         raise DatasheetError(f"{relative(report)} is missing")
     figures = json.loads(report.read_text()).get("figures", {})
-    if "niara_core.area_um2" not in figures:
-        raise DatasheetError(f"{relative(report)} holds no figure niara_core.area_um2")
+    for cell in ("niara_core", "niara_rfterm"):
+        if f"{cell}.area_um2" not in figures:
+            raise DatasheetError(f"{relative(report)} holds no figure {cell}.area_um2")
     reported = number(figures["niara_core.area_um2"], relative(report))
     if not math.isclose(reported, area, abs_tol=0.5) or not math.isclose(width * height, area, abs_tol=0.5):
         raise DatasheetError(f"niara_core measures {width:g} x {height:g} um, but the report gives {reported:g} um2")
-    return width, height, reported
+    return width, height, reported, number(figures["niara_rfterm.area_um2"], relative(report))
+
+
+# Quadrature pair
+
+PAIR_FIGURES = [
+    ("Trim code picked on the pair", "code", ""),
+    ("Conversion gain, I path", "gain_i_db", "dB"),
+    ("Conversion gain, Q path", "gain_q_db", "dB"),
+    ("Gain imbalance, Q against I, absolute", "imbalance_db", "dB"),
+    ("Phase error, IFQ against IFI less 90 degrees", "signed_phase_error_deg", "deg"),
+    ("Image rejection after an ideal combination", "image_rejection_db", "dB"),
+    ("Supply current of the pair", "idd_ma", "mA"),
+    ("Trimmed ITEST error at 1.14 and 1.26 V", "trim_error_pct", "%"),
+    ("IF offset, I path", "if_offset_i_mv", "mV"),
+    ("IF offset, Q path", "if_offset_q_mv", "mV"),
+    ("RF return loss at RF_P, RF_N", "rf_return_loss_db", "dB"),
+]
+
+
+def pair_figures(run):
+    """The pair's figures at each corner and tt sample, and its worst CMFB margin at each corner."""
+    names = [name for _, name, _ in PAIR_FIGURES]
+    return {"corners": {corner: {name: run.figure("iq", corner, name) for name in names} for corner in CORNERS},
+            "samples": {sample: {name: run.figure("iq", sample, name) for name in names} for sample in run.samples("iq")},
+            "margins": {corner: run.figure("cmfb_loop_iq", corner, "phase_margin_deg") for corner in CORNERS}}
 
 
 # Plots
@@ -726,8 +752,9 @@ def generate(records, plots_folder, pending=()):
     samples = extracted.samples("mixer")
     untrimmed_gain = untrimmed_gains(untrimmed_run, samples)
     drifts = {corner: reference_drift(reference_run, corner) for corner in CORNERS}
-    width, height, core_um2 = core_size(extracted)
-    ratio, blocks, couplers, macro_um2 = macro_area(core_um2)
+    width, height, core_um2, rfterm_um2 = core_size(extracted)
+    ratio, blocks, couplers, macro_um2 = macro_area(core_um2, rfterm_um2)
+    pair = pair_figures(extracted)
     sweeps = None if sweeps_record is None else model_sweeps(sweeps_record)
     compression = compression_table(extracted, sweeps)
     temperature = (None if temperature_record is None else
@@ -1050,13 +1077,43 @@ def generate(records, plots_folder, pending=()):
         say(f"![ITEST against trim code and temperature]({plot_link['itest.png']})")
         say("")
 
+    # Quadrature pair
+    say("## Quadrature pair")
+    say("")
+    say("niara_mixer_iq is a second top level for a receiver that takes I and Q from one RF input. One reference, "
+        "one bias block and one RF termination serve two cores, each with its own LO couplers and IF buffer, and "
+        f"the trim is made once on the pair's one ITEST pin. The figures come from the iq and cmfb_loop_iq benches "
+        f"of run {extracted.name} (extracted core). The bench drives the RF at -30 dBm and the two LOs at "
+        f"{LO_DBM:g} dBm each in exact quadrature, the Q LO 90 degrees behind the I LO. The phase error is the "
+        "phase of IFQ against IFI less 90 degrees. The image rejection is that of an ideal combination of the two "
+        "IF outputs, which is not part of the IP.")
+    say("")
+    say("| Figure | Unit | tt | ss_cold | ff_hot | tt samples |")
+    say("|---|---|---|---|---|---|")
+    for label, name, unit in PAIR_FIGURES:
+        values = [shown(pair["corners"][corner][name], unit) if unit else f"{pair['corners'][corner][name]:g}"
+                  for corner in CORNERS]
+        sampled = [figures[name] for figures in pair["samples"].values()]
+        text = f"{shown(min(sampled), unit)} to {shown(max(sampled), unit)}" if sampled and unit else "-"
+        say(f"| {label} | {unit} | " + " | ".join(values) + f" | {text} |")
+    say("| CMFB phase margin of each core, the other closed, worst | deg | " +
+        " | ".join(shown(pair["margins"][corner], "deg") for corner in CORNERS) + " | - |")
+    say("")
+    say("The gain of each path is referred to the differential voltage at the shared RF gates, as the single "
+        "mixer's is. The RF return loss is read at the RF_P and RF_N pins from the transient, where the two RF "
+        "pairs and the couplers load the termination. The CMFB margin is the worst over both cores, trim codes 0, "
+        "15 and the picked code, with one core's LO at its crossing while the other's is at its peak and the "
+        "reverse.")
+    say("")
+
     # Area
     say("## Area")
     say("")
     say(f"The drawn niara_core measures {width:.1f} x {height:.1f} um, {core_um2:.1f} um2 (figure "
-        f"niara_core.area_um2 of `signoff run signoff/niara_core.toml` in run {extracted.name}). The other blocks "
+        f"niara_core.area_um2 of `signoff run signoff/niara_core.toml` in run {extracted.name}), and the drawn "
+        f"RF termination niara_rfterm {rfterm_um2:.1f} um2 (niara_rfterm.area_um2 of the same run). The other blocks "
         "are not drawn yet, so the macro area is an estimate. It adds the plates of the four cap_cmim couplers "
-        f"({couplers:.0f} um2) to the core, and gives the reference, bias and IF buffer blocks the drawn area that "
+        f"({couplers:.0f} um2) to the core and the termination, and gives the reference, bias and IF buffer blocks the drawn area that "
         f"their devices would take at the core's own density ({ratio:.1f} um2 of layout for each um2 of transistor "
         "and rppd area, once the core's MIM plates are taken out). Pads, guard rings and the routing between the "
         "blocks are not included.")
@@ -1064,6 +1121,7 @@ def generate(records, plots_folder, pending=()):
     say("| Part | Area (um2) | Source |")
     say("|---|---|---|")
     say(f"| niara_core | {core_um2:.0f} | drawn |")
+    say(f"| niara_rfterm | {rfterm_um2:.0f} | drawn |")
     say(f"| Four 50 x 50 um couplers | {couplers:.0f} | plate area |")
     for cell, area in blocks.items():
         say(f"| {cell} | {area:.0f} | estimate |")

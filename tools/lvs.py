@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Kit LVS of the drawn core"""
+"""Kit LVS of the drawn cells"""
 
 import os
 import re
@@ -8,7 +8,8 @@ import sys
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
-SCHEMATIC = ["circuit/niara_core.spice", "circuit/niara_gilbert.spice", "circuit/niara_cmfb.spice"]
+SCHEMATICS = {"niara_core": ["circuit/niara_core.spice", "circuit/niara_gilbert.spice", "circuit/niara_cmfb.spice"],
+              "niara_rfterm": ["circuit/niara_rfterm.spice"]}
 LETTERS = {"sg13_lv_nmos": "M", "sg13_lv_pmos": "M", "rppd": "R", "cap_cmim": "C"}
 OUTCOME = re.compile(r"\|\s*Outcome\s*\|\s*(.*?)\s*\|")
 
@@ -17,13 +18,13 @@ class LvsError(Exception):
     pass
 
 
-def cdl(texts):
+def cdl(texts, cell="niara_core"):
     """The schematic as the kit's LVS reader takes it: kit devices under their element letters.
 
     ngspice reaches the kit's devices through subcircuits (X lines); the deck's reader builds
     devices only from M, R and C lines, and reads an X line of a kit model as an empty call.
     """
-    lines = ["* niara_core for the kit's LVS deck, written by tools/lvs.py from the circuit files"]
+    lines = [f"* {cell} for the kit's LVS deck, written by tools/lvs.py from the circuit files"]
     for text in texts:
         for line in text.splitlines():
             line = line.split(";", 1)[0].rstrip()
@@ -55,20 +56,23 @@ def run(gds, folder):
     gds, folder = Path(gds).resolve(), Path(folder).resolve()
     if not gds.is_file():
         raise LvsError(f"no layout at {gds}")
+    cell = gds.stem
+    if cell not in SCHEMATICS:
+        raise LvsError(f"no schematic is known for the cell {cell}")
     deck = Path(os.environ.get("PDK_ROOT", "/nonexistent")) / "ihp-sg13g2/libs.tech/klayout/tech/lvs/run_lvs.py"
     if not deck.is_file():
         raise LvsError(f"no kit LVS deck at {deck}")
 
     # Write the schematic for the deck
     folder.mkdir(parents=True, exist_ok=True)
-    netlist = folder / "niara_core.cdl"
-    netlist.write_text(cdl((ROOT / name).read_text() for name in SCHEMATIC))
+    netlist = folder / f"{cell}.cdl"
+    netlist.write_text(cdl(((ROOT / name).read_text() for name in SCHEMATICS[cell]), cell))
     print(f"lvs: schematic {netlist}", flush=True)
 
     # Run the kit's deck in deep mode
-    report = folder / "niara_core.lvsdb"
+    report = folder / f"{cell}.lvsdb"
     report.unlink(missing_ok=True)
-    command = [sys.executable, str(deck), f"--layout={gds}", f"--netlist={netlist}", "--topcell=niara_core",
+    command = [sys.executable, str(deck), f"--layout={gds}", f"--netlist={netlist}", f"--topcell={cell}",
                f"--run_dir={folder}", "--run_mode=deep"]
     print("lvs: " + " ".join(command), flush=True)
     result = subprocess.run(command, capture_output=True, text=True, cwd=folder)
@@ -91,7 +95,7 @@ def main(argv):
     except LvsError as error:
         print(f"lvs: error: {error}", file=sys.stderr)
         return 2
-    print(f"lvs: niara_core {'matches' if matched else 'DOES NOT MATCH'} its schematic")
+    print(f"lvs: {Path(argv[1]).stem} {'matches' if matched else 'DOES NOT MATCH'} its schematic")
     return 0 if matched else 1
 
 

@@ -1,7 +1,12 @@
-* reduced niara_core as one flat extracted cell, with two parasitic resistors
-.subckt niara_core VDD VSS RFG_P RFG_N LOG_P LOG_N VG_RF VB_LO VB_LOAD VCM_REF VB_OTA IFC_P IFC_N VCMFB_O VCMFB_G
+* reduced niara_rfterm and niara_core as flat extracted cells, the core with two parasitic resistors
+.subckt niara_rfterm VSS RFG_P RFG_N VG_RF
 X0 RFG_P VG_RF VSS rppd w=10u l=1.65u b=0
 X1 RFG_N VG_RF VSS rppd w=10u l=1.65u b=0
+X2 VG_RF VSS cap_cmim w=36u l=36u
+C0 RFG_P VSS 4f
+.ends niara_rfterm
+
+.subckt niara_core VDD VSS RFG_P RFG_N LOG_P LOG_N VB_LO VB_LOAD VCM_REF VB_OTA IFC_P IFC_N VCMFB_O VCMFB_G
 X2 xGILBERT_SRC_P RFG_P VSS VSS sg13_lv_nmos w=44u l=0.13u ng=22
 X3 xGILBERT_SRC_N RFG_N VSS VSS sg13_lv_nmos w=44u l=0.13u ng=22
 X4 LOG_P VB_LO VSS rppd w=10u l=1.65u b=0

@@ -1,7 +1,11 @@
-* reduced niara_core as a schematic hierarchy
-.subckt niara_gilbert VDD VSS RFG_P RFG_N LOG_P LOG_N VG_RF VB_LO VB_LOAD VCMFB IFC_P IFC_N
+* reduced niara_core and niara_rfterm as a schematic hierarchy
+.subckt niara_rfterm VSS RFG_P RFG_N VG_RF
 xRRFP RFG_P VG_RF VSS rppd w=10u l=1.65u b=0
 xRRFN RFG_N VG_RF VSS rppd w=10u l=1.65u b=0
+xCVGRF VG_RF VSS cap_cmim w=36u l=36u
+.ends niara_rfterm
+
+.subckt niara_gilbert VDD VSS RFG_P RFG_N LOG_P LOG_N VB_LO VB_LOAD VCMFB IFC_P IFC_N
 xMRFP SRC_P RFG_P VSS VSS sg13_lv_nmos w=44u l=0.13u ng=22
 xMRFN SRC_N RFG_N VSS VSS sg13_lv_nmos w=44u l=0.13u ng=22
 xRLOP LOG_P VB_LO VSS rppd w=10u l=1.65u b=0
@@ -29,7 +33,7 @@ xMPD DIODE DIODE VDD VDD sg13_lv_pmos w=1u l=1u ng=1
 xMPO VCMFB DIODE VDD VDD sg13_lv_pmos w=1u l=1u ng=1
 .ends niara_cmfb
 
-.subckt niara_core VDD VSS RFG_P RFG_N LOG_P LOG_N VG_RF VB_LO VB_LOAD VCM_REF VB_OTA IFC_P IFC_N VCMFB_O VCMFB_G
-xGILBERT VDD VSS RFG_P RFG_N LOG_P LOG_N VG_RF VB_LO VB_LOAD VCMFB_G IFC_P IFC_N niara_gilbert
+.subckt niara_core VDD VSS RFG_P RFG_N LOG_P LOG_N VB_LO VB_LOAD VCM_REF VB_OTA IFC_P IFC_N VCMFB_O VCMFB_G
+xGILBERT VDD VSS RFG_P RFG_N LOG_P LOG_N VB_LO VB_LOAD VCMFB_G IFC_P IFC_N niara_gilbert
 xCMFB VDD VSS IFC_P IFC_N VCM_REF VB_OTA VCMFB_O niara_cmfb
 .ends niara_core

@@ -59,6 +59,18 @@ EDGES = {"tt": dict(compressed_gain_db=10.8, compressed_transistor_gain_db=10.7,
                         iip3_dbm=1.2, im3_slope=3.02, code=4)}
 RUNS = {"schematic": "schematic_10b9b0a", "extracted core": "ci_10b9b0a"}
 
+# Quadrature pair of the extracted run: corners, then two tt samples
+PAIR = {corner: dict(code=code, trim_error_pct=error, gain_i_db=gain, gain_q_db=gain - 0.01, imbalance_db=0.01,
+                     phase_error_deg=0.02, signed_phase_error_deg=-0.02, image_rejection_db=70.0, idd_ma=current,
+                     if_offset_i_mv=0.01, if_offset_q_mv=-0.01, rf_return_loss_db=10.8)
+        for corner, code, error, gain, current in (("tt", 7, 0.8, 11.4, 9.3), ("ss_cold", 9, 2.4, 12.3, 6.7),
+                                                   ("ff_hot", 4, 2.1, 10.1, 11.3))}
+PAIR["tt_sample_1"] = dict(PAIR["tt"], imbalance_db=0.12, signed_phase_error_deg=0.31, image_rejection_db=42.7,
+                           if_offset_i_mv=-10.8)
+PAIR["tt_sample_2"] = dict(PAIR["tt"], imbalance_db=0.05, signed_phase_error_deg=-0.12, image_rejection_db=55.1,
+                           if_offset_q_mv=16.7)
+PAIR_MARGIN = {"tt": 68.1, "ss_cold": 65.5, "ff_hot": 70.9}
+
 # Rows of the specification that these records carry, every locked row among them
 ROWS = ("ref_trimmed", "gain_typical", "gain", "p1db", "cmfb_pm", "ref_startup", "supply_current", "model_gain",
         "nf_ssb", "lo_if_feedthrough", "if_cm_drift", "model_gain_range")
@@ -165,7 +177,13 @@ def transistor_run(folder, view):
     else:
         _log(run / "niara_core.size.txt", ["# written by tests/cases/datasheet_records.py",
                                            "width_um = 124", "height_um = 157.65", "area_um2 = 19548.6"])
-        (run / "niara_core.report.json").write_text(json.dumps({"figures": {"niara_core.area_um2": 19548.6}}))
+        (run / "niara_core.report.json").write_text(json.dumps({"figures": {"niara_core.area_um2": 19548.6,
+                                                                            "niara_rfterm.area_um2": 1976.4}}))
+        for corner, figures in PAIR.items():
+            _log(run / "iq" / f"{corner}.log", ["# trim of the pair", *_figures(figures)])
+        for corner, margin in PAIR_MARGIN.items():
+            _log(run / "cmfb_loop_iq" / f"{corner}.log", [f"pm_code0_i_crossing_deg = {margin:g}", "code = 7",
+                                                          f"phase_margin_deg = {margin:g}"])
     return run
 
 

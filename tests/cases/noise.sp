@@ -3,7 +3,8 @@ static-LO noise of a reduced core
 .include "cells.spice"
 .param vdd=1.2
 VDD vdd 0 {vdd}
-xcore vdd 0 rfg_p rfg_n log_p log_n vg_rf vb_lo vb_load vcm_ref vb_ota ifc_p ifc_n vcmfb vcmfb niara_core
+xrfterm 0 rfg_p rfg_n vg_rf niara_rfterm
+xcore vdd 0 rfg_p rfg_n log_p log_n vb_lo vb_load vcm_ref vb_ota ifc_p ifc_n vcmfb vcmfb niara_core
 VBIAS vg_rf 0 0.5
 VLO vb_lo 0 0.7
 ERFP rf_sp 0 vg_rf 0 1

@@ -1,0 +1,54 @@
+* niara_mixer_iq quadrature mixing transient
+
+* trim code and available power of the RF and each LO source (dBm in 100 ohm)
+.param code=7
+.param rf_dbm=-30
+.param lo_dbm=0
+
+* open-circuit peak of each 50 ohm half
+.param rf_side={sqrt(0.2*pow(10, rf_dbm/10))}
+.param lo_side={sqrt(0.2*pow(10, lo_dbm/10))}
+
+.include ../circuit/niara_mixer_iq.spice
+
+* supply and pins
+VDD vdd 0 {vdd}
+VTRIM0 trim0 0 {vdd*(code-2*floor(code/2))}
+VTRIM1 trim1 0 {vdd*(floor(code/2)-2*floor(code/4))}
+VTRIM2 trim2 0 {vdd*(floor(code/4)-2*floor(code/8))}
+VTRIM3 trim3 0 {vdd*(floor(code/8)-2*floor(code/16))}
+VTEST itest 0 0.6
+
+* RF at 2.44 GHz, halves in antiphase
+VRFP rf_sp 0 dc 0 sin(0 {rf_side} 2.44g 0 0 0)
+VRFN rf_sn 0 dc 0 sin(0 {rf_side} 2.44g 0 0 180)
+RRFP rf_sp rf_p 50
+RRFN rf_sn rf_n 50
+
+* LO at 2.42 GHz in exact quadrature, the Q LO 90 degrees behind the I LO
+VLOIP loi_sp 0 dc 0 sin(0 {lo_side} 2.42g 0 0 0)
+VLOIN loi_sn 0 dc 0 sin(0 {lo_side} 2.42g 0 0 180)
+RLOIP loi_sp loi_p 50
+RLOIN loi_sn loi_n 50
+VLOQP loq_sp 0 dc 0 sin(0 {lo_side} 2.42g 0 0 -90)
+VLOQN loq_sn 0 dc 0 sin(0 {lo_side} 2.42g 0 0 90)
+RLOQP loq_sp loq_p 50
+RLOQN loq_sn loq_n 50
+
+* next stage
+CIFIP ifi_p 0 1p
+CIFIN ifi_n 0 1p
+CIFQP ifq_p 0 1p
+CIFQN ifq_n 0 1p
+
+XMIXER vdd 0 rf_p rf_n loi_p loi_n loq_p loq_n ifi_p ifi_n ifq_p ifq_n trim0 trim1 trim2 trim3 itest niara_mixer_iq
+
+.options method=gear reltol=1e-4 maxord=2
+.save v(ifi_p) v(ifi_n) v(ifq_p) v(ifq_n) v(xmixer.rfg_p) v(xmixer.rfg_n) v(rf_p) v(rf_n) v(rf_sp) v(rf_sn) i(VDD)
+
+* The DFT window is the last 100 ns, which holds whole periods of the RF, LO and IF
+.control
+tran 2p 400n 0 8p
+wrdata iq.txt v(ifi_p) v(ifi_n) v(ifq_p) v(ifq_n) v(xmixer.rfg_p) v(xmixer.rfg_n) v(rf_p) v(rf_n) v(rf_sp) v(rf_sn) i(VDD)
+.endc
+.end
