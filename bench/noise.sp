@@ -48,8 +48,11 @@ RLOP lo_sp log_p 50
 VLOOFFN lo_sn lo_c {-lo_offset}
 RLON lo_sn log_n 50
 
-* Set each centre to its bias level with the sources open
+* Set each centre to its bias level with the sources open. At ss_cold the operating point
+* converges only by ngspice's transient fallback, whose 10 us default left the centres up to
+* 29 uV off their bias levels, so the fallback runs 100 us.
 .control
+optran 1 1 1 100n 100u 0
 alter RRFP = 1e12
 alter RRFN = 1e12
 alter RLOP = 1e12

@@ -18,6 +18,9 @@ xtest_cascode ITEST cascode_n test_tail VSS sg13_lv_nmos w=10u l=0.5u ng=5 ; sam
 * VB_LOAD drives the gates of the 12 fixed loads (about 19 pF), whose Cgd
 * couples the IF common mode back into it: a diode this strong keeps that
 * pole-zero pair above the CMFB loop's 2 to 3 MHz unity-gain frequency.
+* The quadrature pair hangs both cores' loads on it with the same diode: the
+* doubled gate capacitance lowers that pair's frequency without cutting the
+* margin of either loop (cmfb_loop_iq bench), so it is not resized.
 xload_mirror  load_tail IREF VSS VSS sg13_lv_nmos w=25.6u l=2u ng=64          ; 64 mirror units, 256 uA
 xload_cascode VB_LOAD cascode_n load_tail VSS sg13_lv_nmos w=128u l=0.5u ng=64 ; 64 cascode units
 xload_diode   VB_LOAD VB_LOAD VDD VDD sg13_lv_pmos w=160u l=1u ng=16           ; one fixed load instance, 1:12 of the fixed share, gm/ID 9.5 at 1.6 uA/um

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work by reading the requirements, the plan and the locked limits and working concrete cases by hand. A second reading later added cases 11 to 13, and a review of the first cut, which read the netlists and the waveforms of a clean-clone CI run at tt, added cases 14 to 17. The model's first block runs, read against the transistors, added cases 18 and 19, and case 20 is the last finding of the first cut's review. A review of the drawn core, which read the layout script, the GDS and its extracted netlist and put parts of that netlist into the static core bench, added cases 21 to 26, and a try of the README's commands on a fresh machine case 27. A review of every bench, the measurement code, the model and its extraction, the datasheet and its records, with reruns of the start-up bench, the noise deck and a two-tone run of the model, added cases 28 to 41. The table keeps each finding that held, how the design answers it, and the run or test that shows it. Severity is serious where a row would have passed or failed wrongly, and minor where only a margin moved.
+The plan was reviewed before design work by reading the requirements, the plan and the locked limits and working concrete cases by hand. A second reading later added cases 11 to 13, and a review of the first cut, which read the netlists and the waveforms of a clean-clone CI run at tt, added cases 14 to 17. The model's first block runs, read against the transistors, added cases 18 and 19, and case 20 is the last finding of the first cut's review. A review of the drawn core, which read the layout script, the GDS and its extracted netlist and put parts of that netlist into the static core bench, added cases 21 to 26, and a try of the README's commands on a fresh machine case 27. A review of every bench, the measurement code, the model and its extraction, the datasheet and its records, with reruns of the start-up bench, the noise deck and a two-tone run of the model, added cases 28 to 41. A reading of the plan for the quadrature pair, before its design, added cases 42 to 46, and the pair's first runs case 47. The table keeps each finding that held, how the design answers it, and the run or test that shows it. Severity is serious where a row would have passed or failed wrongly, and minor where only a margin moved.
 
 .. list-table::
    :header-rows: 1
@@ -217,3 +217,33 @@ The plan was reviewed before design work by reading the requirements, the plan a
      - The noise-figure estimate stays above the 14 dB stretch row after the correction.
      - A second recorded attempt widened the RF pair at the same current. It lowered the estimate by 0.7 dB and lifted the ss_cold gain past 13 dB, so it was not kept, and the row stays in signoff/pending with its figures.
      - the note on the noise figure; signoff/pending
+   * - 42
+     - serious
+     - Moving the RF termination out of the core for the quadrature pair would leave the static decks with no termination, so the noise estimate would lose the termination's noise and read about 10 dB, meeting the 14 dB stretch row wrongly.
+     - The termination is the drawn block niara_rfterm, placed in niara_mixer, niara_mixer_iq and every static deck that holds the core (cmfb_loop, noise, core_static, model_blocks). The noise bench refuses a netlist in which the niara_rfterm instance adds no generator ahead of the switches.
+     - tests/test_netlist.py (a deck without the termination, or with its generators dropped, is refused); the note on the termination move (gain, P1dB, CMFB margin, nf_ssb and the model's gain error before and after, at the three corners)
+   * - 43
+     - serious
+     - One bias block drives the load gates of both cores, so VB_LOAD carries twice the gate capacitance, whose pole the bias block's diode was sized to keep above the CMFB crossing, and one core's common mode reaches the other's loads through it.
+     - The cmfb_loop_iq bench breaks each core's loop in turn with the other closed, at codes 0, 15 and the picked code and both LO states, held by the own row iq_cmfb_pm at 55 degrees at every corner. The bias block is not resized.
+     - iq_cmfb_pm in CI (68.1, 65.5 and 70.9 degrees at tt, ss_cold and ff_hot on the merged extraction); tests/test_bench.py reads each run's own core
+   * - 44
+     - serious
+     - A 0.3 dB imbalance limit was 2 sigma of the mismatch budget, so a correct design would fail one seed set in five, and 30 dB of image rejection could never fail beside 0.3 dB and 1.5 degrees.
+     - Gain imbalance at most 0.5 dB, phase error at most 1.5 degrees and image rejection at least 30 dB, each over 5 samples at tt. The exact image rejection of an ideal combination gives 30.0 dB at 0.5 dB and 1.5 degrees together (the small-angle form gives 29.8 dB), so the image-rejection row can fail alone only at both limits at once.
+     - iq_imbalance, iq_phase and iq_image_rejection in CI (at worst 0.120 dB, 0.32 degree and 42.7 dB); tests/test_iq.py (30.00, 30.82 and 37.66 dB known answers)
+   * - 45
+     - serious
+     - A planted fault reruns its row at every corner and sample, so a fault aimed at a sampled pair row would rerun six pair transients.
+     - The pair's fault (the Q core's LO wires exchanged in the top level) aims at the own row iq_phase_nominal, the phase error at tt without mismatch, so it reruns one trim and one pair transient.
+     - the faults section of niara_mixer.report.json in the CI record
+   * - 46
+     - minor
+     - Two cores on one RF input double the gate capacitance on RFG, which the gain, referred to the RFG voltage, does not see but the match to the 100 ohm source does.
+     - The iq and mixer benches print the return loss at RF_P and RF_N from the transient, and niara_rfterm alone holds its own row of 15 dB at every corner.
+     - rfterm_return_loss (52.4, 28.0 and 26.8 dB); iq.rf_return_loss_db 10.85 dB and mixer.rf_return_loss_db 13.03 dB at tt
+   * - 47
+     - minor
+     - The first image-rejection measurement refused readings above 120 dB, which the nominal pair nearly gives (115.2 dB at ss_cold), so a nominal run could have stopped the bench.
+     - A pair whose paths agree beyond the DFT's resolution reads 120 dB, and the bench says so in its log.
+     - the note on the image rejection of a pair without mismatch; tests/test_iq.py

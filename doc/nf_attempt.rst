@@ -18,7 +18,7 @@ The generators fall into three groups by the nets of their devices in the netlis
      - RRFP and RRFN of the bench
      - 20 MHz
    * - W, ahead of the switches
-     - devices on RFG_P or RFG_N: the 50 ohm termination halves and the RF pair
+     - devices on RFG_P or RFG_N: the 50 ohm termination halves of niara_rfterm and the RF pair
      - 2.44 GHz
    * - D, after the switches
      - every other device: the switches, the LO termination and source, the loads, the CMFB, the bias and the IF buffer

@@ -5,11 +5,11 @@ NIARA-MIXER is a 2.44 GHz double-balanced downconversion mixer for the receive p
 The project is signed off by `signoff`, the sign-off command installed on the machine, which the project needs beside ngspice, KLayout and OpenVAF. Only the last line SIGNOFF PASS of `signoff run` means that a configuration is signed off. The IP holds no logic, because the trim code arrives on four static pins, so there is no logic testbench, OpenROAD flow or logic fault.
 
 ```
- RF_P/N --cmim--> RFG --2x50R rppd-- VG_RF <------------+
-                   |                                     |            niara_bias
-                   v          niara_core                 |        VG_RF VB_LO VB_LOAD
-          RF pair (pseudo-diff) --> LO quad --> IFC_P/N -+--> niara_ifbuf --> IF_P/N
- LO_P/N --cmim--> LOG --2x50R rppd-- VB_LO <-------------+        VCM_REF VB_OTA VB_BUF ITEST
+ RF_P/N --cmim--> RFG --niara_rfterm: 2x50R rppd-- VG_RF <---+
+                   |                                          |        niara_bias
+                   v          niara_core                      |    VG_RF VB_LO VB_LOAD
+          RF pair (pseudo-diff) --> LO quad --> IFC_P/N ------+--> niara_ifbuf --> IF_P/N
+ LO_P/N --cmim--> LOG --2x50R rppd-- VB_LO <------------------+    VCM_REF VB_OTA VB_BUF ITEST
                   PMOS loads <-- CMFB OTA <-- rppd sense
  TRIM[3:0] --> niara_ref (beta multiplier, start-up, trim mirror) --IREF 20 uA--> niara_bias
 ```
@@ -86,6 +86,48 @@ The two-tone test (`make iip3`, doc/iip3.rst) accepts the fit at every corner ov
 
 Every row at every corner is judged by `signoff run`, and what is not met or not built yet is listed in signoff/pending. In the CI run both configurations end SIGNOFF PASS, and the three planted faults are caught. Under the sense-resistor slip the transistors' gain at tt falls to -3.24 dB, and the model, whose parameters come from block runs of the slipped circuit, gives -3.01 to -4.00 dB over the corners (the faults section of niara_mixer.report.json in doc/records/ci_88106e4). signoff/pending keeps the project's own open items, which are the noise-figure estimate and the quadrature pair.
 
+## Quadrature pair
+
+niara_mixer_iq (circuit/niara_mixer_iq.spice) is a second top level for a receiver that takes I and Q from one RF input. One trimmed reference, one bias block and one RF termination serve two cores, and each core has its own LO couplers and IF buffer. The trim is made once, on the pair's one ITEST pin. The bias block's outputs are gate voltages and termination centre taps that carry no DC current, so one block drives both cores unchanged. Both RF pairs hang on the shared RFG nodes, which doubles the gate capacitance that the RF source sees.
+
+```
+                        +--> niara_core I <-- LOI_P/N (cmim) --> niara_ifbuf --> IFI_P/N
+ RF_P/N --cmim--> RFG --+        ^
+             niara_rfterm        |  VG_RF VB_LO VB_LOAD VCM_REF VB_OTA VB_BUF
+                        +--> niara_core Q <-- LOQ_P/N (cmim) --> niara_ifbuf --> IFQ_P/N
+ TRIM[3:0] --> niara_ref --IREF--> niara_bias --> ITEST
+```
+
+| Pin | Direction | Function |
+|---|---|---|
+| VDD, VSS | supply | as niara_mixer |
+| RF_P, RF_N | input | RF, AC-coupled into the one 100 ohm differential termination that both RF pairs share |
+| LOI_P, LOI_N | input | I LO, 0 dBm differential, AC-coupled into its own 100 ohm termination |
+| LOQ_P, LOQ_N | input | Q LO, 0 dBm differential, 90 degrees behind the I LO, into its own 100 ohm termination |
+| IFI_P, IFI_N, IFQ_P, IFQ_N | output | the two IF outputs, each pin loaded by 1 pF |
+| TRIM0 to TRIM3, ITEST | input, output | as niara_mixer: one trim and one test pin for both paths |
+
+The iq bench (bench/iq.sp, `python3 -m niara.bench iq`) runs the production trim on the pair (bench/iq_trim.sp), reads ITEST at 1.14 and 1.26 V, and then runs one transient at the corner with the RF at -30 dBm and the two LOs at 0 dBm each in exact quadrature. From a DFT over the last 100 ns it prints the gain of each path, the gain imbalance, the phase of IFQ against IFI less 90 degrees, the image rejection that these two give after an ideal combination of the IF outputs (the combination is not part of the IP), the supply current, each path's IF offset and the return loss at RF_P and RF_N. The image rejection is 10 log((1 + 2 g cos phi + g^2) / (1 - 2 g cos phi + g^2)) for the amplitude ratio g and the phase error phi. It gives 30.0 dB with 0.5 dB and 1.5 degrees together (the small-angle form gives 29.8 dB). The cmfb_loop_iq bench breaks each core's CMFB loop in turn with the other closed, at codes 0, 15 and the picked code, with the broken core's LO at its crossing while the other's is at its peak and the reverse.
+
+Each figure comes from the clean-clone CI run of commit 1759d9d, with both cores as the merged extraction.
+
+| Figure | tt | ss_cold | ff_hot | tt, 5 mismatch samples | Limit |
+|---|---|---|---|---|---|
+| Trim code picked on the pair | 7 | 9 | 4 | 6 to 7 | |
+| Trimmed ITEST error at 1.14 and 1.26 V | 0.76 % | 2.45 % | 2.11 % | 0.53 to 2.58 % | at most 5 % at every corner (own row) |
+| Conversion gain, I path | 11.46 dB | 12.30 dB | 10.08 dB | 11.37 to 11.69 dB | 7 to 13 dB at every corner (own row) |
+| Conversion gain, Q path | 11.46 dB | 12.30 dB | 10.08 dB | 11.29 to 11.65 dB | 7 to 13 dB at every corner (own row) |
+| Gain imbalance, absolute | 0.0001 dB | 0.0000 dB | 0.0002 dB | 0.010 to 0.120 dB | at most 0.5 dB over the samples (own row) |
+| Phase error, absolute | 0.0005 deg | 0.0002 deg | 0.0011 deg | 0.04 to 0.32 deg | at most 1.5 deg over the samples, and without mismatch at tt (own rows) |
+| Image rejection, ideal combination | 100.6 dB | 115.2 dB | 97.1 dB | 42.7 to 56.9 dB | at least 30 dB over the samples (own row) |
+| Supply current of the pair | 9.29 mA | 6.69 mA | 11.33 mA | 8.68 to 10.07 mA | at most 16 mA at tt (own row) |
+| IF offset, I path | -0.006 mV | -0.003 mV | -0.007 mV | -10.81 to -0.29 mV | |
+| IF offset, Q path | -0.006 mV | -0.004 mV | -0.005 mV | -2.19 to 16.71 mV | |
+| RF return loss at RF_P, RF_N, 2.44 GHz | 10.85 dB | 11.11 dB | 10.33 dB | 10.83 to 10.87 dB | |
+| CMFB phase margin of each core, the other closed, worst | 68.1 deg | 65.5 deg | 70.9 deg | | at least 55 deg at every corner (own row) |
+
+Without mismatch the two paths differ only by the simulator's tolerance, so the image rejection there is read where the DFT can no longer resolve the image. The pair draws 9.29 mA at tt, 0.45 mA less than two single mixers (2 x 4.87 mA), because the reference, the bias block and the ITEST copy are shared. The return loss at the pins is 10.9 dB against the single mixer's 13.0 dB, because the two RF pairs double the gate capacitance on RFG. The termination alone holds at least 26.8 dB (signoff/niara_rfterm.toml). The shared VB_LOAD node carries twice the load-gate capacitance, yet the CMFB margins of the pair lie 1.8 to 4.4 degrees above the single mixer's at the same corners, more than 10 degrees above the 55 degree limit. The planted fault iq_q_lo_swapped exchanges the LO wires of the Q core in the top level, which turns the phase error to 180 degrees, and it is aimed at the nominal phase row so that it reruns one pair transient.
+
 ## Pins
 
 | Pin | Direction | Function |
@@ -105,11 +147,13 @@ Each block is one hand-written SPICE subcircuit in circuit/, with the reason for
 |---|---|
 | niara_ref | Beta multiplier with an NMOS pair of ratio 4 and an rppd source resistor, low-voltage cascoded PMOS mirror, start-up, and the cascoded 4-bit trim mirror that sources IREF |
 | niara_bias | Cascoded IREF input near 0.6 V, the RF replica that sets VG_RF, VB_LO, VCM_REF from an rppd divider at 0.75 VDD, VB_LOAD, VB_OTA, VB_BUF and the ITEST copy |
-| niara_gilbert | RF and LO terminations, RF pair with a dummy at each end, switching quad, PMOS loads (fixed and CMFB shares) and the IF filter capacitor in two antiparallel halves |
+| niara_rfterm | the RF termination, two 50 ohm rppd halves from RFG_P and RFG_N to VG_RF and the capacitor that holds VG_RF, drawn by layout/niara_rfterm.py |
+| niara_gilbert | LO termination with its centre capacitor in two halves, RF pair with a dummy at each end, switching quad, PMOS loads (fixed and CMFB shares) and the IF filter capacitor in two antiparallel halves |
 | niara_cmfb | rppd sense pair and the single-stage OTA, whose dominant pole is the gate capacitance of the CMFB load share |
 | niara_core | niara_gilbert and niara_cmfb, drawn by layout/niara_core.py. The CMFB loop leaves it at VCMFB_O (OTA output) and VCMFB_G (CMFB load gates), which niara_mixer joins |
 | niara_ifbuf | NMOS source followers with NMOS sinks |
-| niara_mixer | the four cap_cmim coupling capacitors and the blocks above |
+| niara_mixer | the four cap_cmim coupling capacitors and one each of the blocks above |
+| niara_mixer_iq | the quadrature pair: one niara_ref, niara_bias and niara_rfterm, two niara_core and two niara_ifbuf, and six couplers |
 
 ## Layout
 
@@ -121,7 +165,7 @@ From the bottom up, the core is placed as follows:
 
 | Group | Placement |
 |---|---|
-| MIM capacitors | one row, mirrored about the vertical axis, the termination centres outside and the two IF halves inside |
+| MIM capacitors | one row, mirrored about the vertical axis, the two halves of the LO termination's centre capacitor outside and the two IF halves inside |
 | RF pair | one row mirrored about the axis; each half holds ten two-finger units in the order P N N P, a one-finger unit of each device next to the axis, and a dummy at its end |
 | Switching quad | each switch in two halves of 11 fingers, two rows of four halves, the upper row a half turn of the lower, so that each switch, IF side and LO phase has its centroid at the quad's centre; both LO rails run in the channel between the rows |
 | Sense resistors | one on each side of the quad, mirrored |
