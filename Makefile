@@ -11,7 +11,7 @@ MERGED := build/merged/niara_core.spice
 PACKAGES := numpy==2.4.6 pytest==9.2.0 gdstk==1.0.3 matplotlib==3.11.2
 SETUP := build/setup.done
 
-.PHONY: all setup gmid layout extract symmetry layout-plot model model-sweeps gain-temperature iip3 datasheet record reference untrimmed lvs rules mixer load_currents crossings pytest test clean
+.PHONY: all setup gmid layout extract symmetry layout-plot model model-sweeps gain-temperature iip3 datasheet record termination-move reference untrimmed lvs rules mixer load_currents crossings pytest test clean
 
 all: test
 
@@ -106,6 +106,15 @@ record:
 	$(PYTHON) tools/record.py --run "$(RUN)" $(foreach out,$(OUT),--out $(out)) --view "$(VIEW)" --command "$(COMMAND)" \
 		$(if $(TREE),--tree "$(TREE)") $(if $(VALUES),--values "$(VALUES)") $(foreach report,$(REPORTS),--report $(report)) \
 		$(if $(GDS),--gds $(GDS) niara_core)
+
+# The figures that moving the RF termination into niara_rfterm may move, before and after, from
+# the two recorded CI runs (doc/termination_move.md, committed)
+TERMINATION_BEFORE := before_rfterm_88106e4
+TERMINATION_AFTER := ci_89aeb52
+termination-move:
+	$(PYTHON) tools/compare_runs.py $(TERMINATION_BEFORE) $(TERMINATION_AFTER) --out doc/termination_move.md \
+		--title "RF termination moved into niara_rfterm" \
+		--text "The RF termination left niara_gilbert for the drawn block niara_rfterm, and niara_core was redrawn without it, its LO centre capacitor split into two mirrored halves. Run $(TERMINATION_BEFORE) is the clean-clone CI run before the move and run $(TERMINATION_AFTER) the one after it, both on the merged extraction of the core. Each figure must stay within the allowance of its value before the move."
 
 # Trimmed reference over code and temperature at each process corner, outside CI
 reference: $(MERGED) $(MODEL_OSDI)

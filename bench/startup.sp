@@ -37,6 +37,11 @@ XMIXER vdd 0 rf_p rf_n lo_p lo_n if_p if_n trim0 trim1 trim2 trim3 itest niara_m
 * ITEST, the core's IF common mode and the CMFB output, which the level above joins to the load gates
 .save i(VTEST) v(xmixer.ifc_p) v(xmixer.ifc_n) v(xmixer.vcmfb)
 
+* Start the operating point near the reference's running state: at ss_cold, where it needs
+* source stepping, the schematic with code 15 otherwise stopped in the state with every
+* current off. The nodeset only guides the first solution.
+.nodeset v(xmixer.xref.core_a)=0.55 v(xmixer.xref.gate_p)={vdd-0.65}
+
 * Each analysis starts from a reset circuit, as in a run of its own. The running state is the
 * operating point at the default tolerances, and reset drops the transient options, so they
 * are set again before each ramp.

@@ -196,7 +196,7 @@ The plan was reviewed before design work by reading the requirements, the plan a
      - minor
      - The model fault's report, which shows the model's gain under the sense-resistor slip, was not kept.
      - The CI record keeps signoff's report of both configurations, faults included.
-     - doc/records/ci_88106e4/niara_mixer.report.json (the model gives -3.01 to -4.00 dB under the slip, the transistors -3.24 dB at tt)
+     - doc/records/before_rfterm_88106e4/niara_mixer.report.json (the model gives -3.01 to -4.00 dB under the slip, the transistors -3.24 dB at tt)
    * - 38
      - minor
      - The model drew no supply current, fixed its output resistance at 10 ohm and took its IF pole at the LO peak alone.
@@ -206,7 +206,7 @@ The plan was reviewed before design work by reading the requirements, the plan a
      - minor
      - The records labelled the extracted-core and model figures "schematic", the model sweeps named no tree and kept no log, the README called P1dB interpolated where it is the level of the search's last transient, and niara/measure.py called the compression levels dBm at RFG.
      - tools/record.py writes the view that each row simulated (the model benches' rows as the model), `make model-sweeps` records the sweeps with their logs and tree, and both labels name the available power of the 100 ohm source and the search's transient.
-     - tests/test_record.py; doc/records/ci_88106e4/values.csv and doc/records/sweeps_88106e4
+     - tests/test_record.py; doc/records/before_rfterm_88106e4/values.csv and doc/records/sweeps_88106e4
    * - 40
      - minor
      - Gain against temperature came from the model alone.

@@ -280,10 +280,11 @@ def cmfb_loop_iq_bench():
                 offsets = (own, other) if core == "i" else (other, own)
                 tag = f"loop_code{code}_{core}_{state}"
                 spice.run_deck("cmfb_loop_iq", tag, code=code, broken=broken, lo_offset_i=offsets[0], lo_offset_q=offsets[1])
-                frequencies, (vi, ii, vq, iq_) = spice.complex_table(spice.folder() / f"{tag}_v.txt", 4)
-                _, (vi2, ii2, vq2, iq2) = spice.complex_table(spice.folder() / f"{tag}_i.txt", 4)
-                v1, i1, v2, i2 = (vi, ii, vi2, ii2) if core == "i" else (vq, iq_, vq2, iq2)
-                loop = measure.tian_loop_gain(v1, i1, v2, i2)
+                # Each run writes the probe of the I core, then that of the Q core
+                frequencies, voltage_run = spice.complex_table(spice.folder() / f"{tag}_v.txt", 4)
+                _, current_run = spice.complex_table(spice.folder() / f"{tag}_i.txt", 4)
+                first = 0 if core == "i" else 2
+                loop = measure.tian_loop_gain(*voltage_run[first:first + 2], *current_run[first:first + 2])
                 margin, unity = measure.phase_margin(frequencies, loop)
                 progress(f"code {code}, core {core.upper()} broken, its LO at the {state}: dc loop gain "
                          f"{20 * math.log10(abs(loop[0])):.1f} dB, unity {unity / 1e6:.2f} MHz, margin {margin:.1f} deg")

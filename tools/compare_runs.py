@@ -48,7 +48,8 @@ def table(runs, rows):
     lines = [f"| Figure | Corner | Run {before.tree} | Run {after.tree} | Change | Allowed | Holds |",
              "|---|---|---|---|---|---|---|"]
     for label, corner, old, new, change, allowed, holds in rows:
-        lines.append(f"| {label} | {corner} | {old:.3f} | {new:.3f} | {change:+.3f} | {allowed:g} | {'yes' if holds else 'no'} |")
+        moved = f"{change:+.3f}".replace("-0.000", "+0.000")
+        lines.append(f"| {label} | {corner} | {old:.3f} | {new:.3f} | {moved} | {allowed:g} | {'yes' if holds else 'no'} |")
     return "\n".join(lines)
 
 

@@ -16,21 +16,21 @@ The project is signed off by `signoff`, the sign-off command installed on the ma
 
 ## Results
 
-Each figure comes from `signoff run signoff/niara_mixer.toml` as CI runs it through `make test`, in the clean-clone run of commit 88106e4 that the note on CI time records, unless the row names another command. The view says what was simulated. In the merged view every bench simulates niara_core as Magic extracts it from the drawn layout, with its wiring capacitance and its parallel fingers merged (doc/merged_fingers.rst), beside the schematics of niara_ref, niara_bias and niara_ifbuf. The trim procedure picked code 7 at tt.
+Each figure comes from `signoff run signoff/niara_mixer.toml` as CI runs it through `make test`, in the clean-clone run of commit 89aeb52 that the note on CI time records (doc/records/ci_89aeb52), unless the row names another command. The view says what was simulated. In the merged view every bench simulates niara_core as Magic extracts it from the drawn layout, with its wiring capacitance and its parallel fingers merged (doc/merged_fingers.rst), beside the schematics of niara_ref, niara_bias and niara_ifbuf. The trim procedure picked code 7 at tt.
 
 | Figure | Value | Limit | View | Run |
 |---|---|---|---|---|
 | Conversion gain, RF 2.44 GHz to IF 20 MHz, -30 dBm | 11.47 dB | 7 to 13 dB | merged extraction | mixer bench at tt |
-| Conversion gain, 5 mismatch samples | 11.43 to 11.48 dB | 7 to 13 dB | merged extraction | same bench |
+| Conversion gain, 5 mismatch samples | 11.36 to 11.58 dB | 7 to 13 dB | merged extraction | same bench |
 | Supply current while mixing | 4.87 mA | at most 8 mA | merged extraction | same bench |
-| LO-to-IF feedthrough, worst of 5 samples | -53.5 dBc | at most -25 dBc (stretch) | merged extraction | same bench |
-| IF offset, IF_P less IF_N, nominal and 5 samples | -0.005 mV, -9.42 to 7.60 mV | | merged extraction | same bench |
+| LO-to-IF feedthrough, worst of 5 samples | -52.5 dBc | at most -25 dBc (stretch) | merged extraction | same bench |
+| IF offset, IF_P less IF_N, nominal and 5 samples | -0.006 mV, -6.71 to 6.89 mV | | merged extraction | same bench |
 | IF common mode at IF_P and IF_N | 0.38 V | | merged extraction | same bench |
-| IF common-mode drift across the DFT window | 0.0007 mV | at most 2 mV (own row) | merged extraction | same bench |
+| IF common-mode drift across the DFT window | 0.0005 mV | at most 2 mV (own row) | merged extraction | same bench |
 | Input P1dB, the level of the search's transient that reads 1 dB of compression within 0.05 dB (at most four transients) | -12.9 dBm | at least -22 dBm | merged extraction | compression bench at tt |
 | Input IIP3, two tones at -34, -30 and -26 dBm | 1.13 dBm (IM3 slope 3.10) | | merged extraction | `make iip3` at tt, recorded at commit f0a436d, outside CI |
-| CMFB phase margin, worst of codes 0, 7, 15 and two LO states | 64.9 deg | at least 55 deg | merged extraction | cmfb_loop bench at tt |
-| CMFB unity-gain frequency | 4.21 to 4.94 MHz | | merged extraction | same bench |
+| CMFB phase margin, worst of codes 0, 7, 15 and two LO states | 65.0 deg | at least 55 deg | merged extraction | cmfb_loop bench at tt |
+| CMFB unity-gain frequency | 4.22 to 4.94 MHz | | merged extraction | same bench |
 | CMFB share of the load current | 20.9 % | | schematic | `make load_currents` at tt, outside CI |
 | Start-up, settling after the 10 us ramp, codes 0 and 15 | 0 us | at most 5 us | merged extraction | startup bench at tt |
 | Start-up, ITEST within 1 % for good, before the ramp's end (least of codes 0 and 15) | 1.68 us | | merged extraction | same bench |
@@ -42,9 +42,12 @@ Each figure comes from `signoff run signoff/niara_mixer.toml` as CI runs it thro
 | SSB noise figure, static-LO estimate F = 2 (S + W) / S + (pi/2)^2 D / S | 14.85 dB | at most 14 dB (stretch) | merged extraction | noise bench at tt |
 | RF pair noise referred to the input, at 20 MHz and at 2.44 GHz | 3.26 and 2.38 nV/rtHz | | merged extraction | same bench |
 | Static IF common-mode error of the core alone | 1.76 mV | at most 10 mV (own row) | rc extraction of the core | `signoff run signoff/niara_core.toml` at tt, in the same CI run |
-| Area of niara_core | 22694 um2 (125.0 x 181.6 um) | | layout | same run |
+| Area of niara_core | 21381 um2 (125.0 x 171.1 um) | | layout | same run |
+| Area of niara_rfterm | 1976 um2 (37.2 x 53.1 um) | | layout | `signoff run signoff/niara_rfterm.toml`, same CI run |
+| Return loss of niara_rfterm alone, 100 ohm differential source, 2.44 GHz | 52.4 dB (Zin 99.7 ohm) | at least 15 dB (own row) | extraction of the termination | same run |
+| Return loss at RF_P, RF_N, 2.44 GHz, with the couplers and the RF pair | 13.03 dB | | merged extraction | mixer bench at tt |
 | Model conversion gain, -30 dBm | 11.59 dB | 7 to 13 dB (own row) | model | model bench at tt |
-| Model conversion gain error against the transistors | 0.12 dB (11.590 against 11.470 dB) | at most 1 dB | model and merged extraction | same bench |
+| Model conversion gain error against the transistors | 0.12 dB (11.590 against 11.471 dB) | at most 1 dB | model and merged extraction | same bench |
 | Model input P1dB | -13.1 dBm (transistors -12.9 dBm) | | model | same bench |
 | Model supply current | 4.87 mA (transistors 4.87 mA) | | model | same bench |
 | Model gain error with the LO at -6 dBm | 0.09 dB (6.52 against 6.43 dB) | at most 1 dB (own row) | model and merged extraction | model_edges bench at tt |
@@ -59,19 +62,21 @@ At the other locked corners (same run; the trim bench at each corner's process a
 | Conversion gain | 12.32 dB | 10.09 dB | 7 to 13 dB | merged extraction |
 | Supply current while mixing | 3.51 mA | 5.94 mA | (bound at tt only) | merged extraction |
 | IF common mode | 0.27 V | 0.49 V | | merged extraction |
-| IF common-mode drift | 0.006 mV | 0.008 mV | at most 2 mV (own row) | merged extraction |
-| IF offset, nominal | -0.002 mV | -0.006 mV | | merged extraction |
+| IF common-mode drift | 0.005 mV | 0.008 mV | at most 2 mV (own row) | merged extraction |
+| IF offset, nominal | -0.003 mV | -0.006 mV | | merged extraction |
 | Input P1dB | -13.1 dBm | -11.8 dBm | at least -22 dBm | merged extraction |
-| CMFB phase margin, worst | 61.1 deg (code 0) | 69.1 deg (code 0) | at least 55 deg | merged extraction |
+| CMFB phase margin, worst | 61.2 deg (code 0) | 69.2 deg (code 0) | at least 55 deg | merged extraction |
 | CMFB unity-gain frequency | 4.40 to 5.92 MHz | 3.30 to 4.28 MHz | | merged extraction |
 | Start-up settling | 0 us | 0 us | at most 5 us | merged extraction |
 | Start-up, ITEST within 1 % before the ramp's end | 1.22 us | 0.79 us | | merged extraction |
 | Start-up, IF common-mode settling | 0 us | 0 us | at most 5 us (own row) | merged extraction |
-| ITEST settling after 60 mV supply steps | 0.034 us | 0.014 us | at most 2 us (own row) | merged extraction |
+| ITEST settling after 60 mV supply steps | 0.034 us | 0.016 us | at most 2 us (own row) | merged extraction |
 | ITEST overshoot after those steps | 5.4 % | 2.4 % | | merged extraction |
 | Trimmed ITEST error, 10 samples | 2.30 % | 2.89 % | at most 5 % | merged extraction in the macro |
 | ITEST change from 1.14 to 1.26 V | 0.48 to 0.53 % | 0.32 to 0.38 % | | same |
 | SSB noise figure, static-LO estimate | 14.09 dB | 15.81 dB | at most 14 dB (stretch) | merged extraction |
+| Return loss at RF_P, RF_N | 13.52 dB | 12.14 dB | | merged extraction |
+| Return loss of niara_rfterm alone | 28.0 dB | 26.8 dB | at least 15 dB (own row) | extraction of the termination |
 | Static IF common-mode error of the core alone | 1.55 mV | 2.14 mV | at most 10 mV (own row) | rc extraction of the core |
 | Model conversion gain | 12.49 dB | 10.20 dB | 7 to 13 dB (own row) | model |
 | Model gain error against the transistors | 0.17 dB | 0.11 dB | (bound at tt only) | model and merged extraction |
@@ -82,9 +87,11 @@ At the other locked corners (same run; the trim bench at each corner's process a
 
 No limit is missed, though the noise-figure estimate stays 0.1 to 1.8 dB above the 14 dB stretch row after two recorded attempts at the sizes (the note on the noise figure). The estimate counts the noise of the source and of everything ahead of the switches twice, for the signal band and the image band, and the noise added after the switches once, scaled by (pi/2)^2 against the signal's conversion loss. The earlier form counted the latter twice and gave 17.5 dB at tt. The gain at ss_cold, 12.32 dB, is the row with the least margin. Two budgets of the plan are missed. The ITEST change from 1.14 to 1.26 V reaches 0.53 % with the ss_cold process and passives, against the plan's 0.5 %, and the IF common mode at ss_cold is 0.27 V, under the plan's 0.35 V. At tt the merged extraction reads 0.10 dB more gain than Magic's own netlist of the same layout (11.47 against 11.37 dB), because the kit gives an ng device the outer fringe capacitance of one finger (doc/merged_fingers.rst). The wiring resistance, which only the core's own configuration extracts, lowers the core current by 2.1 % in its static bench (doc/dc_paths.rst), and the whole-macro figures above leave it out. The crossings are in doc/crossings.rst (`make crossings`). Every row held there on Magic's extraction of the core as drawn before its wiring was redrawn, P1dB included (-15.29 dBm worst, at ff, 85 C, 1.14 V with rppd and cap_cmim at their high end). They have not been rerun on the redrawn core.
 
+The RF termination is the drawn block niara_rfterm, no longer part of niara_gilbert, so that the quadrature pair can share one. doc/termination_move.md (`make termination-move`) sets the clean-clone CI runs before the move (doc/records/before_rfterm_88106e4) and after it (ci_89aeb52) side by side at the three corners. The gain moved by at most 0.0001 dB, P1dB by 0.002 dB, the CMFB margin by 0.09 degree, the noise-figure estimate by 0.001 dB and the model's gain error by 0.0002 dB. The mismatch samples draw anew, because devices left the netlist, so the sample figures moved more (the worst LO-to-IF feedthrough from -53.5 to -52.5 dBc). The records made outside CI (the IIP3, the temperature points, the reference, the untrimmed gain and the model's records) were made before the move and name their commits.
+
 The two-tone test (`make iip3`, doc/iip3.rst) accepts the fit at every corner over -34, -30 and -26 dBm a tone at reltol=1e-6, with IIP3 of 1.13, 0.34 and 1.69 dBm at tt, ss_cold and ff_hot and IM3 slopes of 3.05 to 3.10. The products at -34 dBm move by 0.16 dB when reltol is a decade tighter. At tt the IIP3 lies 14.1 dB above P1dB. The trimmed ITEST rises by about 50 % from -40 to 85 C (about 4000 ppm/C) at every process corner, because the constant-gm reference holds the transconductance of the core rather than its current. With the code that tt trims at 27 C, the merged extraction reads a gain of 11.65 dB at -40 C and 10.24 dB at 85 C (`make gain-temperature`, run temperature_898c4c8), and the model's sweep gives 11.83 and 10.35 dB there (run sweeps_88106e4). The datasheet (doc/datasheet.md) gives these and every other figure by view and run.
 
-Every row at every corner is judged by `signoff run`, and what is not met or not built yet is listed in signoff/pending. In the CI run both configurations end SIGNOFF PASS, and the three planted faults are caught. Under the sense-resistor slip the transistors' gain at tt falls to -3.24 dB, and the model, whose parameters come from block runs of the slipped circuit, gives -3.01 to -4.00 dB over the corners (the faults section of niara_mixer.report.json in doc/records/ci_88106e4). signoff/pending keeps the project's own open items, which are the noise-figure estimate and the quadrature pair.
+Every row at every corner is judged by `signoff run`, and what is not met or not built yet is listed in signoff/pending. In the CI run the three configurations end SIGNOFF PASS, and the four planted faults of niara_mixer and the layout fault of niara_core are caught. Exchanging the Q core's LO wires in the pair reads a phase error of 179.999 degrees. Under the sense-resistor slip the transistors' gain at tt falls to -3.24 dB, and the model, whose parameters come from block runs of the slipped circuit, gives -3.01 to -4.00 dB over the corners (the faults section of niara_mixer.report.json in doc/records/ci_89aeb52). signoff/pending keeps the project's own open item, the noise-figure estimate.
 
 ## Quadrature pair
 
@@ -109,7 +116,7 @@ niara_mixer_iq (circuit/niara_mixer_iq.spice) is a second top level for a receiv
 
 The iq bench (bench/iq.sp, `python3 -m niara.bench iq`) runs the production trim on the pair (bench/iq_trim.sp), reads ITEST at 1.14 and 1.26 V, and then runs one transient at the corner with the RF at -30 dBm and the two LOs at 0 dBm each in exact quadrature. From a DFT over the last 100 ns it prints the gain of each path, the gain imbalance, the phase of IFQ against IFI less 90 degrees, the image rejection that these two give after an ideal combination of the IF outputs (the combination is not part of the IP), the supply current, each path's IF offset and the return loss at RF_P and RF_N. The image rejection is 10 log((1 + 2 g cos phi + g^2) / (1 - 2 g cos phi + g^2)) for the amplitude ratio g and the phase error phi. It gives 30.0 dB with 0.5 dB and 1.5 degrees together (the small-angle form gives 29.8 dB). The cmfb_loop_iq bench breaks each core's CMFB loop in turn with the other closed, at codes 0, 15 and the picked code, with the broken core's LO at its crossing while the other's is at its peak and the reverse.
 
-Each figure comes from the clean-clone CI run of commit 1759d9d, with both cores as the merged extraction.
+Each figure comes from the clean-clone CI run of commit 89aeb52 (doc/records/ci_89aeb52), with both cores as the merged extraction.
 
 | Figure | tt | ss_cold | ff_hot | tt, 5 mismatch samples | Limit |
 |---|---|---|---|---|---|
@@ -126,7 +133,7 @@ Each figure comes from the clean-clone CI run of commit 1759d9d, with both cores
 | RF return loss at RF_P, RF_N, 2.44 GHz | 10.85 dB | 11.11 dB | 10.33 dB | 10.83 to 10.87 dB | |
 | CMFB phase margin of each core, the other closed, worst | 68.1 deg | 65.5 deg | 70.9 deg | | at least 55 deg at every corner (own row) |
 
-Without mismatch the two paths differ only by the simulator's tolerance, so the image rejection there is read where the DFT can no longer resolve the image. The pair draws 9.29 mA at tt, 0.45 mA less than two single mixers (2 x 4.87 mA), because the reference, the bias block and the ITEST copy are shared. The return loss at the pins is 10.9 dB against the single mixer's 13.0 dB, because the two RF pairs double the gate capacitance on RFG. The termination alone holds at least 26.8 dB (signoff/niara_rfterm.toml). The shared VB_LOAD node carries twice the load-gate capacitance, yet the CMFB margins of the pair lie 1.8 to 4.4 degrees above the single mixer's at the same corners, more than 10 degrees above the 55 degree limit. The planted fault iq_q_lo_swapped exchanges the LO wires of the Q core in the top level, which turns the phase error to 180 degrees, and it is aimed at the nominal phase row so that it reruns one pair transient.
+Without mismatch the two cores are the same netlist, so the nominal imbalance, phase error and image rejection show only the simulator's tolerance, and the samples judge the pair. The nominal IF offset of each path (-0.006 mV at tt) equals the single mixer's, so the other path's LO, which reaches each core through the shared RFG, adds no offset that the bench resolves. Over the samples the offsets (-10.81 to 16.71 mV) spread somewhat wider than the single mixer's (-6.71 to 6.89 mV). The pair draws 9.29 mA at tt, 0.45 mA less than two single mixers (2 x 4.87 mA), since one reference and one bias block serve both cores. The return loss at the pins is 10.9 dB against the single mixer's 13.0 dB, because the second RF pair and the longer RFG wiring add capacitance on RFG. The termination alone holds at least 26.8 dB (signoff/niara_rfterm.toml). The shared VB_LOAD node carries twice the load-gate capacitance, yet the CMFB margins of the pair lie 1.8 to 4.4 degrees above the single mixer's at the same corners, more than 10 degrees above the 55 degree limit. The planted fault iq_q_lo_swapped exchanges the LO wires of the Q core in the top level, which turns the phase error to 180 degrees, and it is aimed at the nominal phase row so that it reruns one pair transient.
 
 ## Pins
 
@@ -159,7 +166,7 @@ Each block is one hand-written SPICE subcircuit in circuit/, with the reason for
 
 ![niara_core as drawn](doc/niara_core.png)
 
-layout/niara_core.py draws niara_core with gdstk. It places the kit's own PCells, drawn one at a time through the klayout module of Python, and joins them with straight wires and via arrays. The script reads every device size from circuit/niara_gilbert.spice and circuit/niara_cmfb.spice, so `make layout` redraws a changed size, and no GDS is kept in the repository. The drawn core measures 125.0 x 181.6 um and its area is 22694 um2 (the niara_core.area_um2 figure of `signoff run signoff/niara_core.toml`).
+layout/niara_core.py draws niara_core with gdstk. It places the kit's own PCells, drawn one at a time through the klayout module of Python, and joins them with straight wires and via arrays. The script reads every device size from circuit/niara_gilbert.spice and circuit/niara_cmfb.spice, so `make layout` redraws a changed size, and no GDS is kept in the repository. The drawn core measures 125.0 x 171.1 um and its area is 21381 um2 (the niara_core.area_um2 figure of `signoff run signoff/niara_core.toml`).
 
 From the bottom up, the core is placed as follows:
 
@@ -180,7 +187,7 @@ The project runs these checks on the drawn core besides signoff's own:
 
 | Command | Check |
 |---|---|
-| `make lvs` | the kit's KLayout LVS deck (run_lvs.py, deep mode) against the circuit files; tools/lvs.py writes the schematic with the kit devices as M, R and C lines, because the deck's reader builds no device from an X line |
+| `make lvs` | the kit's KLayout LVS deck (run_lvs.py, deep mode) on niara_core and niara_rfterm against the circuit files; tools/lvs.py writes the schematic with the kit devices as M, R and C lines, because the deck's reader builds no device from an X line |
 | `make rules` | tools/rules.py measures LU.b and the wide-metal spacing rules of the kit on the GDS, prints the worst distance and spacing of each rule with its place, and fails on a violation |
 | `make symmetry` | tools/symmetry.py reads Magic's capacitance-only netlist of the core and prints, for IFC_P/IFC_N, LOG_P/LOG_N, RFG_P/RFG_N and the two quad sources, the total wiring capacitance of each net and its capacitance to every other net; it fails when the two totals of a pair differ by more than 2 % or 1 fF, whichever is larger |
 | `make layout-plot` | redraws doc/niara_core.png |
@@ -191,12 +198,18 @@ The symmetry check on the present layout:
 
 | Pair | Totals | Apart |
 |---|---|---|
-| IFC_P, IFC_N | 261.1 and 262.8 fF | 0.6 % |
+| IFC_P, IFC_N | 260.8 and 262.6 fF | 0.7 % |
 | LOG_P, LOG_N | 24.2 and 24.1 fF | 0.2 % |
-| RFG_P, RFG_N | 17.2 and 17.9 fF | 0.7 fF (3.8 %, inside the 1 fF floor) |
+| RFG_P, RFG_N | 14.7 and 15.4 fF | 0.7 fF (4.6 %, inside the 1 fF floor) |
 | SRC_P, SRC_N | 92.4 and 91.2 fF | 1.3 % |
 
-signoff/niara_core.toml is the configuration of the drawn core alone. It requires zero errors in the kit's KLayout DRC deck and an LVS match, extracts the core with its wiring resistance (parasitics = "rc"), and holds the static IF common mode of that extraction within 10 mV of VCM_REF (bench/core_static.sp, biased by bench current sources into diode-connected devices at the bias block's currents).
+signoff/niara_core.toml is the configuration of the drawn core. It requires zero errors in the kit's KLayout DRC deck and an LVS match, extracts the core with its wiring resistance (parasitics = "rc"), and holds the static IF common mode of that extraction within 10 mV of VCM_REF (bench/core_static.sp, biased by bench current sources into diode-connected devices at the bias block's currents). The static deck places niara_rfterm on the core's RF gates as the macro does, so the configuration lists that cell too and checks its DRC and LVS as well.
+
+### RF termination
+
+![niara_rfterm as drawn](doc/niara_rfterm.png)
+
+layout/niara_rfterm.py draws niara_rfterm with the same classes as the core. The two 50 ohm rppd halves lie on their sides, mirrored about the vertical axis, with their VG_RF contacts inside and joined by one Metal2 plate. The 1.9 pF capacitor stands on the axis above them, its top plate brought down to VG_RF through three via stacks, and its bottom plate tied at both edges to the substrate tie along the bottom. Each RF contact lands on a 1.2 um Metal3 strip the full 10 um height of the resistor, through via arrays. The flattened layout is a mirror image of itself on every layer. signoff/niara_rfterm.toml judges the cell alone: the kit's DRC deck, LVS, and its input return loss from a 100 ohm differential source at 2.44 GHz (bench/rfterm.sp), at least 15 dB at every corner.
 
 ### Merged fingers
 
@@ -223,14 +236,14 @@ model/niara_mixer.va is a Verilog-A model of the macro's signal path for OpenVAF
 
 The model's equations follow the signal. Each RF and LO gate node has its termination and input capacitance to ground. The differential RF voltage passes one RF pole and the RF pair's third-order term. The switching quad turns it into a current into the IF node whose transconductance is a function of the instantaneous LO level, a soft sign of the LO level over vk whose height grows with the LO's magnitude. The IF node holds the IF capacitor and a load conductance that also follows the LO level, so that the IF pole and the gain follow the load averaged over the LO cycle, as on the transistors, and the gain follows the LO power. The load adds its own third- and fifth-order terms, and the CMFB loop adds a compression that grows with the square of the IF swing low-passed at the loop's bandwidth, because the loop holds the common mode only against slower swings. The IF buffer's gain, its output resistance and the common mode set the IF pins, and the supply current follows the LO level with a time constant of a few LO periods.
 
-| Parameter | Taken from (bench/model_blocks.sp, niara_core as the merged extraction, code from the production trim) | tt, CI run of 88106e4 |
+| Parameter | Taken from (bench/model_blocks.sp, niara_core as the merged extraction, code from the production trim) | tt, CI run of 89aeb52 |
 |---|---|---|
-| rterm_rf, cin_rf, rterm_lo, cin_lo | .ac at 2.44 and 2.42 GHz, LO at its crossing: the port voltage for a 1 V EMF behind two 50 ohm halves | 49.8 ohm, 138 fF, 49.8 ohm, 179 fF |
+| rterm_rf, cin_rf, rterm_lo, cin_lo | .ac at 2.44 and 2.42 GHz, LO at its crossing: the port voltage for a 1 V EMF behind two 50 ohm halves | 49.8 ohm, 139 fF, 49.8 ohm, 179 fF |
 | gsw, vk, sharpness, gsw_slope | static gain to IFC and IFC transimpedance from DC steps of the RF and of a test current into IFC at 257 LO levels up to the peak of a +7 dBm LO; their ratio is the commutated transconductance, fitted over the LO level | -7.96 mS, 260 mV |
 | yload, yload_slope, ycross, cross_power | the IFC conductance over the same LO levels | 0.84 mS at the peak |
 | fp_rf, rf_cubic | switch drain current into IFC shorted for AC, at 2.44 GHz against 100 MHz, and a DC sweep of the RF at RFG, LO at its peak | 15.5 GHz |
 | cif | the IF response at IFC, LO at its peak; the bench prints the IF pole that it gives with the load averaged over the LO cycle | 1.25 pF (IF pole 134 MHz) |
-| load_cubic, load_fifth, cmfb_cubic, cmfb_extra, cmfb_knee, cmfb_power, fp_cmfb | DC sweeps of a test current into IFC with the CMFB loop closed and with the load gates held, and the load gates' answer to a common-mode current at IFC | fp_cmfb 7.39 MHz |
+| load_cubic, load_fifth, cmfb_cubic, cmfb_extra, cmfb_knee, cmfb_power, fp_cmfb | DC sweeps of a test current into IFC with the CMFB loop closed and with the load gates held, and the load gates' answer to a common-mode current at IFC | fp_cmfb 7.38 MHz |
 | gbuf, rout | the buffer's gain from IFC to the IF pins and the IF pins' differential impedance at 20 MHz | 0.84, 188.5 ohm |
 | voff, vcm | operating point, LO at its crossing | 0 mV, 0.379 V |
 | idd0, idd1, idd2 | the supply current over the LO levels of the static sweep | 4.87 mA at 0 dBm |
@@ -261,7 +274,7 @@ Run the tests, which are the Python tests, `make layout`, `make rules`, `make lv
 
 ## Testbenches
 
-Each testbench is a plain ngspice deck in bench/, which sets its trim code and stimulus in .param lines near its top and leaves the models, the corner and the cells to the run. The start-up and supply-step decks need no trimmed code, so signoff runs them itself and niara/startup.py and niara/supply_step.py read what they write. The start-up deck ramps VDD from 0 V in 10 us at codes 0 and 15, with each trim pin at 1 ramping with the supply, and its post script prints when ITEST last leaves 1 % of its final value after the ramp (row ref_startup), how long before the ramp's end it entered that band for good, and when the IF common mode last leaves 10 mV of its final value (own row if_cm_startup). The supply-step deck starts from the steady state and steps VDD 60 mV up and back, then 60 mV down and back, with 1 ns edges and 4 us holds at codes 0 and 15, and prints the settling of ITEST to 1 % and its overshoot after each step (own row ref_supply_step). The noise deck holds the LO at its peak, sets the centre of each 50 ohm source to the open level of its bias node so that it is an AC ground, and reads every generator's output noise at 20 MHz and at 2.44 GHz for the estimate of doc/nf_attempt.rst. Every other bench is a command in niara/, because it first runs the production trim on bench/trim.sp and then passes the picked code to its own deck and measures what the deck wrote. The mixer and compression benches share bench/mixer.sp.
+Each testbench is a plain ngspice deck in bench/, which sets its trim code and stimulus in .param lines near its top and leaves the models, the corner and the cells to the run. The start-up and supply-step decks need no trimmed code, so signoff runs them itself and niara/startup.py and niara/supply_step.py read what they write. The start-up deck ramps VDD from 0 V in 10 us at codes 0 and 15, with each trim pin at 1 ramping with the supply, and its post script prints when ITEST last leaves 1 % of its final value after the ramp (row ref_startup), how long before the ramp's end it entered that band for good, and when the IF common mode last leaves 10 mV of its final value (own row if_cm_startup). The supply-step deck starts from the steady state and steps VDD 60 mV up and back, then 60 mV down and back, with 1 ns edges and 4 us holds at codes 0 and 15, and prints the settling of ITEST to 1 % and its overshoot after each step (own row ref_supply_step). The noise deck holds the LO at its peak, sets the centre of each 50 ohm source to the open level of its bias node so that it is an AC ground, and reads every generator's output noise at 20 MHz and at 2.44 GHz for the estimate of doc/nf_attempt.rst. Every other bench is a command in niara/, because it first runs the production trim on bench/trim.sp and then passes the picked code to its own deck and measures what the deck wrote. The mixer and compression benches share bench/mixer.sp. The pair's benches run the same way on bench/iq_trim.sp, bench/iq.sp and bench/cmfb_loop_iq.sp, which hold niara_mixer_iq or, for the loop, its blocks with each core's RF and LO driven statically. bench/rfterm.sp is the termination's own plain deck.
 
 To rerun a deck by hand, go to a bench's run folder (for example build/signoff/niara_mixer/spec/mixer/tt), which holds the corner's header.spice and cells.spice, and give ngspice both files ahead of the deck:
 
