@@ -31,22 +31,27 @@ def written(body):
     return name, vectors.split()
 
 
+def transient(deck, tag, probes, minutes, **values):
+    """Run a transient deck that writes `probes` first, as TAG; its time and every vector that it writes."""
+    title, body = spice.load(deck, **values)
+    body = spice.renamed(body, deck, tag)
+    waveforms, saved = written(body)
+    if [name.lower() for name in saved[:len(probes)]] != [name.lower() for name in probes]:
+        raise spice.SimulationError(f"{deck}.sp writes {' '.join(saved[:len(probes)])}, not {' '.join(probes)}")
+    spice.simulate(tag, title, body, minutes=minutes)
+    time, columns = spice.table(spice.folder() / waveforms, len(saved))
+    if abs(time[-1] - macro.STOP_S) > 1e-12:
+        raise spice.SimulationError(f"{deck}.sp stops at {time[-1]:g} s, not at {macro.STOP_S:g} s")
+    return time, columns
+
+
 def mixing(code, rf_dbm, tag, deck="mixer", **values):
     """Whole-macro transient at the corner: the figures over the DFT window, and the mean of each vector that the deck writes after PROBES.
 
     values sets further .param lines of the deck, such as lo_dbm.
     """
-    title, body = spice.load(deck, code=code, rf_dbm=rf_dbm, **values)
-    body = spice.renamed(body, deck, tag)
-    waveforms, saved = written(body)
-    if [name.lower() for name in saved[:len(PROBES)]] != [name.lower() for name in PROBES]:
-        raise spice.SimulationError(f"{deck}.sp writes {' '.join(saved[:len(PROBES)])}, not {' '.join(PROBES)}")
-
     # One transient on the merged extraction takes up to 3 minutes beside the other benches
-    spice.simulate(tag, title, body, minutes=10)
-    time, columns = spice.table(spice.folder() / waveforms, len(saved))
-    if abs(time[-1] - macro.STOP_S) > 1e-12:
-        raise spice.SimulationError(f"{deck}.sp stops at {time[-1]:g} s, not at {macro.STOP_S:g} s")
+    time, columns = transient(deck, tag, PROBES, 10, code=code, rf_dbm=rf_dbm, **values)
     if_p, if_n, rfg_p, rfg_n, log_p, log_n, supply, rf_p, rf_n, rf_sp, rf_sn = columns[:len(PROBES)]
     start, stop = macro.STOP_S - macro.WINDOW_S, macro.STOP_S
     output = if_p - if_n
@@ -226,7 +231,7 @@ IQ_SUPPLIES = (1.14, 1.26)
 
 def iq_bench():
     """The quadrature pair: its trim, then one transient with the LOs in exact quadrature."""
-    name, process, vdd, temp, seed = spice.corner()
+    _, process, _, _, seed = spice.corner()
     progress(f"trim of the pair at {process}, {macro.TRIM_TEMP:g} C, {macro.TRIM_VDD:g} V" + (f", sample seed {seed}" if seed else ""))
     code, reading = macro.trimmed(log=progress, deck="iq_trim")
     held = {level: macro.itest_reader(vdd=level, tag=f"iq_read_{level:g}", deck="iq_trim")(code) for level in IQ_SUPPLIES}
@@ -235,15 +240,8 @@ def iq_bench():
 
     # Run the pair at the corner with the code picked
     progress(f"pair transient with code {code}")
-    title, body = spice.load("iq", code=code, rf_dbm=-30)
-    waveforms, saved = written(body)
-    if [probe.lower() for probe in saved] != [probe.lower() for probe in IQ_PROBES]:
-        raise spice.SimulationError(f"iq.sp writes {' '.join(saved)}, not {' '.join(IQ_PROBES)}")
-    spice.simulate("iq", title, body, minutes=20)
-    time, columns = spice.table(spice.folder() / waveforms, len(saved))
-    if abs(time[-1] - macro.STOP_S) > 1e-12:
-        raise spice.SimulationError(f"iq.sp stops at {time[-1]:g} s, not at {macro.STOP_S:g} s")
-    ifi_p, ifi_n, ifq_p, ifq_n, rfg_p, rfg_n, rf_p, rf_n, rf_sp, rf_sn, supply = columns
+    time, columns = transient("iq", "iq", IQ_PROBES, 20, code=code, rf_dbm=-30)
+    ifi_p, ifi_n, ifq_p, ifq_n, rfg_p, rfg_n, rf_p, rf_n, rf_sp, rf_sn, supply = columns[:len(IQ_PROBES)]
     start, stop = macro.STOP_S - macro.WINDOW_S, macro.STOP_S
     figures = iq.path_figures(time, ifi_p - ifi_n, ifq_p - ifq_n, rfg_p - rfg_n, start, stop, macro.IF_HZ, macro.RF_HZ)
     pins = (time, rf_p, rf_n, (rf_sp - rf_p) / macro.SOURCE_OHM, (rf_sn - rf_n) / macro.SOURCE_OHM, start, stop, macro.RF_HZ)
