@@ -78,6 +78,7 @@ def test_whole_datasheet_from_the_stand_in(records, tmp_path):
     assert table_row(text, "ss, wcs passives (ss_cold run)")[1:] == ["9", "19.600", "4.08", "327"]
     assert table_row(text, "Macro")[1] == "about 40000"
     assert table_row(text, "niara_rfterm")[1:] == ["1976", "drawn"]
+    assert table_row(text, "Trim code picked on the pair")[2:] == ["7", "9", "4", "7 to 7"]
     assert table_row(text, "Conversion gain, Q path")[1:] == ["dB", "11.39", "12.29", "10.09", "11.39 to 11.39"]
     assert table_row(text, "Phase error, IFQ against IFI less 90 degrees")[2:] == ["0.0", "0.0", "0.0", "-0.1 to 0.3"]
     assert table_row(text, "Image rejection after an ideal combination")[5] == "42.70 to 55.10"

@@ -1094,7 +1094,12 @@ def generate(records, plots_folder, pending=()):
         values = [shown(pair["corners"][corner][name], unit) if unit else f"{pair['corners'][corner][name]:g}"
                   for corner in CORNERS]
         sampled = [figures[name] for figures in pair["samples"].values()]
-        text = f"{shown(min(sampled), unit)} to {shown(max(sampled), unit)}" if sampled and unit else "-"
+        if not sampled:
+            text = "-"
+        elif unit:
+            text = f"{shown(min(sampled), unit)} to {shown(max(sampled), unit)}"
+        else:
+            text = f"{min(sampled):g} to {max(sampled):g}"
         say(f"| {label} | {unit} | " + " | ".join(values) + f" | {text} |")
     say("| CMFB phase margin of each core, the other closed, worst | deg | " +
         " | ".join(shown(pair["margins"][corner], "deg") for corner in CORNERS) + " | - |")
