@@ -31,8 +31,8 @@ $(SETUP): Makefile
 gmid:
 	$(PYTHON) tools/gmid.py --out build/gmid
 
-# Drawn core and RF termination from their scripts and the sizes in the circuit files; one after
-# the other, since the kit's PCell library is loaded by each
+# Drawn core and RF termination from their scripts and the sizes in the circuit files, the
+# termination after the core
 layout: $(CORE_GDS) $(RFTERM_GDS)
 $(CORE_GDS): layout/niara_core.py circuit/niara_gilbert.spice circuit/niara_cmfb.spice | $(SETUP)
 	$(KLAYOUT_PYTHON) layout/niara_core.py $@

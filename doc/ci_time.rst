@@ -27,3 +27,5 @@ After the model benches' transistor transients were routed through the mixer ben
 The quadrature pair added the iq bench (the pair's trim and one transient of two extracted cores, at the three corners and five tt samples), the cmfb_loop_iq bench at the three corners, the pair's planted fault, and the configuration of niara_rfterm. A run of .ci/run on a clean clone of commit 89aeb52, with an empty HOME and a read-only copy of the shared folder beside it, took 1010 s (17 minutes) from start to end. `make test` took 933 s, of which the spec group of `signoff run signoff/niara_mixer.toml` took 717 s and its four faults 151 s, and `make mixer` took 73 s. A schematic run of the benches for the records ran beside it, two ngspice processes at a time, so this time is an upper bound for a quiet machine. One iq run took 2.2 to 3.6 minutes beside the other benches and one cmfb_loop_iq run at most 1.3 minutes, read from the times of their run folders.
 
 After the start-up deck was given its nodeset, a run on a clean clone of commit 77f22da, under the same conditions and again beside a schematic run (three ngspice processes at a time), took 1142 s from start to end (`make test` 1067 s, `make mixer` 74 s). The four faults were caught as before, the start-up fault by ref_startup at ss_cold.
+
+On a quiet machine, a run of .ci/run on a clean clone of commit 0ec0e68, with an empty HOME and a read-only copy of the shared folder beside it, took 827 s (14 minutes) from start to end, within the 30 minutes aimed at. `make test` took 748 s, of which the spec group of `signoff run signoff/niara_mixer.toml` took 522 s and its four faults 158 s, and `make mixer` took 75 s. Every row's figure equals that of the 89aeb52 run.
