@@ -154,7 +154,7 @@ Each block is one hand-written SPICE subcircuit in circuit/, with the reason for
 |---|---|
 | niara_ref | Beta multiplier with an NMOS pair of ratio 4 and an rppd source resistor, low-voltage cascoded PMOS mirror, start-up, and the cascoded 4-bit trim mirror that sources IREF |
 | niara_bias | Cascoded IREF input near 0.6 V, the RF replica that sets VG_RF, VB_LO, VCM_REF from an rppd divider at 0.75 VDD, VB_LOAD, VB_OTA, VB_BUF and the ITEST copy |
-| niara_rfterm | the RF termination, two 50 ohm rppd halves from RFG_P and RFG_N to VG_RF and the capacitor that holds VG_RF, drawn by layout/niara_rfterm.py |
+| niara_rfterm | the RF termination, two 50 ohm rppd halves from RFG_P and RFG_N to VG_RF and the capacitor that holds VG_RF, drawn by layout/niara_rfterm.py (ports VSS, RFG_P, RFG_N, VG_RF; niara_core and niara_gilbert no longer carry VG_RF) |
 | niara_gilbert | LO termination with its centre capacitor in two halves, RF pair with a dummy at each end, switching quad, PMOS loads (fixed and CMFB shares) and the IF filter capacitor in two antiparallel halves |
 | niara_cmfb | rppd sense pair and the single-stage OTA, whose dominant pole is the gate capacitance of the CMFB load share |
 | niara_core | niara_gilbert and niara_cmfb, drawn by layout/niara_core.py. The CMFB loop leaves it at VCMFB_O (OTA output) and VCMFB_G (CMFB load gates), which niara_mixer joins |
