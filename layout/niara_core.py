@@ -99,6 +99,13 @@ class Core:
         self.top = self.library.new_cell(name)
         self.kit = Kit(self.library)
 
+    def write(self, out):
+        """Write the GDS and print the cell's size."""
+        out.parent.mkdir(parents=True, exist_ok=True)
+        self.library.write_gds(str(out))
+        (low_x, low_y), (high_x, high_y) = self.top.bounding_box()
+        print(f"layout: wrote {out}, {high_x - low_x:.1f} x {high_y - low_y:.1f} um")
+
     def box(self, layer, x0, y0, x1, y1):
         self.top.add(gdstk.rectangle((snap(min(x0, x1)), snap(min(y0, y1))), (snap(max(x0, x1)), snap(max(y0, y1))),
                                      layer=layer[0], datatype=layer[1]))
@@ -656,10 +663,7 @@ def main(out):
     for name, (x, y) in ports.items():
         core.label(M2 if name == "VB_OTA" else M3, name, x, y)
 
-    out.parent.mkdir(parents=True, exist_ok=True)
-    core.library.write_gds(str(out))
-    (low_x, low_y), (high_x, high_y) = core.top.bounding_box()
-    print(f"layout: wrote {out}, {high_x - low_x:.1f} x {high_y - low_y:.1f} um")
+    core.write(out)
 
 
 if __name__ == "__main__":

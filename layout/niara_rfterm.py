@@ -88,10 +88,7 @@ def main(out):
     for name, (x, y) in ports.items():
         core.label(M3, name, x, y)
 
-    out.parent.mkdir(parents=True, exist_ok=True)
-    core.library.write_gds(str(out))
-    (low_x, low_y), (high_x, high_y) = core.top.bounding_box()
-    print(f"layout: wrote {out}, {high_x - low_x:.1f} x {high_y - low_y:.1f} um")
+    core.write(out)
 
 
 if __name__ == "__main__":
