@@ -7,4 +7,4 @@ Cause
   At ss_cold the operating point fails gmin stepping and converges by source stepping, or else by the transient fallback. The reference has a second DC solution with every current off, and once the termination left niara_gilbert the schematic's netlist took a stepping path that ended there. The ramp itself was not affected.
 
 Fix
-  The deck gives ngspice a nodeset near the reference's running state (the diode node at 0.55 V and the PMOS mirror gate 0.65 V below VDD). A nodeset only guides the first solution, so the operating point is still a full DC solution. The schematic then reads 18.71 uA at ss_cold with code 15, and the merged extraction reads its entry times of the CI run unchanged at the three corners (1.69, 1.22 and 0.79 us). The planted start-up fault is judged in the same CI run.
+  The deck gives ngspice a nodeset near the reference's running state (the diode node at 0.55 V and the PMOS mirror gate 0.65 V below VDD). A nodeset only guides the first solution, so the operating point is still a full DC solution. The schematic then reads 18.71 uA at ss_cold with code 15 (schematic run schematic_77f22da). The merged extraction reads the entry times of the 89aeb52 run unchanged at the three corners (1.69, 1.22 and 0.79 us, clean-clone CI run of commit 0ec0e68), where the planted start-up fault is still caught by ref_startup at ss_cold.
