@@ -29,3 +29,5 @@ The quadrature pair added the iq bench (the pair's trim and one transient of two
 After the start-up deck was given its nodeset, a run on a clean clone of commit 77f22da, under the same conditions and again beside a schematic run (three ngspice processes at a time), took 1142 s from start to end (`make test` 1067 s, `make mixer` 74 s). The four faults were caught as before, the start-up fault by ref_startup at ss_cold.
 
 On a quiet machine, a run of .ci/run on a clean clone of commit 0ec0e68, with an empty HOME and a read-only copy of the shared folder beside it, took 827 s (14 minutes) from start to end, within the 30 minutes aimed at. `make test` took 748 s, of which the spec group of `signoff run signoff/niara_mixer.toml` took 522 s and its four faults 158 s, and `make mixer` took 75 s. Every row's figure equals that of the 89aeb52 run.
+
+After niara_rfterm was extracted with its resistance, a run on a clean clone of commit d6a6de1, under the same conditions on a quiet machine, took 806 s from start to end (`make test` 728 s, with the spec group 506 s and the faults 154 s, and `make mixer` 74 s). Every row of niara_mixer equals that of the 89aeb52 run.

@@ -241,7 +241,7 @@ The plan was reviewed before design work by reading the requirements, the plan a
      - minor
      - Two cores on one RF input double the gate capacitance on RFG, which the gain, referred to the RFG voltage, does not see but the match to the 100 ohm source does.
      - The iq and mixer benches print the return loss at RF_P and RF_N from the transient, and niara_rfterm alone holds its own row of 15 dB at every corner.
-     - rfterm_return_loss (52.4, 28.0 and 26.8 dB); iq.rf_return_loss_db 10.85 dB and mixer.rf_return_loss_db 13.03 dB at tt
+     - rfterm_return_loss on the rc extraction (41.3, 26.3 and 29.3 dB, CI run of commit d6a6de1); iq.rf_return_loss_db 10.85 dB and mixer.rf_return_loss_db 13.03 dB at tt (CI run of commit 89aeb52)
    * - 47
      - minor
      - The first image-rejection measurement refused readings above 120 dB, which the nominal pair nearly gives (115.2 dB at ss_cold), so a nominal run could have stopped the bench.

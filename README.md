@@ -44,7 +44,7 @@ Each figure comes from `signoff run signoff/niara_mixer.toml` as CI runs it thro
 | Static IF common-mode error of the core alone | 1.76 mV | at most 10 mV (own row) | rc extraction of the core | `signoff run signoff/niara_core.toml` at tt, in the same CI run |
 | Area of niara_core | 21381 um2 (125.0 x 171.1 um) | | layout | same run |
 | Area of niara_rfterm | 1976 um2 (37.2 x 53.1 um) | | layout | `signoff run signoff/niara_rfterm.toml`, same CI run |
-| Return loss of niara_rfterm alone, 100 ohm differential source, 2.44 GHz | 52.4 dB (Zin 99.7 ohm) | at least 15 dB (own row) | extraction of the termination | same run |
+| Return loss of niara_rfterm alone, 100 ohm differential source, 2.44 GHz | 41.3 dB (Zin 101.7 ohm) | at least 15 dB (own row) | rc extraction of the termination | `signoff run signoff/niara_rfterm.toml` in the clean-clone CI run of commit d6a6de1 |
 | Return loss at RF_P, RF_N, 2.44 GHz, with the couplers and the RF pair | 13.03 dB | | merged extraction | mixer bench at tt |
 | Model conversion gain, -30 dBm | 11.59 dB | 7 to 13 dB (own row) | model | model bench at tt |
 | Model conversion gain error against the transistors | 0.12 dB (11.590 against 11.471 dB) | at most 1 dB | model and merged extraction | same bench |
@@ -76,7 +76,7 @@ At the other locked corners (same run; the trim bench at each corner's process a
 | ITEST change from 1.14 to 1.26 V | 0.48 to 0.53 % | 0.32 to 0.38 % | | same |
 | SSB noise figure, static-LO estimate | 14.09 dB | 15.81 dB | at most 14 dB (stretch) | merged extraction |
 | Return loss at RF_P, RF_N | 13.52 dB | 12.14 dB | | merged extraction |
-| Return loss of niara_rfterm alone | 28.0 dB | 26.8 dB | at least 15 dB (own row) | extraction of the termination |
+| Return loss of niara_rfterm alone (CI run of commit d6a6de1) | 26.3 dB | 29.3 dB | at least 15 dB (own row) | rc extraction of the termination |
 | Static IF common-mode error of the core alone | 1.55 mV | 2.14 mV | at most 10 mV (own row) | rc extraction of the core |
 | Model conversion gain | 12.49 dB | 10.20 dB | 7 to 13 dB (own row) | model |
 | Model gain error against the transistors | 0.17 dB | 0.11 dB | (bound at tt only) | model and merged extraction |
@@ -133,7 +133,7 @@ Each figure comes from the clean-clone CI run of commit 89aeb52 (doc/records/ci_
 | RF return loss at RF_P, RF_N, 2.44 GHz | 10.85 dB | 11.11 dB | 10.33 dB | 10.83 to 10.87 dB | |
 | CMFB phase margin of each core, the other closed, worst | 68.1 deg | 65.5 deg | 70.9 deg | | at least 55 deg at every corner (own row) |
 
-Without mismatch the two cores are the same netlist, so the nominal imbalance, phase error and image rejection show only the simulator's tolerance, and the samples judge the pair. The nominal IF offset of each path (-0.006 mV at tt) equals the single mixer's, so the other path's LO, which reaches each core through the shared RFG, adds no offset that the bench resolves. Over the samples the offsets (-10.81 to 16.71 mV) spread somewhat wider than the single mixer's (-6.71 to 6.89 mV). The pair draws 9.29 mA at tt, 0.45 mA less than two single mixers (2 x 4.87 mA), since one reference and one bias block serve both cores. The return loss at the pins is 10.9 dB against the single mixer's 13.0 dB, because the second RF pair and the longer RFG wiring add capacitance on RFG. The termination alone holds at least 26.8 dB (signoff/niara_rfterm.toml). The shared VB_LOAD node carries twice the load-gate capacitance, yet the CMFB margins of the pair lie 1.8 to 4.4 degrees above the single mixer's at the same corners, more than 10 degrees above the 55 degree limit. The planted fault iq_q_lo_swapped exchanges the LO wires of the Q core in the top level, which turns the phase error to 180 degrees, and it is aimed at the nominal phase row so that it reruns one pair transient.
+Without mismatch the two cores are the same netlist, so the nominal imbalance, phase error and image rejection show only the simulator's tolerance, and the samples judge the pair. The nominal IF offset of each path (-0.006 mV at tt) equals the single mixer's, so the other path's LO, which reaches each core through the shared RFG, adds no offset that the bench resolves. Over the samples the offsets (-10.81 to 16.71 mV) spread somewhat wider than the single mixer's (-6.71 to 6.89 mV). The pair draws 9.29 mA at tt, 0.45 mA less than two single mixers (2 x 4.87 mA), since one reference and one bias block serve both cores. The return loss at the pins is 10.9 dB against the single mixer's 13.0 dB, because the second RF pair and the longer RFG wiring add capacitance on RFG. The termination alone holds at least 26.3 dB (signoff/niara_rfterm.toml, rc extraction, CI run of commit d6a6de1). The shared VB_LOAD node carries twice the load-gate capacitance, yet the CMFB margins of the pair lie 1.8 to 4.4 degrees above the single mixer's at the same corners, more than 10 degrees above the 55 degree limit. The planted fault iq_q_lo_swapped exchanges the LO wires of the Q core in the top level, which turns the phase error to 180 degrees, and it is aimed at the nominal phase row so that it reruns one pair transient.
 
 ## Pins
 
@@ -209,7 +209,7 @@ signoff/niara_core.toml is the configuration of the drawn core. It requires zero
 
 ![niara_rfterm as drawn](doc/niara_rfterm.png)
 
-layout/niara_rfterm.py draws niara_rfterm with the same classes as the core. The two 50 ohm rppd halves lie on their sides, mirrored about the vertical axis, with their VG_RF contacts inside and joined by one Metal2 plate. The 1.9 pF capacitor stands on the axis above them, its top plate brought down to VG_RF through three via stacks, and its bottom plate tied at both edges to the substrate tie along the bottom. Each RF contact lands on a 1.2 um Metal3 strip the full 10 um height of the resistor, through via arrays. The flattened layout is a mirror image of itself on every layer. signoff/niara_rfterm.toml judges the cell alone: the kit's DRC deck, LVS, and its input return loss from a 100 ohm differential source at 2.44 GHz (bench/rfterm.sp), at least 15 dB at every corner.
+layout/niara_rfterm.py draws niara_rfterm with the same classes as the core. The two 50 ohm rppd halves lie on their sides, mirrored about the vertical axis, with their VG_RF contacts inside and joined by one Metal2 plate. The 1.9 pF capacitor stands on the axis above them, its top plate brought down to VG_RF through three via stacks, and its bottom plate tied at both edges to the substrate tie along the bottom. Each RF contact lands on a 1.2 um Metal3 strip the full 10 um height of the resistor, through via arrays. The flattened layout is a mirror image of itself on every layer. signoff/niara_rfterm.toml judges the cell alone: the kit's DRC deck, LVS, and its input return loss from a 100 ohm differential source at 2.44 GHz (bench/rfterm.sp), at least 15 dB at every corner. It extracts the cell with its wiring resistance, about 1.0 ohm from each RF port to its resistor and 2.5 ohm across the inner plate, which raise the input impedance by 2.0 ohm at tt.
 
 ### Merged fingers
 
