@@ -11,7 +11,7 @@ MERGED := build/merged/niara_core.spice
 PACKAGES := numpy==2.4.6 pytest==9.2.0 gdstk==1.0.3 matplotlib==3.11.2
 SETUP := build/setup.done
 
-.PHONY: all setup gmid layout extract symmetry layout-plot model model-sweeps gain-temperature iip3 datasheet record termination-move reference untrimmed lvs rules mixer load_currents crossings pytest test clean
+.PHONY: all setup gmid layout extract symmetry signal-nets layout-plot model model-sweeps gain-temperature iip3 datasheet record termination-move reference untrimmed lvs rules mixer load_currents crossings pytest test clean
 
 all: test
 
@@ -51,6 +51,13 @@ $(MERGED): $(MAGIC_NETLIST) tools/merge_fingers.py | $(SETUP)
 # Wiring capacitance of each differential pair of nets in Magic's netlist
 symmetry: $(MAGIC_NETLIST)
 	$(PYTHON) tools/symmetry.py $<
+
+# Wiring resistance of the signal nets in Magic's rc extraction of the drawn core
+# (doc/signal_nets.rst, committed)
+RC_NETLIST := build/rc/niara_core.spice
+signal-nets: $(CORE_GDS) | $(SETUP)
+	signoff extract signoff/niara_core.toml niara_core --to $(dir $(RC_NETLIST))
+	$(PYTHON) tools/signal_nets.py $(RC_NETLIST) doc/signal_nets.rst
 
 # Picture of the drawn core for the documents (doc/niara_core.png, committed)
 layout-plot: $(CORE_GDS)
