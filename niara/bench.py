@@ -5,7 +5,7 @@ import re
 import sys
 from concurrent.futures import ThreadPoolExecutor
 
-from . import iq, macro, measure, netlist, spice, trim
+from . import iq, macro, measure, netlist, spice, trim, wiring
 
 PROBES = ["v(if_p)", "v(if_n)", "v(xmixer.rfg_p)", "v(xmixer.rfg_n)", "v(xmixer.log_p)", "v(xmixer.log_n)", "i(VDD)",
           "v(rf_p)", "v(rf_n)", "v(rf_sp)", "v(rf_sn)"]
@@ -292,9 +292,44 @@ def cmfb_loop_iq_bench():
     say("phase_margin_deg", worst)
 
 
+def lo_term_bench():
+    """The LO termination against its schematic halves, the LO input match and the signal nets' wiring."""
+    network = wiring.read(spice.environment("SIGNOFF_NETLIST"), "niara_core")
+
+    # A capacitance-only netlist would read zero wiring and pass every row of this bench
+    if not network.resistors:
+        raise wiring.WiringError("niara_core carries no wiring resistors: this bench reads the rc extraction")
+
+    # Read the gate groups and the sense path from the netlist simulated
+    for pair in ("rf", "lo"):
+        series = wiring.pair_series(network, pair)
+        for net, ohms in series.items():
+            progress(f"{net.upper()} to its gates: {ohms:.3f} ohm")
+        say(f"{pair}_gate_ohm", wiring.worst(series)[1])
+    _, ends = wiring.sense_net(network)
+    between = network.between(*ends)
+
+    # Build the deck from the static bench, with the schematic's halves and sense rppd beside the core
+    circuit = spice.ROOT / "circuit"
+    halves = [wiring.instance(circuit / "niara_gilbert.spice", "niara_gilbert", name) for name in ("xrlop", "xrlon")]
+    sense = wiring.instance(circuit / "niara_cmfb.spice", "niara_cmfb", "xrsp")
+    progress(f"schematic halves {halves[0][0]} {halves[0][1]} and sense rppd {sense[0]} {sense[1]}")
+    _, body = spice.load("core_static")
+    spice.simulate("lo_term", "* LO termination of niara_core against its rppd halves, LO at its crossing",
+                   wiring.lo_term_deck(body, halves, sense))
+    lo = wiring.ac_reading(spice.folder() / "lo_term_lo.txt", wiring.LO_VECTORS, wiring.LO_HZ)
+    low = wiring.ac_reading(spice.folder() / "lo_term_low.txt", wiring.LOW_VECTORS, wiring.LOW_HZ)
+    figures = wiring.lo_term_figures(lo, low, between)
+    progress(f"LO input {figures['lo_zin_real_ohm']:.1f} {figures['lo_zin_imag_ohm']:+.1f}j ohm at "
+             f"{wiring.LO_HZ / 1e9:g} GHz against {wiring.REFERENCE_OHM:g} ohm")
+    for name, value in figures.items():
+        say(name, value)
+
+
 BENCHES = {"trim": trim_bench, "mixer": mixer_bench, "compression": compression_bench,
            "cmfb_loop": cmfb_loop_bench, "noise": noise_bench,
-           "load_currents": load_currents_bench, "iq": iq_bench, "cmfb_loop_iq": cmfb_loop_iq_bench}
+           "load_currents": load_currents_bench, "iq": iq_bench, "cmfb_loop_iq": cmfb_loop_iq_bench,
+           "lo_term": lo_term_bench}
 
 
 def main(argv):

@@ -5,7 +5,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from niara import netlist, spice, wiring
+from niara import bench, netlist, spice, wiring
 from niara.wiring import WiringError
 
 CASES = Path(__file__).parent / "cases"
@@ -308,3 +308,61 @@ def test_the_deck_refuses_another_static_bench(change):
     assert change[0] in body
     with pytest.raises(WiringError):
         wiring.lo_term_deck(body.replace(*change), HALVES, SENSE)
+
+
+# The bench on a fake ngspice
+
+def fake_run(tmp_path, monkeypatch, fault=None):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(CORE))
+    decks = []
+
+    def simulate(tag, title, body, temp=None, vdd=None, minutes=20):
+        decks.append(body)
+        if fault == "failed":
+            raise spice.SimulationError(f"{tag}: ngspice failed (exit code 1)")
+        lo, low = readings()
+        write_ac(tmp_path / "lo_term_lo.txt", wiring.LO_HZ, lo)
+        if fault == "garbled":
+            (tmp_path / "lo_term_low.txt").write_text("1.0e3 nan\n")
+        else:
+            write_ac(tmp_path / "lo_term_low.txt", wiring.LOW_HZ, low)
+        return ""
+
+    monkeypatch.setattr(bench.spice, "simulate", simulate)
+    return decks
+
+
+def printed(capsys):
+    return {name: float(value) for name, value in
+            (line.split(" = ") for line in capsys.readouterr().out.splitlines() if " = " in line)}
+
+
+def test_the_bench_prints_its_figures(tmp_path, monkeypatch, capsys):
+    decks = fake_run(tmp_path, monkeypatch)
+    bench.lo_term_bench()
+    figures = printed(capsys)
+    assert len(decks) == 1 and "XHALFN half_n half_c 0 rppd w=10u l=1.65u b=0" in decks[0]
+    assert figures["rf_gate_ohm"] == pytest.approx(4.25)
+    assert figures["lo_gate_ohm"] == pytest.approx(1.5)
+    assert figures["lo_term_ratio"] == pytest.approx(1.5)
+    assert figures["sense_between_pct"] == pytest.approx(20 / 800 * 100)
+    assert figures["lo_return_loss_db"] == pytest.approx(20 * np.log10(5))
+
+
+@pytest.mark.parametrize("fault", ["failed", "garbled"])
+def test_a_failed_or_garbled_simulation_fails_the_bench(tmp_path, monkeypatch, capsys, fault):
+    fake_run(tmp_path, monkeypatch, fault)
+    with pytest.raises(SystemExit) as stopped:
+        bench.main(["lo_term"])
+    assert stopped.value.code != 0
+    assert "lo_term_ratio" not in capsys.readouterr().out
+
+
+def test_the_bench_refuses_a_netlist_without_wiring(tmp_path, monkeypatch):
+    cells = tmp_path / "cells.spice"
+    cells.write_text("\n".join(line for line in CORE.read_text().splitlines() if not line.startswith(("Rw", "+"))) + "\n")
+    fake_run(tmp_path, monkeypatch)
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(cells))
+    with pytest.raises(WiringError, match="no wiring resistors"):
+        bench.lo_term_bench()
