@@ -4,7 +4,7 @@ from pathlib import Path
 
 import pytest
 
-from tools.symmetry import BETWEEN, SymmetryError, capacitances, compare, main, read
+from tools.symmetry import BETWEEN, SymmetryError, capacitances, compare, main, read, report
 
 RC = Path(__file__).parent / "cases" / "symmetry_rc.spice"
 
@@ -25,6 +25,53 @@ def test_a_close_pair_holds(on_a, on_b):
 @pytest.mark.parametrize("on_a, on_b", [(100, 103), (100, 200), (10, 11.1)])
 def test_a_distant_pair_fails(on_a, on_b):
     assert not compare(pair(on_a, on_b), "A", "B").holds
+
+
+def rows(*pairs):
+    """Two nets A and B with one coupling row each to nets N0, N1 ..., given as (fF on A, fF on B)."""
+    lines = []
+    for index, (on_a, on_b) in enumerate(pairs):
+        lines += [f"CA{index} A N{index} {on_a}f", f"CB{index} B N{index} {on_b}f"]
+    return capacitances("* test cell\n.subckt cell A B " + " ".join(f"N{index}" for index in range(len(pairs)))
+                        + "\n" + "\n".join(lines) + "\n.ends cell\n")
+
+
+def test_rows_that_cancel_in_the_totals_fail():
+    print("symmetry: totals equal, rows apart")
+    result = compare(rows((10, 5), (5, 10)), "A", "B")
+    assert (result.total_a, result.total_b) == (pytest.approx(15.0), pytest.approx(15.0))
+    assert result.difference <= result.limit
+    assert not result.holds
+    assert sorted(name for name, _, _ in result.failing) == ["N0", "N1"]
+
+
+def test_every_row_inside_its_bar_holds():
+    result = compare(rows((100, 101.5), (10, 9.8), (0.9, 0.2)), "A", "B")
+    assert result.holds and result.failing == []
+
+
+def test_the_total_keeps_its_own_bar():
+    # Each row lies inside its bar, and the three differences add to 2.9 fF against 2.26 fF
+    result = compare(rows((100, 101.5), (10, 10.5), (0.2, 1.1)), "A", "B")
+    assert result.failing == []
+    assert not result.holds
+
+
+@pytest.mark.parametrize("on_a, on_b, holds", [(100, 102, True), (102, 100, True), (100, 103, False), (103, 100, False),
+                                               (0.2, 1.1, True), (1.1, 0.2, True), (0.2, 1.3, False), (1.3, 0.2, False)])
+def test_a_row_is_judged_by_two_percent_or_one_femtofarad(on_a, on_b, holds):
+    # The second row balances the totals, so that only the first row's bar decides
+    result = compare(rows((on_a, on_b), (on_b, on_a)), "A", "B")
+    assert result.difference <= result.limit
+    assert [name for name, _, _ in result.failing] == ([] if holds else ["N0", "N1"])
+    assert result.holds == holds
+
+
+def test_the_report_marks_each_failing_row():
+    text = report(compare(rows((10, 5), (3, 3.5), (5, 10)), "A", "B"))
+    marked = [line.split()[0] for line in text.splitlines() if line.endswith("FAIL") and not line.startswith("symmetry")]
+    assert marked == ["N0", "N2"]
+    assert text.splitlines()[-1] == "symmetry: A/B 18.0 fF against 18.5 fF, 2.7 % apart, 2 of 4 rows apart: FAIL"
 
 
 def test_either_order_gives_the_same_figures():
@@ -67,7 +114,7 @@ def test_the_command_line_reports_each_pair(capsys):
     assert main(["symmetry.py", str(RC), "--pair", "IFC_P", "IFC_N"]) == 0
     assert main(["symmetry.py", str(RC), "--pair", "ifc_p", "ifc_n", "--pair", "LOG_P", "LOG_N"]) == 1
     last = capsys.readouterr().out.strip().splitlines()[-1]
-    assert last == "symmetry: LOG_P/LOG_N 11.0 fF against 15.0 fF, 26.7 % apart: FAIL"
+    assert last == "symmetry: LOG_P/LOG_N 11.0 fF against 15.0 fF, 26.7 % apart, 1 of 3 rows apart: FAIL"
 
 
 @pytest.mark.parametrize("text", ["C1 A VSS 1f\n", cell("C1 A VSS one"), cell("C1 A 1f"), cell("C1 A VSS 1f m=2"),

@@ -22,6 +22,15 @@ class SymmetryError(Exception):
     pass
 
 
+def allowed(first, second):
+    """The largest difference allowed between two capacitances in fF: SHARE of the larger or FLOOR."""
+    return max(SHARE * max(abs(first), abs(second)), FLOOR)
+
+
+def apart(first, second):
+    return abs(first - second) > allowed(first, second)
+
+
 @dataclass
 class Result:
     a: str
@@ -41,8 +50,18 @@ class Result:
         return 100.0 * self.difference / larger if larger else 0.0
 
     @property
+    def failing(self):
+        """The rows whose two couplings differ by more than the bar.
+
+        An antiphase aggressor pair X_P, X_N injects in proportion to
+        [C(A, X_P) - C(B, X_P)] - [C(A, X_N) - C(B, X_N)], so rows that differ in opposite
+        directions cancel in the totals and must each be judged.
+        """
+        return [row for row in self.rows if apart(row[1], row[2])]
+
+    @property
     def holds(self):
-        return self.difference <= self.limit
+        return self.difference <= self.limit and not self.failing
 
 
 def farads(word):
@@ -162,20 +181,22 @@ def compare(table, a, b):
         rows.append((other, on_a.get(other, 0.0), on_b.get(other, 0.0)))
 
     total_a, total_b = sum(on_a.values()), sum(on_b.values())
-    limit = max(SHARE * max(abs(total_a), abs(total_b)), FLOOR)
-    return Result(a, b, total_a, total_b, rows, limit)
+    return Result(a, b, total_a, total_b, rows, allowed(total_a, total_b))
 
 
 def report(result):
     names = [other for other, _, _ in result.rows] + ["net", "total"]
     width = max(len(name) for name in names)
     column = max(len(result.a), len(result.b), 4) + 6
-    lines = [f"{'net':<{width}}  {'fF on ' + result.a:>{column}}  {'fF on ' + result.b:>{column}}  {'difference':>10}"]
+    lines = [f"{'net':<{width}}  {'fF on ' + result.a:>{column}}  {'fF on ' + result.b:>{column}}  {'difference':>10}  "
+             f"{'allowed':>8}"]
     for other, on_a, on_b in result.rows + [("total", result.total_a, result.total_b)]:
-        lines.append(f"{other:<{width}}  {on_a:>{column}.3f}  {on_b:>{column}.3f}  {on_a - on_b:>10.3f}")
+        mark = "  FAIL" if apart(on_a, on_b) else ""
+        lines.append(f"{other:<{width}}  {on_a:>{column}.3f}  {on_b:>{column}.3f}  {on_a - on_b:>10.3f}  "
+                     f"{allowed(on_a, on_b):>8.3f}{mark}")
     verdict = "holds" if result.holds else "FAIL"
     lines.append(f"symmetry: {result.a}/{result.b} {result.total_a:.1f} fF against {result.total_b:.1f} fF, "
-                 f"{result.percent:.1f} % apart: {verdict}")
+                 f"{result.percent:.1f} % apart, {len(result.failing)} of {len(result.rows)} rows apart: {verdict}")
     return "\n".join(lines)
 
 
@@ -187,7 +208,7 @@ def read(path):
 
 
 def main(argv):
-    parser = argparse.ArgumentParser(prog="symmetry.py", description="Compare the wiring capacitance of net pairs.")
+    parser = argparse.ArgumentParser(prog="symmetry.py", description="Compare the wiring capacitance of net pairs, in total and row by row.")
     parser.add_argument("netlist")
     parser.add_argument("--pair", nargs=2, action="append", metavar=("A", "B"))
     options = parser.parse_args(argv[1:])
