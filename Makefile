@@ -10,6 +10,8 @@ MAGIC_NETLIST := build/magic/niara_core.spice
 MERGED := build/merged/niara_core.spice
 PACKAGES := numpy==2.4.6 pytest==9.2.0 gdstk==1.0.3 matplotlib==3.11.2
 SETUP := build/setup.done
+# What a simulation of the whole macro reads: both drawn cells, the merged core and the model
+MACRO := $(MERGED) $(RFTERM_GDS) $(MODEL_OSDI)
 
 .PHONY: all setup gmid layout extract symmetry signal-nets layout-plot model model-sweeps gain-temperature iip3 datasheet record termination-move reference untrimmed lvs rules mixer load_currents crossings pytest test clean
 
@@ -75,7 +77,7 @@ COMMIT = $(shell git rev-parse --short HEAD)
 # Model sweeps for the datasheet at the three corners, outside CI: gain against RF power,
 # LO power and temperature, recorded with their logs in doc/records/sweeps_COMMIT
 SWEEPS_COMMAND := signoff sim model/niara_mixer.toml sweeps --corner tt,ss_cold,ff_hot --samples 0
-model-sweeps: $(MERGED) $(MODEL_OSDI)
+model-sweeps: $(MACRO)
 	$(SWEEPS_COMMAND) --out build/model_sweeps
 	$(PYTHON) tools/record.py --run sweeps_$(COMMIT) --out build/model_sweeps --view model --command "$(SWEEPS_COMMAND)"
 
@@ -83,7 +85,7 @@ model-sweeps: $(MERGED) $(MODEL_OSDI)
 # bench trims at 27 C and 1.2 V whatever the temperature, so it runs at the code that tt trims.
 # Recorded in doc/records/temperature_COMMIT
 TEMPERATURE_COMMAND := signoff sim signoff/niara_mixer.toml mixer --corner tt --at temp=-40,85 --samples 0 -j 2
-gain-temperature: $(MERGED) $(MODEL_OSDI)
+gain-temperature: $(MACRO)
 	$(TEMPERATURE_COMMAND) --out build/gain_temperature
 	$(PYTHON) tools/record.py --run temperature_$(COMMIT) --out build/gain_temperature --view "extracted core" --command "$(TEMPERATURE_COMMAND)"
 
@@ -91,7 +93,7 @@ gain-temperature: $(MERGED) $(MODEL_OSDI)
 # the lowest level at tt with reltol a decade tighter; the records are written even when a
 # corner's fit is refused
 IIP3_CORNERS := tt ss_cold ff_hot
-iip3: $(MERGED) $(MODEL_OSDI)
+iip3: $(MACRO)
 	@status=0; \
 	echo "iip3: signoff sim linearity/niara_mixer.toml iip3_tolerance --corner tt"; \
 	signoff sim linearity/niara_mixer.toml iip3_tolerance --corner tt --samples 0 -j 1 --out build/iip3/tolerance || status=1; \
@@ -124,12 +126,12 @@ termination-move:
 		--text "The RF termination left niara_gilbert for the drawn block niara_rfterm, and niara_core was redrawn without it, its LO centre capacitor split into two mirrored halves. Run $(TERMINATION_BEFORE) is the clean-clone CI run before the move and run $(TERMINATION_AFTER) the one after it, both on the merged extraction of the core. Each figure must stay within the allowance of its value before the move."
 
 # Trimmed reference over code and temperature at each process corner, outside CI
-reference: $(MERGED) $(MODEL_OSDI)
+reference: $(MACRO)
 	signoff sim datasheet/niara_mixer.toml reference --corner tt,ss_cold,ff_hot --samples 0 -j 2 --out build/datasheet/reference
 
 # Gain at the code that tt picks, at the corners and the tt mismatch samples, outside CI;
 # --samples runs samples alone at every corner listed, so the samples are a second run
-untrimmed: $(MERGED) $(MODEL_OSDI)
+untrimmed: $(MACRO)
 	signoff sim datasheet/niara_mixer.toml untrimmed --corner tt,ss_cold,ff_hot --samples 0 -j 2 --out build/datasheet/untrimmed/corners
 	signoff sim datasheet/niara_mixer.toml untrimmed --corner tt --samples 5 -j 2 --out build/datasheet/untrimmed/samples
 
@@ -143,17 +145,17 @@ rules: $(CORE_GDS)
 	$(PYTHON) tools/rules.py $(CORE_GDS) niara_core
 
 # Whole-macro simulation at tt: trim, then the mixing transient
-mixer: $(MERGED) $(MODEL_OSDI) | $(SETUP)
+mixer: $(MACRO) | $(SETUP)
 	signoff sim signoff/niara_mixer.toml mixer --corner tt --samples 0
 
 # Device currents of the schematic core at tt (CMFB share against the RF pair), outside CI
-load_currents: $(MODEL_OSDI)
+load_currents: $(RFTERM_GDS) $(MODEL_OSDI)
 	signoff sim probes/niara_mixer.toml load_currents --corner tt --samples 0 --schematic
 
 # Shortest benches of each block at the crossings, once, outside CI (crossings/niara_mixer.toml);
 # every bench that holds niara_core simulates its merged extraction, so the layout comes first
 CROSSINGS := ff_hot_low,ss_cold_bcs,ff_hot_wcs
-crossings: $(MERGED) $(MODEL_OSDI)
+crossings: $(MACRO)
 	signoff sim crossings/niara_mixer.toml trim --corner $(CROSSINGS) --samples 2 --out build/crossings/trim
 	signoff sim crossings/niara_mixer.toml startup cmfb_loop mixer --corner $(CROSSINGS) --samples 0 --out build/crossings/blocks
 	signoff sim crossings/niara_mixer.toml compression --corner $(CROSSINGS) --samples 0 --out build/crossings/compression
