@@ -16,7 +16,7 @@ xMRFD2 VSS VSS VSS VSS sg13_lv_nmos w=6u l=0.13u ng=2  ; end dummy at the other 
 xRLOP LOG_P VB_LO VSS rppd w=10u l=1.65u b=0 ; 50 ohm, half the 100 ohm differential LO termination
 xRLON LOG_N VB_LO VSS rppd w=10u l=1.65u b=0
 xCVBLOA VB_LO VSS cap_cmim w=25.5u l=25.5u   ; 0.95 pF, half of the 1.9 pF that holds the termination's centre at VB_LO,
-xCVBLOB VB_LO VSS cap_cmim w=25.5u l=25.5u   ; in two halves mirrored about the core's axis
+xCVBLOB VB_LO VSS cap_cmim w=25.5u l=25.5u   ; in two halves either side of the core's axis, under the termination
 
 * switching quad
 * gm/ID 12 at 0.88 mA (13 uA/um) at the LO crossing
@@ -26,6 +26,10 @@ xMSW1 IFC_P LOG_P SRC_P VSS sg13_lv_nmos w=66u l=0.13u ng=22
 xMSW2 IFC_N LOG_N SRC_P VSS sg13_lv_nmos w=66u l=0.13u ng=22
 xMSW3 IFC_N LOG_P SRC_N VSS sg13_lv_nmos w=66u l=0.13u ng=22
 xMSW4 IFC_P LOG_N SRC_N VSS sg13_lv_nmos w=66u l=0.13u ng=22
+xMSWD1 VSS VSS VSS VSS sg13_lv_nmos w=6u l=0.13u ng=2 ; end dummies, one at each end of both quad rows
+xMSWD2 VSS VSS VSS VSS sg13_lv_nmos w=6u l=0.13u ng=2
+xMSWD3 VSS VSS VSS VSS sg13_lv_nmos w=6u l=0.13u ng=2
+xMSWD4 VSS VSS VSS VSS sg13_lv_nmos w=6u l=0.13u ng=2
 
 * fixed load share, 6 instances a side (the CMFB share is 2 more)
 * 1.8 mA a side in 1280 um: 1.4 uA/um, gm/ID 10 at L 1.0, Vdsat 0.20 V.

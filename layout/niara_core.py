@@ -131,6 +131,20 @@ class Core:
         rows = max(1, int((height - 0.1 - VIA_SIDE) / VIA_PITCH + 1e-6) + 1)
         self.via(lower, upper, x, y, columns, rows)
 
+    def topvias(self, x0, y0, x1, y1):
+        """TopVia1 stacks at their minimum pitch over a box, with Metal5 and TopMetal1 merged across them."""
+        pitch, side = 0.84, 1.64
+        columns = max(1, int((x1 - x0 - side) / pitch + 1e-6) + 1)
+        rows = max(1, int((y1 - y0 - side) / pitch + 1e-6) + 1)
+        left = (x0 + x1) / 2 - pitch * (columns - 1) / 2
+        bottom = (y0 + y1) / 2 - pitch * (rows - 1) / 2
+        for column in range(columns):
+            for row in range(rows):
+                self.via(M5, TM1, left + pitch * column, bottom + pitch * row)
+        self.box(M5, left - 0.31, bottom - 0.31, left + pitch * (columns - 1) + 0.31, bottom + pitch * (rows - 1) + 0.31)
+        self.box(TM1, min(x0, left - 0.82), min(y0, bottom - 0.82), max(x1, left + pitch * (columns - 1) + 0.82),
+                 max(y1, bottom + pitch * (rows - 1) + 0.82))
+
     def place(self, cell, x, y, flip=False):
         self.top.add(gdstk.Reference(cell, (snap(x), snap(y)), x_reflection=flip))
 
@@ -218,10 +232,17 @@ class Row:
     def gate(self, net):
         if net in self.gate_y:
             return self.gate_y[net]
-        for level, nets in enumerate(self.gate_levels):
+        offset = 0.9
+        for nets in self.gate_levels:
+            size = max(self.width(name) for name in nets)
             if net in nets:
-                return self.edge(True) + self.outward(True) * (1.1 + PITCH * level)
+                return self.edge(True) + self.outward(True) * (offset + size / 2)
+            offset += size + SPACE
         raise KeyError(f"no gate rail for {net}")
+
+    def gate_depth(self):
+        """Distance from the row's gate edge to the far side of its last gate rail."""
+        return 0.9 + sum(max(self.width(net) for net in level) for level in self.gate_levels) + SPACE * (len(self.gate_levels) - 1)
 
     def reach(self, net, x, side):
         key = (net, side, self.half(x) if side == "rail" else "left")
@@ -264,12 +285,47 @@ class Row:
         if pselect:
             core.box(PSD, left - 0.2, edge, right + 0.2, edge + out * 0.75)
 
-        # Carry the gate to its rail
+        # Carry the gate to its rail, on two vias where the rail is wide enough
         y = self.gate(gate)
         for stub in map(snap, stubs or [x + width / 2]):
             core.box(M1, stub - STUB / 2, edge + out * 0.3, stub + STUB / 2, y)
-            core.via(M1, M2, stub, y)
+            core.via(M1, M2, stub, y, 1, 2 if self.width(gate) >= 0.8 else 1)
             self.reach(gate, stub, "gate")
+        return x + width
+
+    def dummy(self, cell, x, tie):
+        """Place an end dummy with its left active edge at x, every terminal on Metal1 to the tie column at x = tie."""
+        core = self.core
+        activ = [polygon.bounding_box() for polygon in cell.get_polygons(layer=ACTIV[0], datatype=ACTIV[1])]
+        height = max(top[1] for _, top in activ)
+        width = max(top[0] for _, top in activ)
+        low = self.base + self.height - height if self.flip else self.base
+        core.place(cell, x, low + (height if self.flip else 0), flip=self.flip)
+        fingers = sorted((box[0][0], box[1][0]) for box in (p.bounding_box() for p in cell.get_polygons(layer=POLY[0], datatype=POLY[1])))
+
+        # Join the strips just outside the diffusion on the rail side
+        rail_edge = self.edge(False)
+        out = self.outward(False)
+        core.box(M1, x, rail_edge + out * 0.05, x + width, rail_edge + out * 0.35)
+        strips = sorted({round(box[0][0] + box[1][0], 4) for box in (p.bounding_box() for p in cell.get_polygons(layer=M1[0], datatype=M1[1]))
+                        if abs(box[0][1]) < 1e-6 and abs(box[1][1] - height) < 1e-6})
+        for strip in strips:
+            centre = snap(x + strip / 2)
+            core.box(M1, centre - STUB / 2, rail_edge, centre + STUB / 2, rail_edge + out * 0.35)
+
+        # Gate bar, as a unit's
+        gate_out = self.outward(True)
+        edge = low if self.flip else low + height
+        contacts = [x + (left + right) / 2 for left, right in fingers]
+        left, right = min(x + fingers[0][0], contacts[0] - 0.15), max(x + fingers[-1][1], contacts[-1] + 0.15)
+        core.box(POLY, left, edge + gate_out * 0.15, right, edge + gate_out * 0.50)
+        for centre in contacts:
+            core.box(CONT, centre - 0.08, edge + gate_out * 0.27, centre + 0.08, edge + gate_out * 0.43)
+        core.box(M1, left, edge + gate_out * 0.22, right, edge + gate_out * 0.48)
+
+        # Both to the tie column
+        core.box(M1, min(tie, left), edge + gate_out * 0.22, max(tie, right), edge + gate_out * 0.48)
+        core.box(M1, min(tie, x), rail_edge + out * 0.05, max(tie, x + width), rail_edge + out * 0.35)
         return x + width
 
     def extend(self, net, x, gate=False):
@@ -280,7 +336,8 @@ class Row:
         drawn = [] if drawn is None else drawn
         for (net, side, half), (low, high) in self.spans.items():
             if side == "gate":
-                y, half_width = self.gate(net), RAIL / 2
+                leveled = any(net in level for level in self.gate_levels)
+                y, half_width = self.gate(net), (self.width(net) if leveled else RAIL) / 2
             else:
                 y, half_width = self.rail(net, 1.0 if half == "right" else -1.0), self.width(net) / 2
             box = (low - 0.3, y - half_width, high + 0.3, y + half_width)
@@ -321,66 +378,96 @@ def main(out):
         kind = "pmos" if "pmos" in model else "nmos"
         return kit(kind, **split(model, params, parts))
 
-    # MIM capacitors: the halves of the LO termination's centre outside, the IF halves inside,
-    # each pair mirrored about the axis
+    # MIM capacitors: the LO termination's centre halves on either side of the axis, below the
+    # termination's plate, and the IF halves outside them, each under its own side's trunk
+    trunk = 34.0
+    cap_top = 36.6
+    vb_side = microns(devices["XCVBLOA"][1]["w"])
+    if_side = microns(devices["XCIFA"][1]["w"])
     caps = {}
-    for name, centre in (("XCVBLOA", -39.55), ("XCIFA", -9.775), ("XCIFB", 9.775), ("XCVBLOB", 39.55)):
+    for name, centre in (("XCIFA", -(vb_side + 4.0 + if_side / 2)), ("XCVBLOA", -(1.0 + vb_side / 2)),
+                         ("XCVBLOB", 1.0 + vb_side / 2), ("XCIFB", vb_side + 4.0 + if_side / 2)):
         _, params = devices[name]
         side = microns(params["w"])
-        x0, y0 = snap(centre - side / 2), snap(36.6 - microns(params["l"]))
+        x0, y0 = snap(centre - side / 2), snap(cap_top - microns(params["l"]))
         core.place(kit("cmim", w=params["w"], l=params["l"]), x0, y0)
-        caps[name] = (x0, y0, x0 + side, 36.6)
+        caps[name] = (x0, y0, x0 + side, cap_top)
 
-    # Plate tabs to Metal2 above the capacitors
-    tab_y = 39.6
+    # Plate tabs above the capacitors: a top plate reaches Metal3 through a row of TopVia1
+    # stacks, because the kit's via stack holds one TopVia1; a bottom plate rises on Metal5
+    tab_y = 39.4
 
-    def top_tab(name, x):
-        core.box(TM1, x - 0.9, caps[name][3] - 1.0, x + 0.9, tab_y)
-        core.via(M2, TM1, x, tab_y, 2, 2)
-
-    def bottom_tab(name, x):
-        core.box(M5, x - 0.35, caps[name][3], x + 0.35, tab_y)
-        core.via(M2, M5, x, tab_y, 2, 2)
-
-    top_tab("XCVBLOA", -45.0)
-    bottom_tab("XCVBLOA", -27.0)
-    top_tab("XCIFA", -14.0)
-    bottom_tab("XCIFA", -5.0)
-    top_tab("XCIFB", 14.0)
-    bottom_tab("XCIFB", 5.0)
-    bottom_tab("XCVBLOB", 27.0)
-    top_tab("XCVBLOB", 45.0)
+    def top_tab(x, width):
+        core.box(TM1, x - width / 2, cap_top - 1.0, x + width / 2, tab_y + 0.6)
+        core.topvias(x - width / 2, tab_y - 0.6, x + width / 2, tab_y + 0.6)
+        core.array(M3, M5, x, tab_y, width, 1.2)
 
     # Cross the IF plates over to their sides between two ground lines, so that each IF line
-    # has ground on one side and the other IF line on the other
-    vss_y, ifc_p_y, ifc_n_y, guard_y = 41.0, 42.0, 43.0, 44.0
-    trunk = 34.0
-    core.wire(M3, -14.0, tab_y, -14.0, ifc_p_y)
-    core.wire(M3, 5.0, tab_y, 5.0, ifc_p_y)
-    core.wire(M2, -trunk, ifc_p_y, 5.0, ifc_p_y)
-    core.wire(M3, 14.0, tab_y, 14.0, ifc_n_y)
-    core.wire(M3, -5.0, tab_y, -5.0, ifc_n_y)
-    core.wire(M2, -5.0, ifc_n_y, trunk, ifc_n_y)
-    for x, y in ((-14.0, ifc_p_y), (5.0, ifc_p_y), (14.0, ifc_n_y), (-5.0, ifc_n_y)):
-        core.via(M2, M3, x, y)
-    for y in (vss_y, guard_y):
-        core.wire(M2, -27.0, y, 27.0, y)
+    # has ground on one side and the other IF line on the other; the lines are wide, because
+    # they carry the LO-frequency current of the filter
+    cross = 2.0
+    vss_y = 41.0
+    ifc_p_y = vss_y + 0.5 + SPACE + cross / 2
+    ifc_n_y = ifc_p_y + cross + SPACE
+    guard_y = ifc_n_y + cross / 2 + SPACE + 0.5
+    plate_x = trunk - 4.5
+    core.wire(M2, -trunk - 1.0, ifc_p_y, plate_x + 1.0, ifc_p_y, width=cross)
+    core.wire(M2, -plate_x - 1.0, ifc_n_y, trunk + 1.0, ifc_n_y, width=cross)
+    core.wire(M2, -trunk + 1.5, vss_y, trunk - 1.5, vss_y, width=1.0)
+    core.wire(M2, -trunk + 1.5, guard_y, trunk - 1.5, guard_y, width=1.0)
 
-    # LO termination outside the quad, its centre joined to both capacitor halves; the RF
-    # termination is niara_rfterm, outside the core, and the RF gates leave as ports at rf_port
-    vb_lo_y = 46.2
-    rf_port, lo_res = 17.0, 47.0
-    resistor_tops = {}
-    for name, x in (("XRLOP", -lo_res), ("XRLON", lo_res)):
-        resistor_tops[name] = (x, core.resistor(devices[name][1], x, vb_lo_y))
-        core.via(M2, M3, x, resistor_tops[name][1])
-    for x in (-45.0, 45.0):
-        core.wire(M3, x, tab_y, x, vb_lo_y)
-        core.via(M2, M3, x, vb_lo_y)
-    core.wire(M2, -lo_res, vb_lo_y, lo_res, vb_lo_y)
+    # IF capacitors: each top plate under its trunk, each bottom plate up to the far side's line
+    for sign, name, line_y in ((-1, "XCIFA", ifc_n_y), (1, "XCIFB", ifc_p_y)):
+        top_tab(sign * trunk, 2.4)
+        core.box(M5, sign * plate_x - 1.0, cap_top, sign * plate_x + 1.0, line_y + cross / 2)
+        core.array(M2, M5, sign * plate_x, line_y, 2.0, cross)
+    for sign in (-1, 1):
+        core.array(M2, M3, sign * trunk, ifc_p_y if sign < 0 else ifc_n_y, 2.0, cross)
+
+    # Centre-tap capacitors: top plates up to the termination's taps, bottom plates onto the ground line
+    lo_tap = 6.5
+    for sign in (-1, 1):
+        top_tab(sign * lo_tap, 1.8)
+        core.box(M5, sign * 20.0 - 1.0, cap_top, sign * 20.0 + 1.0, vss_y + 0.5)
+        core.array(M2, M5, sign * 20.0, vss_y, 2.0, 1.0)
+
+    # LO termination on the axis, as niara_rfterm is drawn: the halves lie on their sides, their
+    # inner contacts share one Metal1 plate, and each outer contact rises on a full-height stack
+    if devices["XRLOP"] != devices["XRLON"]:
+        raise SystemExit("layout: XRLOP and XRLON differ in size and cannot be mirrored")
+    _, lo_resistor = devices["XRLOP"]
+    lo_width, lo_length = microns(lo_resistor["w"]), microns(lo_resistor["l"])
+    lo_cell = kit("rppd", w=lo_resistor["w"], l=lo_resistor["l"], b=lo_resistor.get("b", "0"))
+    inner = 1.5
+    outer = snap(inner + lo_length + 0.56)
+    bar_y = guard_y + 0.5 + SPACE + 0.5
+    term_low = bar_y + 0.5 + 1.0
+    middle = snap(term_low + lo_width / 2)
+    core.top.add(gdstk.Reference(lo_cell, (snap(-inner - 0.28), snap(middle - lo_width / 2)), rotation=math.pi / 2))
+    core.top.add(gdstk.Reference(lo_cell, (snap(inner + 0.28), snap(middle - lo_width / 2)), rotation=math.pi / 2, x_reflection=True))
+    core.box(M1, -inner - 0.15, term_low, inner + 0.15, term_low + lo_width)
+    core.array(M1, M2, 0.0, middle, 2 * inner, lo_width)
+    core.box(M2, -inner - 0.15, bar_y - 0.5, inner + 0.15, term_low + lo_width)
+
+    # VB_LO from the plate down to both capacitor halves
+    core.wire(M2, -lo_tap - 0.8, bar_y, lo_tap + 0.8, bar_y, width=1.0)
+    for sign in (-1, 1):
+        core.wire(M3, sign * lo_tap, tab_y, sign * lo_tap, bar_y, width=1.8)
+        core.array(M2, M3, sign * lo_tap, bar_y, 1.8, 1.0)
+
+    # Outer contacts: Metal1 widened outward, then Metal2, Metal3 and Metal4 over the whole height
+    landing = 1.6
+    feed = 4.0
+    feed_x = snap(outer - 0.15 + feed / 2)
+    for sign in (-1, 1):
+        x0, x1 = sign * (outer - 0.15), sign * (outer - 0.15 + landing)
+        core.box(M1, x0, term_low, x1, term_low + lo_width)
+        for lower_layer, upper_layer in ((M1, M2), (M2, M3), (M3, M4)):
+            core.box(upper_layer, x0, term_low, x1, term_low + lo_width)
+            core.array(lower_layer, upper_layer, (x0 + x1) / 2, middle, landing, lo_width)
 
     # Everything above stands on this line
-    y = 51.0
+    y = term_low + lo_width + 1.0
 
     # RF pair: mirrored about the axis, each half in two-finger units and a one-finger unit of
     # each device next to the axis, since 11 equal units of each device have no common centroid
@@ -397,27 +484,33 @@ def main(out):
     half_row = [(None, dummy)] + outward[::-1]
     rf_half = sum(active(cell) for _, cell in half_row) + gap * (len(half_row) - 1) + gap / 2
 
-    # Switching quad: each switch in two halves, the lower row a half turn of the upper,
-    # so that every switch, IF side and LO phase has its centroid at the quad's centre
+    # Switching quad: each switch in two halves, the upper row a half turn of the lower, so that
+    # every switch, IF side and LO phase has its centroid at the quad's centre; each row ends in
+    # the switch pair on SRC_P, one switch on each IF side, with its drains outside, then a dummy
     switch = mos("XMSW1", 2)
     switch_width = active(switch)
+    switch_dummy = mos("XMSWD1")
     quad_gap, side_gap = 3.0, 1.0
-    quad_half = quad_gap / 2 + side_gap + 2 * switch_width
+    quad_half = quad_gap / 2 + 2 * side_gap + 2 * switch_width + active(switch_dummy)
     tie = max(rf_half, quad_half) + 1.5
     tap_y = y
     core.tap("ptap1", -tie - 1.0, tap_y, tie + 1.0, tap_y + 1.0)
 
-    base = tap_y + 1.0 + 0.5 + 1.1 + PITCH * 2 + 0.3
-    source_widths = {"VSS": 3.0, "SRC_P": 1.2, "SRC_N": 1.2}
-    rf = Row(core, base, finger(devices["XMRFP"]), flip=True, rails=[["VSS"], ["SRC_P"], ["SRC_N"]],
-             right=[["VSS"], ["SRC_N"], ["SRC_P"]], widths=source_widths, gate_levels=[["RFG_P"], ["RFG_N"]],
+    rf_gate_widths = {"RFG_P": 1.2, "RFG_N": 1.2}
+    source_widths = {"VSS": 3.0, "SRC_P": 1.2, "SRC_N": 1.2, **rf_gate_widths}
+    # A ground guard between the row and its gate rails gives RFG_P the ground beside it that the
+    # tap strip gives RFG_N
+    rf = Row(core, 0.0, finger(devices["XMRFP"]), flip=True, rails=[["VSS"], ["SRC_P"], ["SRC_N"]],
+             right=[["VSS"], ["SRC_N"], ["SRC_P"]], widths=source_widths, gate_levels=[["GUARD"], ["RFG_P"], ["RFG_N"]],
              gates={"VSS": tap_y + 0.5})
+    rf.base = tap_y + 1.2 + rf.gate_depth()
     x = -rf_half
+    rf_stubs = lambda left, cell: [left + active(cell) / 4, left + 3 * active(cell) / 4] if cell is pair_unit else None
     for side, cell in half_row:
         if side is None:
             x = rf.add(cell, x, "VSS", "VSS", "VSS") + gap
         else:
-            x = rf.add(cell, x, "VSS", f"SRC_{side}", f"RFG_{side}") + gap
+            x = rf.add(cell, x, "VSS", f"SRC_{side}", f"RFG_{side}", stubs=rf_stubs(x, cell)) + gap
     x = gap / 2
     for side, cell in half_row[::-1]:
         if side is None:
@@ -426,10 +519,11 @@ def main(out):
             # Mirror the one-finger unit: drain next to the axis on both sides
             x = rf.add(cell, x, f"SRC_{side}", "VSS", f"RFG_{side}") + gap
         else:
-            x = rf.add(cell, x, "VSS", f"SRC_{side}", f"RFG_{side}") + gap
+            x = rf.add(cell, x, "VSS", f"SRC_{side}", f"RFG_{side}", stubs=rf_stubs(x, cell)) + gap
 
-    # Source verticals: two a side, one from each level of the RF row's source rails, mirrored
-    verticals = {"SRC_P": (-6.0, 10.0), "SRC_N": (6.0, -10.0)}
+    # Source verticals: two a side, one from each level of the RF row's source rails, mirrored,
+    # clear of the LO feeds that rise beside the axis
+    verticals = {"SRC_P": (-10.5, 14.0), "SRC_N": (10.5, -14.0)}
     for net, places in verticals.items():
         for x in places:
             rf.extend(net, x)
@@ -437,50 +531,77 @@ def main(out):
     # Join the two halves of the VSS rail, which the split rail order draws apart, across the axis
     rf.extend("VSS", -0.01)
     rf.extend("VSS", 0.01)
+    rf_port = 17.0
+    rf.extend("GUARD", -rf_half, gate=True)
+    rf.extend("GUARD", rf_half, gate=True)
     rf.extend("RFG_P", -rf_port, gate=True)
     rf.extend("RFG_N", rf_port, gate=True)
     rf.finish()
     for x, net in ((-rf_port, "RFG_P"), (rf_port, "RFG_N")):
-        core.via(M2, M3, x, rf.gate(net))
-        core.pad(M3, x, rf.gate(net))
+        core.box(M3, x - 1.5, rf.gate(net) - 0.6, x + 1.5, rf.gate(net) + 0.6)
+        core.array(M2, M3, x, rf.gate(net), 3.0, 1.2)
     rf_top = rf.far()
 
-    # Quad rows: the lower row's rails face the RF pair, the upper row's the OTA, in reversed order
-    quad_widths = {"IFC_P": 1.2, "IFC_N": 1.2, "SRC_P": 1.2, "SRC_N": 1.2}
-    lower = Row(core, 0.0, finger(devices["XMSW1"]), rails=[["IFC_P"], ["SRC_P"], ["SRC_N"], ["IFC_N"]], widths=quad_widths)
+    # Quad rows: the lower row's rails face the RF pair, the upper row's the OTA. The source rails
+    # come first, so that the RF current's nodes carry the shortest stubs, and ground rails stand
+    # between them and the IF rails and outside. Each row reverses both pairs' order: every IF
+    # stub then crosses both source rails, and the stubs beside each other pair every source
+    # net with every IF net over the same lengths.
+    quad_widths = {"IFC_P": 1.2, "IFC_N": 1.2, "SRC_P": 1.2, "SRC_N": 1.2, "LOG_P": 1.2, "LOG_N": 1.2, "SHIELD": RAIL, "VSS": 1.2}
+    lower = Row(core, 0.0, finger(devices["XMSW1"]), rails=[["SRC_P"], ["SRC_N"], ["SHIELD"], ["IFC_P"], ["IFC_N"], ["VSS"]],
+                widths=quad_widths, gate_levels=[["LOG_N"], ["LOG_P"]])
     lower.base = rf_top + 1.0 + lower.depth()
-    lo_n_y = lower.base + lower.height + 1.1
-    lo_p_y = lo_n_y + PITCH
-    gates = {"LOG_N": lo_n_y, "LOG_P": lo_p_y}
-    lower.gate_y = dict(gates)
-    upper = Row(core, lo_p_y + 1.1, finger(devices["XMSW1"]), flip=True, rails=[["IFC_N"], ["SRC_N"], ["SRC_P"], ["IFC_P"]],
-                widths=quad_widths, gates=gates)
+    upper = Row(core, 0.0, finger(devices["XMSW1"]), flip=True, rails=[["SRC_N"], ["SRC_P"], ["SHIELD"], ["IFC_N"], ["IFC_P"], ["VSS"]],
+                widths=quad_widths, gate_levels=[["LOG_P"], ["LOG_N"]])
+    upper.base = lower.base + lower.height + lower.gate_depth() + 0.9
+    lower.gate_y = {net: lower.gate(net) for net in ("LOG_N", "LOG_P")}
+    upper.gate_y = dict(lower.gate_y)
     switches = {1: ("SRC_P", "IFC_P", "LOG_P"), 2: ("SRC_P", "IFC_N", "LOG_N"), 3: ("SRC_N", "IFC_N", "LOG_P"), 4: ("SRC_N", "IFC_P", "LOG_N")}
-    lefts = [-quad_half, -quad_half + switch_width + side_gap, quad_gap / 2, quad_gap / 2 + switch_width + side_gap]
-    for row, order, turned in ((lower, (1, 3, 2, 4), False), (upper, (4, 2, 3, 1), True)):
-        for left, number in zip(lefts, order):
+    lefts = [-quad_half + active(switch_dummy) + side_gap, -quad_half + active(switch_dummy) + 2 * side_gap + switch_width,
+             quad_gap / 2, quad_gap / 2 + switch_width + side_gap]
+    for row, order, turned in ((lower, (1, 3, 4, 2), False), (upper, (2, 4, 3, 1), True)):
+        for slot, (left, number) in enumerate(zip(lefts, order)):
             source, drain, gate = switches[number]
-            # Stubs of the two rows 1 um apart, since a stub reaching the far LO rail passes the near one
-            shift = 0.5 if turned else -0.5
-            stubs = [left + switch_width / 4 + shift, left + 3 * switch_width / 4 + shift]
-            if turned:
+            # Four stubs a unit, those of the two rows 0.5 um apart, since a stub reaching the far
+            # LO rail passes the near one
+            shift = 0.25 if turned else -0.25
+            stubs = [left + (2 * index + 1) * switch_width / 8 + shift for index in range(4)]
+            # An odd finger count ends in a source strip on the left: exchange the nets of the
+            # units so that a drain strip faces the dummy at both ends, and the upper row's
+            # units are the lower row's turned half way round
+            if (slot == 0) if not turned else (slot != 3):
                 source, drain = drain, source
             row.add(switch, left, source, drain, gate, stubs=stubs)
-        for net in ("SRC_P", "SRC_N"):
-            row.extend(net, -quad_half)
-            row.extend(net, quad_half)
+        for net in ("SRC_P", "SRC_N", "IFC_P", "IFC_N"):
+            row.extend(net, -quad_half + active(switch_dummy))
+            row.extend(net, quad_half - active(switch_dummy))
         row.extend("IFC_P", -trunk)
-        row.extend("IFC_P", quad_half)
-        row.extend("IFC_N", -quad_half)
         row.extend("IFC_N", trunk)
+        for net in ("VSS", "SHIELD"):
+            row.extend(net, -tie - 0.5)
+            row.extend(net, tie + 0.5)
+        row.dummy(switch_dummy, -quad_half, -tie - 0.5)
+        row.dummy(switch_dummy, quad_half - active(switch_dummy), tie + 0.5)
     for row in (lower, upper):
-        row.extend("LOG_P", -lo_res, gate=True)
-        row.extend("LOG_P", quad_half, gate=True)
-        row.extend("LOG_N", -quad_half, gate=True)
-        row.extend("LOG_N", lo_res, gate=True)
+        for net in ("LOG_P", "LOG_N"):
+            row.extend(net, -quad_half + active(switch_dummy) + side_gap, gate=True)
+            row.extend(net, quad_half - active(switch_dummy) - side_gap, gate=True)
     drawn = lower.finish()
     upper.finish(drawn)
     quad_top = upper.far()
+
+    # LO pads beside the axis: LOG_P's rail widened into the upper row, LOG_N's into the lower row,
+    # under the feeds from the termination
+    pad_height = 3.6
+    for sign, net, row, toward in ((-1, "LOG_P", upper, 1), (1, "LOG_N", lower, -1)):
+        y0 = row.gate(net) - toward * 0.6
+        y1 = y0 + toward * pad_height
+        x0, x1 = sign * (feed_x - feed / 2), sign * (feed_x + feed / 2)
+        for layer in (M2, M3):
+            core.box(layer, x0, y0, x1, y1)
+        core.array(M2, M3, (x0 + x1) / 2, (y0 + y1) / 2, feed, pad_height)
+        core.array(M3, M4, (x0 + x1) / 2, (y0 + y1) / 2, feed, pad_height)
+        core.box(M4, x0, term_low, x1, max(y0, y1))
 
     # Join the RF pair's source rails to both quad rows; every vertical spans the same height
     column = 1.6
@@ -492,9 +613,6 @@ def main(out):
             core.array(M2, M3, x, rf.rail(net, x), column, source_widths[net])
             for row in (lower, upper):
                 core.array(M2, M3, x, row.rail(net), column, quad_widths[net])
-    for x, net in ((-lo_res, "LOG_P"), (lo_res, "LOG_N")):
-        core.wire(M3, x, resistor_tops[f"XRLO{net[-1]}"][1], x, lower.gate(net))
-        core.via(M2, M3, x, lower.gate(net))
 
     # Substrate ties around and between the switches
     core.tap("ptap1", -0.5, lower.base, 0.5, upper.base + upper.height)
@@ -504,75 +622,116 @@ def main(out):
         core.pad(M2, 0.0, y)
     ota_tap_y = quad_top + 1.0
 
-    # Side columns of ties, joined to the strips above and below on Metal1
+    # Side columns of ties, joined to the strips above and below on Metal1, and to the quad's and
+    # the RF row's ground rails
     for x in (-tie - 1.0, tie):
         core.tap("ptap1", x, tap_y + 1.5, x + 1.0, ota_tap_y - 0.5)
         core.box(M1, x + 0.08, tap_y + 0.5, x + 0.92, ota_tap_y + 0.5)
+        for row in (lower, upper):
+            for net in ("VSS", "SHIELD"):
+                core.array(M1, M2, x + 0.5, row.rail(net), 0.84, quad_widths[net])
 
-    # Sense resistors beside the quad, mirrored
-    trunk_width = 2.0
-    sense_x = trunk + 5.0
-    sense_bottom = lower.base + 0.5
-    for name, x in (("XRSP", -sense_x), ("XRSN", sense_x)):
-        sense_top = core.resistor(devices[name][1], x, sense_bottom)
-        core.wire(M2, x, sense_bottom, math.copysign(trunk, x), sense_bottom)
-
-    # CMFB amplifier: input pair mirrored about the tail, ties below
-    core.tap("ptap1", -tie - 1.0, ota_tap_y, tie + 1.0, ota_tap_y + 1.0)
-    pair = mos("XMINP")
+    # CMFB amplifier: the input pair ABBA about its tail, a dummy at each end, ties below
+    pair = mos("XMINP", 2)
     tail = mos("XMTAIL")
-    pair_width = active(pair)
-    tail_width = active(tail)
-    ota_base = ota_tap_y + 1.0 + 0.6 + 1.5 * PITCH + 0.6
-    ota = Row(core, ota_base, max(finger(devices["XMINP"]), finger(devices["XMTAIL"])), rails=[["TAIL"], ["DIODE", "VSS", "VCMFB_O"]], gate_levels=[["SENSE", "VB_OTA", "VCM_REF"]])
-    ota.add(pair, -tail_width / 2 - 1.5 - pair_width, "TAIL", "DIODE", "SENSE")
-    ota.add(tail, -tail_width / 2, "VSS", "TAIL", "VB_OTA")
-    ota.add(pair, tail_width / 2 + 1.5, "TAIL", "VCMFB_O", "VCM_REF")
+    ota_dummy = mos("XMOTD1")
+    pair_width, tail_width, ota_dummy_width = active(pair), active(tail), active(ota_dummy)
+    ota_gap = 0.7
+    ota_half = tail_width / 2 + 2 * (ota_gap + pair_width) + ota_gap + ota_dummy_width
+    ota_tie = max(tie + 1.0, ota_half + 1.0)
+    core.tap("ptap1", -ota_tie, ota_tap_y, ota_tie, ota_tap_y + 1.0)
+    ota_widths = {net: 0.8 for net in ("TAIL", "VCMFB_O", "DIODE", "VSS", "VB_OTA", "VCM_REF", "SENSE")}
+    ota = Row(core, 0.0, max(finger(devices["XMINP"]), finger(devices["XMTAIL"])), widths=ota_widths,
+              rails=[["TAIL"], ["VCMFB_O"], ["DIODE"], ["VSS"]], gate_levels=[["VB_OTA"], ["VCM_REF"], ["SENSE"]])
+    ota.base = ota_tap_y + 1.0 + 0.3 + ota.depth()
+    x = -ota_half
+    for role in ("dummy", "A", "B", "tail", "B", "A", "dummy"):
+        if role == "dummy":
+            tie_x = x - 0.5 if x < 0 else x + ota_dummy_width + 0.5
+            ota.dummy(ota_dummy, x, tie_x)
+            core.box(M1, tie_x - 0.15, ota_tap_y + 0.5, tie_x + 0.15, ota.edge(True) + 0.48)
+            x += ota_dummy_width + ota_gap
+        elif role == "tail":
+            x = ota.add(tail, x, "VSS", "TAIL", "VB_OTA") + ota_gap
+        else:
+            drain, gate = ("DIODE", "SENSE") if role == "A" else ("VCMFB_O", "VCM_REF")
+            x = ota.add(pair, x, "TAIL", drain, gate, stubs=[x + pair_width / 4, x + 3 * pair_width / 4]) + ota_gap
+    vcm_ref_x = trunk + 3.0
     ota.extend("VSS", 0.0)
-    ota.extend("SENSE", -sense_x, gate=True)
-    ota.extend("VCM_REF", sense_x - 2.0, gate=True)
+    ota.extend("VCM_REF", vcm_ref_x, gate=True)
+    for net in ("DIODE", "VCMFB_O"):
+        ota.extend(net, -10.0)
+        ota.extend(net, 10.0)
     ota.finish()
-    sense_y = ota.gate("SENSE") + PITCH
-    for x in (-sense_x, sense_x):
-        core.wire(M3, x, sense_top, x, sense_y)
-        core.via(M2, M3, x, sense_top)
-        core.via(M2, M3, x, sense_y)
-    core.via(M2, M3, -sense_x, ota.gate("SENSE"))
-    core.wire(M2, -sense_x, sense_y, sense_x, sense_y)
-    ota_top = sense_y + RAIL / 2
 
-    # Ground strap on the axis: the RF pair's return to the VSS port, wide up to the RF row
-    strap = 8.0
+    # Sense resistors interdigitated P N N P on the axis, each drawn as two halves; SENSE joins
+    # their lower contacts on one Metal1 plate, which drops onto the OTA's SENSE rail
+    _, sense = devices["XRSP"]
+    if sense != devices["XRSN"][1]:
+        raise SystemExit("layout: XRSP and XRSN differ in size and cannot be interdigitated")
+    sense_half = dict(sense, w=f"{snap(microns(sense['w']) / 2)}u")
+    sense_cell = kit("rppd", w=sense_half["w"], l=sense_half["l"], b=sense_half.get("b", "0"))
+    sense_width = microns(sense_half["w"])
+    sense_pitch = sense_width + 1.0
+    sense_x = {"P": (-1.5 * sense_pitch, 1.5 * sense_pitch), "N": (-0.5 * sense_pitch, 0.5 * sense_pitch)}
+    sense_low = ota.gate("SENSE") + 0.6 + 1.5
+    sense_top = sense_low + 0.56 + microns(sense_half["l"])
+    for places in sense_x.values():
+        for x in places:
+            core.place(sense_cell, x - sense_width / 2, sense_low + 0.28)
+    span = 2 * sense_pitch - 0.02
+    core.box(M1, -span, sense_low - 1.0, span, sense_low + 0.15)
+    core.array(M1, M2, 0.0, sense_low - 0.425, 2 * span, 1.15)
+    core.box(M2, -span, ota.gate("SENSE"), span, sense_low + 0.15)
+
+    # IFC_N joins the inner upper contacts on Metal1 and leaves right on Metal2; IFC_P joins the
+    # outer ones on a Metal2 bar above and leaves left
+    inner_edge = 0.5 * sense_pitch + sense_width / 2 - 0.02
+    sense_line = 1.6
+    core.box(M1, -inner_edge, sense_top - 0.15, inner_edge, sense_top + 0.15)
+    core.array(M1, M2, 0.0, sense_top, 2 * inner_edge, 0.3)
+    ifc_n_sense = sense_top + 0.15 - sense_line / 2
+    ifc_p_sense = ifc_n_sense + sense_line + SPACE
+    core.wire(M2, -inner_edge, ifc_n_sense, trunk + 1.0, ifc_n_sense, width=sense_line)
+    for x in sense_x["P"]:
+        core.box(M1, x - sense_width / 2 + 0.02, sense_top - 0.15, x + sense_width / 2 - 0.02, ifc_p_sense + sense_line / 2)
+        core.array(M1, M2, x, ifc_p_sense, sense_width, sense_line)
+    core.wire(M2, -trunk - 1.0, ifc_p_sense, span, ifc_p_sense, width=sense_line)
+    ota_top = ifc_p_sense + sense_line / 2
+
+    # Ground strap on the axis: the RF pair's return to the VSS port, wide up to the RF row; it
+    # passes between the LO termination's outer stacks
+    strap = 6.0
     core.wire(M3, 0.0, vss_y, 0.0, rf.rail("VSS"), width=strap)
     core.array(M2, M3, 0.0, rf.rail("VSS"), strap, source_widths["VSS"])
     core.array(M2, M3, 0.0, tap_y + 0.5, strap, 0.6)
-    for y in (vss_y, guard_y):
-        core.array(M2, M3, 0.0, y, strap, RAIL)
+    core.array(M2, M3, 0.0, vss_y, strap, 1.0)
+    core.array(M2, M3, 0.0, guard_y, strap, 1.0)
+    core.array(M2, M3, 0.0, rf.gate("GUARD"), strap, RAIL)
 
-    # Ties, OTA tail and capacitor plates on a narrow axis line above the RF row
+    # Ties, the quad's ties and the OTA tail on a narrow axis line above the RF row
     core.wire(M3, 0.0, rf.rail("VSS"), 0.0, ota.rail("VSS"), width=0.6)
     for y in (ota_tap_y + 0.5, ota.rail("VSS")):
         core.via(M2, M3, 0.0, y)
-    for x in (-27.0, 27.0):
-        core.wire(M3, x, tab_y, x, vss_y)
-        core.via(M2, M3, x, vss_y)
 
     # NWell: the OTA mirror, then four rows of PMOS loads
     well_bottom = ota_top + 2.0
     load = mos("XMLFP1")
     load_width = active(load)
     load_gap = 0.9
-    sides = ["PNNP", "NPPN", "NPPN", "PNNP"]
+    sides = ["NPPN", "PNNP", "PNNP", "NPPN"]
     shares = ["CCFF", "FFFF", "FFFF", "FFCC"]
     row_half = (4 * load_width + 3 * load_gap) / 2
     mirror = mos("XMPD")
     mirror_width = active(mirror)
     vdd_trunk = 60.0
+    trunk_width = 2.0
     well_half = max(row_half, vdd_trunk + 1.0)
     y = well_bottom + 0.6
     core.tap("ntap1", -well_half, y, well_half, y + 1.0)
-    mirror_base = y + 1.0 + 0.5 + 0.6 + PITCH + 0.6
-    cmfb = Row(core, mirror_base, finger(devices["XMPD"]), rails=[["VDD"], ["DIODE", "VCMFB_O"]], gate_levels=[["DIODE"]])
+    cmfb = Row(core, 0.0, finger(devices["XMPD"]), rails=[["VDD"], ["DIODE", "VCMFB_O"]], gate_levels=[["DIODE"]],
+               widths={"VDD": 0.8, "DIODE": 0.8, "VCMFB_O": 0.8})
+    cmfb.base = y + 1.0 + 0.3 + cmfb.depth()
     cmfb.add(mirror, -1.0 - mirror_width, "VDD", "DIODE", "DIODE", pselect=True)
     cmfb.add(mirror, 1.0, "VDD", "VCMFB_O", "DIODE", pselect=True)
     cmfb.extend("VDD", -vdd_trunk)
@@ -582,16 +741,16 @@ def main(out):
     cmfb.extend("VCMFB_O", 10.0)
     cmfb.finish()
     for x, net in ((-10.0, "DIODE"), (10.0, "VCMFB_O")):
-        core.wire(M3, x, ota.rail(net), x, cmfb.gate("DIODE") if net == "DIODE" else cmfb.rail(net))
+        core.wire(M3, x, ota.rail(net), x, cmfb.gate("DIODE") if net == "DIODE" else cmfb.rail(net), width=0.8)
         for row in (ota, cmfb):
-            core.via(M2, M3, x, row.rail(net))
-    core.via(M2, M3, -10.0, cmfb.gate("DIODE"))
-    y = cmfb.gate("DIODE") + RAIL / 2 + 0.6
+            core.array(M2, M3, x, row.rail(net), 0.8, 0.8)
+    core.array(M2, M3, -10.0, cmfb.gate("DIODE"), 0.8, 0.8)
+    y = cmfb.gate("DIODE") + 0.4 + 0.6
 
     # PMOS loads: a 4 x 4 common centroid, the two sides ABBA in each row, the CMFB share on
     # one diagonal pair; the IF rails swap places from row to row, so each has VDD beside it twice
-    load_widths = {"IFC_P": 0.8, "IFC_N": 0.8, "VDD": 1.0}
-    fixed_x, cmfb_x = 44.0, 40.0
+    load_widths = {"IFC_P": 0.8, "IFC_N": 0.8, "VDD": 1.0, "VB_LOAD": 0.8, "VCMFB_G": 0.8}
+    fixed_x, cmfb_x = 52.0, 55.0
     rows, ties = [], [y]
     for index, (side_row, share_row) in enumerate(zip(sides, shares)):
         core.tap("ntap1", -well_half, y, well_half, y + 1.0)
@@ -611,7 +770,7 @@ def main(out):
                 row.extend("VCMFB_G", sign * cmfb_x, gate=True)
         row.finish()
         rows.append(row)
-        y = row.gate("VCMFB_G") + RAIL / 2 + 0.6
+        y = row.gate("VCMFB_G") + load_widths["VCMFB_G"] / 2 + 0.6
         ties.append(y)
     core.tap("ntap1", -well_half, y, well_half, y + 1.0)
     well_top = y + 1.6
@@ -621,17 +780,15 @@ def main(out):
     core.wire(M3, -vdd_trunk - trunk_width / 2, supply_y, vdd_trunk + trunk_width / 2, supply_y, width=supply_width)
 
     # VDD strap down the axis, feeding each load row's rail at its middle as the trunks feed its ends
-    core.wire(M3, 0.0, rows[0].rail("VDD"), 0.0, supply_y, width=strap)
+    core.wire(M3, 0.0, rows[0].rail("VDD"), 0.0, supply_y, width=8.0)
     for row in rows:
-        core.array(M2, M3, 0.0, row.rail("VDD"), strap, load_widths["VDD"])
+        core.array(M2, M3, 0.0, row.rail("VDD"), 8.0, load_widths["VDD"])
 
-    # Trunks through the loads
+    # Trunks from the IF capacitors' top plates through the quad, the sense lines and the loads
     for sign in (-1, 1):
         ifc = "IFC_P" if sign < 0 else "IFC_N"
-        start = ifc_p_y if sign < 0 else ifc_n_y
-        core.wire(M3, sign * trunk, start, sign * trunk, rows[-1].rail(ifc), width=trunk_width)
-        core.array(M2, M3, sign * trunk, start, trunk_width, RAIL)
-        core.array(M2, M3, sign * trunk, sense_bottom, trunk_width, RAIL)
+        core.wire(M3, sign * trunk, tab_y, sign * trunk, rows[-1].rail(ifc), width=trunk_width)
+        core.array(M2, M3, sign * trunk, ifc_p_sense if sign < 0 else ifc_n_sense, trunk_width, 1.2 if sign < 0 else 1.0)
         for row in (lower, upper):
             core.array(M2, M3, sign * trunk, row.rail(ifc), trunk_width, quad_widths[ifc])
         for row in rows:
@@ -642,24 +799,25 @@ def main(out):
             core.array(M2, M3, sign * vdd_trunk, y, trunk_width, 0.6)
         for row in rows:
             core.array(M2, M3, sign * vdd_trunk, row.rail("VDD"), trunk_width, load_widths["VDD"])
-        core.wire(M3, sign * fixed_x, rows[0].gate("VB_LOAD"), sign * fixed_x, rows[-1].gate("VB_LOAD"))
-        core.wire(M3, sign * cmfb_x, rows[0].gate("VCMFB_G"), sign * cmfb_x, rows[-1].gate("VCMFB_G"))
+        core.wire(M3, sign * fixed_x, rows[0].gate("VB_LOAD"), sign * fixed_x, rows[-1].gate("VB_LOAD"), width=0.8)
+        core.wire(M3, sign * cmfb_x, rows[0].gate("VCMFB_G"), sign * cmfb_x, rows[-1].gate("VCMFB_G"), width=0.8)
         for row in rows:
-            core.via(M2, M3, sign * fixed_x, row.gate("VB_LOAD"))
+            core.array(M2, M3, sign * fixed_x, row.gate("VB_LOAD"), 0.8, 0.8)
         for row in (rows[0], rows[-1]):
-            core.via(M2, M3, sign * cmfb_x, row.gate("VCMFB_G"))
+            core.array(M2, M3, sign * cmfb_x, row.gate("VCMFB_G"), 0.8, 0.8)
     core.box(NWELL, -well_half - 1.0, well_bottom, well_half + 1.0, well_top)
 
-    # Ports on Metal3
+    # Ports on Metal3. Each IF port sits where the sense line leaves its trunk, because the trunk
+    # below carries the side's DC current to the quad: the CMFB loop holds the common mode there.
     ports = {
-        "VDD": (0.0, supply_y), "VSS": (0.0, vss_y), "RFG_P": (-rf_port, rf.gate("RFG_P")),
-        "RFG_N": (rf_port, rf.gate("RFG_N")), "LOG_P": (-lo_res, lower.gate("LOG_P")), "LOG_N": (lo_res, lower.gate("LOG_N")),
-        "VB_LO": (45.0, vb_lo_y), "VB_LOAD": (-fixed_x, rows[-1].gate("VB_LOAD")),
-        "VCM_REF": (sense_x - 2.0, ota.gate("VCM_REF")), "VB_OTA": (0.0, ota.gate("VB_OTA")), "IFC_P": (-trunk, ifc_p_y),
-        "IFC_N": (trunk, ifc_n_y), "VCMFB_O": (10.0, ota.rail("VCMFB_O")), "VCMFB_G": (-cmfb_x, rows[-1].gate("VCMFB_G")),
+        "VDD": (0.0, supply_y), "VSS": (0.0, vss_y), "RFG_P": (-rf_port, rf.gate("RFG_P")), "RFG_N": (rf_port, rf.gate("RFG_N")),
+        "LOG_P": (-feed_x, upper.gate("LOG_P") + pad_height / 2 - 0.6), "LOG_N": (feed_x, lower.gate("LOG_N") - pad_height / 2 + 0.6),
+        "VB_LO": (lo_tap, (tab_y + bar_y) / 2), "VB_LOAD": (-fixed_x, rows[-1].gate("VB_LOAD")),
+        "VCM_REF": (vcm_ref_x, ota.gate("VCM_REF")), "VB_OTA": (0.0, ota.gate("VB_OTA")), "IFC_P": (-trunk, ifc_p_sense),
+        "IFC_N": (trunk, ifc_n_sense), "VCMFB_O": (10.0, ota.rail("VCMFB_O")), "VCMFB_G": (-cmfb_x, rows[-1].gate("VCMFB_G")),
     }
-    core.via(M2, M3, sense_x - 2.0, ota.gate("VCM_REF"))
-    core.pad(M3, sense_x - 2.0, ota.gate("VCM_REF"))
+    core.array(M2, M3, vcm_ref_x, ota.gate("VCM_REF"), 0.8, 0.8)
+    core.pad(M3, vcm_ref_x, ota.gate("VCM_REF"), side=0.8)
     for name, (x, y) in ports.items():
         core.label(M2 if name == "VB_OTA" else M3, name, x, y)
 

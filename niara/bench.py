@@ -307,7 +307,7 @@ def lo_term_bench():
             progress(f"{net.upper()} to its gates: {ohms:.3f} ohm")
         say(f"{pair}_gate_ohm", wiring.worst(series)[1])
     _, ends = wiring.sense_net(network)
-    between = network.between(*ends)
+    between = wiring.sense_between(network, ends)
 
     # Build the deck from the static bench, with the schematic's halves and sense rppd beside the core
     circuit = spice.ROOT / "circuit"

@@ -305,12 +305,30 @@ def gate_text(network, net):
 
 
 def sense_net(network):
-    """The net between the two sense resistors, which the OTA's input gate sits on."""
-    ends = [other_terminal(network.one("rppd", side), side) for side in ("ifc_p", "ifc_n")]
-    nets = {netlist.piece(node) for node in ends}
+    """The net between the sense resistors, which the OTA's input gate sits on, and the SENSE end of
+    every sense rppd of each side, keyed by side; a side may be drawn as parallel halves."""
+    ends = {}
+    for side in ("ifc_p", "ifc_n"):
+        devices = network.on("rppd", side)
+        if not devices:
+            raise WiringError(f"no rppd device touches {side} in {network.cell}")
+        ends[side] = [other_terminal(device, side) for device in sorted(devices, key=lambda device: device.name)]
+    nets = {netlist.piece(node) for nodes in ends.values() for node in nodes}
     if len(nets) != 1:
         raise WiringError(f"the sense resistors end on {', '.join(sorted(nets))}, not on one net")
     return nets.pop(), ends
+
+
+def sense_between(network, ends):
+    """The largest resistance between the SENSE end of an IFC_P sense rppd and that of an IFC_N one."""
+    return max(network.between(first, second) for first in ends["ifc_p"] for second in ends["ifc_n"])
+
+
+def part(side, index, ends):
+    """A sense rppd's name in the table: the side's one rppd, or one of its halves."""
+    if len(ends[side]) == 1:
+        return f"the {side.upper()} sense rppd"
+    return f"the {side.upper()} sense rppd's half {index + 1} of {len(ends[side])}"
 
 
 def pair_series(network, pair):
@@ -328,9 +346,10 @@ def signal_rows(network):
 
     # Take the OTA's SENSE input from each sense resistor, since the net has no port
     sense, sense_ends = sense_net(network)
-    for side, end in zip(("ifc_p", "ifc_n"), sense_ends):
-        rows.append(Row("Gate group", f"{sense} end of the {side.upper()} sense rppd to {gate_text(network, sense)}",
-                        network.gate_series(sense, end)))
+    for side in ("ifc_p", "ifc_n"):
+        for index, end in enumerate(sense_ends[side]):
+            rows.append(Row("Gate group", f"{sense} end of {part(side, index, sense_ends)} to {gate_text(network, sense)}",
+                            network.gate_series(sense, end)))
 
     # Measure the LO termination
     halves = [network.one("rppd", side) for side in ("log_p", "log_n")]
@@ -342,9 +361,11 @@ def signal_rows(network):
 
     # Measure the sense path
     for side in ("ifc_p", "ifc_n"):
-        rows.append(Row("Sense path", f"{side.upper()} to its sense rppd",
-                        network.between(side, terminal(network.one("rppd", side), side))))
-    rows.append(Row("Sense path", f"between the {sense} ends of the two sense rppd", network.between(*sense_ends)))
+        for index, device in enumerate(sorted(network.on("rppd", side), key=lambda device: device.name)):
+            rows.append(Row("Sense path", f"{side.upper()} to {part(side, index, sense_ends)}",
+                            network.between(side, terminal(device, side))))
+    rows.append(Row("Sense path", f"between the {sense} ends of the IFC_P and IFC_N sense rppd, the largest",
+                    sense_between(network, sense_ends)))
 
     # Measure the IF capacitor plates, naming each half by the side on its top plate (PLUS)
     capacitors = [device for device in network.on("cap_cmim", "ifc_p") if "ifc_n" in device.nets()]

@@ -48,6 +48,16 @@ def test_a_finger_without_area_merges_into_its_group():
     assert (found["ad"], found["as"], found["ng"]) == (Decimal("0.57e-12"), Decimal("1.02e-12"), 2)
 
 
+def test_a_shorted_dummy_shares_its_drain_area_with_its_source():
+    print("merge_fingers: dummies with every terminal on VSS, all area on the drain")
+    text = merge(netlist("X1 VSS VSS VSS VSS sg13_lv_nmos ad=1.02p pd=6.68u as=0 ps=0 w=3u l=0.13u pre_layout=0",
+                         "X2 VSS VSS VSS VSS sg13_lv_nmos ad=0.57p pd=3.38u as=0 ps=0 w=3u l=0.13u pre_layout=0"))
+    [words] = devices(text)
+    found = parameters(words)
+    assert (found["ad"], found["as"]) == (Decimal("0.795e-12"), Decimal("0.795e-12"))
+    assert (found["pd"], found["ps"], found["ng"]) == (Decimal("5.03e-6"), Decimal("5.03e-6"), 2)
+
+
 def test_a_group_without_area_is_refused():
     with pytest.raises(MergeError):
         merge(netlist(FIRST.replace("as=1.02p", "as=0")))

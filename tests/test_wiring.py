@@ -95,15 +95,48 @@ def test_the_core_case_reads_every_signal_net():
         "LOG_P to its rppd": 5.0,
         "LOG_N to its rppd": 6.0,
         "between the VB_LO ends of the two rppd": 9.0,
-        "IFC_P to its sense rppd": 0.5,
-        "IFC_N to its sense rppd": 0.0,
-        "between the xcmfb_sense ends of the two sense rppd": 20.0,
+        "IFC_P to the IFC_P sense rppd": 0.5,
+        "IFC_N to the IFC_N sense rppd": 0.0,
+        "between the xcmfb_sense ends of the IFC_P and IFC_N sense rppd, the largest": 20.0,
         "IFC_P to the top plate of CIFA": 2.5,
         "IFC_N to the bottom plate of CIFA": 3.5,
         "IFC_P to the bottom plate of CIFB": 0.0,
         "IFC_N to the top plate of CIFB": 0.0,
     }
     assert rows == {path: pytest.approx(ohms, abs=1e-9) for path, ohms in expected.items()}
+
+
+SENSE_HALVES = """* sense resistors drawn as two halves a side, SENSE ends 10, 20, 30 and 40 ohm from one node
+.subckt halves IFC_P IFC_N
+XP1 sense__1 IFC_P VSS rppd l=11.5u w=2u postsim=1
+XP2 sense__2 IFC_P VSS rppd l=11.5u w=2u postsim=1
+XN1 sense__3 IFC_N VSS rppd l=11.5u w=2u postsim=1
+XN2 sense__4 IFC_N VSS rppd l=11.5u w=2u postsim=1
+Rw0 sense sense__1 {p1}
+Rw1 sense sense__2 {p2}
+Rw2 sense sense__3 {n1}
+Rw3 sense sense__4 {n2}
+.ends halves
+"""
+
+
+@pytest.mark.parametrize("values, largest", [
+    (dict(p1=10, p2=20, n1=30, n2=40), 60.0),
+    (dict(p1=20, p2=10, n1=40, n2=30), 60.0),
+    (dict(p1=40, p2=30, n1=10, n2=20), 60.0),
+])
+def test_sense_halves_give_the_largest_resistance_between_the_sides(values, largest):
+    print(f"wiring: sense halves {values}")
+    network = wiring.parse(SENSE_HALVES.format(**values))
+    net, ends = wiring.sense_net(network)
+    assert net == "sense" and len(ends["ifc_p"]) == 2 and len(ends["ifc_n"]) == 2
+    assert wiring.sense_between(network, ends) == pytest.approx(largest)
+
+
+def test_sense_resistors_missing_on_a_side_are_refused():
+    text = "\n".join(line for line in SENSE_HALVES.format(p1=1, p2=1, n1=1, n2=1).splitlines() if not line.startswith("XN"))
+    with pytest.raises(WiringError, match="no rppd device touches ifc_n"):
+        wiring.sense_net(wiring.parse(text))
 
 
 def test_the_command_line_prints_the_table(capsys):

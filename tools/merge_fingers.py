@@ -105,6 +105,13 @@ def merged_line(fingers):
     first = fingers[0]
     totals = {key: sum(part["values"][key] for part in fingers) for key in SUMMED}
 
+    # Magic gives the whole diffusion of a finger whose source and drain are one net to its
+    # drain; split it evenly, so that the merged device keeps the extracted total on both sides
+    if first["nets"][0].lower() == first["nets"][2].lower():
+        for area, perimeter in (("ad", "as"), ("pd", "ps")):
+            half = (totals[area] + totals[perimeter]) / 2
+            totals[area] = totals[perimeter] = half
+
     # The kit's subcircuit computes its own junction areas when as is zero, so a merged device
     # must carry the extracted ones
     for key in ("ad", "as"):
