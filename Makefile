@@ -13,7 +13,7 @@ SETUP := build/setup.done
 # What a simulation of the whole macro reads: both drawn cells, the merged core and the model
 MACRO := $(MERGED) $(RFTERM_GDS) $(MODEL_OSDI)
 
-.PHONY: all setup gmid layout extract symmetry signal-nets layout-plot model model-sweeps gain-temperature iip3 datasheet record termination-move reference untrimmed lvs rules mixer load_currents crossings pytest test clean
+.PHONY: all setup gmid layout extract symmetry signal-nets wiring-check layout-plot model model-sweeps gain-temperature iip3 datasheet record termination-move reference untrimmed lvs rules mixer load_currents crossings pytest test clean
 
 all: test
 
@@ -57,9 +57,25 @@ symmetry: $(MAGIC_NETLIST)
 # Wiring resistance of the signal nets in Magic's rc extraction of the drawn core
 # (doc/signal_nets.rst, committed)
 RC_NETLIST := build/rc/niara_core.spice
-signal-nets: $(CORE_GDS) | $(SETUP)
-	signoff extract signoff/niara_core.toml niara_core --to $(dir $(RC_NETLIST))
+$(RC_NETLIST): $(CORE_GDS)
+	signoff extract signoff/niara_core.toml niara_core --to $(dir $@)
+signal-nets: $(RC_NETLIST) | $(SETUP)
 	$(PYTHON) tools/signal_nets.py $(RC_NETLIST) doc/signal_nets.rst
+
+# One mixing transient at tt on the core's rc extraction beside one on Magic's capacitance-only
+# netlist, both one device a finger, side by side, outside CI: the gains must agree within
+# 0.1 dB, and both runs are recorded in doc/records/wiring_check_COMMIT even when they do not
+WIRING_COMMAND := signoff sim signoff/niara_mixer.toml mixer --corner tt --samples 0 -j 1
+wiring-check: $(RC_NETLIST) $(MAGIC_NETLIST) $(RFTERM_GDS) $(MODEL_OSDI) | $(SETUP)
+	@status=0; \
+	echo "wiring-check: $(WIRING_COMMAND) -D merged=$(RC_NETLIST) and -D merged= side by side"; \
+	$(WIRING_COMMAND) -D merged=$(RC_NETLIST) --out build/wiring_check/rc > build/wiring_check.rc.log 2>&1 & rc=$$!; \
+	$(WIRING_COMMAND) -D merged= --out build/wiring_check/c > build/wiring_check.c.log 2>&1 & c=$$!; \
+	wait $$rc || status=1; wait $$c || status=1; \
+	cat build/wiring_check.rc.log build/wiring_check.c.log; \
+	$(PYTHON) tools/wiring_check.py build/wiring_check/rc build/wiring_check/c --run wiring_check_$(COMMIT) \
+		--rc-command "$(WIRING_COMMAND) -D merged=$(RC_NETLIST)" --c-command "$(WIRING_COMMAND) -D merged=" || status=1; \
+	exit $$status
 
 # Picture of the drawn core for the documents (doc/niara_core.png, committed)
 layout-plot: $(CORE_GDS)

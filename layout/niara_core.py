@@ -380,7 +380,7 @@ def main(out):
 
     # MIM capacitors: the LO termination's centre halves on either side of the axis, below the
     # termination's plate, and the IF halves outside them, each under its own side's trunk
-    trunk = 34.0
+    trunk, if_trunk = 34.0, 3.0
     cap_top = 36.6
     vb_side = microns(devices["XCVBLOA"][1]["w"])
     if_side = microns(devices["XCIFA"][1]["w"])
@@ -395,12 +395,13 @@ def main(out):
 
     # Plate tabs above the capacitors: a top plate reaches Metal3 through a row of TopVia1
     # stacks, because the kit's via stack holds one TopVia1; a bottom plate rises on Metal5
-    tab_y = 39.4
+    tab_height = 2.5
+    tab_y = cap_top + 0.9 + tab_height / 2
 
     def top_tab(x, width):
-        core.box(TM1, x - width / 2, cap_top - 1.0, x + width / 2, tab_y + 0.6)
-        core.topvias(x - width / 2, tab_y - 0.6, x + width / 2, tab_y + 0.6)
-        core.array(M3, M5, x, tab_y, width, 1.2)
+        core.box(TM1, x - width / 2, cap_top - 1.0, x + width / 2, tab_y + tab_height / 2)
+        core.topvias(x - width / 2, tab_y - tab_height / 2, x + width / 2, tab_y + tab_height / 2)
+        core.array(M3, M5, x, tab_y, width, tab_height)
 
     # Cross the IF plates over to their sides between two ground lines, so that each IF line
     # has ground on one side and the other IF line on the other; the lines are wide, because
@@ -410,19 +411,20 @@ def main(out):
     ifc_p_y = vss_y + 0.5 + SPACE + cross / 2
     ifc_n_y = ifc_p_y + cross + SPACE
     guard_y = ifc_n_y + cross / 2 + SPACE + 0.5
-    plate_x = trunk - 4.5
-    core.wire(M2, -trunk - 1.0, ifc_p_y, plate_x + 1.0, ifc_p_y, width=cross)
-    core.wire(M2, -plate_x - 1.0, ifc_n_y, trunk + 1.0, ifc_n_y, width=cross)
-    core.wire(M2, -trunk + 1.5, vss_y, trunk - 1.5, vss_y, width=1.0)
-    core.wire(M2, -trunk + 1.5, guard_y, trunk - 1.5, guard_y, width=1.0)
+    plate_x = trunk - 5.0
+    edge = trunk + if_trunk / 2
+    core.wire(M2, -edge, ifc_p_y, plate_x + 1.5, ifc_p_y, width=cross)
+    core.wire(M2, -plate_x - 1.5, ifc_n_y, edge, ifc_n_y, width=cross)
+    for y in (vss_y, guard_y):
+        core.wire(M2, -edge + if_trunk + 0.5, y, edge - if_trunk - 0.5, y, width=1.0)
 
     # IF capacitors: each top plate under its trunk, each bottom plate up to the far side's line
     for sign, name, line_y in ((-1, "XCIFA", ifc_n_y), (1, "XCIFB", ifc_p_y)):
-        top_tab(sign * trunk, 2.4)
-        core.box(M5, sign * plate_x - 1.0, cap_top, sign * plate_x + 1.0, line_y + cross / 2)
-        core.array(M2, M5, sign * plate_x, line_y, 2.0, cross)
+        top_tab(sign * trunk, if_trunk)
+        core.box(M5, sign * plate_x - 1.5, cap_top, sign * plate_x + 1.5, line_y + cross / 2)
+        core.array(M2, M5, sign * plate_x, line_y, 3.0, cross)
     for sign in (-1, 1):
-        core.array(M2, M3, sign * trunk, ifc_p_y if sign < 0 else ifc_n_y, 2.0, cross)
+        core.array(M2, M3, sign * trunk, ifc_p_y if sign < 0 else ifc_n_y, if_trunk, cross)
 
     # Centre-tap capacitors: top plates up to the termination's taps, bottom plates onto the ground line
     lo_tap = 6.5
@@ -692,11 +694,11 @@ def main(out):
     core.array(M1, M2, 0.0, sense_top, 2 * inner_edge, 0.3)
     ifc_n_sense = sense_top + 0.15 - sense_line / 2
     ifc_p_sense = ifc_n_sense + sense_line + SPACE
-    core.wire(M2, -inner_edge, ifc_n_sense, trunk + 1.0, ifc_n_sense, width=sense_line)
+    core.wire(M2, -inner_edge, ifc_n_sense, trunk + if_trunk / 2, ifc_n_sense, width=sense_line)
     for x in sense_x["P"]:
         core.box(M1, x - sense_width / 2 + 0.02, sense_top - 0.15, x + sense_width / 2 - 0.02, ifc_p_sense + sense_line / 2)
         core.array(M1, M2, x, ifc_p_sense, sense_width, sense_line)
-    core.wire(M2, -trunk - 1.0, ifc_p_sense, span, ifc_p_sense, width=sense_line)
+    core.wire(M2, -trunk - if_trunk / 2, ifc_p_sense, span, ifc_p_sense, width=sense_line)
     ota_top = ifc_p_sense + sense_line / 2
 
     # Ground strap on the axis: the RF pair's return to the VSS port, wide up to the RF row; it
@@ -787,12 +789,12 @@ def main(out):
     # Trunks from the IF capacitors' top plates through the quad, the sense lines and the loads
     for sign in (-1, 1):
         ifc = "IFC_P" if sign < 0 else "IFC_N"
-        core.wire(M3, sign * trunk, tab_y, sign * trunk, rows[-1].rail(ifc), width=trunk_width)
-        core.array(M2, M3, sign * trunk, ifc_p_sense if sign < 0 else ifc_n_sense, trunk_width, 1.2 if sign < 0 else 1.0)
+        core.wire(M3, sign * trunk, tab_y, sign * trunk, rows[-1].rail(ifc), width=if_trunk)
+        core.array(M2, M3, sign * trunk, ifc_p_sense if sign < 0 else ifc_n_sense, if_trunk, sense_line)
         for row in (lower, upper):
-            core.array(M2, M3, sign * trunk, row.rail(ifc), trunk_width, quad_widths[ifc])
+            core.array(M2, M3, sign * trunk, row.rail(ifc), if_trunk, quad_widths[ifc])
         for row in rows:
-            core.array(M2, M3, sign * trunk, row.rail(ifc), trunk_width, load_widths[ifc])
+            core.array(M2, M3, sign * trunk, row.rail(ifc), if_trunk, load_widths[ifc])
         core.wire(M3, sign * vdd_trunk, well_bottom + 1.1, sign * vdd_trunk, supply_y, width=trunk_width)
         core.array(M2, M3, sign * vdd_trunk, cmfb.rail("VDD"), trunk_width, RAIL)
         for y in (well_bottom + 1.1, *(tie + 0.5 for tie in ties)):

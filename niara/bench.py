@@ -3,6 +3,7 @@
 import math
 import re
 import sys
+import time
 from concurrent.futures import ThreadPoolExecutor
 
 from . import iq, macro, measure, netlist, spice, trim, wiring
@@ -87,7 +88,9 @@ def trim_bench():
 def mixer_bench():
     code, _ = macro.trimmed(log=progress)
     progress(f"whole-macro transient with code {code}")
+    began = time.monotonic()
     figures, _ = mixing(code, -30, "mixer")
+    seconds = time.monotonic() - began
     progress(f"IF common mode {figures['if_cm_v']:.4f} V, changing {figures['if_cm_change_mv']:+.3f} mV across the DFT window")
     say("code", code)
     for name in ("gain_db", "idd_ma", "lo_if_dbc", "if_cm_v"):
@@ -95,6 +98,7 @@ def mixer_bench():
     say("if_cm_drift_mv", abs(figures["if_cm_change_mv"]))
     say("if_offset_mv", figures["if_offset_mv"])
     say("rf_return_loss_db", figures["rf_return_loss_db"])
+    say("transient_s", seconds)
 
 
 # Device probes of the schematic core, for the load_currents bench only: an extracted core renumbers its devices
