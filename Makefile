@@ -65,7 +65,7 @@ signal-nets: $(RC_NETLIST) | $(SETUP)
 # One mixing transient at tt on the core's rc extraction beside one on Magic's capacitance-only
 # netlist, both one device a finger, side by side, outside CI: the gains must agree within
 # 0.1 dB, and both runs are recorded in doc/records/wiring_check_COMMIT even when they do not
-WIRING_COMMAND := signoff sim signoff/niara_mixer.toml mixer --corner tt --samples 0 -j 1
+WIRING_COMMAND := signoff sim wiring/niara_mixer.toml mixer_unmerged --corner tt --samples 0 -j 1
 wiring-check: $(RC_NETLIST) $(MAGIC_NETLIST) $(RFTERM_GDS) $(MODEL_OSDI) | $(SETUP)
 	@status=0; \
 	echo "wiring-check: $(WIRING_COMMAND) -D merged=$(RC_NETLIST) and -D merged= side by side"; \

@@ -3,7 +3,7 @@
 import math
 import re
 import sys
-import time
+from time import monotonic
 from concurrent.futures import ThreadPoolExecutor
 
 from . import iq, macro, measure, netlist, spice, trim, wiring
@@ -46,13 +46,13 @@ def transient(deck, tag, probes, minutes, **values):
     return time, columns
 
 
-def mixing(code, rf_dbm, tag, deck="mixer", **values):
+def mixing(code, rf_dbm, tag, deck="mixer", minutes=10, **values):
     """Whole-macro transient at the corner: the figures over the DFT window, and the mean of each vector that the deck writes after PROBES.
 
     values sets further .param lines of the deck, such as lo_dbm.
     """
     # One transient on the merged extraction takes up to 3 minutes beside the other benches
-    time, columns = transient(deck, tag, PROBES, 10, code=code, rf_dbm=rf_dbm, **values)
+    time, columns = transient(deck, tag, PROBES, minutes, code=code, rf_dbm=rf_dbm, **values)
     if_p, if_n, rfg_p, rfg_n, log_p, log_n, supply, rf_p, rf_n, rf_sp, rf_sn = columns[:len(PROBES)]
     start, stop = macro.STOP_S - macro.WINDOW_S, macro.STOP_S
     output = if_p - if_n
@@ -85,12 +85,12 @@ def trim_bench():
     say("error_pct", abs(readings[vdd] / trim.NOMINAL_UA - 1) * 100)
 
 
-def mixer_bench():
+def mixer_bench(minutes=10):
     code, _ = macro.trimmed(log=progress)
     progress(f"whole-macro transient with code {code}")
-    began = time.monotonic()
-    figures, _ = mixing(code, -30, "mixer")
-    seconds = time.monotonic() - began
+    began = monotonic()
+    figures, _ = mixing(code, -30, "mixer", minutes=minutes)
+    seconds = monotonic() - began
     progress(f"IF common mode {figures['if_cm_v']:.4f} V, changing {figures['if_cm_change_mv']:+.3f} mV across the DFT window")
     say("code", code)
     for name in ("gain_db", "idd_ma", "lo_if_dbc", "if_cm_v"):
@@ -330,7 +330,12 @@ def lo_term_bench():
         say(name, value)
 
 
-BENCHES = {"trim": trim_bench, "mixer": mixer_bench, "compression": compression_bench,
+def mixer_unmerged_bench():
+    """The mixer bench on a netlist of one device a finger, whose transient takes 8 to 25 minutes."""
+    mixer_bench(minutes=45)
+
+
+BENCHES = {"trim": trim_bench, "mixer": mixer_bench, "mixer_unmerged": mixer_unmerged_bench, "compression": compression_bench,
            "cmfb_loop": cmfb_loop_bench, "noise": noise_bench,
            "load_currents": load_currents_bench, "iq": iq_bench, "cmfb_loop_iq": cmfb_loop_iq_bench,
            "lo_term": lo_term_bench}
