@@ -264,13 +264,15 @@ class Row:
         centres = [snap(x + strip / 2) for strip in strips]
         width = max(top[0] for _, top in activ)
 
-        # Carry sources and drains to their rails
+        # Carry sources and drains to their rails, each stub on as many vias as its rail's width holds
         rail_edge = self.edge(False)
         for index, centre in enumerate(centres):
             net = source if index % 2 == 0 else drain
             y = self.rail(net, centre)
-            core.box(M1, centre - STUB / 2, rail_edge, centre + STUB / 2, y)
-            core.via(M1, M2, centre, y, 1, 2 if self.width(net) >= 0.8 else 1)
+            rows = max(1, int((self.width(net) - 0.1 - VIA_SIDE) / VIA_PITCH + 1e-6) + 1)
+            reach = (rows - 1) * VIA_PITCH / 2 + 0.15
+            core.box(M1, centre - STUB / 2, rail_edge, centre + STUB / 2, y + self.outward(False) * reach)
+            core.via(M1, M2, centre, y, 1, rows)
             self.reach(net, centre, "rail")
 
         # Join the gates with a contacted poly bar under a Metal1 strip
@@ -606,12 +608,12 @@ def main(out):
         core.box(M4, x0, term_low, x1, max(y0, y1))
 
     # Join the RF pair's source rails to both quad rows; every vertical spans the same height
-    column = 1.6
+    column = 2.4
     bottom = min(rf.rail("SRC_P", -1.0), rf.rail("SRC_N", -1.0))
     top = max(upper.rail("SRC_P"), upper.rail("SRC_N"))
     for net, places in verticals.items():
         for x in places:
-            core.wire(M3, x, bottom, x, top, width=column)
+            core.box(M3, x - column / 2, bottom - 0.6, x + column / 2, top + 0.6)
             core.array(M2, M3, x, rf.rail(net, x), column, source_widths[net])
             for row in (lower, upper):
                 core.array(M2, M3, x, row.rail(net), column, quad_widths[net])
@@ -701,11 +703,20 @@ def main(out):
     core.wire(M2, -trunk - if_trunk / 2, ifc_p_sense, span, ifc_p_sense, width=sense_line)
     ota_top = ifc_p_sense + sense_line / 2
 
-    # Ground strap on the axis: the RF pair's return to the VSS port, wide up to the RF row; it
-    # passes between the LO termination's outer stacks
+    # The RF pair's return: a Metal3 strap over the RF row's ground rail, stitched along its length,
+    # into the VSS port on the axis. A strap on the axis carries ground on down between the LO
+    # termination's outer stacks to the ground lines, the guards and the capacitors' bottom plates,
+    # which draw no current.
     strap = 6.0
-    core.wire(M3, 0.0, vss_y, 0.0, rf.rail("VSS"), width=strap)
-    core.array(M2, M3, 0.0, rf.rail("VSS"), strap, source_widths["VSS"])
+    return_y = rf.rail("VSS")
+    core.wire(M3, -rf_half, return_y, rf_half, return_y, width=2.4)
+    stitch = strap / 2 + 2.0
+    while stitch < rf_half - 1.0:
+        for sign in (-1, 1):
+            core.array(M2, M3, sign * stitch, return_y, 2.0, 2.4)
+        stitch += 4.5
+    core.wire(M3, 0.0, vss_y, 0.0, return_y, width=strap)
+    core.array(M2, M3, 0.0, return_y, strap, source_widths["VSS"])
     core.array(M2, M3, 0.0, tap_y + 0.5, strap, 0.6)
     core.array(M2, M3, 0.0, vss_y, strap, 1.0)
     core.array(M2, M3, 0.0, guard_y, strap, 1.0)
@@ -812,7 +823,7 @@ def main(out):
     # Ports on Metal3. Each IF port sits where the sense line leaves its trunk, because the trunk
     # below carries the side's DC current to the quad: the CMFB loop holds the common mode there.
     ports = {
-        "VDD": (0.0, supply_y), "VSS": (0.0, vss_y), "RFG_P": (-rf_port, rf.gate("RFG_P")), "RFG_N": (rf_port, rf.gate("RFG_N")),
+        "VDD": (0.0, supply_y), "VSS": (0.0, return_y), "RFG_P": (-rf_port, rf.gate("RFG_P")), "RFG_N": (rf_port, rf.gate("RFG_N")),
         "LOG_P": (-feed_x, upper.gate("LOG_P") + pad_height / 2 - 0.6), "LOG_N": (feed_x, lower.gate("LOG_N") - pad_height / 2 + 0.6),
         "VB_LO": (lo_tap, (tab_y + bar_y) / 2), "VB_LOAD": (-fixed_x, rows[-1].gate("VB_LOAD")),
         "VCM_REF": (vcm_ref_x, ota.gate("VCM_REF")), "VB_OTA": (0.0, ota.gate("VB_OTA")), "IFC_P": (-trunk, ifc_p_sense),
