@@ -331,8 +331,8 @@ def lo_term_bench():
 
 
 def mixer_unmerged_bench():
-    """The mixer bench on a netlist of one device a finger, whose transient takes 8 to 25 minutes."""
-    mixer_bench(minutes=45)
+    """The mixer bench on a netlist of one device a finger, whose transient takes 10 to 45 minutes."""
+    mixer_bench(minutes=90)
 
 
 BENCHES = {"trim": trim_bench, "mixer": mixer_bench, "mixer_unmerged": mixer_unmerged_bench, "compression": compression_bench,
