@@ -3,6 +3,7 @@
 
 import re
 import sys
+from decimal import localcontext
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -11,8 +12,10 @@ sys.path.insert(0, str(ROOT))
 from niara import netlist  # noqa: E402
 
 MODELS = {"sg13_lv_nmos", "sg13_lv_pmos"}
-SUMMED = ("w", "ng", "ad", "as", "pd", "ps")
+AREAS = ("ad", "as", "pd", "ps")
 REQUIRED = ("w", "l", "ad", "as", "pd", "ps")
+# The areas of one copy are a mean, so they are rounded to this many digits
+AREA_DIGITS = 9
 SWAPPED = {"ad": "as", "as": "ad", "pd": "ps", "ps": "pd"}
 SUFFIXES = {exponent: suffix for suffix, exponent in netlist.SCALES.items()}
 
@@ -67,14 +70,16 @@ def finger(number, words):
     try:
         values = {key: netlist.value(texts[key]) for key in REQUIRED}
         values["ng"] = netlist.value(texts.get("ng", "1"))
+        values["m"] = netlist.value(texts.get("m", "1"))
     except netlist.NetlistError as error:
         raise MergeError(f"line {number}: {name}: {error}") from None
 
     # Check values
     if values["w"] <= 0 or values["l"] <= 0:
         raise MergeError(f"line {number}: {name} needs a positive w and l")
-    if values["ng"] < 1 or values["ng"] != values["ng"].to_integral_value():
-        raise MergeError(f"line {number}: {name} has ng={texts['ng']}, not a finger count")
+    for key in ("ng", "m"):
+        if values[key] < 1 or values[key] != values[key].to_integral_value():
+            raise MergeError(f"line {number}: {name} has {key}={texts[key]}, not a whole count")
     # Magic gives a diffusion shared by several fingers to one of them, so a single finger may
     # carry zero area; only the merged sum must not, checked when the group is written
     for key in ("ad", "as", "pd", "ps"):
@@ -87,40 +92,51 @@ def finger(number, words):
         drain, source = source, drain
         values = {SWAPPED.get(key, key): value for key, value in values.items()}
 
-    # Devices whose other parameters differ, in value or in finger width, are kept apart.
+    # Only copies of the same device merge, so w and ng are part of the group
     others = []
     for key in order:
-        if key not in SUMMED and key != "l":
+        if key not in AREAS and key not in ("l", "m"):
             try:
                 others.append((key, netlist.value(texts[key]).normalize()))
             except netlist.NetlistError:
                 others.append((key, texts[key].lower()))
-    group = (model.lower(), drain, gate, source, bulk, values["l"].normalize(),
-             (values["w"] / values["ng"]).normalize(), tuple(sorted(others)))
+    group = (model.lower(), drain, gate, source, bulk, values["l"].normalize(), tuple(sorted(others)))
     return {"name": name, "nets": positional[1:5], "model": model, "order": order, "texts": texts,
             "values": values, "swapped": swapped, "group": group}
 
 
 def merged_line(fingers):
+    """One instance of the shared device whose m counts every copy, with the mean areas of one copy.
+
+    The kit's subcircuits scale the outer fringe capacitance cfrw as 1/ng, so an ng device holds
+    the fringe of one finger. Copies under m keep the fringe of every finger, as Magic's devices do.
+    """
     first = fingers[0]
-    totals = {key: sum(part["values"][key] for part in fingers) for key in SUMMED}
+    copies = sum(part["values"]["m"] for part in fingers)
+    totals = {key: sum(part["values"][key] * part["values"]["m"] for part in fingers) for key in AREAS}
 
     # The kit's subcircuit computes its own junction areas when as is zero, so a merged device
     # must carry the extracted ones
     for key in ("ad", "as"):
         if totals[key] <= 0:
             raise MergeError(f"{first['name']}: the merged {key} is zero, and the kit would compute its own junction areas")
-    if first["swapped"]:
-        totals = {SWAPPED.get(key, key): value for key, value in totals.items()}
+    if len(fingers) == 1:
+        return " ".join([first["name"], *first["nets"], first["model"]] +
+                        [f"{key}={first['texts'][key]}" for key in first["order"]])
 
-    # Write the first finger's parameters in its own order
-    order = list(first["order"])
-    if "ng" not in order:
-        order.insert(order.index("w") + 1, "ng")
+    # Write the first copy's parameters in its own order, with the count last
+    with localcontext() as context:
+        context.prec = AREA_DIGITS
+        means = {key: total / copies for key, total in totals.items()}
+    if first["swapped"]:
+        means = {SWAPPED.get(key, key): value for key, value in means.items()}
     words = [first["name"], *first["nets"], first["model"]]
-    for key in order:
-        value = format_value(totals[key]) if key in totals else first["texts"][key]
-        words.append(f"{key}={value}")
+    for key in first["order"]:
+        if key in AREAS:
+            words.append(f"{key}={format_value(means[key])}")
+        elif key != "m":
+            words.append(f"{key}={first['texts'][key]}")
+    words.append(f"m={int(copies)}")
     return " ".join(words)
 
 
@@ -152,7 +168,7 @@ def merge_counted(text, source="netlist"):
         positional = [word for word in words if "=" not in word]
         if first.startswith("x") and positional and positional[-1].lower() in MODELS:
             part = finger(number, words)
-            fingers += int(part["values"]["ng"])
+            fingers += int(part["values"]["ng"] * part["values"]["m"])
             key = (scope, part["group"])
             if key not in groups:
                 groups[key] = []
