@@ -11,7 +11,7 @@ MERGED := build/merged/niara_core.spice
 PACKAGES := numpy==2.4.6 pytest==9.2.0 gdstk==1.0.3 matplotlib==3.11.2
 SETUP := build/setup.done
 
-.PHONY: all setup gmid layout extract symmetry layout-plot model model-sweeps gain-temperature iip3 datasheet record termination-move reference untrimmed lvs rules mixer load_currents crossings pytest test clean
+.PHONY: all setup gmid layout extract symmetry layout-plot model model-sweeps gain-temperature iip3 merge-check datasheet record termination-move reference untrimmed lvs rules mixer load_currents crossings pytest test clean
 
 all: test
 
@@ -93,6 +93,20 @@ iip3: $(MERGED) $(MODEL_OSDI)
 		signoff sim linearity/niara_mixer.toml iip3 --corner $$corner --samples 0 -j 1 --out build/iip3/$$corner || status=1; \
 	done; \
 	$(PYTHON) tools/iip3_records.py build/iip3 doc/records/iip3.csv || status=1; \
+	exit $$status
+
+# Merged netlist against Magic's own at tt, outside CI, each time the merge or the core changes:
+# the two-tone products at -30 dBm, the gain and P1dB of both, compared and recorded in
+# doc/records/merge_check_COMMIT even when a figure misses
+MERGE_CHECK_COMMAND := signoff sim linearity/merge_check.toml mixer compression two_tone --corner tt --samples 0 -j 1
+merge-check: $(MERGED) $(MAGIC_NETLIST) $(MODEL_OSDI)
+	@status=0; \
+	echo "merge-check: $(MERGE_CHECK_COMMAND) -D merged="; \
+	$(MERGE_CHECK_COMMAND) -D merged= --out build/merge_check/magic || status=1; \
+	echo "merge-check: $(MERGE_CHECK_COMMAND)"; \
+	$(MERGE_CHECK_COMMAND) --out build/merge_check/merged || status=1; \
+	$(PYTHON) tools/merge_check.py build/merge_check/magic build/merge_check/merged --run merge_check_$(COMMIT) \
+		--magic-command "$(MERGE_CHECK_COMMAND) -D merged=" --merged-command "$(MERGE_CHECK_COMMAND)" || status=1; \
 	exit $$status
 
 # Datasheet and its plots from the runs recorded in doc/records (doc/datasheet.md and doc/plots, committed)
