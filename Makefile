@@ -98,7 +98,7 @@ iip3: $(MERGED) $(MODEL_OSDI)
 # Merged netlist against Magic's own at tt, outside CI, each time the merge or the core changes:
 # the two-tone products at -30 dBm, the gain and P1dB of both, compared and recorded in
 # doc/records/merge_check_COMMIT even when a figure misses
-MERGE_CHECK_COMMAND := signoff sim linearity/merge_check.toml mixer compression two_tone --corner tt --samples 0 -j 1
+MERGE_CHECK_COMMAND := signoff sim linearity/merge_check.toml gain p1db two_tone --corner tt --samples 0 -j 1
 merge-check: $(MERGED) $(MAGIC_NETLIST) $(MODEL_OSDI)
 	@status=0; \
 	echo "merge-check: $(MERGE_CHECK_COMMAND) -D merged="; \

@@ -1,32 +1,37 @@
-"""Merged netlist against Magic's: python3 -m niara.merge_check"""
+"""Merged netlist against Magic's: python3 -m niara.merge_check gain|p1db|two_tone"""
 
 import math
 import re
 import sys
 import time
+from concurrent.futures import ThreadPoolExecutor
 
-from . import iip3, macro, measure, spice, trim
+from . import bench as benches, iip3, macro, measure, spice, trim
 from .bench import progress, say
 
 LEVEL_DBM = -30.0
+# One transient on Magic's netlist takes 7 to 19 minutes beside other runs, past the mixer
+# bench's 10 minute guard, so these benches run the same deck with a longer one
+TRANSIENT_MINUTES = 60
 
 # Each figure that the merge must reproduce: (figure, bench that prints it, largest difference)
 LIMITS = (
-    ("code", "mixer", 0),
+    ("code", "gain", 0),
     ("code", "two_tone", 0),
     ("im3_low_dbc", "two_tone", 0.5),
     ("im3_high_dbc", "two_tone", 0.5),
-    ("gain_db", "mixer", 0.05),
-    ("p1db_dbm", "compression", 0.1),
+    ("gain_db", "gain", 0.05),
+    ("p1db_dbm", "p1db", 0.1),
 )
 # Printed beside them and never judged
 SHOWN = (
     ("if_dbm", "two_tone"),
     ("transient_s", "two_tone"),
-    ("idd_ma", "mixer"),
-    ("gain_small_db", "compression"),
+    ("transient_s", "gain"),
+    ("idd_ma", "gain"),
+    ("gain_small_db", "p1db"),
 )
-BENCHES = ("mixer", "compression", "two_tone")
+BENCHES = ("gain", "p1db", "two_tone")
 FIGURE = re.compile(r"^(?P<name>[a-z0-9_]+) = (?P<value>\S+)$")
 
 
@@ -34,7 +39,55 @@ class CheckError(Exception):
     pass
 
 
-def bench():
+def mixing(code, rf_dbm, tag):
+    """(gain in dB, supply current in mA) of one transient of the mixer bench's deck, read as that bench reads them."""
+    time, columns = benches.transient("mixer", tag, benches.PROBES, TRANSIENT_MINUTES, code=code, rf_dbm=rf_dbm)
+    if_p, if_n, rfg_p, rfg_n, _, _, supply = columns[:7]
+    start, stop = macro.STOP_S - macro.WINDOW_S, macro.STOP_S
+    output = measure.tone(time, if_p - if_n, macro.IF_HZ, start, stop, points=65536)
+    rf = measure.tone(time, rfg_p - rfg_n, macro.RF_HZ, start, stop, points=65536)
+    return measure.db20(abs(output) / abs(rf)), -measure.mean_over(time, supply, start, stop) * 1e3
+
+
+def gain_bench():
+    code, _ = macro.trimmed(log=progress)
+    progress(f"whole-macro transient with code {code} at {LEVEL_DBM:g} dBm")
+    began = time.monotonic()
+    gain, supply = mixing(code, LEVEL_DBM, "mixer")
+    say("code", code)
+    say("gain_db", gain)
+    say("idd_ma", supply)
+    say("transient_s", time.monotonic() - began)
+
+
+def p1db_bench():
+    """The compression bench's search, with the fixed points side by side."""
+    code, _ = macro.trimmed(log=progress)
+
+    def transient(power):
+        return mixing(code, power, f"p{power:+.2f}".replace(".", "_"))[0]
+
+    fixed = [measure.COMPRESSION_REFERENCE_DBM, *measure.COMPRESSION_GUESSES_DBM]
+    progress(f"transients at {', '.join(f'{power:.2f}' for power in fixed)} dBm side by side")
+    with ThreadPoolExecutor(len(fixed)) as pool:
+        known = dict(zip(fixed, pool.map(transient, fixed)))
+
+    def gain_at(power):
+        if power in known:
+            gain = known.pop(power)
+        else:
+            progress(f"transient at {power:.2f} dBm")
+            gain = transient(power)
+        progress(f"gain {gain:.3f} dB at {power:.2f} dBm")
+        return gain
+
+    p1db, history = measure.compression_secant(gain_at)
+    say("code", code)
+    say("gain_small_db", history[0][1])
+    say("p1db_dbm", p1db)
+
+
+def two_tone_bench():
     """The trim, then one two-tone transient at LEVEL_DBM, with its wall time."""
     code, _ = macro.trimmed(log=progress)
     began = time.monotonic()
@@ -106,10 +159,12 @@ def worst(rows):
     return max(judged, key=share)
 
 
+COMMANDS = {"gain": gain_bench, "p1db": p1db_bench, "two_tone": two_tone_bench}
+
 if __name__ == "__main__":
-    if sys.argv[1:]:
-        raise SystemExit("usage: python3 -m niara.merge_check")
+    if len(sys.argv) != 2 or sys.argv[1] not in COMMANDS:
+        raise SystemExit(f"usage: python3 -m niara.merge_check {'|'.join(COMMANDS)}")
     try:
-        bench()
+        COMMANDS[sys.argv[1]]()
     except (spice.SimulationError, measure.MeasureError, trim.TrimError) as error:
         raise SystemExit(f"merge_check: {error}") from None
