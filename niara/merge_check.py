@@ -3,10 +3,10 @@
 import math
 import re
 import sys
-import time
 from concurrent.futures import ThreadPoolExecutor
+from time import monotonic
 
-from . import bench as benches, iip3, macro, measure, spice, trim
+from . import bench as benches, iip3, iq, macro, measure, spice, trim
 from .bench import progress, say
 
 LEVEL_DBM = -30.0
@@ -29,6 +29,10 @@ SHOWN = (
     ("transient_s", "two_tone"),
     ("transient_s", "gain"),
     ("idd_ma", "gain"),
+    ("lo_if_dbc", "gain"),
+    ("if_offset_mv", "gain"),
+    ("if_cm_v", "gain"),
+    ("rf_return_loss_db", "gain"),
     ("gain_small_db", "p1db"),
 )
 BENCHES = ("gain", "p1db", "two_tone")
@@ -40,24 +44,36 @@ class CheckError(Exception):
 
 
 def mixing(code, rf_dbm, tag):
-    """(gain in dB, supply current in mA) of one transient of the mixer bench's deck, read as that bench reads them."""
+    """The figures of one transient of the mixer bench's deck, read as that bench reads them."""
     time, columns = benches.transient("mixer", tag, benches.PROBES, TRANSIENT_MINUTES, code=code, rf_dbm=rf_dbm)
-    if_p, if_n, rfg_p, rfg_n, _, _, supply = columns[:7]
+    if_p, if_n, rfg_p, rfg_n, log_p, log_n, supply, rf_p, rf_n, rf_sp, rf_sn = columns[:len(benches.PROBES)]
     start, stop = macro.STOP_S - macro.WINDOW_S, macro.STOP_S
-    output = measure.tone(time, if_p - if_n, macro.IF_HZ, start, stop, points=65536)
+    output = if_p - if_n
+    common = (if_p + if_n) / 2
     rf = measure.tone(time, rfg_p - rfg_n, macro.RF_HZ, start, stop, points=65536)
-    return measure.db20(abs(output) / abs(rf)), -measure.mean_over(time, supply, start, stop) * 1e3
+    lo = measure.tone(time, log_p - log_n, macro.LO_HZ, start, stop, points=65536)
+    return {
+        "gain_db": measure.db20(abs(measure.tone(time, output, macro.IF_HZ, start, stop, points=65536)) / abs(rf)),
+        "idd_ma": -measure.mean_over(time, supply, start, stop) * 1e3,
+        "lo_if_dbc": measure.db20(abs(measure.tone(time, output, macro.LO_HZ, start, stop, points=65536)) / abs(lo)),
+        "if_cm_v": measure.mean_over(time, common, start, stop),
+        "if_cm_drift_mv": abs(measure.drift(time, common, start, stop, macro.IF_HZ)) * 1e3,
+        "if_offset_mv": measure.dc_offset(time, output, start, stop, macro.IF_HZ) * 1e3,
+        "rf_return_loss_db": iq.return_loss_db(time, rf_p, rf_n, (rf_sp - rf_p) / macro.SOURCE_OHM,
+                                               (rf_sn - rf_n) / macro.SOURCE_OHM, start, stop, macro.RF_HZ),
+    }
 
 
 def gain_bench():
+    """The mixer bench's figures, the gain among them, with the transient's wall time."""
     code, _ = macro.trimmed(log=progress)
     progress(f"whole-macro transient with code {code} at {LEVEL_DBM:g} dBm")
-    began = time.monotonic()
-    gain, supply = mixing(code, LEVEL_DBM, "mixer")
+    began = monotonic()
+    found = mixing(code, LEVEL_DBM, "mixer")
     say("code", code)
-    say("gain_db", gain)
-    say("idd_ma", supply)
-    say("transient_s", time.monotonic() - began)
+    for name, value in found.items():
+        say(name, value)
+    say("transient_s", monotonic() - began)
 
 
 def p1db_bench():
@@ -65,7 +81,7 @@ def p1db_bench():
     code, _ = macro.trimmed(log=progress)
 
     def transient(power):
-        return mixing(code, power, f"p{power:+.2f}".replace(".", "_"))[0]
+        return mixing(code, power, f"p{power:+.2f}".replace(".", "_"))["gain_db"]
 
     fixed = [measure.COMPRESSION_REFERENCE_DBM, *measure.COMPRESSION_GUESSES_DBM]
     progress(f"transients at {', '.join(f'{power:.2f}' for power in fixed)} dBm side by side")
@@ -90,9 +106,9 @@ def p1db_bench():
 def two_tone_bench():
     """The trim, then one two-tone transient at LEVEL_DBM, with its wall time."""
     code, _ = macro.trimmed(log=progress)
-    began = time.monotonic()
+    began = monotonic()
     level, if_low, if_high, im3_low, im3_high = iip3.two_tone(code, LEVEL_DBM)
-    seconds = time.monotonic() - began
+    seconds = monotonic() - began
     low_dbc = measure.db20(im3_low / if_low)
     high_dbc = measure.db20(im3_high / if_high)
     progress(f"{level:g} dBm a tone: IM3 {low_dbc:.2f} dBc at {iip3.IM3_HZ[0] / 1e6:g} MHz and "

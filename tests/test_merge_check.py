@@ -14,7 +14,8 @@ from test_measure import cubic_gain
 
 ROOT = Path(__file__).resolve().parent.parent
 MAGIC = {
-    "gain": {"code": 7, "gain_db": 11.3700, "idd_ma": 4.870, "transient_s": 600},
+    "gain": {"code": 7, "gain_db": 11.3700, "idd_ma": 4.870, "lo_if_dbc": -100.2, "if_offset_mv": -0.005,
+             "if_cm_v": 0.378, "rf_return_loss_db": 12.54, "transient_s": 600},
     "p1db": {"code": 7, "gain_small_db": 11.40, "p1db_dbm": -13.02},
     "two_tone": {"code": 7, "if_dbm": -18.959, "im3_low_dbc": -68.05, "im3_high_dbc": -68.02, "transient_s": 900},
 }
@@ -208,19 +209,20 @@ def test_the_bench_fails_on_a_missing_product(monkeypatch):
 
 # Benches
 
-def test_mixing_reads_the_gain_and_current_as_the_mixer_bench_does(tmp_path, monkeypatch):
-    bodies = fake_transient(tmp_path, monkeypatch, if_peak=0.05, rf_peak=0.01)
-    gain, supply = merge_check.mixing(7, -30, "mixer")
-    figures, _ = bench.mixing(7, -30, "mixer")
-    print(f"gain {gain:.4f} dB, supply {supply:.4f} mA")
-    assert gain == pytest.approx(20 * math.log10(5), abs=0.1)
-    assert (gain, supply) == (pytest.approx(figures["gain_db"], abs=1e-12), pytest.approx(figures["idd_ma"], rel=1e-12))
+def test_mixing_reads_every_figure_as_the_mixer_bench_does(tmp_path, monkeypatch):
+    bodies = fake_transient(tmp_path, monkeypatch, if_peak=0.05, rf_peak=0.01, input_ohm=80.0)
+    found = merge_check.mixing(7, -30, "mixer")
+    expected, _ = bench.mixing(7, -30, "mixer")
+    print(found)
+    assert found["gain_db"] == pytest.approx(20 * math.log10(5), abs=0.1)
+    change = expected.pop("if_cm_change_mv")
+    assert found == {**expected, "if_cm_drift_mv": abs(change)}
     assert ".param code=7\n" in bodies[0] and ".param rf_dbm=-30\n" in bodies[0]
 
 
 def test_mixing_reads_a_loss_with_the_amplitudes_swapped(tmp_path, monkeypatch):
     fake_transient(tmp_path, monkeypatch, if_peak=0.01, rf_peak=0.05)
-    assert merge_check.mixing(7, -30, "mixer")[0] == pytest.approx(-20 * math.log10(5), abs=0.1)
+    assert merge_check.mixing(7, -30, "mixer")["gain_db"] == pytest.approx(-20 * math.log10(5), abs=0.1)
 
 
 def test_mixing_refuses_a_run_that_stops_early(tmp_path, monkeypatch):
@@ -246,7 +248,7 @@ def test_mixing_allows_the_longer_guard(monkeypatch):
 def test_the_p1db_bench_finds_what_the_compression_bench_finds(monkeypatch, capsys, knee):
     gain = cubic_gain(knee)
     monkeypatch.setattr(merge_check.macro, "trimmed", lambda log: (7, 20.0))
-    monkeypatch.setattr(merge_check, "mixing", lambda code, power, tag: (gain(power), 4.87))
+    monkeypatch.setattr(merge_check, "mixing", lambda code, power, tag: {"gain_db": gain(power)})
     merge_check.p1db_bench()
     found = figures(capsys.readouterr().out, "p1db")
     expected, _ = measure.compression_secant(gain)
@@ -256,10 +258,11 @@ def test_the_p1db_bench_finds_what_the_compression_bench_finds(monkeypatch, caps
     assert found["gain_small_db"] == pytest.approx(gain(measure.COMPRESSION_REFERENCE_DBM), abs=1e-4)
 
 
-def test_the_gain_bench_prints_the_gain_and_its_time(monkeypatch, capsys):
+def test_the_gain_bench_prints_every_figure_and_its_time(monkeypatch, capsys):
+    readings = {"gain_db": 11.37, "idd_ma": 4.87, "lo_if_dbc": -100.2, "if_offset_mv": -0.005}
     monkeypatch.setattr(merge_check.macro, "trimmed", lambda log: (7, 20.0))
-    monkeypatch.setattr(merge_check, "mixing", lambda code, power, tag: (11.37, 4.87) if (code, power) == (7, -30) else None)
+    monkeypatch.setattr(merge_check, "mixing", lambda code, power, tag: readings if (code, power) == (7, -30) else None)
     merge_check.gain_bench()
     found = figures(capsys.readouterr().out, "gain")
-    assert (found["code"], found["gain_db"], found["idd_ma"]) == (7, 11.37, 4.87)
-    assert 0 <= found["transient_s"] < 5
+    assert found.pop("transient_s") < 5
+    assert found == {"code": 7, **readings}
