@@ -10,7 +10,7 @@ from . import bench as benches, iip3, iq, macro, measure, spice, trim
 from .bench import progress, say
 
 LEVEL_DBM = -30.0
-# One transient on Magic's netlist takes 7 to 19 minutes beside other runs, past the mixer
+# One transient on Magic's netlist takes 11 to 23 minutes beside other runs, past the mixer
 # bench's 10 minute guard, so these benches run the same deck with a longer one
 TRANSIENT_MINUTES = 60
 

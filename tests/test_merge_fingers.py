@@ -35,11 +35,6 @@ def test_format_value_writes_engineering_form(value, text):
     assert format_value(Decimal(value)) == text
 
 
-def count(words):
-    found = parameters(words)
-    return found.get("ng", 1) * found.get("m", 1)
-
-
 def test_copies_of_a_finger_merge_under_m_with_their_mean_areas():
     text = merge(netlist(FIRST,
                          "X2 B G A VSS sg13_lv_nmos ad=2p pd=7u as=0.1p ps=0.5u w=3u l=0.13u pre_layout=0",
