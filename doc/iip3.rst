@@ -179,6 +179,41 @@ The fit is accepted at every corner, and the IIP3 is 0.34 dBm at worst, at ss_co
      - 3.04
      - 3.05
 
+Merged netlist
+--------------
+
+The results above were made when the merged netlist wrote each group of fingers as one ng device. The kit gives an ng device the outer fringe capacitance of one finger, and the fringe that the PMOS loads lost raised the products by about 6 dB (the note on merged fingers). The merge now writes copies of one finger under m, which keep every finger's fringe. At tt, code 7 and -30 dBm a tone, one transient on each netlist of the layout of commit 5522506 gives the figures below. The IIP3 from one level is the tone level less half of the worse product's figure.
+
+.. list-table::
+   :header-rows: 1
+
+   * - niara_core as
+     - IM3 at 10 MHz
+     - IM3 at 40 MHz
+     - IIP3 from -30 dBm
+     - One transient
+     - Run
+   * - Magic's netlist
+     - -68.05 dBc
+     - -68.02 dBc
+     - 4.01 dBm
+     - 1405 s
+     - merge_check_c1f120e
+   * - merged, copies under m
+     - -68.43 dBc
+     - -68.44 dBc
+     - 4.22 dBm
+     - 272 s
+     - merge_check_c1f120e
+   * - merged, ng devices
+     - -61.92 dBc
+     - -62.43 dBc
+     - 0.96 dBm
+     - 244 s
+     - merge_trials_addb2ca
+
+Both merged rows and Magic's are the extracted core. The transient times were read beside other runs on the 8 cores, so Magic's netlist takes about five times as long as the merged one. The schematic reads -68.64 and -68.58 dBc at this level (see Accuracy of the products). `make iip3` simulates the merged netlist, so the table of results and doc/records/iip3.csv must be rerun with the present merge. From the -30 dBm level alone, the intercepts can be expected to rise by about 3 dB. `make merge-check` (the note on merged fingers) compares both netlists again each time the merge or the core changes.
+
 Accuracy of the products
 ------------------------
 
