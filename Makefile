@@ -65,7 +65,7 @@ signal-nets: $(RC_NETLIST) | $(SETUP)
 # One mixing transient at tt on the core's rc extraction beside one on Magic's capacitance-only
 # netlist, both one device a finger, side by side, outside CI: the gains must agree within
 # 0.1 dB, and both runs are recorded in doc/records/wiring_check_COMMIT even when they do not
-WIRING_COMMAND := signoff sim wiring/niara_mixer.toml mixer_unmerged --corner tt --samples 0 -j 1
+WIRING_COMMAND := signoff sim unmerged/niara_mixer.toml gain --corner tt --samples 0 -j 1
 wiring-check: $(RC_NETLIST) $(MAGIC_NETLIST) $(RFTERM_GDS) $(MODEL_OSDI) | $(SETUP)
 	@status=0; \
 	echo "wiring-check: $(WIRING_COMMAND) -D merged=$(RC_NETLIST) and -D merged= side by side"; \
@@ -73,8 +73,8 @@ wiring-check: $(RC_NETLIST) $(MAGIC_NETLIST) $(RFTERM_GDS) $(MODEL_OSDI) | $(SET
 	$(WIRING_COMMAND) -D merged= --out build/wiring_check/c > build/wiring_check.c.log 2>&1 & c=$$!; \
 	wait $$rc || status=1; wait $$c || status=1; \
 	cat build/wiring_check.rc.log build/wiring_check.c.log; \
-	$(PYTHON) tools/wiring_check.py build/wiring_check/rc build/wiring_check/c --run wiring_check_$(COMMIT) \
-		--rc-command "$(WIRING_COMMAND) -D merged=$(RC_NETLIST)" --c-command "$(WIRING_COMMAND) -D merged=" || status=1; \
+	$(PYTHON) tools/netlist_check.py wiring build/wiring_check/c build/wiring_check/rc --run wiring_check_$(COMMIT) \
+		--first-command "$(WIRING_COMMAND) -D merged=" --second-command "$(WIRING_COMMAND) -D merged=$(RC_NETLIST)" || status=1; \
 	exit $$status
 
 # Picture of the drawn core for the documents (doc/niara_core.png, committed)
@@ -123,15 +123,15 @@ iip3: $(MACRO)
 # Merged netlist against Magic's own at tt, outside CI, each time the merge or the core changes:
 # the two-tone products at -30 dBm, the gain and P1dB of both, compared and recorded in
 # doc/records/merge_check_COMMIT even when a figure misses
-MERGE_CHECK_COMMAND := signoff sim linearity/merge_check.toml gain p1db two_tone --corner tt --samples 0 -j 1
-merge-check: $(MERGED) $(MAGIC_NETLIST) $(MODEL_OSDI)
+MERGE_CHECK_COMMAND := signoff sim unmerged/niara_mixer.toml gain p1db two_tone --corner tt --samples 0 -j 1
+merge-check: $(MACRO) $(MAGIC_NETLIST) | $(SETUP)
 	@status=0; \
 	echo "merge-check: $(MERGE_CHECK_COMMAND) -D merged="; \
 	$(MERGE_CHECK_COMMAND) -D merged= --out build/merge_check/magic || status=1; \
 	echo "merge-check: $(MERGE_CHECK_COMMAND)"; \
 	$(MERGE_CHECK_COMMAND) --out build/merge_check/merged || status=1; \
-	$(PYTHON) tools/merge_check.py build/merge_check/magic build/merge_check/merged --run merge_check_$(COMMIT) \
-		--magic-command "$(MERGE_CHECK_COMMAND) -D merged=" --merged-command "$(MERGE_CHECK_COMMAND)" || status=1; \
+	$(PYTHON) tools/netlist_check.py merge build/merge_check/magic build/merge_check/merged --run merge_check_$(COMMIT) \
+		--first-command "$(MERGE_CHECK_COMMAND) -D merged=" --second-command "$(MERGE_CHECK_COMMAND)" || status=1; \
 	exit $$status
 
 # Datasheet and its plots from the runs recorded in doc/records (doc/datasheet.md and doc/plots, committed)

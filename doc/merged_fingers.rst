@@ -71,7 +71,7 @@ The present merge reads the products 0.3 to 0.4 dB below Magic's netlist. The sa
 Comparison at tt
 ----------------
 
-`make merge-check` runs the comparison each time the merge or the core changes. It runs linearity/merge_check.toml at tt, first on Magic's netlist (-D merged=) and then on the merged one, with three command benches of niara/merge_check.py: the mixer bench's transient at -30 dBm (gain), the compression bench's search (p1db) and one two-tone transient at -30 dBm a tone (two_tone). Each bench runs the production trim first and reads its transients as the project's own benches read them. The transients run with a guard of 60 minutes, because one transient on Magic's netlist takes 11 to 23 minutes beside other runs, past the 10 minutes that the mixer bench allows. tools/merge_check.py then compares the figures, records both runs and the table as doc/records/merge_check_COMMIT, and exits non-zero when a figure misses its allowance. A missing or unreadable figure fails the check.
+`make merge-check` runs the comparison each time the merge or the core changes. It runs unmerged/niara_mixer.toml at tt, first on Magic's netlist (-D merged=) and then on the merged one, with three command benches of niara/netlist_check.py: the mixer bench (gain), the compression bench's search (p1db) and one two-tone transient at -30 dBm a tone (two_tone). Each bench runs the production trim first, and the first two are the project's own mixer and compression benches. The transients run with a guard of 90 minutes, because one transient on Magic's netlist takes 11 to 23 minutes beside other runs, past the 10 minutes that the mixer bench allows in CI. tools/netlist_check.py then compares the figures, records both runs and the table as doc/records/merge_check_COMMIT, and exits non-zero when a figure misses its allowance. A missing or unreadable figure fails the check. The runs of commit c1f120e were made with the configuration's earlier name, linearity/merge_check.toml, the tool's earlier name, tools/merge_check.py, and a guard of 60 minutes.
 
 .. list-table::
    :header-rows: 1

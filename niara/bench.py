@@ -126,11 +126,11 @@ def load_currents_bench():
     say("cmfb_share_pct", share_ma / rf_ma * 100)
 
 
-def compression_bench():
+def compression_bench(minutes=10):
     code, _ = macro.trimmed(log=progress)
 
     def transient(power):
-        return mixing(code, power, f"p{power:+.2f}".replace(".", "_"))[0]["gain_db"]
+        return mixing(code, power, f"p{power:+.2f}".replace(".", "_"), minutes=minutes)[0]["gain_db"]
 
     # Run the search's fixed points side by side, since only its last step depends on them
     fixed = [measure.COMPRESSION_REFERENCE_DBM, *measure.COMPRESSION_GUESSES_DBM]
@@ -330,12 +330,7 @@ def lo_term_bench():
         say(name, value)
 
 
-def mixer_unmerged_bench():
-    """The mixer bench on a netlist of one device a finger, whose transient takes 10 to 45 minutes."""
-    mixer_bench(minutes=90)
-
-
-BENCHES = {"trim": trim_bench, "mixer": mixer_bench, "mixer_unmerged": mixer_unmerged_bench, "compression": compression_bench,
+BENCHES = {"trim": trim_bench, "mixer": mixer_bench, "compression": compression_bench,
            "cmfb_loop": cmfb_loop_bench, "noise": noise_bench,
            "load_currents": load_currents_bench, "iq": iq_bench, "cmfb_loop_iq": cmfb_loop_iq_bench,
            "lo_term": lo_term_bench}

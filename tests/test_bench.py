@@ -13,7 +13,7 @@ def run_bench(monkeypatch, capsys, gain):
     calls = []
     lock = threading.Lock()
 
-    def mixing(code, power, tag):
+    def mixing(code, power, tag, minutes=10):
         with lock:
             calls.append(power)
         return {"gain_db": gain(power)}, []

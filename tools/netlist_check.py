@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Merged netlist against Magic's, recorded"""
+"""Two netlists of the core compared, recorded"""
 
 import argparse
 import csv
@@ -11,7 +11,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 sys.path[:0] = [str(ROOT), str(ROOT / "tools")]
 
-from niara.merge_check import BENCHES, CheckError, compare, figures, worst  # noqa: E402
+from niara.netlist_check import COMPARISONS, CheckError, compare, figures, worst  # noqa: E402
 from record import RecordError, record, tree_of  # noqa: E402
 
 CORNER = "tt"
@@ -19,10 +19,10 @@ VIEW = "extracted core"
 LAYOUT = ("layout", "circuit")
 
 
-def run_figures(out):
+def run_figures(out, benches):
     """The figures of each bench of one signoff output folder at tt."""
     found = {}
-    for bench in BENCHES:
+    for bench in benches:
         log = Path(out) / "spec" / bench / CORNER / "command.log"
         if not log.is_file():
             raise CheckError(f"{log} is missing")
@@ -47,40 +47,44 @@ def number(value, allowed=None):
     return f"{value:g}" if allowed == 0 else f"{value:.4f}"
 
 
-def write_table(rows, path, heading):
+def write_table(rows, path, heading, labels):
     with open(path, "w", newline="") as stream:
         stream.write(f"# {heading}\n")
         writer = csv.writer(stream, lineterminator="\n")
-        writer.writerow(["figure", "bench", "magic", "merged", "difference", "allowed", "met"])
-        for figure, bench, magic, merged, difference, allowed, met in rows:
-            writer.writerow([figure, bench, number(magic, allowed), number(merged, allowed), number(difference, allowed),
+        writer.writerow(["figure", "bench", *labels, "difference", "allowed", "met"])
+        for figure, bench, first, second, difference, allowed, met in rows:
+            writer.writerow([figure, bench, number(first, allowed), number(second, allowed), number(difference, allowed),
                              "" if allowed is None else f"{allowed:g}", "" if met is None else ("yes" if met else "no")])
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(description="Compare the merged netlist's run with Magic's and record both.")
-    parser.add_argument("magic", help="signoff output folder of the run on Magic's netlist")
-    parser.add_argument("merged", help="signoff output folder of the run on the merged netlist")
+    parser = argparse.ArgumentParser(description="Compare the runs of two netlists of the core and record both.")
+    parser.add_argument("comparison", choices=sorted(COMPARISONS))
+    parser.add_argument("first", help="signoff output folder of the run on the first netlist (Magic's, or capacitance only)")
+    parser.add_argument("second", help="signoff output folder of the run on the second netlist (merged, or rc)")
     parser.add_argument("--run", required=True)
-    parser.add_argument("--magic-command", required=True)
-    parser.add_argument("--merged-command", required=True)
+    parser.add_argument("--first-command", required=True)
+    parser.add_argument("--second-command", required=True)
     parser.add_argument("--tree", help="the commit the runs were made from (default: this tree's)")
     parser.add_argument("--records", default=str(ROOT / "doc" / "records"))
     options = parser.parse_args(argv)
+    comparison = COMPARISONS[options.comparison]
+    first_label, second_label = comparison.labels
 
     try:
-        print(f"merge_check: reading {options.magic} and {options.merged}", flush=True)
-        rows = compare(run_figures(options.magic), run_figures(options.merged))
+        print(f"netlist_check: {comparison.name}, reading {options.first} and {options.second}", flush=True)
+        rows = compare(run_figures(options.first, comparison.benches), run_figures(options.second, comparison.benches),
+                       comparison)
         tree = options.tree or tree_of(ROOT)
         layout = layout_commit()
 
         # Print the comparison
-        for figure, bench, magic, merged, difference, allowed, met in rows:
+        for figure, bench, first, second, difference, allowed, met in rows:
             verdict = "" if met is None else f" (at most {allowed:g}: {'met' if met else 'MISSED'})"
-            print(f"merge_check: {bench}.{figure}: Magic's {number(magic, allowed)}, merged {number(merged, allowed)}, "
-                  f"difference {number(difference, allowed)}{verdict}", flush=True)
+            print(f"netlist_check: {bench}.{figure}: {first_label} {number(first, allowed)}, {second_label} "
+                  f"{number(second, allowed)}, difference {number(difference, allowed)}{verdict}", flush=True)
         figure, bench, _, _, difference, allowed, _ = worst(rows)
-        print(f"merge_check: closest to its allowance: {bench}.{figure}, {number(difference, allowed)} of {allowed:g}",
+        print(f"netlist_check: closest to its allowance: {bench}.{figure}, {number(difference, allowed)} of {allowed:g}",
               flush=True)
 
         # Record both runs and the table, and swap the folder in only once it is whole
@@ -90,27 +94,27 @@ def main(argv=None):
             shutil.rmtree(partial)
         partial.mkdir(parents=True)
         try:
-            record("magic", options.magic, VIEW, options.magic_command, tree, partial)
-            record("merged", options.merged, VIEW, options.merged_command, tree, partial)
+            record(first_label, options.first, VIEW, options.first_command, tree, partial)
+            record(second_label, options.second, VIEW, options.second_command, tree, partial)
             write_table(rows, partial / "comparison.csv",
-                        f"written by tools/merge_check.py (make merge-check) at {CORNER}, tree {tree}, "
-                        f"layout of niara_core at commit {layout}")
+                        f"written by tools/netlist_check.py ({comparison.target}) at {CORNER}, tree {tree}, "
+                        f"layout of niara_core at commit {layout}", comparison.labels)
             if final.exists():
                 shutil.rmtree(final)
             partial.rename(final)
         except BaseException:
             shutil.rmtree(partial, ignore_errors=True)
             raise
-        print(f"merge_check: recorded in {final}", flush=True)
+        print(f"netlist_check: recorded in {final}", flush=True)
     except (CheckError, RecordError, OSError) as error:
-        print(f"merge_check: error: {error}", file=sys.stderr)
+        print(f"netlist_check: error: {error}", file=sys.stderr)
         return 1
 
     missed = [f"{bench}.{figure}" for figure, bench, *_, met in rows if met is False]
     if missed:
-        print(f"merge_check: the merged netlist misses Magic's in {', '.join(missed)}", file=sys.stderr)
+        print(f"netlist_check: the {second_label} netlist misses the {first_label} one in {', '.join(missed)}", file=sys.stderr)
         return 1
-    print("merge_check: the merged netlist reproduces Magic's within every allowance", flush=True)
+    print(f"netlist_check: the {second_label} netlist agrees with the {first_label} one within every allowance", flush=True)
     return 0
 
 

@@ -1,4 +1,4 @@
-"""Merged netlist against Magic's"""
+"""Two netlists of the core compared"""
 
 import csv
 import importlib.util
@@ -7,10 +7,8 @@ from pathlib import Path
 
 import pytest
 
-from niara import bench, measure, merge_check
-from niara.merge_check import CheckError, compare, figures, worst
-from test_bench import fake_transient
-from test_measure import cubic_gain
+from niara import bench, netlist_check
+from niara.netlist_check import MERGE, WIRING, CheckError, compare, figures, worst
 
 ROOT = Path(__file__).resolve().parent.parent
 MAGIC = {
@@ -22,7 +20,7 @@ MAGIC = {
 
 
 def load_tool():
-    spec = importlib.util.spec_from_file_location("merge_check_tool", ROOT / "tools" / "merge_check.py")
+    spec = importlib.util.spec_from_file_location("netlist_check_tool", ROOT / "tools" / "netlist_check.py")
     module = importlib.util.module_from_spec(spec)
     spec.loader.exec_module(module)
     return module
@@ -130,8 +128,8 @@ def run_tool(tmp_path, merged, capsys):
     tool = load_tool()
     magic_out = signoff_run(tmp_path / "magic", MAGIC)
     merged_out = signoff_run(tmp_path / "merged", merged)
-    status = tool.main([str(magic_out), str(merged_out), "--run", "merge_check_abc1234", "--tree", "abc1234",
-                        "--magic-command", "signoff sim x -D merged=", "--merged-command", "signoff sim x",
+    status = tool.main(["merge", str(magic_out), str(merged_out), "--run", "merge_check_abc1234", "--tree", "abc1234",
+                        "--first-command", "signoff sim x -D merged=", "--second-command", "signoff sim x",
                         "--records", str(tmp_path / "records")])
     output = capsys.readouterr()
     print(output.out, output.err)
@@ -149,7 +147,7 @@ def test_the_tool_records_both_runs_and_the_table(tmp_path, capsys):
 
     # Check the table
     lines = (run / "comparison.csv").read_text().splitlines()
-    assert lines[0].startswith("# written by tools/merge_check.py (make merge-check) at tt, tree abc1234, layout of niara_core at commit ")
+    assert lines[0].startswith("# written by tools/netlist_check.py (make merge-check) at tt, tree abc1234, layout of niara_core at commit ")
     table = {(row["bench"], row["figure"]): row for row in csv.DictReader(lines[1:])}
     assert table[("two_tone", "im3_low_dbc")] == {"figure": "im3_low_dbc", "bench": "two_tone", "magic": "-68.0500",
                                                   "merged": "-68.3700", "difference": "-0.3200", "allowed": "0.5",
@@ -171,26 +169,26 @@ def test_the_tool_fails_on_a_missing_log_and_records_nothing(tmp_path, capsys):
     tool = load_tool()
     magic_out = signoff_run(tmp_path / "magic", MAGIC)
     merged_out = signoff_run(tmp_path / "merged", {bench: values for bench, values in MAGIC.items() if bench != "p1db"})
-    status = tool.main([str(magic_out), str(merged_out), "--run", "merge_check_abc1234", "--tree", "abc1234",
-                        "--magic-command", "a", "--merged-command", "b", "--records", str(tmp_path / "records")])
+    status = tool.main(["merge", str(magic_out), str(merged_out), "--run", "merge_check_abc1234", "--tree", "abc1234",
+                        "--first-command", "a", "--second-command", "b", "--records", str(tmp_path / "records")])
     assert status == 1
     assert "p1db/tt/command.log is missing" in capsys.readouterr().err
     assert not (tmp_path / "records").exists()
 
 
 def test_the_limits_are_those_of_the_merge():
-    limits = {(bench, figure): allowed for figure, bench, allowed in merge_check.LIMITS}
+    limits = {(bench, figure): allowed for figure, bench, allowed in netlist_check.LIMITS}
     assert limits == {("gain", "code"): 0, ("two_tone", "code"): 0, ("two_tone", "im3_low_dbc"): 0.5,
                       ("two_tone", "im3_high_dbc"): 0.5, ("gain", "gain_db"): 0.05, ("p1db", "p1db_dbm"): 0.1}
-    assert merge_check.LEVEL_DBM == -30
+    assert netlist_check.LEVEL_DBM == -30
 
 
 def test_the_bench_prints_the_products_against_their_own_tones(monkeypatch, capsys):
-    monkeypatch.setattr(merge_check.macro, "trimmed", lambda log: (7, 20.0))
+    monkeypatch.setattr(netlist_check.macro, "trimmed", lambda log: (7, 20.0))
     low, high = 0.1, 0.05
     rows = (-30.0, low, high, low * 10 ** (-68 / 20), high * 10 ** (-67 / 20))
-    monkeypatch.setattr(merge_check.iip3, "two_tone", lambda code, level: rows if (code, level) == (7, -30.0) else None)
-    merge_check.two_tone_bench()
+    monkeypatch.setattr(netlist_check.iip3, "two_tone", lambda code, level: rows if (code, level) == (7, -30.0) else None)
+    netlist_check.two_tone_bench()
     found = figures(capsys.readouterr().out, "two_tone")
     print(found)
     assert found["im3_low_dbc"] == pytest.approx(-68, abs=1e-4)
@@ -201,68 +199,71 @@ def test_the_bench_prints_the_products_against_their_own_tones(monkeypatch, caps
 
 
 def test_the_bench_fails_on_a_missing_product(monkeypatch):
-    monkeypatch.setattr(merge_check.macro, "trimmed", lambda log: (7, 20.0))
-    monkeypatch.setattr(merge_check.iip3, "two_tone", lambda code, level: (-30.0, 0.1, 0.1, 0.0, 1e-5))
-    with pytest.raises(merge_check.measure.MeasureError):
-        merge_check.two_tone_bench()
+    monkeypatch.setattr(netlist_check.macro, "trimmed", lambda log: (7, 20.0))
+    monkeypatch.setattr(netlist_check.iip3, "two_tone", lambda code, level: (-30.0, 0.1, 0.1, 0.0, 1e-5))
+    with pytest.raises(netlist_check.measure.MeasureError):
+        netlist_check.two_tone_bench()
 
 
 # Benches
 
-def test_mixing_reads_every_figure_as_the_mixer_bench_does(tmp_path, monkeypatch):
-    bodies = fake_transient(tmp_path, monkeypatch, if_peak=0.05, rf_peak=0.01, input_ohm=80.0)
-    found = merge_check.mixing(7, -30, "mixer")
-    expected, _ = bench.mixing(7, -30, "mixer")
-    print(found)
-    assert found["gain_db"] == pytest.approx(20 * math.log10(5), abs=0.1)
-    change = expected.pop("if_cm_change_mv")
-    assert found == {**expected, "if_cm_drift_mv": abs(change)}
-    assert ".param code=7\n" in bodies[0] and ".param rf_dbm=-30\n" in bodies[0]
+@pytest.mark.parametrize("name, function", [("gain_bench", "mixer_bench"), ("p1db_bench", "compression_bench")])
+def test_the_benches_run_the_mixer_and_compression_benches_with_the_longer_guard(monkeypatch, name, function):
+    calls = []
+    monkeypatch.setattr(netlist_check.benches, function, lambda minutes=10: calls.append(minutes))
+    getattr(netlist_check, name)()
+    assert calls == [netlist_check.TRANSIENT_MINUTES] and netlist_check.TRANSIENT_MINUTES > 10
 
 
-def test_mixing_reads_a_loss_with_the_amplitudes_swapped(tmp_path, monkeypatch):
-    fake_transient(tmp_path, monkeypatch, if_peak=0.01, rf_peak=0.05)
-    assert merge_check.mixing(7, -30, "mixer")["gain_db"] == pytest.approx(-20 * math.log10(5), abs=0.1)
-
-
-def test_mixing_refuses_a_run_that_stops_early(tmp_path, monkeypatch):
-    fake_transient(tmp_path, monkeypatch, stop=300e-9)
-    with pytest.raises(bench.spice.SimulationError, match="stops at"):
-        merge_check.mixing(7, -30, "mixer")
-
-
-def test_mixing_allows_the_longer_guard(monkeypatch):
+def test_the_guard_reaches_the_transient(monkeypatch):
     guards = []
 
     def stopped(deck, tag, probes, minutes, **values):
         guards.append(minutes)
         raise bench.spice.SimulationError("stopped")
 
-    monkeypatch.setattr(merge_check.benches, "transient", stopped)
+    monkeypatch.setattr(bench, "transient", stopped)
+    monkeypatch.setattr(bench.macro, "trimmed", lambda log: (7, 20.0))
     with pytest.raises(bench.spice.SimulationError):
-        merge_check.mixing(7, -30, "mixer")
-    assert guards == [merge_check.TRANSIENT_MINUTES] and merge_check.TRANSIENT_MINUTES > 10
+        netlist_check.gain_bench()
+    with pytest.raises(bench.spice.SimulationError):
+        netlist_check.p1db_bench()
+    assert guards and set(guards) == {netlist_check.TRANSIENT_MINUTES}
 
 
-@pytest.mark.parametrize("knee", [-6.0, -12.0])
-def test_the_p1db_bench_finds_what_the_compression_bench_finds(monkeypatch, capsys, knee):
-    gain = cubic_gain(knee)
-    monkeypatch.setattr(merge_check.macro, "trimmed", lambda log: (7, 20.0))
-    monkeypatch.setattr(merge_check, "mixing", lambda code, power, tag: {"gain_db": gain(power)})
-    merge_check.p1db_bench()
-    found = figures(capsys.readouterr().out, "p1db")
-    expected, _ = measure.compression_secant(gain)
-    print(found)
-    assert found["p1db_dbm"] == pytest.approx(expected, abs=1e-4)
-    assert found["p1db_dbm"] == pytest.approx(knee - 9.64, abs=0.3)
-    assert found["gain_small_db"] == pytest.approx(gain(measure.COMPRESSION_REFERENCE_DBM), abs=1e-4)
+# The wiring comparison
+
+C_ONLY = {"gain": {"code": 7, "gain_db": 11.3322, "idd_ma": 4.870, "lo_if_dbc": -98.59, "if_offset_mv": -0.018,
+                   "if_cm_v": 0.378, "rf_return_loss_db": 12.39, "transient_s": 615}}
 
 
-def test_the_gain_bench_prints_every_figure_and_its_time(monkeypatch, capsys):
-    readings = {"gain_db": 11.37, "idd_ma": 4.87, "lo_if_dbc": -100.2, "if_offset_mv": -0.005}
-    monkeypatch.setattr(merge_check.macro, "trimmed", lambda log: (7, 20.0))
-    monkeypatch.setattr(merge_check, "mixing", lambda code, power, tag: readings if (code, power) == (7, -30) else None)
-    merge_check.gain_bench()
-    found = figures(capsys.readouterr().out, "gain")
-    assert found.pop("transient_s") < 5
-    assert found == {"code": 7, **readings}
+@pytest.mark.parametrize("rc_gain, met", [(11.25, True), (11.1625, False), (11.44, False), (11.4322, True)])
+def test_the_wiring_comparison_holds_the_gain_to_a_tenth_of_a_db(rc_gain, met):
+    rows = by_figure(compare(C_ONLY, changed(C_ONLY, gain__gain_db=rc_gain), WIRING))
+    print(rows[("gain", "gain_db")])
+    assert rows[("gain", "gain_db")][4:] == (pytest.approx(rc_gain - 11.3322), 0.1, met)
+    assert rows[("gain", "if_offset_mv")][5:] == (None, None)
+
+
+def test_the_wiring_comparison_names_its_sides_and_fails_on_a_missing_figure():
+    broken = changed(C_ONLY)
+    del broken["gain"]["transient_s"]
+    with pytest.raises(CheckError, match="gain.transient_s on the rc netlist"):
+        compare(C_ONLY, broken, WIRING)
+
+
+def test_the_wiring_tool_records_both_runs_under_their_names(tmp_path, capsys):
+    tool = load_tool()
+    first = signoff_run(tmp_path / "c", C_ONLY)
+    second = signoff_run(tmp_path / "rc", changed(C_ONLY, gain__gain_db=11.30, gain__transient_s=2300))
+    status = tool.main(["wiring", str(first), str(second), "--run", "wiring_check_abc1234", "--tree", "abc1234",
+                        "--first-command", "signoff sim y -D merged=", "--second-command", "signoff sim y -D merged=rc",
+                        "--records", str(tmp_path / "records")])
+    print(capsys.readouterr().out)
+    run = tmp_path / "records" / "wiring_check_abc1234"
+    assert status == 0
+    assert (run / "rc" / "run.txt").read_text().startswith("command: signoff sim y -D merged=rc\n")
+    lines = (run / "comparison.csv").read_text().splitlines()
+    assert lines[0].startswith("# written by tools/netlist_check.py (make wiring-check) at tt")
+    assert lines[1] == "figure,bench,c,rc,difference,allowed,met"
+    assert "gain_db,gain,11.3322,11.3000,-0.0322,0.1,yes" in lines
