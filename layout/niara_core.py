@@ -165,6 +165,20 @@ class Core:
                 self.via(M1, M2, x0 + 0.4 + 2.0 * index, y)
             self.box(M2, x0 + 0.1, y - 0.3, x1 - 0.1, y + 0.3)
 
+    def lying_pair(self, first, second, inner, middle):
+        """Two equal rppd halves on their sides, mirrored about the axis, inner contacts at +-inner; the outer x."""
+        if first != second:
+            raise SystemExit("layout: the halves of a termination differ in size and cannot be mirrored")
+        _, params = first
+        width, length = microns(params["w"]), microns(params["l"])
+        cell = self.kit("rppd", w=params["w"], l=params["l"], b=params.get("b", "0"))
+
+        # The PCell's contacts sit 0.28 um outside each end of its body
+        self.top.add(gdstk.Reference(cell, (snap(-inner - 0.28), snap(middle - width / 2)), rotation=math.pi / 2))
+        self.top.add(gdstk.Reference(cell, (snap(inner + 0.28), snap(middle - width / 2)), rotation=math.pi / 2,
+                                     x_reflection=True))
+        return snap(inner + length + 0.56)
+
     def resistor(self, params, x, y):
         """An rppd standing upright on its lower contact at (x, y), strapped to Metal2 at both ends; the upper y."""
         cell = self.kit("rppd", w=params["w"], l=params["l"], b=params.get("b", "0"))
@@ -278,12 +292,7 @@ class Row:
         # Join the gates with a contacted poly bar under a Metal1 strip
         out = self.outward(True)
         edge = low if self.flip else low + height
-        contacts = [x + (left + right) / 2 for left, right in fingers]
-        left, right = min(x + fingers[0][0], contacts[0] - 0.15), max(x + fingers[-1][1], contacts[-1] + 0.15)
-        core.box(POLY, left, edge + out * 0.15, right, edge + out * 0.50)
-        for centre in contacts:
-            core.box(CONT, centre - 0.08, edge + out * 0.27, centre + 0.08, edge + out * 0.43)
-        core.box(M1, left, edge + out * 0.22, right, edge + out * 0.48)
+        left, right = self.gate_bar(x, edge, fingers)
         if pselect:
             core.box(PSD, left - 0.2, edge, right + 0.2, edge + out * 0.75)
 
@@ -294,6 +303,17 @@ class Row:
             core.via(M1, M2, stub, y, 1, 2 if self.width(gate) >= 0.8 else 1)
             self.reach(gate, stub, "gate")
         return x + width
+
+    def gate_bar(self, x, edge, fingers):
+        """A contacted poly bar under a Metal1 strip along a unit's gate edge; its left and right ends."""
+        core, out = self.core, self.outward(True)
+        contacts = [x + (left + right) / 2 for left, right in fingers]
+        left, right = min(x + fingers[0][0], contacts[0] - 0.15), max(x + fingers[-1][1], contacts[-1] + 0.15)
+        core.box(POLY, left, edge + out * 0.15, right, edge + out * 0.50)
+        for centre in contacts:
+            core.box(CONT, centre - 0.08, edge + out * 0.27, centre + 0.08, edge + out * 0.43)
+        core.box(M1, left, edge + out * 0.22, right, edge + out * 0.48)
+        return left, right
 
     def dummy(self, cell, x, tie):
         """Place an end dummy with its left active edge at x, every terminal on Metal1 to the tie column at x = tie."""
@@ -318,12 +338,7 @@ class Row:
         # Gate bar, as a unit's
         gate_out = self.outward(True)
         edge = low if self.flip else low + height
-        contacts = [x + (left + right) / 2 for left, right in fingers]
-        left, right = min(x + fingers[0][0], contacts[0] - 0.15), max(x + fingers[-1][1], contacts[-1] + 0.15)
-        core.box(POLY, left, edge + gate_out * 0.15, right, edge + gate_out * 0.50)
-        for centre in contacts:
-            core.box(CONT, centre - 0.08, edge + gate_out * 0.27, centre + 0.08, edge + gate_out * 0.43)
-        core.box(M1, left, edge + gate_out * 0.22, right, edge + gate_out * 0.48)
+        left, right = self.gate_bar(x, edge, fingers)
 
         # Both to the tie column
         core.box(M1, min(tie, left), edge + gate_out * 0.22, max(tie, right), edge + gate_out * 0.48)
@@ -437,18 +452,12 @@ def main(out):
 
     # LO termination on the axis, as niara_rfterm is drawn: the halves lie on their sides, their
     # inner contacts share one Metal1 plate, and each outer contact rises on a full-height stack
-    if devices["XRLOP"] != devices["XRLON"]:
-        raise SystemExit("layout: XRLOP and XRLON differ in size and cannot be mirrored")
-    _, lo_resistor = devices["XRLOP"]
-    lo_width, lo_length = microns(lo_resistor["w"]), microns(lo_resistor["l"])
-    lo_cell = kit("rppd", w=lo_resistor["w"], l=lo_resistor["l"], b=lo_resistor.get("b", "0"))
     inner = 1.5
-    outer = snap(inner + lo_length + 0.56)
     bar_y = guard_y + 0.5 + SPACE + 0.5
     term_low = bar_y + 0.5 + 1.0
+    lo_width = microns(devices["XRLOP"][1]["w"])
     middle = snap(term_low + lo_width / 2)
-    core.top.add(gdstk.Reference(lo_cell, (snap(-inner - 0.28), snap(middle - lo_width / 2)), rotation=math.pi / 2))
-    core.top.add(gdstk.Reference(lo_cell, (snap(inner + 0.28), snap(middle - lo_width / 2)), rotation=math.pi / 2, x_reflection=True))
+    outer = core.lying_pair(devices["XRLOP"], devices["XRLON"], inner, middle)
     core.box(M1, -inner - 0.15, term_low, inner + 0.15, term_low + lo_width)
     core.array(M1, M2, 0.0, middle, 2 * inner, lo_width)
     core.box(M2, -inner - 0.15, bar_y - 0.5, inner + 0.15, term_low + lo_width)

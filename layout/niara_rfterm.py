@@ -5,7 +5,6 @@ import math
 import sys
 from pathlib import Path
 
-import gdstk
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 from niara_core import M1, M2, M3, M4, M5, ROOT, TM1, Core, microns, sizes, snap  # noqa: E402
@@ -25,18 +24,11 @@ def main(out):
     core.tap("ptap1", -tie, tap_y, tie, tap_y + 1.0)
     tap_rail = tap_y + 0.5
 
-    # Lay the resistors on their sides, mirrored about the axis, the VG_RF contact inside.
-    # The PCell's contacts sit 0.28 um outside each end of its body.
-    if devices["XRRFP"] != devices["XRRFN"]:
-        raise SystemExit("layout: XRRFP and XRRFN differ in size and cannot be mirrored")
-    _, resistor = devices["XRRFP"]
-    width, length = microns(resistor["w"]), microns(resistor["l"])
-    cell = kit("rppd", w=resistor["w"], l=resistor["l"], b=resistor.get("b", "0"))
+    # Lay the resistors on their sides, mirrored about the axis, the VG_RF contact inside
+    width = microns(devices["XRRFP"][1]["w"])
     inner = 1.5
-    outer = snap(inner + length + 0.56)
     middle = snap(tap_y + 1.0 + 1.5 + width / 2)
-    core.top.add(gdstk.Reference(cell, (snap(-inner - 0.28), snap(middle - width / 2)), rotation=math.pi / 2))
-    core.top.add(gdstk.Reference(cell, (snap(inner + 0.28), snap(middle - width / 2)), rotation=math.pi / 2, x_reflection=True))
+    outer = core.lying_pair(devices["XRRFP"], devices["XRRFN"], inner, middle)
 
     # Carry the RF contacts to Metal3 through full-height via arrays
     landing = 1.2

@@ -3,7 +3,6 @@
 
 import argparse
 import csv
-import shutil
 import subprocess
 import sys
 from pathlib import Path
@@ -12,7 +11,7 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path[:0] = [str(ROOT), str(ROOT / "tools")]
 
 from niara.netlist_check import COMPARISONS, CheckError, compare, figures, worst  # noqa: E402
-from record import RecordError, record, tree_of  # noqa: E402
+from record import RecordError, record, tree_of, whole  # noqa: E402
 
 CORNER = "tt"
 VIEW = "extracted core"
@@ -89,22 +88,12 @@ def main(argv=None):
 
         # Record both runs and the table, and swap the folder in only once it is whole
         final = Path(options.records) / options.run
-        partial = Path(options.records) / f".{options.run}.partial"
-        if partial.exists():
-            shutil.rmtree(partial)
-        partial.mkdir(parents=True)
-        try:
+        with whole(final) as partial:
             record(first_label, options.first, VIEW, options.first_command, tree, partial)
             record(second_label, options.second, VIEW, options.second_command, tree, partial)
             write_table(rows, partial / "comparison.csv",
                         f"written by tools/netlist_check.py ({comparison.target}) at {CORNER}, tree {tree}, "
                         f"layout of niara_core at commit {layout}", comparison.labels)
-            if final.exists():
-                shutil.rmtree(final)
-            partial.rename(final)
-        except BaseException:
-            shutil.rmtree(partial, ignore_errors=True)
-            raise
         print(f"netlist_check: recorded in {final}", flush=True)
     except (CheckError, RecordError, OSError) as error:
         print(f"netlist_check: error: {error}", file=sys.stderr)

@@ -2,6 +2,7 @@
 """Record a signoff run for the datasheet."""
 
 import argparse
+import contextlib
 import csv
 import datetime
 import hashlib
@@ -158,6 +159,24 @@ def merged_values(paths, view, modelled=()):
     return [header, *(row[:column] + ["model" if row[0] in modelled else view] + row[column + 1:] for row in rows)]
 
 
+@contextlib.contextmanager
+def whole(final):
+    """A folder beside final that replaces it only once the block has written it whole."""
+    final = Path(final)
+    partial = final.parent / f".{final.name}.partial"
+    if partial.exists():
+        shutil.rmtree(partial)
+    partial.mkdir(parents=True)
+    try:
+        yield partial
+        if final.exists():
+            shutil.rmtree(final)
+        partial.rename(final)
+    except BaseException:
+        shutil.rmtree(partial, ignore_errors=True)
+        raise
+
+
 def record(run, outs, view, command, tree, records, values=None, reports=(), gds=None):
     if view not in VIEWS:
         raise RecordError(f"view {view!r} is not one of {', '.join(VIEWS)}")
@@ -191,11 +210,7 @@ def record(run, outs, view, command, tree, records, values=None, reports=(), gds
 
     # Build the run's folder beside the records, and swap it in only once it is whole
     final = Path(records) / run
-    target = Path(records) / f".{run}.partial"
-    if target.exists():
-        shutil.rmtree(target)
-    target.mkdir(parents=True)
-    try:
+    with whole(final) as target:
         newest = max(path.stat().st_mtime for path in logs)
         made = datetime.datetime.fromtimestamp(newest, datetime.timezone.utc).date().isoformat()
         (target / "run.txt").write_text(f"command: {command}\nview: {view}\ntree: {tree}\nmade: {made}\n")
@@ -234,12 +249,6 @@ def record(run, outs, view, command, tree, records, values=None, reports=(), gds
             if bench == "cmfb_loop" and corner == "tt" and any(corner_folder.glob("loop_code*.txt")):
                 loop_curves(corner_folder, corner, printed_code(path.read_text()), target / bench / f"{corner}.csv")
                 print(f"record: {run}/{bench}/{corner}.csv from the loop-gain probe files", flush=True)
-        if final.exists():
-            shutil.rmtree(final)
-        target.rename(final)
-    except BaseException:
-        shutil.rmtree(target, ignore_errors=True)
-        raise
     print(f"record: {len(logs)} logs of {', '.join(map(str, outs))} in {final}", flush=True)
 
 
