@@ -39,9 +39,9 @@ CIFN if_n 0 1p
 
 XMIXER vdd 0 rf_p rf_n lo_p lo_n if_p if_n trim0 trim1 trim2 trim3 itest niara_mixer
 
-* The products lie 70 dB or more below the IF tones at the lowest level, so the transient runs
-* at reltol=1e-6. The tolerance bench reruns that level at 1e-7 to show that they have settled.
-.options method=gear reltol=1e-6 maxord=2
+* The products lie 75 dB or more below the IF tones at the lowest level, so the transient runs
+* at reltol=1e-7. The tolerance bench reruns that level at 1e-8 to show that they have settled.
+.options method=gear reltol=1e-7 maxord=2
 .save v(if_p) v(if_n)
 
 * The DFT window is the last 100 ns, which holds whole periods of every tone in the run

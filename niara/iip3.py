@@ -11,8 +11,8 @@ DECK = "two_tone"
 # Every level lies 13 dB or more below P1dB in peak envelope, where fifth-order terms are small
 LEVELS_DBM = (-34.0, -30.0, -26.0)
 # The deck's reltol, and the tighter one of the tolerance bench
-RELTOL = 1e-6
-TIGHTER_RELTOL = 1e-7
+RELTOL = 1e-7
+TIGHTER_RELTOL = 1e-8
 AGREEMENT_DB = 0.5
 SPACING_HZ = 10e6
 IF_HZ = (macro.RF_HZ - macro.LO_HZ, macro.RF_HZ + SPACING_HZ - macro.LO_HZ)
@@ -39,7 +39,7 @@ def two_tone(code, level, reltol=None):
     title, body = spice.load(DECK, code=code, tone_dbm=level)
     if reltol:
         body = with_reltol(body, reltol)
-    spice.simulate(tag, title, spice.renamed(body, DECK, tag), minutes=40)
+    spice.simulate(tag, title, spice.renamed(body, DECK, tag), minutes=90)
 
     time, (if_p, if_n) = spice.table(spice.folder() / f"{tag}.txt", 2)
     start, stop = macro.STOP_S - macro.WINDOW_S, macro.STOP_S
