@@ -1,12 +1,15 @@
 #!/usr/bin/env python3
 """Two-tone records from the iip3 runs"""
 
+import argparse
 import datetime
 import re
 import sys
 from pathlib import Path
 
-from record import RecordError, tree_of
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+
+from record import RecordError, tree_of  # noqa: E402
 
 CORNERS = ("tt", "ss_cold", "ff_hot")
 HEADER = "corner,tone_dbm,if_dbm,im3_low_dbc,im3_high_dbc,iip3_dbm,im3_slope,code"
@@ -71,13 +74,21 @@ def corner_rows(root, corner, problems):
 
 
 def main(argv):
-    if len(argv) != 2:
-        raise SystemExit("usage: tools/iip3_records.py RUNS CSV   (RUNS holds one --out folder per corner)")
-    root, target = Path(argv[0]), Path(argv[1])
+    parser = argparse.ArgumentParser(prog="iip3_records.py", description="Write doc/records/iip3.csv from the iip3 runs.")
+    parser.add_argument("runs", help="folder that holds one signoff --out folder per corner")
+    parser.add_argument("csv")
+    parser.add_argument("--corners", default=",".join(CORNERS), help="the corners run, of " + ", ".join(CORNERS))
+    parser.add_argument("--tree", help="the commit the runs were made from (default: this tree's)")
+    options = parser.parse_args(argv)
+    root, target = Path(options.runs), Path(options.csv)
+    corners = [corner for corner in options.corners.split(",") if corner]
+    unknown = [corner for corner in corners if corner not in CORNERS]
+    if unknown or not corners or len(set(corners)) != len(corners):
+        raise SystemExit(f"iip3_records: --corners {options.corners!r} must name some of {', '.join(CORNERS)}, once each")
 
     # Read each corner
     problems, lines, days, views = [], [], [], set()
-    for corner in CORNERS:
+    for corner in corners:
         print(f"iip3_records: reading {corner}", flush=True)
         rows, day, seen = corner_rows(root, corner, problems)
         lines += rows
@@ -90,11 +101,12 @@ def main(argv):
     # Write what was read, then fail on anything missing
     if lines:
         try:
-            tree = tree_of(Path(__file__).resolve().parent.parent)
+            tree = options.tree or tree_of(Path(__file__).resolve().parent.parent)
         except RecordError as error:
             raise SystemExit(f"iip3_records: {error}") from None
         stamp = max(days).isoformat()
-        first = (f"# made by make iip3 (signoff sim linearity/niara_mixer.toml iip3), {' and '.join(sorted(views))}, "
+        made = "make iip3" if corners == list(CORNERS) else f"the steps of make iip3 at {', '.join(corners)} alone"
+        first = (f"# made by {made} (signoff sim linearity/niara_mixer.toml iip3), {' and '.join(sorted(views))}, "
                  f"tree {tree}, {stamp}")
         target.parent.mkdir(parents=True, exist_ok=True)
         target.write_text("\n".join([first, HEADER, *lines]) + "\n")
