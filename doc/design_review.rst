@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work by reading the requirements, the plan and the locked limits and working concrete cases by hand. A second reading later added cases 11 to 13, and a review of the first cut, which read the netlists and the waveforms of a clean-clone CI run at tt, added cases 14 to 17. The model's first block runs, read against the transistors, added cases 18 and 19, and case 20 is the last finding of the first cut's review. A review of the drawn core, which read the layout script, the GDS and its extracted netlist and put parts of that netlist into the static core bench, added cases 21 to 26, and a try of the README's commands on a fresh machine case 27. A review of every bench, the measurement code, the model and its extraction, the datasheet and its records, with reruns of the start-up bench, the noise deck and a two-tone run of the model, added cases 28 to 41. A reading of the plan for the quadrature pair, before its design, added cases 42 to 46, and the pair's first runs case 47. The table keeps each finding that held, how the design answers it, and the run or test that shows it. Severity is serious where a row would have passed or failed wrongly, and minor where only a margin moved.
+The plan was reviewed before design work by reading the requirements, the plan and the locked limits and working concrete cases by hand. A second reading later added cases 11 to 13, and a review of the first cut, which read the netlists and the waveforms of a clean-clone CI run at tt, added cases 14 to 17. The model's first block runs, read against the transistors, added cases 18 and 19, and case 20 is the last finding of the first cut's review. A review of the drawn core, which read the layout script, the GDS and its extracted netlist and put parts of that netlist into the static core bench, added cases 21 to 26, and a try of the README's commands on a fresh machine case 27. A review of every bench, the measurement code, the model and its extraction, the datasheet and its records, with reruns of the start-up bench, the noise deck and a two-tone run of the model, added cases 28 to 41. A reading of the plan for the quadrature pair, before its design, added cases 42 to 46, and the pair's first runs case 47. A review of the rewired core, which measured widths and via counts in the GDS, read Magic's capacitance-only and resistance extractions and the merged netlist, and reran the static core bench on the rc extraction and the two-tone test on five versions of the core, added cases 48 to 53. The table keeps each finding that held, how the design answers it, and the run or test that shows it. Severity is serious where a row would have passed or failed wrongly, and minor where only a margin moved.
 
 .. list-table::
    :header-rows: 1
@@ -140,7 +140,7 @@ The plan was reviewed before design work by reading the requirements, the plan a
    * - 26
      - serious
      - Magic's netlist holds one device a finger, 409 MOS against 29 instances in the schematic. One whole-macro transient took 8 to 18 minutes on it, and CI took 43 to 47 minutes against the 30 aimed at.
-     - tools/merge_fingers.py merges the parallel fingers of Magic's netlist into w and ng with their junction areas summed and every capacitor kept, and the models configuration simulates that netlist under the cell's extracted key.
+     - tools/merge_fingers.py merges the parallel fingers of Magic's netlist into w and ng with their junction areas summed and every capacitor kept, and the models configuration simulates that netlist under the cell's extracted key. Case 50 later changed the merge to copies of one finger under m.
      - the figures at tt on Magic's and the merged netlist side by side, the mismatch spread too (the note on merged fingers); tests/test_merge_fingers.py; the CI time (the note on CI time)
    * - 27
      - minor
@@ -247,3 +247,33 @@ The plan was reviewed before design work by reading the requirements, the plan a
      - The first image-rejection measurement refused readings above 120 dB, which the nominal pair nearly gives (115.2 dB at ss_cold), so a nominal run could have stopped the bench.
      - A pair whose paths agree beyond the DFT's resolution reads 120 dB, and the bench says so in its log.
      - the note on the image rejection of a pair without mismatch; tests/test_iq.py
+   * - 48
+     - serious
+     - The LO termination was drawn about 150 ohm, not 100. Each LOG port reached its rppd half through one Via2, 28 um of 0.4 um Metal3 and another single Via2 (18.7 ohm), and VB_LO joined the two halves over a 95 um Metal2 line (27.7 ohm). On the rc extraction the LO input read 151 - j36 ohm at 2.42 GHz, and the LO at the gates 1.8 dB stronger than simulated, which with the gain's LO slope would lift the ss_cold gain to about 12.8 dB. Every whole-macro figure is on a capacitance-only netlist, which cannot see it.
+     - The termination is drawn as niara_rfterm is: the halves on their sides on either side of the axis, their inner contacts on one Metal1 plate that drops to both centre-tap capacitors at its middle, each outer contact on a full-height via stack to a 4 um Metal4 feed, which lands on its LO rail through a pad beside the axis. The centre-tap capacitors moved under the plate, and the IF capacitors outside them.
+     - own row lo_term_wiring of the lo_term bench on the rc extraction, the termination over its two rppd halves as the schematic sizes them, at most 1.05 at every corner (1.027, 1.023 and 1.030; the LO input 99.8 - j15.8 ohm and 22.1 dB at tt); the note on the DC paths
+   * - 49
+     - serious
+     - The other signal nets passed single Via2s and 0.4 um lines: 12.0 ohm from RFG to the RF gates, 19.3 ohm from LOG to the LO gates, 69.5 ohm between the two sense resistors and 22 to 25 ohm to each IF capacitor plate.
+     - Gate rails 1.2 um wide with their stubs on via pairs, the RF gate ports and the LO pads on via arrays, the sense resistors' SENSE ends on one Metal1 plate, the IF trunks 3 um with the capacitor tabs on TopVia1 rows. A mixing transient on the rc extraction against one on Magic's capacitance-only netlist found the VSS return and the quad's sources carrying most of the difference, and the RF pair now returns into the VSS port on a stitched strap over its ground rail, with every stub on as many vias as its rail holds.
+     - own rows rf_gate_series and lo_gate_series (2.15 and 1.14 ohm against 3 ohm) and sense_between (0.67 to 0.80 % against 1 %) at every corner; doc/signal_nets.rst (`make signal-nets`); `make wiring-check` (run wiring_check_4f77deb: 11.235 dB on the rc extraction against 11.332 dB on Magic's capacitance-only netlist, within 0.1 dB; 0.19 dB apart on the first drawing)
+   * - 50
+     - serious
+     - The merged netlist read the two-tone products 6 dB high against Magic's netlist of the same layout (-61.9 against -68.1 dBc at -30 dBm at tt), so every IIP3 record was about 3 dB low. Coupling capacitors and junction areas were not the cause.
+     - The kit divides the outer fringe capacitance cfrw by ng, so an ng device carries the fringe of one finger, and on the PMOS loads that fringe couples each IF node to VB_LOAD and VCMFB_G. The merge writes each group as copies of its finger under m, which keep every finger's fringe.
+     - `make merge-check` (products, gain and P1dB of both netlists at tt, recorded); run merge_check_4f77deb on the redrawn core: products 0.04 and 0.33 dB below Magic's, gain within 0.0001 dB and P1dB within 0.005 dB; the steps of `make iip3` at tt (run iip3_66e51db): IIP3 3.94 dBm against 1.13 dBm on the ng merge; the note on merged fingers and its trials; tests/test_merge_fingers.py (the merged instance draws the fingers' currents and charges)
+   * - 51
+     - serious
+     - Both quad rows ended in IFC_P switches at both ends without dummies, so an edge effect lands on one IF side, as an offset that the CMFB loop cannot remove. The CMFB pair was two 4-finger units 31.5 um apart without dummies, and its sense resistors hung on single Via2s whose spread exceeded the rppd pair's matching.
+     - Each quad row ends in the switch pair on SRC_P, one switch on each IF side with its drains outside, then a dummy. The OTA pair is ABBA about its tail in two-finger units with a dummy at each end. Each sense resistor is two parallel halves, interdigitated P N N P on the axis, on via arrays.
+     - the kit's DRC and LVS in signoff/niara_core.toml; the symmetry check; the IF offsets of the mismatch samples in CI
+   * - 52
+     - minor
+     - The symmetry check judged each pair by its totals, so coupling rows that differ in opposite directions cancelled: IFC_P coupled 1.45 fF more to VSS and 1.35 fF less to VB_LOAD than IFC_N, and the IF nets were 11.6 fF apart in their coupling to SRC_N. An antiphase pair X_P, X_N injects in proportion to [C(P, X_P) - C(N, X_P)] - [C(P, X_N) - C(N, X_N)], which cancels only when each net couples equally to both nets of the pair.
+     - Every coupling row is judged with the total's bar of 2 % or 1 fF, keeping the same-net comparison. The quad holds its source rails first, a shield, its IF rails and ground, each pair reversed from row to row; a guard gives RFG_P the ground beside it that the tie strip gives RFG_N; the load pattern exchanges the sides.
+     - `make symmetry` in CI, every row of the four pairs within its bar; tests/test_symmetry.py (a case whose totals agree while a row does not); the notes on the quad's rail order, the RF gate ground and the load pattern
+   * - 53
+     - minor
+     - On a fresh clone with an empty HOME, `make mixer` alone stopped because no rule built the termination's layout; CI missed it, because it ran `make test` first.
+     - Every target that simulates the whole macro depends on both drawn cells, the merged netlist and the model, and .ci/run runs `make mixer` first on its clean clone, then `make test`.
+     - .ci/run on a clean clone (doc/ci_time.rst)

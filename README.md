@@ -166,22 +166,34 @@ Each block is one hand-written SPICE subcircuit in circuit/, with the reason for
 
 ![niara_core as drawn](doc/niara_core.png)
 
-layout/niara_core.py draws niara_core with gdstk. It places the kit's own PCells, drawn one at a time through the klayout module of Python, and joins them with straight wires and via arrays. The script reads every device size from circuit/niara_gilbert.spice and circuit/niara_cmfb.spice, so `make layout` redraws a changed size, and no GDS is kept in the repository. The drawn core measures 125.0 x 171.1 um and its area is 21381 um2 (the niara_core.area_um2 figure of `signoff run signoff/niara_core.toml`).
+layout/niara_core.py draws niara_core with gdstk. It places the kit's own PCells, drawn one at a time through the klayout module of Python, and joins them with straight wires and via arrays. The script reads every device size from circuit/niara_gilbert.spice and circuit/niara_cmfb.spice, so `make layout` redraws a changed size, and no GDS is kept in the repository. The drawn core measures 125.0 x 212.0 um and its area is 26501 um2 (the niara_core.area_um2 figure of `signoff run signoff/niara_core.toml`).
 
 From the bottom up, the core is placed as follows:
 
 | Group | Placement |
 |---|---|
-| MIM capacitors | one row, mirrored about the vertical axis, the two halves of the LO termination's centre capacitor outside and the two IF halves inside |
-| RF pair | one row mirrored about the axis; each half holds ten two-finger units in the order P N N P, a one-finger unit of each device next to the axis, and a dummy at its end |
-| Switching quad | each switch in two halves of 11 fingers, two rows of four halves, the upper row a half turn of the lower, so that each switch, IF side and LO phase has its centroid at the quad's centre; both LO rails run in the channel between the rows |
-| Sense resistors | one on each side of the quad, mirrored |
-| CMFB OTA | the input pair mirrored about the tail, the PMOS mirror above |
-| PMOS loads | sixteen instances in four rows of four in one NWell, the two sides ABBA in each row and the CMFB share on one diagonal pair of corners |
+| MIM capacitors | one row, the two halves of the LO termination's centre capacitor on either side of the axis and the two IF halves outside them, each IF half under its own side's trunk |
+| IF cross lines | the bottom plate of each IF half crosses to the far side on a 2 um Metal2 line, the two lines between two ground lines |
+| LO termination | the two 50 ohm rppd halves lie on their sides on either side of the axis, as in niara_rfterm. Their inner contacts share one Metal1 plate, which drops to both centre-tap capacitors at its middle. Each outer contact rises through via arrays over its whole 10 um height to a 4 um Metal4 feed, which lands on its LO rail in the quad through a pad beside the axis |
+| RF pair | one row mirrored about the axis; each half holds ten two-finger units in the order P N N P, a one-finger unit of each device next to the axis, and a dummy at its end; a ground guard lies between the row and RFG_P, as the tie strip lies beside RFG_N |
+| Switching quad | each switch in two halves of 11 fingers, two rows of four halves with a dummy at each end, the upper row a half turn of the lower, so that each switch, IF side and LO phase has its centroid at the quad's centre; each row ends in the switch pair on SRC_P, one switch on each IF side, with its drain strips toward the dummy |
+| CMFB OTA | the input pair ABBA about its tail, in two-finger units, with a dummy at each end |
+| Sense resistors | each drawn as two parallel halves, interdigitated P N N P on the axis above the OTA; SENSE joins their lower contacts on one Metal1 plate that drops onto the OTA's SENSE rail |
+| PMOS loads | sixteen instances in four rows of four in one NWell, the two sides in the pattern NPPN, PNNP, PNNP, NPPN from the bottom row and the CMFB share on one diagonal pair of corners |
 
-Diffusion, poly and NWell are mirror images about the axis to the last nanometre. Only the wiring differs from side to side, and it is ordered so that each net of a differential pair has the same neighbours. The load rows alternate their rails (IFC_P, IFC_N, VDD and IFC_N, IFC_P, VDD), the two quad rows hold their four rails in reversed orders, and the RF row swaps its two source rails at the axis. The IF lines between the IF capacitors run between two VSS lines.
+Diffusion, poly and NWell are mirror images about the axis. The wiring is ordered so that each net of a differential pair has the same neighbours. Each quad row holds its source rails first, a ground shield, its IF rails and an outer ground rail, both pairs in reversed order from row to row, so that every IF stub crosses both source rails and every source net runs beside every IF net over the same lengths. The load rows alternate their rails (IFC_P, IFC_N, VDD and IFC_N, IFC_P, VDD), the RF row swaps its two source rails at the axis, and the IF cross lines run between two ground lines.
 
-Every piece of the DC path is drawn for its current at ff_hot, with via arrays wherever it changes layer. The RF pair returns to the VSS port through an 8 um Metal3 strap on the axis, and the loads take VDD from Metal3 trunks at both ends of their rows and from an 8 um strap down the axis, which meet in a 3 um strap across the top. IFC_P and IFC_N run on 2 um Metal3 trunks at 34 um either side of the axis. The table of the DC paths, with each width and via count against the kit's current-density limits, and the effect of the wiring resistance are in doc/dc_paths.rst. Substrate ties surround the NMOS rows, with a column between the two inner halves of the quad, so that no N+ area lies farther than 20 um from a tie. Every port is labelled on Metal3, VB_OTA on Metal2.
+Every piece of the DC path is drawn for its current at ff_hot, with via arrays wherever it changes layer, and every source and drain stub stands on as many vias as its rail holds. The RF pair returns into the VSS port on the axis through its 3 um ground rail and a stitched 2.4 um Metal3 strap over it. A 6 um strap carries ground on down the axis between the LO termination's outer stacks to the ground lines, the guards and the capacitors' bottom plates, which draw no current. The loads take VDD from Metal3 trunks at both ends of their rows and from an 8 um strap down the axis, which meet in a 3 um strap across the top. IFC_P and IFC_N run on 3 um Metal3 trunks at 34 um either side of the axis, and each IF port sits where its sense line leaves the trunk, the point whose common mode the CMFB loop holds (doc/failures/sense_tap_common_mode.rst). The table of the DC paths, with each width and via count against the kit's current-density limits, and the effect of the wiring resistance are in doc/dc_paths.rst. Substrate ties surround the NMOS rows, with a column between the two inner halves of the quad, so that no N+ area lies farther than 20 um from a tie. Every port is labelled on Metal3, VB_OTA on Metal2.
+
+Every signal net is drawn for what the simulations of the capacitance-only netlist assume of it: the RF and LO gate rails are 1.2 um wide with their stubs on via pairs, the LO feeds 4 um, the sense path a Metal1 plate, and the IF capacitor plates and sense lines reach their trunks through via arrays. doc/signal_nets.rst (`make signal-nets`) gives the wiring resistance of every signal net from the rc extraction, and the lo_term bench of signoff/niara_core.toml holds the budgets as rows at every corner:
+
+| Row | Figure on the rc extraction | Limit |
+|---|---|---|
+| lo_term_wiring | the LO termination's differential resistance over that of its two rppd halves as circuit/niara_gilbert.spice sizes them, both read at 1 kHz in the same deck | at most 1.05 |
+| rf_gate_series, lo_gate_series | the series resistance from RFG_P or RFG_N (LOG_P or LOG_N) into its gates, each gate loaded by its width, the worse side | at most 3 ohm |
+| sense_between | the resistance between the SENSE ends of the IFC_P and IFC_N sense halves, the largest, over one sense rppd | at most 1 % |
+
+The bench also prints the LO input impedance and return loss at 2.42 GHz, driven through 2 x 50 ohm with the LO at its crossing. `make wiring-check` runs one mixing transient at tt on the rc extraction beside one on Magic's capacitance-only netlist, both one device a finger, and records both (doc/dc_paths.rst gives the result).
 
 The project runs these checks on the drawn core besides signoff's own:
 
@@ -189,21 +201,21 @@ The project runs these checks on the drawn core besides signoff's own:
 |---|---|
 | `make lvs` | the kit's KLayout LVS deck (run_lvs.py, deep mode) on niara_core and niara_rfterm against the circuit files; tools/lvs.py writes the schematic with the kit devices as M, R and C lines, because the deck's reader builds no device from an X line |
 | `make rules` | tools/rules.py measures LU.b and the wide-metal spacing rules of the kit on the GDS, prints the worst distance and spacing of each rule with its place, and fails on a violation |
-| `make symmetry` | tools/symmetry.py reads Magic's capacitance-only netlist of the core and prints, for IFC_P/IFC_N, LOG_P/LOG_N, RFG_P/RFG_N and the two quad sources, the total wiring capacitance of each net and its capacitance to every other net; it fails when the two totals of a pair differ by more than 2 % or 1 fF, whichever is larger |
+| `make symmetry` | tools/symmetry.py reads Magic's capacitance-only netlist of the core and prints, for IFC_P/IFC_N, LOG_P/LOG_N, RFG_P/RFG_N and the two quad sources, the total wiring capacitance of each net and its capacitance to every other net; it fails when the two totals of a pair, or the two values of any row, differ by more than 2 % or 1 fF, whichever is larger |
 | `make layout-plot` | redraws doc/niara_core.png |
 
 The rule script is not a copy of the kit's deck. On two small layouts built by tests/cases/rule_layouts.py, a 0.22 um gap beside a 0.5 um Metal2 line over a 5 um run (M2.e) and a 0.4 um gap between two 11 um Metal2 lines over a 12 um run (M2.f), the kit's KLayout DRC deck (run_drc.py, maximal rule set) reported no error, and tools/rules.py reported both. Until the deck catches them, the rule script is the only check of these rules on the drawn core.
 
-The symmetry check on the present layout:
+The symmetry check judges each row, because an antiphase aggressor pair X_P, X_N injects into a pair in proportion to [C(P, X_P) - C(N, X_P)] - [C(P, X_N) - C(N, X_N)], which cancels only when each net couples equally to both nets of the pair. On the present layout every row holds:
 
-| Pair | Totals | Apart |
-|---|---|---|
-| IFC_P, IFC_N | 260.8 and 262.6 fF | 0.7 % |
-| LOG_P, LOG_N | 24.2 and 24.1 fF | 0.2 % |
-| RFG_P, RFG_N | 14.7 and 15.4 fF | 0.7 fF (4.6 %, inside the 1 fF floor) |
-| SRC_P, SRC_N | 92.4 and 91.2 fF | 1.3 % |
+| Pair | Totals | Apart | Rows within 2 % or 1 fF |
+|---|---|---|---|
+| IFC_P, IFC_N | 311.4 and 310.5 fF | 0.3 % | 21 of 21 |
+| LOG_P, LOG_N | 37.0 and 36.6 fF | 1.2 % (inside the 1 fF floor) | 11 of 11 |
+| RFG_P, RFG_N | 25.2 and 24.9 fF | 1.2 % (inside the 1 fF floor) | 9 of 9 |
+| SRC_P, SRC_N | 94.8 and 94.4 fF | 0.4 % | 8 of 8 |
 
-signoff/niara_core.toml is the configuration of the drawn core. It requires zero errors in the kit's KLayout DRC deck and an LVS match, extracts the core with its wiring resistance (parasitics = "rc"), and holds the static IF common mode of that extraction within 10 mV of VCM_REF (bench/core_static.sp, biased by bench current sources into diode-connected devices at the bias block's currents). The static deck places niara_rfterm on the core's RF gates as the macro does, so the configuration lists that cell too and checks its DRC and LVS as well.
+signoff/niara_core.toml is the configuration of the drawn core. It requires zero errors in the kit's KLayout DRC deck and an LVS match, extracts the core with its wiring resistance (parasitics = "rc"), and holds the static IF common mode of that extraction within 10 mV of VCM_REF (bench/core_static.sp, biased by bench current sources into diode-connected devices at the bias block's currents) and the four rows of the lo_term bench above. The static decks place niara_rfterm on the core's RF gates as the macro does, so the configuration lists that cell too and checks its DRC and LVS as well.
 
 ### RF termination
 
@@ -213,9 +225,9 @@ layout/niara_rfterm.py draws niara_rfterm with the same classes as the core. The
 
 ### Merged fingers
 
-Magic's netlist holds one device a finger, 409 MOS where the schematic has 29 instances, and a whole-macro transient on it takes several times as long as on the schematic. `make extract` therefore writes two netlists of the core. `signoff extract` gives Magic's own, capacitance only, in build/magic/niara_core.spice. tools/merge_fingers.py then merges the devices that share all four nets, the model, the length and the finger width into one device each, in build/merged/niara_core.spice. A merged device carries the summed width, finger count and junction areas and perimeters in w, ng, ad, as, pd and ps, as the kit's sg13_lv_nmos and sg13_lv_pmos read them, and never an m. Every wiring capacitor and every other element is kept as it is. The core then holds 16 MOS devices. signoff/niara_mixer.toml names the merged netlist under the cell's extracted key, and signoff checks that it matches the schematic and keeps at least half of Magic's capacitance. Every simulation of the whole macro uses it.
+Magic's netlist holds one device a finger, 419 MOS where the schematic has 35 instances, and a whole-macro transient on it takes several times as long as on the schematic. `make extract` therefore writes two netlists of the core. `signoff extract` gives Magic's own, capacitance only, in build/magic/niara_core.spice. tools/merge_fingers.py then merges the devices that share all four nets, the model, the length, the width and the finger count into one instance of the finger each, in build/merged/niara_core.spice. The instance keeps the finger's w, carries the mean junction areas and perimeters of its fingers in ad, as, pd and ps, and counts the fingers in m, which the kit's sg13_lv_nmos and sg13_lv_pmos pass to the PSP model. Every wiring capacitor and every other element is kept as it is. The core then holds 17 MOS instances. signoff/niara_mixer.toml names the merged netlist under the cell's extracted key, and signoff checks that it matches the schematic and keeps at least half of Magic's capacitance. Every simulation of the whole macro uses it.
 
-Two properties of the merged netlist follow from the kit's models. Merged fingers share one mismatch draw, as the fingers of an ng device of the schematic do. The kit's subcircuits scale the outer fringe capacitance of a device as 1/ng, so a merged device has the fringe of the schematic's ng device where Magic's one-finger devices each carry their own. doc/merged_fingers.rst compares the figures at tt on both netlists.
+The fingers are copies under m, not one ng device, because the kit's subcircuits scale the outer fringe capacitance of a device as 1/ng. An ng device carries the fringe of one finger where Magic's one-finger devices each carry their own, and on the PMOS loads that fringe couples each IF node to VB_LOAD and VCMFB_G: the ng form read the two-tone products 6 dB high. The copies share one mismatch draw of threshold and mobility, as the fingers of an ng device of the schematic do, while the kit's width error falls on each finger. `make merge-check` compares the merged netlist with Magic's at tt each time the merge or the core changes, and doc/merged_fingers.rst gives the comparison, the trials that found the cause and the mismatch samples on both netlists.
 
 ## Trim
 
@@ -270,7 +282,7 @@ Run the tests, which are the Python tests, `make layout`, `make rules`, `make lv
 
     make test
 
-`make gmid` writes the gm/ID tables into build/gmid, and `make crossings` runs each block's shortest bench at the crossings, outside CI. `make iip3` runs the two-tone test at the three corners after its tolerance check at tt (doc/iip3.rst) and writes doc/records/iip3.csv. `make model-sweeps` runs the model's long sweeps and records them as doc/records/sweeps_COMMIT, `make gain-temperature` runs the mixer bench at tt at -40 and 85 C with the code that tt trims and records it as doc/records/temperature_COMMIT, and `make reference` and `make untrimmed` run the reference's drift over temperature and the gain at the code that tt picks, all outside CI. `make record` copies the logs and values of any other run into doc/records with its command, view and tree, and `make datasheet` writes doc/datasheet.md and its plots from the records. `make mixer`, `make crossings` and every bench that holds niara_core need the merged netlist of the drawn core, which `make extract` writes to build/merged/niara_core.spice after `make layout`. The CI entry is .ci/run, which installs make, runs `make setup`, then `make test` and then `make mixer`.
+`make gmid` writes the gm/ID tables into build/gmid, and `make crossings` runs each block's shortest bench at the crossings, outside CI. `make iip3` runs the two-tone test at the three corners after its tolerance check at tt (doc/iip3.rst) and writes doc/records/iip3.csv. `make model-sweeps` runs the model's long sweeps and records them as doc/records/sweeps_COMMIT, `make gain-temperature` runs the mixer bench at tt at -40 and 85 C with the code that tt trims and records it as doc/records/temperature_COMMIT, and `make reference` and `make untrimmed` run the reference's drift over temperature and the gain at the code that tt picks, all outside CI. `make record` copies the logs and values of any other run into doc/records with its command, view and tree, and `make datasheet` writes doc/datasheet.md and its plots from the records. `make mixer`, `make crossings` and every bench that holds niara_core need the merged netlist of the drawn core, which `make extract` writes to build/merged/niara_core.spice after `make layout`. `make signal-nets` writes doc/signal_nets.rst from the core's rc extraction, `make wiring-check` runs one mixing transient at tt on that extraction beside one on Magic's capacitance-only netlist and records both as doc/records/wiring_check_COMMIT, and `make merge-check` compares the merged netlist with Magic's at tt (gain, P1dB and the two-tone products at -30 dBm) and records both as doc/records/merge_check_COMMIT, all outside CI. The CI entry is .ci/run, which installs make, runs `make setup`, then `make mixer` on its clean clone, as a new user runs it, and then `make test`.
 
 ## Testbenches
 
