@@ -3,11 +3,11 @@
 
 * sense pair: no DC current flows, so SENSE sits at the IF common mode.
 * For the IF signal SENSE is a virtual ground, and each resistor is the
-* side's load that sets the conversion gain: 763 ohm, with 2.6 to 2.8 kohm
+* side's load that sets the conversion gain: 760 ohm, with 2.6 to 2.8 kohm
 * of PMOS load beside it (tt op), for (2/pi) gm R near 14 dB at IFC.
-xRSP IFC_P SENSE VSS rppd w=4u l=11.5u b=0 ; 4 um wide for matching and for the IF current density, drawn as two
-* halves interdigitated with RSN's
-xRSN IFC_N SENSE VSS rppd w=4u l=11.5u b=0
+xRSP IFC_P SENSE VSS rppd w=2u l=11.5u b=0 m=2 ; 2 x 2 um wide for matching and for the IF current density: two
+* parallel halves, drawn interdigitated with RSN's
+xRSN IFC_N SENSE VSS rppd w=2u l=11.5u b=0 m=2
 
 * tail
 xMTAIL TAIL VB_OTA VSS VSS sg13_lv_nmos w=2u l=2u ng=1       ; 5 uA from VB_OTA, L 2 for common-mode rejection

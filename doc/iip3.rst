@@ -6,7 +6,7 @@ The third-order intercept of NIARA-MIXER is read from two RF tones of equal leve
 Testbench
 ---------
 
-bench/two_tone.sp holds the whole macro as the mixer bench does. The supply, the trim pins and ITEST at 0.6 V are the same, and each RF and LO source is a pair of 50 ohm halves in antiphase. Each RF half carries the sum of the two tones. The LO is at 0 dBm, each IF pin is loaded by 1 pF, and the transient uses gear integration with steps of at most 8 ps, like the mixer bench, but at reltol=1e-6 in place of 1e-4, because the products lie 70 dB or more below the IF tones (see Accuracy of the products). Two .param lines near the top of the deck set the trim code (code) and the level of each tone (tone_dbm). The level is the available power of one tone from the 100 ohm differential source, as for P1dB.
+bench/two_tone.sp holds the whole macro as the mixer bench does. The supply, the trim pins and ITEST at 0.6 V are the same, and each RF and LO source is a pair of 50 ohm halves in antiphase. Each RF half carries the sum of the two tones. The LO is at 0 dBm, each IF pin is loaded by 1 pF, and the transient uses gear integration with steps of at most 8 ps, like the mixer bench, but at reltol=1e-7 in place of 1e-4, because the products lie 75 dB or more below the IF tones (see Accuracy of the products). Two .param lines near the top of the deck set the trim code (code) and the level of each tone (tone_dbm). The level is the available power of one tone from the 100 ohm differential source, as for P1dB.
 
 The command bench `python3 -m niara.iip3` runs the production trim at the corner, then the deck at the three levels in the table below, side by side. It reads the amplitude of each IF tone and each product in IF_P less IF_N over the window.
 
@@ -18,7 +18,7 @@ The command bench `python3 -m niara.iip3` runs the production trim at the corner
    * - Tone levels
      - -34, -30 and -26 dBm a tone
    * - reltol
-     - 1e-6
+     - 1e-7
    * - IF tones
      - 20 and 30 MHz
    * - IM3 products
@@ -60,40 +60,14 @@ You run the test at the three locked corners, one after another, with `make iip3
 
     signoff sim linearity/niara_mixer.toml iip3 --corner tt --samples 0 -j 1 --out build/iip3/tt
 
-Then tools/iip3_records.py writes doc/records/iip3.csv from the three run logs, including those of a corner whose fit was refused. linearity/niara_mixer.toml is not in signoff/, so CI does not run it. On the merged extraction one corner takes about 4 minutes, of which the three transients side by side take about 3.5, and the tolerance check about 6 minutes.
+Then tools/iip3_records.py writes doc/records/iip3.csv from the three run logs, including those of a corner whose fit was refused (with --corners, from the corners run alone). linearity/niara_mixer.toml is not in signoff/, so CI does not run it. On the merged extraction at reltol=1e-7 one corner takes about 10 minutes, the three transients side by side, and the tolerance check about 20 minutes, beside other runs.
 
 To run the deck by hand, add includes of the header.spice and cells.spice of a run folder (build/iip3/tt/spec/iip3/tt) below its title line. The deck includes ../circuit/niara_mixer.spice, so ngspice must start in bench/, and it must load the kit's OSDI models as the .spiceinit of that run does (build/iip3/tt/spice/.spiceinit).
 
 Results
 -------
 
-The figures below come from one run of `make iip3` at commit f0a436d, on the merged extraction of niara_core beside the schematics of the other blocks, without mismatch. The IF level is that of the 20 MHz tone. The records are in doc/records/iip3.csv, whose first line names the tree.
-
-.. list-table::
-   :header-rows: 1
-
-   * - Corner
-     - Trim code
-     - IIP3
-     - IM3 slope
-     - Fit
-   * - tt
-     - 7
-     - 1.13 dBm
-     - 3.10
-     - accepted
-   * - ss_cold
-     - 9
-     - 0.34 dBm
-     - 3.07
-     - accepted
-   * - ff_hot
-     - 4
-     - 1.69 dBm
-     - 3.05
-     - accepted
-
-The fit is accepted at every corner, and the IIP3 is 0.34 dBm at worst, at ss_cold. At tt it lies 14.1 dB above the compression bench's P1dB of -12.94 dBm. The lower product (10 MHz) sets the figure at tt and ss_cold, the upper (40 MHz) at ff_hot. Each corner's levels and products are given below.
+The figures below come from the steps of `make iip3` at tt alone, the tolerance check and the tt corner, at commit 66e51db (run iip3_66e51db and doc/records/iip3.csv). They simulate the merged extraction of niara_core as drawn with its signal nets, merged into copies of one finger under m, beside the schematics of the other blocks, without mismatch. The IF level is that of the 20 MHz tone. The other two corners wait for the next change of the LO drive, which will move the products again.
 
 .. list-table:: tt (27 C, 1.2 V), trim code 7
    :header-rows: 1
@@ -103,81 +77,53 @@ The fit is accepted at every corner, and the IIP3 is 0.34 dBm at worst, at ss_co
      - IM3 at 10 MHz
      - IM3 at 40 MHz
    * - -34 dBm
-     - -22.80 dBm
-     - -70.60 dBc
-     - -70.87 dBc
+     - -22.98 dBm
+     - -76.80 dBc
+     - -76.54 dBc
    * - -30 dBm
-     - -18.82 dBm
-     - -62.38 dBc
-     - -62.62 dBc
+     - -19.00 dBm
+     - -68.42 dBc
+     - -68.09 dBc
    * - -26 dBm
-     - -14.86 dBm
-     - -53.82 dBc
-     - -54.05 dBc
+     - -15.04 dBm
+     - -59.28 dBc
+     - -58.98 dBc
    * - IIP3
      -
+     - 4.08 dBm
+     - 3.94 dBm
+   * - Fitted slope
+     -
+     - 3.18
+     - 3.19
+
+The fit is accepted, and the IIP3 at tt is 3.94 dBm, set by the upper product. It lies 16.9 dB above P1dB, -12.98 dBm on the same netlist (run merge_check_4f77deb).
+
+The earlier record, one run of `make iip3` at commit f0a436d (doc/records/iip3_f0a436d.csv), simulated the merged extraction of the core as drawn before its signal nets, with each group of fingers as one ng device, at reltol=1e-6. It read 1.13, 0.34 and 1.69 dBm at tt, ss_cold and ff_hot, with slopes of 3.05 to 3.10, about 3 dB low for the reason given below. Its levels were:
+
+.. list-table:: Record of commit f0a436d, ng merge, IM3 at 10 and 40 MHz
+   :header-rows: 1
+
+   * - Tone level
+     - tt, code 7
+     - ss_cold, code 9
+     - ff_hot, code 4
+   * - -34 dBm
+     - -70.60 and -70.87 dBc
+     - -68.97 and -68.80 dBc
+     - -71.54 and -71.52 dBc
+   * - -30 dBm
+     - -62.38 and -62.62 dBc
+     - -60.73 and -60.79 dBc
+     - -63.61 and -63.51 dBc
+   * - -26 dBm
+     - -53.82 and -54.05 dBc
+     - -52.34 and -52.46 dBc
+     - -55.19 and -55.11 dBc
+   * - IIP3
      - 1.13 dBm
-     - 1.26 dBm
-   * - Fitted slope
-     -
-     - 3.09
-     - 3.10
-
-.. list-table:: ss_cold (ss, -40 C, 1.14 V), trim code 9
-   :header-rows: 1
-
-   * - Tone level
-     - IF at 20 MHz
-     - IM3 at 10 MHz
-     - IM3 at 40 MHz
-   * - -34 dBm
-     - -21.57 dBm
-     - -68.97 dBc
-     - -68.80 dBc
-   * - -30 dBm
-     - -17.58 dBm
-     - -60.73 dBc
-     - -60.79 dBc
-   * - -26 dBm
-     - -13.62 dBm
-     - -52.34 dBc
-     - -52.46 dBc
-   * - IIP3
-     -
      - 0.34 dBm
-     - 0.34 dBm
-   * - Fitted slope
-     -
-     - 3.07
-     - 3.04
-
-.. list-table:: ff_hot (ff, 85 C, 1.26 V), trim code 4
-   :header-rows: 1
-
-   * - Tone level
-     - IF at 20 MHz
-     - IM3 at 10 MHz
-     - IM3 at 40 MHz
-   * - -34 dBm
-     - -24.61 dBm
-     - -71.54 dBc
-     - -71.52 dBc
-   * - -30 dBm
-     - -20.63 dBm
-     - -63.61 dBc
-     - -63.51 dBc
-   * - -26 dBm
-     - -16.67 dBm
-     - -55.19 dBc
-     - -55.11 dBc
-   * - IIP3
-     -
-     - 1.72 dBm
      - 1.69 dBm
-   * - Fitted slope
-     -
-     - 3.04
-     - 3.05
 
 Merged netlist
 --------------
@@ -212,12 +158,36 @@ The results above were made when the merged netlist wrote each group of fingers 
      - 244 s
      - merge_trials_addb2ca
 
-Both merged rows and Magic's are the extracted core. The transient times were read beside other runs on the 8 cores, so Magic's netlist takes about five times as long as the merged one. The schematic reads -68.64 and -68.58 dBc at this level (see Accuracy of the products). `make iip3` simulates the merged netlist, so the table of results and doc/records/iip3.csv must be rerun with the present merge. From the -30 dBm level alone, the intercepts can be expected to rise by about 3 dB. `make merge-check` (the note on merged fingers) compares both netlists again each time the merge or the core changes.
+Both merged rows and Magic's are the extracted core. The transient times were read beside other runs on the 8 cores, so Magic's netlist takes about five times as long as the merged one. The schematic reads -68.64 and -68.58 dBc at this level (see Accuracy of the products). `make merge-check` (the note on merged fingers) compares both netlists again each time the merge or the core changes. On the core as drawn with its signal nets (layout of commit 9b54ef5, run merge_check_4f77deb, reltol=1e-6) it reads:
+
+.. list-table::
+   :header-rows: 1
+
+   * - niara_core as
+     - IM3 at 10 MHz
+     - IM3 at 40 MHz
+     - Gain
+     - P1dB
+     - One two-tone transient
+   * - Magic's netlist
+     - -68.26 dBc
+     - -68.04 dBc
+     - 11.332 dB
+     - -12.979 dBm
+     - 1487 s
+   * - merged, copies under m
+     - -68.30 dBc
+     - -68.37 dBc
+     - 11.332 dB
+     - -12.983 dBm
+     - 315 s
+
+The products agree within 0.33 dB (0.5 allowed), the gain to 0.0001 dB (0.05 allowed) and P1dB within 0.005 dB (0.1 allowed). The run's comparison names the working tree after 4f77deb, because the wiring check's record had been written into the same clone of 4f77deb before it. The results table above is rerun on this merge.
 
 Accuracy of the products
 ------------------------
 
-The products lie 50 to 90 dB below the IF tones, close to the accuracy of the transient. The tolerance bench (`signoff sim linearity/niara_mixer.toml iip3_tolerance --corner tt`, the first step of `make iip3`) runs the lowest level, -34 dBm a tone, on the merged extraction at the deck's reltol=1e-6 and at 1e-7 side by side, and fails when a product moves by more than 0.5 dB. It gives:
+The products lie 50 to 90 dB below the IF tones, close to the accuracy of the transient. The tolerance bench (`signoff sim linearity/niara_mixer.toml iip3_tolerance --corner tt`, the first step of `make iip3`) runs the lowest level, -34 dBm a tone, on the merged extraction at the deck's reltol=1e-7 and at 1e-8 side by side, and fails when a product moves by more than 0.5 dB. On the repaired merge and the redrawn core (run iip3_66e51db) it gives:
 
 .. list-table:: Merged extraction at tt, -34 dBm a tone
    :header-rows: 1
@@ -225,14 +195,21 @@ The products lie 50 to 90 dB below the IF tones, close to the accuracy of the tr
    * - reltol
      - IM3 at 10 MHz
      - IM3 at 40 MHz
+     - Run
    * - 1e-6
-     - -70.60 dBc
-     - -70.87 dBc
+     - -75.83 dBc
+     - -75.81 dBc
+     - the same bench at commit 4f77deb
    * - 1e-7
-     - -70.76 dBc
-     - -71.02 dBc
+     - -76.80 dBc
+     - -76.54 dBc
+     - iip3_66e51db
+   * - 1e-8
+     - -76.84 dBc
+     - -76.57 dBc
+     - iip3_66e51db
 
-The products move by at most 0.16 dB, so reltol=1e-6 is used at every level. A hand run of the same level at reltol=1e-5, with ngspice on the same deck and the same merged extraction, gave -71.39 and -71.97 dBc, 0.8 and 1.1 dB from 1e-6. One transient on the merged extraction took about 100 s at 1e-5, 190 s at 1e-6 and 330 s at 1e-7 on a loaded machine.
+The products move by 0.04 dB from 1e-7 to 1e-8, so reltol=1e-7 is used at every level. At 1e-6 they sat 0.97 dB high, past the check (the note on the two-tone tolerance after the repair). The ng merge, whose products at this level lay 5 dB higher, had passed the check at 1e-6: -70.60 and -70.87 dBc against -70.76 and -71.02 dBc at 1e-7 (run iip3_tolerance_f0a436d). A hand run of that level at reltol=1e-5 then gave -71.39 and -71.97 dBc, and one transient on the merged extraction took about 100 s at 1e-5, 190 s at 1e-6 and 330 s at 1e-7 on a loaded machine.
 
 The earlier runs at reltol=1e-4 over -30, -26 and -22 dBm, on Magic's extraction of the core as drawn before its wiring was redrawn, refused the fit at tt and ff_hot with slopes of 3.56 and 3.39. Two effects steepened them. At -22 dBm a tone the peak envelope is 3 dB from P1dB, so fifth-order terms add to the products, and at -30 dBm the products read 1.1 to 1.4 dB high at reltol=1e-4 against 1e-6. The study below, on the schematic at tt, showed the second.
 

@@ -1,7 +1,7 @@
 Merged fingers
 ==============
 
-Magic extracts the drawn core with one device a finger, 409 MOS devices where the schematic has 29 instances. `make extract` merges the fingers that share all four nets, the model, the length, the width and the finger count with tools/merge_fingers.py. Each group becomes one instance of its finger with m set to the number of fingers, so the core holds 16 MOS instances. The instance keeps the finger's w and carries the mean ad, as, pd and ps of its fingers, because the kit's subcircuit passes m to the PSP model, which multiplies every finger's current, charge and junction by it. The means are rounded to nine digits. Every wiring capacitor and every other element of Magic's netlist is kept as it is. signoff checks that the merged netlist matches the schematic, where m multiplies the width, and that it keeps at least half of Magic's capacitance. signoff/niara_mixer.toml simulates it in every bench.
+Magic extracts the drawn core with one device a finger, 419 MOS devices where the schematic has 35 MOS instances (409 and 29 before the quad and the OTA got their dummies). `make extract` merges the fingers that share all four nets, the model, the length, the width and the finger count with tools/merge_fingers.py. Each group becomes one instance of its finger with m set to the number of fingers, so the core of commit 5522506 held 16 MOS instances, and the core with its quad and OTA dummies holds 17. The instance keeps the finger's w and carries the mean ad, as, pd and ps of its fingers, because the kit's subcircuit passes m to the PSP model, which multiplies every finger's current, charge and junction by it. The means are rounded to nine digits. Every wiring capacitor and every other element of Magic's netlist is kept as it is. signoff checks that the merged netlist matches the schematic, where m multiplies the width, and that it keeps at least half of Magic's capacitance. signoff/niara_mixer.toml simulates it in every bench.
 
 Why the fingers are copies under m
 ----------------------------------
@@ -144,6 +144,8 @@ The figures below come from `make merge-check` at commit c1f120e (run merge_chec
      - 1405 s
      - 272 s
      -
+
+The core as drawn with its signal nets (layout of commit 9b54ef5, with the dummies of the quad and the OTA, 419 fingers in 17 instances) repeats the comparison in run merge_check_4f77deb. The products read 0.04 and 0.33 dB below Magic's (-68.30 and -68.37 against -68.26 and -68.04 dBc), the gain agrees to 0.0001 dB (11.3322 dB on both), and P1dB reads 0.004 dB lower (-12.983 against -12.979 dBm). One two-tone transient took 1487 s on Magic's netlist and 315 s on the merged one, and one mixer transient 657 and 100 s. The dummies of that drawing have every terminal on VSS, so Magic gives each finger's whole diffusion to its drain, and the merge splits it evenly between drain and source (the note on the shorted dummies' area). Its comparison names the working tree after 4f77deb, because the wiring check's record had been written into the same clone of 4f77deb before it.
 
 Mismatch
 --------

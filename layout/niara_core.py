@@ -677,12 +677,13 @@ def main(out):
         ota.extend(net, 10.0)
     ota.finish()
 
-    # Sense resistors interdigitated P N N P on the axis, each drawn as two halves; SENSE joins
-    # their lower contacts on one Metal1 plate, which drops onto the OTA's SENSE rail
-    _, sense = devices["XRSP"]
-    if sense != devices["XRSN"][1]:
+    # Sense resistors interdigitated P N N P on the axis, each as its two parallel halves; SENSE
+    # joins their lower contacts on one Metal1 plate, which drops onto the OTA's SENSE rail
+    _, sense_half = devices["XRSP"]
+    if sense_half != devices["XRSN"][1]:
         raise SystemExit("layout: XRSP and XRSN differ in size and cannot be interdigitated")
-    sense_half = dict(sense, w=f"{snap(microns(sense['w']) / 2)}u")
+    if sense_half.get("m") != "2":
+        raise SystemExit("layout: the sense resistors are drawn as two parallel halves, and the circuit must say m=2")
     sense_cell = kit("rppd", w=sense_half["w"], l=sense_half["l"], b=sense_half.get("b", "0"))
     sense_width = microns(sense_half["w"])
     sense_pitch = sense_width + 1.0

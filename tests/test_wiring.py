@@ -312,7 +312,7 @@ def test_a_failed_or_garbled_ac_reading_is_refused(tmp_path, fault):
 def test_the_schematic_sizes_are_read_from_the_circuit_files():
     circuit = spice.ROOT / "circuit"
     assert wiring.instance(circuit / "niara_gilbert.spice", "niara_gilbert", "XRLOP") == ("rppd", "w=10u l=1.65u b=0")
-    assert wiring.instance(circuit / "niara_cmfb.spice", "niara_cmfb", "xrsp") == ("rppd", "w=4u l=11.5u b=0")
+    assert wiring.instance(circuit / "niara_cmfb.spice", "niara_cmfb", "xrsp") == ("rppd", "w=2u l=11.5u b=0 m=2")
     with pytest.raises(WiringError):
         wiring.instance(circuit / "niara_gilbert.spice", "niara_cmfb", "xrlop")
     with pytest.raises(WiringError):
