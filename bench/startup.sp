@@ -1,21 +1,25 @@
 * niara_mixer reference start-up on a supply ramp
 
-* trim code of the first pass, repeated at code 15 by the control block
-.param code=0
+* trim code of the first pass, repeated at code 15 by the control block; ramp=0 holds every
+* source at its full value for the operating point, ramp=1 ramps it for the transient
+.param code=0 ramp=0
 
 .include ../circuit/niara_mixer.spice
 
-* supply at its dc value for the operating point, ramped from 0 V over 10 us for the transient
-VDD vdd 0 dc {vdd} pwl(0 0 1e-5 {vdd})
+* supply at its dc value for the operating point, ramped from 0 V over 10 us for the transient.
+* With ramp=0 the PWL is flat at the full value too: where the operating point fails its
+* Newton steps, ngspice falls back on a transient from zero with the PWL sources, and a ramp
+* that starts at 0 V would then hand back the unpowered circuit as the running state.
+VDD vdd 0 dc {vdd} pwl(0 {vdd*(1-ramp)} 1e-5 {vdd})
 
 * Each trim pin at 1 is strapped to the supply, so it ramps with VDD as a pin tied to the supply
 * does: its own source repeats VDD's ramp. A fixed source would hold the trim gates at vdd while
 * VDD is still at 0 V. Controlled sources that follow VDD gave the same ramp, but the operating
 * point at ss_cold with code 15 then converged on the schematic to a state with every current off.
-VTRIM0 trim0 0 dc {vdd*(code-2*floor(code/2))} pwl(0 0 1e-5 {vdd*(code-2*floor(code/2))})
-VTRIM1 trim1 0 dc {vdd*(floor(code/2)-2*floor(code/4))} pwl(0 0 1e-5 {vdd*(floor(code/2)-2*floor(code/4))})
-VTRIM2 trim2 0 dc {vdd*(floor(code/4)-2*floor(code/8))} pwl(0 0 1e-5 {vdd*(floor(code/4)-2*floor(code/8))})
-VTRIM3 trim3 0 dc {vdd*(floor(code/8)-2*floor(code/16))} pwl(0 0 1e-5 {vdd*(floor(code/8)-2*floor(code/16))})
+VTRIM0 trim0 0 dc {vdd*(code-2*floor(code/2))} pwl(0 {vdd*(code-2*floor(code/2))*(1-ramp)} 1e-5 {vdd*(code-2*floor(code/2))})
+VTRIM1 trim1 0 dc {vdd*(floor(code/2)-2*floor(code/4))} pwl(0 {vdd*(floor(code/2)-2*floor(code/4))*(1-ramp)} 1e-5 {vdd*(floor(code/2)-2*floor(code/4))})
+VTRIM2 trim2 0 dc {vdd*(floor(code/4)-2*floor(code/8))} pwl(0 {vdd*(floor(code/4)-2*floor(code/8))*(1-ramp)} 1e-5 {vdd*(floor(code/4)-2*floor(code/8))})
+VTRIM3 trim3 0 dc {vdd*(floor(code/8)-2*floor(code/16))} pwl(0 {vdd*(floor(code/8)-2*floor(code/16))*(1-ramp)} 1e-5 {vdd*(floor(code/8)-2*floor(code/16))})
 VTEST itest 0 0.6
 
 * idle RF and LO sources, two 50 ohm halves each
@@ -50,17 +54,20 @@ op
 let running_code0_ua = -i(VTEST)*1e6
 let running_if_cm_code0_v = (v(xmixer.ifc_p)+v(xmixer.ifc_n))/2
 print running_code0_ua running_if_cm_code0_v
+alterparam ramp=1
 reset
 option method=gear reltol=1e-4 maxord=2
 tran 10n 30u 0 20n
 wrdata startup_code0.txt i(VTEST) v(xmixer.ifc_p) v(xmixer.ifc_n) v(xmixer.vcmfb)
 
 alterparam code=15
+alterparam ramp=0
 reset
 op
 let running_code15_ua = -i(VTEST)*1e6
 let running_if_cm_code15_v = (v(xmixer.ifc_p)+v(xmixer.ifc_n))/2
 print running_code15_ua running_if_cm_code15_v
+alterparam ramp=1
 reset
 option method=gear reltol=1e-4 maxord=2
 tran 10n 30u 0 20n
