@@ -29,15 +29,39 @@ def pin_levels(body, code, vdd=1.2):
     for bit, expression in re.findall(r"(?im)^VTRIM(\d)\s+trim\d\s+0\s+(\{.*\})$", body):
         levels[int(bit)] = evaluate(expression, vdd=vdd, code=code)
 
-    # Read pins that ramp with the supply: the dc level, and the same level at the end of VDD's ramp
-    for bit, expression, ramped in re.findall(r"(?im)^VTRIM(\d)\s+trim\d\s+0\s+dc\s+(\{.*?\})\s+pwl\(0 0 1e-5 (\{.*\})\)$", body):
+    # Read pins that ramp with the supply: the dc level, the same level at the end of VDD's ramp,
+    # and a start at 0 V with ramp=1 or at the dc level with ramp=0
+    for bit, expression, start, ramped in re.findall(
+            r"(?im)^VTRIM(\d)\s+trim\d\s+0\s+dc\s+(\{.*?\})\s+pwl\(0 (\{.*?\}) 1e-5 (\{.*\})\)$", body):
         assert expression == ramped, f"trim{bit} ramps to {ramped}, not to its dc level {expression}"
-        levels[int(bit)] = evaluate(expression, vdd=vdd, code=code)
+        level = evaluate(expression, vdd=vdd, code=code)
+        assert evaluate(start, vdd=vdd, code=code, ramp=1) == 0, f"trim{bit} does not start its ramp at 0 V"
+        assert evaluate(start, vdd=vdd, code=code, ramp=0) == pytest.approx(level), f"trim{bit} is not flat with ramp=0"
+        levels[int(bit)] = level
 
     # Read pins strapped to the supply, a controlled source of gain 0 or 1 from vdd
     for bit, expression in re.findall(r"(?im)^ETRIM(\d)\s+trim\d\s+0\s+vdd\s+0\s+(\{.*\})$", body):
         levels[int(bit)] = vdd * evaluate(expression, code=code)
     return levels
+
+
+def test_startup_sources_ramp_only_for_the_transients():
+    _, body = spice.load("startup")
+    start, end = re.search(r"(?im)^VDD vdd 0 dc \{vdd\} pwl\(0 (\{.*?\}) 1e-5 (\{.*?\})\)$", body).groups()
+    assert evaluate(end, vdd=1.2) == 1.2
+    assert evaluate(start, vdd=1.2, ramp=0) == 1.2
+    assert evaluate(start, vdd=1.2, ramp=1) == 0
+
+    # Each operating point sees ramp=0, each ramp transient ramp=1
+    ramp = 0 if re.search(r"(?im)^\.param code=0 ramp=0$", body) else None
+    seen = []
+    for line in re.search(r"(?ims)^\.control$(.*?)^\.endc$", body).group(1).splitlines():
+        words = line.split()
+        if words[:1] == ["alterparam"] and words[1].startswith("ramp="):
+            ramp = int(words[1].split("=")[1])
+        elif words[:1] in (["op"], ["tran"]):
+            seen.append((words[0], ramp))
+    assert seen == [("op", 0), ("tran", 1), ("op", 0), ("tran", 1)]
 
 
 def test_zero_dbm_lo_is_0_447_v_a_side_open_circuit():
