@@ -149,7 +149,7 @@ record:
 # The figures that moving the RF termination into niara_rfterm may move, before and after, from
 # the two recorded CI runs (doc/termination_move.md, committed)
 TERMINATION_BEFORE := before_rfterm_88106e4
-TERMINATION_AFTER := ci_89aeb52
+TERMINATION_AFTER := after_rfterm_89aeb52
 termination-move:
 	$(PYTHON) tools/compare_runs.py $(TERMINATION_BEFORE) $(TERMINATION_AFTER) --out doc/termination_move.md \
 		--title "RF termination moved into niara_rfterm" \

@@ -31,3 +31,5 @@ After the start-up deck was given its nodeset, a run on a clean clone of commit 
 On a quiet machine, a run of .ci/run on a clean clone of commit 0ec0e68, with an empty HOME and a read-only copy of the shared folder beside it, took 827 s (14 minutes) from start to end, within the 30 minutes aimed at. `make test` took 748 s, of which the spec group of `signoff run signoff/niara_mixer.toml` took 522 s and its four faults 158 s, and `make mixer` took 75 s. Every row's figure equals that of the 89aeb52 run.
 
 After niara_rfterm was extracted with its resistance, a run on a clean clone of commit d6a6de1, under the same conditions on a quiet machine, took 806 s from start to end (`make test` 728 s, with the spec group 506 s and the faults 154 s, and `make mixer` 74 s). Every row of niara_mixer equals that of the 89aeb52 run.
+
+After the core was redrawn for its signal nets and the merge was made to keep each finger as a copy under m (17 MOS instances carrying Magic's 419 fingers), a run of .ci/run on a clean clone of commit c13a011, with an empty HOME and a read-only copy of the shared folder beside it, on a quiet machine, took 1110 s (18.5 minutes) from start to end. `make mixer` took 112 s and `make test` 992 s, of which the spec group of `signoff run signoff/niara_mixer.toml` took 698 s and its four faults 195 s; the configuration of niara_core took about 50 s. The spec group took about 190 s longer than in the d6a6de1 run. The mixer bench's transient read 172 to 178 s at the three corners beside the other benches, and one mixer transient on the merged netlist of the redrawn core took 100 s in run merge_check_4f77deb, where the note on merged fingers gives 69 s on an idle machine for the earlier core and ng merge; which of the two changes costs the time was not isolated. Three earlier runs of the same day on this core did not pass: commit a37b3c0 stopped at `make lvs`; commit a26592c failed ref_startup and if_cm_startup at ss_cold and could not apply the sense-resistor fault (the notes on the sense resistors' halves and on the start-up running state read from the unpowered circuit); and commit 1176582 failed the Python test that reads the start-up deck's trim pins, which the deck's new PWL starts had outgrown.

@@ -206,12 +206,12 @@ The plan was reviewed before design work by reading the requirements, the plan a
      - minor
      - The records labelled the extracted-core and model figures "schematic", the model sweeps named no tree and kept no log, the README called P1dB interpolated where it is the level of the search's last transient, and niara/measure.py called the compression levels dBm at RFG.
      - tools/record.py writes the view that each row simulated (the model benches' rows as the model), `make model-sweeps` records the sweeps with their logs and tree, and both labels name the available power of the 100 ohm source and the search's transient.
-     - tests/test_record.py; doc/records/before_rfterm_88106e4/values.csv and doc/records/sweeps_88106e4
+     - tests/test_record.py; doc/records/before_rfterm_88106e4/values.csv and doc/records/sweeps_c13a011
    * - 40
      - minor
      - Gain against temperature came from the model alone.
      - `make gain-temperature` runs the mixer bench on the merged extraction at tt at -40 and 85 C with the code that tt trims at 27 C, and the datasheet plots those points beside the model's curve.
-     - doc/records/temperature_898c4c8 (11.65 and 10.24 dB at -40 and 85 C); tests/test_datasheet.py
+     - doc/records/temperature_c13a011 (11.48 and 10.11 dB at -40 and 85 C; 11.65 and 10.24 dB in the earlier run temperature_898c4c8, on the core before its signal nets were redrawn); tests/test_datasheet.py
    * - 41
      - minor
      - The noise-figure estimate stays above the 14 dB stretch row after the correction.
@@ -277,3 +277,18 @@ The plan was reviewed before design work by reading the requirements, the plan a
      - On a fresh clone with an empty HOME, `make mixer` alone stopped because no rule built the termination's layout; CI missed it, because it ran `make test` first.
      - Every target that simulates the whole macro depends on both drawn cells, the merged netlist and the model, and .ci/run runs `make mixer` first on its clean clone, then `make test`.
      - .ci/run on a clean clone (doc/ci_time.rst)
+   * - 54
+     - serious
+     - The redrawn core drew each sense resistor as two parallel rppd of half the schematic's width, which the schematic did not name. `signoff run signoff/niara_core.toml --only lvs` matched, but the kit's LVS deck in `make lvs` compares w and m as they stand and left both IF nets, SENSE and every device on them unmatched, so CI stopped.
+     - The schematic names what is drawn, rppd w=2u m=2 for each sense resistor, and the layout draws each as its m halves of the schematic's width and refuses another m. The drawing is the same shape for shape; the schematic's sense resistance falls by 0.29 %, from the kit's width offset and head resistance.
+     - `make lvs` and signoff's LVS in CI; the note on the sense resistors drawn as halves
+   * - 55
+     - serious
+     - At ss_cold with code 15 the start-up bench's operating point failed its Newton steps, and ngspice's transient fallback, which starts each PWL source at its value at time 0, returned the circuit without supply as the running state. ref_startup and if_cm_startup then read 20 us, and the planted start-up fault counted as not caught.
+     - The deck holds every PWL source flat at its full value (ramp=0) for the operating point and ramps it (ramp=1) only for the transients, so that the fallback, where it is used, starts from the powered circuit.
+     - ref_startup and if_cm_startup in CI (0 us at every corner, ITEST 18.704 uA against 18.711 uA at 30 us at ss_cold with code 15), the start-up fault caught at ss_cold; tests/test_macro.py (each operating point sees ramp=0, each ramp transient ramp=1); the note on the start-up running state read from the unpowered circuit
+   * - 56
+     - minor
+     - The planted sense-resistor fault is a patch on the circuit's lines; once the redraw changed their comment it no longer applied, and its two fault items ended in errors, not catches.
+     - The patch carries the lines as they stand, and every patch in tests/faults applies to the tree.
+     - the faults section of niara_mixer.report.json in the CI record (gain -3.34 dB at tt, model -3.10 to -4.08 dB)

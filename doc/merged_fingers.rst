@@ -152,7 +152,7 @@ Mismatch
 
 The kit draws a device's width and length once an instance (4 nm and 2 nm at one sigma for both sg13_lv devices) without scaling by its area, and its threshold and mobility with a sigma divided by the square root of m, l and w multiplied. Copies under m therefore draw once for all their fingers, as an ng device of the schematic does, with the threshold and mobility spread of the whole device. Only the width error differs from the ng form, because it applies to each finger's width and not to the total. For a 3 um finger it is 0.13 %, against 1.5 % for the length error on 0.13 um. Each of Magic's fingers draws its own width and length, so 22 fingers average their length errors, and Magic's netlist shows a smaller spread of gain and feedthrough than the merged one.
 
-The samples below are the five at tt, each with its own trim. The runs on Magic's and the merged netlist are `signoff sim linearity/merge_check.toml gain --corner tt --samples 5` at commit c1f120e (runs mismatch_magic_c1f120e and mismatch_merged_c1f120e), and the gain bench reads them as the mixer bench does. The merged netlist's samples equal those of the mixer bench to the last digit. The ng form is the mixer bench in the CI run of commit 89aeb52 (run ci_89aeb52), on the same layout. Every column is the extracted core.
+The samples below are the five at tt, each with its own trim. The runs on Magic's and the merged netlist are `signoff sim linearity/merge_check.toml gain --corner tt --samples 5` at commit c1f120e (runs mismatch_magic_c1f120e and mismatch_merged_c1f120e), and the gain bench reads them as the mixer bench does. The merged netlist's samples equal those of the mixer bench to the last digit. The ng form is the mixer bench in the CI run of commit 89aeb52 (run after_rfterm_89aeb52), on the same layout. Every column is the extracted core.
 
 .. list-table::
    :header-rows: 1

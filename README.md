@@ -1,6 +1,6 @@
 # NIARA-MIXER
 
-NIARA-MIXER is a 2.44 GHz double-balanced downconversion mixer for the receive path of a 2.4 GHz radio, delivered as a hard macro in IHP SG13G2 (sg13_lv devices at 1.2 V). It converts RF at 2.44 GHz with a 2.42 GHz LO into a 20 MHz IF with about 11.5 dB of conversion gain. The core is an active-load Gilbert cell. PMOS current sources carry its DC current, rppd sense resistors set the load of each IF side, and a common-mode feedback loop holds the IF level at 0.75 VDD. A constant-gm reference with a 4-bit trim sets every current, and a copy of it leaves on the ITEST pin so that the tester can trim each part at 27 C. A Verilog-A model of the signal path (model/niara_mixer.va) takes its parameters from block simulations at each corner, and the datasheet (doc/datasheet.md) collects every figure by view and run.
+NIARA-MIXER is a 2.44 GHz double-balanced downconversion mixer for the receive path of a 2.4 GHz radio, delivered as a hard macro in IHP SG13G2 (sg13_lv devices at 1.2 V). It converts RF at 2.44 GHz with a 2.42 GHz LO into a 20 MHz IF with about 11.3 dB of conversion gain. The core is an active-load Gilbert cell. PMOS current sources carry its DC current, rppd sense resistors set the load of each IF side, and a common-mode feedback loop holds the IF level at 0.75 VDD. A constant-gm reference with a 4-bit trim sets every current, and a copy of it leaves on the ITEST pin so that the tester can trim each part at 27 C. A Verilog-A model of the signal path (model/niara_mixer.va) takes its parameters from block simulations at each corner, and the datasheet (doc/datasheet.md) collects every figure by view and run.
 
 The project is signed off by `signoff`, the sign-off command installed on the machine, which the project needs beside ngspice, KLayout and OpenVAF. Only the last line SIGNOFF PASS of `signoff run` means that a configuration is signed off. The IP holds no logic, because the trim code arrives on four static pins, so there is no logic testbench, OpenROAD flow or logic fault.
 
@@ -16,24 +16,24 @@ The project is signed off by `signoff`, the sign-off command installed on the ma
 
 ## Results
 
-Each figure comes from `signoff run signoff/niara_mixer.toml` as CI runs it through `make test`, in the clean-clone run of commit 89aeb52 that the note on CI time records (doc/records/ci_89aeb52), unless the row names another command. The view says what was simulated. In the merged view every bench simulates niara_core as Magic extracts it from the drawn layout, with its wiring capacitance and its parallel fingers merged (doc/merged_fingers.rst), beside the schematics of niara_ref, niara_bias and niara_ifbuf. The trim procedure picked code 7 at tt.
+Each figure comes from `signoff run signoff/niara_mixer.toml` as CI runs it through `make test`, in the clean-clone run of commit c13a011 that the note on CI time records (doc/records/ci_c13a011), unless the row names another command. The view says what was simulated. In the merged view every bench simulates niara_core as Magic extracts it from the drawn layout, with its wiring capacitance and its parallel fingers merged (doc/merged_fingers.rst), beside the schematics of niara_ref, niara_bias and niara_ifbuf. The trim procedure picked code 7 at tt.
 
 | Figure | Value | Limit | View | Run |
 |---|---|---|---|---|
-| Conversion gain, RF 2.44 GHz to IF 20 MHz, -30 dBm | 11.47 dB | 7 to 13 dB | merged extraction | mixer bench at tt |
-| Conversion gain, 5 mismatch samples | 11.36 to 11.58 dB | 7 to 13 dB | merged extraction | same bench |
+| Conversion gain, RF 2.44 GHz to IF 20 MHz, -30 dBm | 11.33 dB | 7 to 13 dB | merged extraction | mixer bench at tt |
+| Conversion gain, 5 mismatch samples | 11.21 to 11.38 dB | 7 to 13 dB | merged extraction | same bench |
 | Supply current while mixing | 4.87 mA | at most 8 mA | merged extraction | same bench |
-| LO-to-IF feedthrough, worst of 5 samples | -52.5 dBc | at most -25 dBc (stretch) | merged extraction | same bench |
-| IF offset, IF_P less IF_N, nominal and 5 samples | -0.006 mV, -6.71 to 6.89 mV | | merged extraction | same bench |
+| LO-to-IF feedthrough, worst of 5 samples | -53.1 dBc | at most -25 dBc (stretch) | merged extraction | same bench |
+| IF offset, IF_P less IF_N, nominal and 5 samples | -0.018 mV, -3.64 to 3.72 mV | | merged extraction | same bench |
 | IF common mode at IF_P and IF_N | 0.38 V | | merged extraction | same bench |
-| IF common-mode drift across the DFT window | 0.0005 mV | at most 2 mV (own row) | merged extraction | same bench |
-| Input P1dB, the level of the search's transient that reads 1 dB of compression within 0.05 dB (at most four transients) | -12.9 dBm | at least -22 dBm | merged extraction | compression bench at tt |
-| Input IIP3, two tones at -34, -30 and -26 dBm | 1.13 dBm (IM3 slope 3.10) | | merged extraction | `make iip3` at tt, recorded at commit f0a436d, outside CI |
-| CMFB phase margin, worst of codes 0, 7, 15 and two LO states | 65.0 deg | at least 55 deg | merged extraction | cmfb_loop bench at tt |
-| CMFB unity-gain frequency | 4.22 to 4.94 MHz | | merged extraction | same bench |
+| IF common-mode drift across the DFT window | 0.003 mV | at most 2 mV (own row) | merged extraction | same bench |
+| Input P1dB, the level of the search's transient that reads 1 dB of compression within 0.05 dB (at most four transients) | -13.0 dBm | at least -22 dBm | merged extraction | compression bench at tt |
+| Input IIP3, two tones at -34, -30 and -26 dBm | 3.94 dBm (IM3 slope 3.19) | | merged extraction, same layout | the steps of `make iip3` at tt at commit 66e51db (run iip3_66e51db), outside CI |
+| CMFB phase margin, worst of codes 0, 7, 15 and two LO states | 64.6 deg | at least 55 deg | merged extraction | cmfb_loop bench at tt |
+| CMFB unity-gain frequency | 3.78 to 4.49 MHz | | merged extraction | same bench |
 | CMFB share of the load current | 20.9 % | | schematic | `make load_currents` at tt, outside CI |
 | Start-up, settling after the 10 us ramp, codes 0 and 15 | 0 us | at most 5 us | merged extraction | startup bench at tt |
-| Start-up, ITEST within 1 % for good, before the ramp's end (least of codes 0 and 15) | 1.68 us | | merged extraction | same bench |
+| Start-up, ITEST within 1 % for good, before the ramp's end (least of codes 0 and 15) | 1.69 us | | merged extraction | same bench |
 | Start-up, IF common mode within 10 mV, after the ramp's end | 0 us | at most 5 us (own row) | merged extraction | same bench |
 | ITEST settling to 1 % after 60 mV supply steps, worst of four steps and codes 0 and 15 | 0.018 us | at most 2 us (own row) | merged extraction | supply_step bench at tt |
 | ITEST overshoot after those steps | 3.7 % | | merged extraction | same bench |
@@ -41,57 +41,64 @@ Each figure comes from `signoff run signoff/niara_mixer.toml` as CI runs it thro
 | ITEST change from 1.14 to 1.26 V | 0.38 to 0.43 % | | same | same bench |
 | SSB noise figure, static-LO estimate F = 2 (S + W) / S + (pi/2)^2 D / S | 14.85 dB | at most 14 dB (stretch) | merged extraction | noise bench at tt |
 | RF pair noise referred to the input, at 20 MHz and at 2.44 GHz | 3.26 and 2.38 nV/rtHz | | merged extraction | same bench |
-| Static IF common-mode error of the core alone | 1.76 mV | at most 10 mV (own row) | rc extraction of the core | `signoff run signoff/niara_core.toml` at tt, in the same CI run |
-| Area of niara_core | 21381 um2 (125.0 x 171.1 um) | | layout | same run |
+| Static IF common-mode error of the core alone | 1.86 mV | at most 10 mV (own row) | rc extraction of the core | `signoff run signoff/niara_core.toml` at tt, in the same CI run |
+| LO termination over its two rppd halves | 1.027 | at most 1.05 (own row) | rc extraction of the core | lo_term bench of the same run |
+| Series resistance into the RF and LO gate groups | 2.15 and 1.14 ohm | at most 3 ohm (own rows) | rc extraction of the core | same bench |
+| Wiring between the two sense resistors, over one sense rppd | 0.73 % | at most 1 % (own row) | rc extraction of the core | same bench |
+| LO input impedance and return loss, 2.42 GHz, LO at its crossing | 99.8 - j15.8 ohm, 22.1 dB | | rc extraction of the core | same bench |
+| Area of niara_core | 26501 um2 (125.0 x 212.0 um) | | layout | same run |
 | Area of niara_rfterm | 1976 um2 (37.2 x 53.1 um) | | layout | `signoff run signoff/niara_rfterm.toml`, same CI run |
-| Return loss of niara_rfterm alone, 100 ohm differential source, 2.44 GHz | 41.3 dB (Zin 101.7 ohm) | at least 15 dB (own row) | rc extraction of the termination | `signoff run signoff/niara_rfterm.toml` in the clean-clone CI run of commit d6a6de1 |
-| Return loss at RF_P, RF_N, 2.44 GHz, with the couplers and the RF pair | 13.03 dB | | merged extraction | mixer bench at tt |
-| Model conversion gain, -30 dBm | 11.59 dB | 7 to 13 dB (own row) | model | model bench at tt |
-| Model conversion gain error against the transistors | 0.12 dB (11.590 against 11.471 dB) | at most 1 dB | model and merged extraction | same bench |
-| Model input P1dB | -13.1 dBm (transistors -12.9 dBm) | | model | same bench |
+| Return loss of niara_rfterm alone, 100 ohm differential source, 2.44 GHz | 41.3 dB (Zin 101.7 ohm in the CI run of commit d6a6de1) | at least 15 dB (own row) | rc extraction of the termination | `signoff run signoff/niara_rfterm.toml` in the same CI run |
+| Return loss at RF_P, RF_N, 2.44 GHz, with the couplers and the RF pair | 12.39 dB | | merged extraction | mixer bench at tt |
+| Model conversion gain, -30 dBm | 11.49 dB | 7 to 13 dB (own row) | model | model bench at tt |
+| Model conversion gain error against the transistors | 0.16 dB (11.490 against 11.332 dB) | at most 1 dB | model and merged extraction | same bench |
+| Model input P1dB | -12.9 dBm (transistors -13.0 dBm) | | model | same bench |
 | Model supply current | 4.87 mA (transistors 4.87 mA) | | model | same bench |
-| Model gain error with the LO at -6 dBm | 0.09 dB (6.52 against 6.43 dB) | at most 1 dB (own row) | model and merged extraction | model_edges bench at tt |
-| Model gain error at RF -14 dBm | 0.12 dB (10.83 against 10.71 dB) | at most 0.5 dB (own row) | model and merged extraction | same bench |
-| Model two-tone IIP3 over -34, -30 and -26 dBm | 0.18 dBm (transistors 1.13 dBm) | | model | same bench |
+| Model gain error with the LO at -6 dBm | 0.10 dB (6.38 against 6.28 dB) | at most 1 dB (own row) | model and merged extraction | model_edges bench at tt |
+| Model gain error at RF -14 dBm | 0.20 dB (10.77 against 10.57 dB) | at most 0.5 dB (own row) | model and merged extraction | same bench |
+| Model two-tone IIP3 over -34, -30 and -26 dBm | 0.56 dBm (transistors 3.94 dBm, run iip3_66e51db) | | model | same bench |
 
 At the other locked corners (same run; the trim bench at each corner's process and passives, 27 C):
 
 | Figure | ss_cold (ss, -40 C, 1.14 V) | ff_hot (ff, 85 C, 1.26 V) | Limit | View |
 |---|---|---|---|---|
 | Trim code picked | 9 | 4 | | merged extraction in the macro |
-| Conversion gain | 12.32 dB | 10.09 dB | 7 to 13 dB | merged extraction |
+| Conversion gain | 12.14 dB | 9.97 dB | 7 to 13 dB | merged extraction |
 | Supply current while mixing | 3.51 mA | 5.94 mA | (bound at tt only) | merged extraction |
 | IF common mode | 0.27 V | 0.49 V | | merged extraction |
-| IF common-mode drift | 0.005 mV | 0.008 mV | at most 2 mV (own row) | merged extraction |
-| IF offset, nominal | -0.003 mV | -0.006 mV | | merged extraction |
+| IF common-mode drift | 0.033 mV | 0.021 mV | at most 2 mV (own row) | merged extraction |
+| IF offset, nominal | -0.031 mV | -0.013 mV | | merged extraction |
 | Input P1dB | -13.1 dBm | -11.8 dBm | at least -22 dBm | merged extraction |
-| CMFB phase margin, worst | 61.2 deg (code 0) | 69.2 deg (code 0) | at least 55 deg | merged extraction |
-| CMFB unity-gain frequency | 4.40 to 5.92 MHz | 3.30 to 4.28 MHz | | merged extraction |
+| CMFB phase margin, worst | 61.0 deg (code 0) | 68.8 deg (code 0) | at least 55 deg | merged extraction |
+| CMFB unity-gain frequency | 3.90 to 5.34 MHz | 3.10 to 3.89 MHz | | merged extraction |
 | Start-up settling | 0 us | 0 us | at most 5 us | merged extraction |
 | Start-up, ITEST within 1 % before the ramp's end | 1.22 us | 0.79 us | | merged extraction |
 | Start-up, IF common-mode settling | 0 us | 0 us | at most 5 us (own row) | merged extraction |
-| ITEST settling after 60 mV supply steps | 0.034 us | 0.016 us | at most 2 us (own row) | merged extraction |
+| ITEST settling after 60 mV supply steps | 0.035 us | 0.017 us | at most 2 us (own row) | merged extraction |
 | ITEST overshoot after those steps | 5.4 % | 2.4 % | | merged extraction |
 | Trimmed ITEST error, 10 samples | 2.30 % | 2.89 % | at most 5 % | merged extraction in the macro |
-| ITEST change from 1.14 to 1.26 V | 0.48 to 0.53 % | 0.32 to 0.38 % | | same |
+| ITEST change from 1.14 to 1.26 V | 0.48 to 0.53 % | 0.31 to 0.38 % | | same |
 | SSB noise figure, static-LO estimate | 14.09 dB | 15.81 dB | at most 14 dB (stretch) | merged extraction |
-| Return loss at RF_P, RF_N | 13.52 dB | 12.14 dB | | merged extraction |
-| Return loss of niara_rfterm alone (CI run of commit d6a6de1) | 26.3 dB | 29.3 dB | at least 15 dB (own row) | rc extraction of the termination |
-| Static IF common-mode error of the core alone | 1.55 mV | 2.14 mV | at most 10 mV (own row) | rc extraction of the core |
-| Model conversion gain | 12.49 dB | 10.20 dB | 7 to 13 dB (own row) | model |
-| Model gain error against the transistors | 0.17 dB | 0.11 dB | (bound at tt only) | model and merged extraction |
-| Model input P1dB | -13.1 dBm | -11.7 dBm | | model |
-| Model gain error at RF -14 dBm | 0.25 dB | 0.14 dB | at most 0.5 dB (own row) | model and merged extraction |
-| Model two-tone IIP3 | 0.83 dBm | 1.17 dBm | | model |
-| Input IIP3, two tones at -34, -30 and -26 dBm (`make iip3`, recorded at commit f0a436d, outside CI) | 0.34 dBm (slope 3.07) | 1.69 dBm (slope 3.05) | | merged extraction |
+| Return loss at RF_P, RF_N | 12.81 dB | 11.62 dB | | merged extraction |
+| Return loss of niara_rfterm alone | 26.3 dB | 29.3 dB | at least 15 dB (own row) | rc extraction of the termination |
+| Static IF common-mode error of the core alone | 1.61 mV | 2.27 mV | at most 10 mV (own row) | rc extraction of the core |
+| LO termination over its two rppd halves | 1.023 | 1.030 | at most 1.05 (own row) | rc extraction of the core |
+| Wiring between the two sense resistors, over one sense rppd | 0.67 % | 0.80 % | at most 1 % (own row) | rc extraction of the core |
+| LO input impedance and return loss | 107.5 - j18.7 ohm, 20.3 dB | 92.0 - j13.3 ohm, 21.9 dB | | rc extraction of the core |
+| Model conversion gain | 12.38 dB | 10.11 dB | 7 to 13 dB (own row) | model |
+| Model gain error against the transistors | 0.24 dB | 0.14 dB | (bound at tt only) | model and merged extraction |
+| Model input P1dB | -12.8 dBm | -11.6 dBm | | model |
+| Model gain error at RF -14 dBm | 0.36 dB | 0.20 dB | at most 0.5 dB (own row) | model and merged extraction |
+| Model two-tone IIP3 | 1.26 dBm | 1.52 dBm | | model |
+| Input IIP3, two tones at -34, -30 and -26 dBm (`make iip3` at commit f0a436d, outside CI, on the ng merge of the core before its signal nets were redrawn, which read the products about 6 dB high at tt) | 0.34 dBm (slope 3.07) | 1.69 dBm (slope 3.05) | | merged extraction (ng merge) |
 
-No limit is missed, though the noise-figure estimate stays 0.1 to 1.8 dB above the 14 dB stretch row after two recorded attempts at the sizes (the note on the noise figure). The estimate counts the noise of the source and of everything ahead of the switches twice, for the signal band and the image band, and the noise added after the switches once, scaled by (pi/2)^2 against the signal's conversion loss. The earlier form counted the latter twice and gave 17.5 dB at tt. The gain at ss_cold, 12.32 dB, is the row with the least margin. Two budgets of the plan are missed. The ITEST change from 1.14 to 1.26 V reaches 0.53 % with the ss_cold process and passives, against the plan's 0.5 %, and the IF common mode at ss_cold is 0.27 V, under the plan's 0.35 V. At tt the merged extraction reads 0.10 dB more gain than Magic's own netlist of the same layout (11.47 against 11.37 dB), because the kit gives an ng device the outer fringe capacitance of one finger (doc/merged_fingers.rst). The wiring resistance, which only the core's own configuration extracts, lowers the core current by 2.1 % in its static bench (doc/dc_paths.rst), and the whole-macro figures above leave it out. The crossings are in doc/crossings.rst (`make crossings`). Every row held there on Magic's extraction of the core as drawn before its wiring was redrawn, P1dB included (-15.29 dBm worst, at ff, 85 C, 1.14 V with rppd and cap_cmim at their high end). They have not been rerun on the redrawn core.
+No limit is missed, though the noise-figure estimate stays 0.1 to 1.8 dB above the 14 dB stretch row after two recorded attempts at the sizes (the note on the noise figure). The estimate counts the noise of the source and of everything ahead of the switches twice, for the signal band and the image band, and the noise added after the switches once, scaled by (pi/2)^2 against the signal's conversion loss. The earlier form counted the latter twice and gave 17.5 dB at tt. The gain at ss_cold, 12.14 dB, is the row with the least margin. Two budgets of the plan are missed. The ITEST change from 1.14 to 1.26 V reaches 0.53 % with the ss_cold process and passives, against the plan's 0.5 %, and the IF common mode at ss_cold is 0.27 V, under the plan's 0.35 V. The merged netlist keeps each finger as a copy under m, and at tt it reads the gain, P1dB and two-tone products of Magic's own netlist of the same layout (11.3322 dB both, run merge_check_4f77deb, doc/merged_fingers.rst). The whole-macro benches simulate the core's capacitance-only extraction; the wiring resistance, which only the core's own configuration extracts, moved the gain by 0.097 dB in one mixing transient at tt (11.235 dB on the rc extraction against 11.332 dB, run wiring_check_4f77deb) and lowers the core current by 0.9 % in its static bench (doc/dc_paths.rst). The gain at tt moved from 11.47 dB in the CI run of commit 89aeb52 to 11.33 dB. About 0.10 dB of that is the fringe term of the earlier ng merge, which read 11.47 dB where Magic's netlist of the same earlier layout read 11.37 dB (run merge_check_c1f120e); the rest came with the redrawn core, at whose LO and RF gates the model's block runs read 246 and 184 fF, against 179 and 139 fF before. The crossings are in doc/crossings.rst (`make crossings`). Every row held there on Magic's extraction of the core as drawn before its wiring was redrawn, P1dB included (-15.29 dBm worst, at ff, 85 C, 1.14 V with rppd and cap_cmim at their high end). They have not been rerun on the core as drawn now.
 
-The RF termination is the drawn block niara_rfterm, no longer part of niara_gilbert, so that the quadrature pair can share one. doc/termination_move.md (`make termination-move`) sets the clean-clone CI runs before the move (doc/records/before_rfterm_88106e4) and after it (ci_89aeb52) side by side at the three corners. The gain moved by at most 0.0001 dB, P1dB by 0.002 dB, the CMFB margin by 0.09 degree, the noise-figure estimate by 0.001 dB and the model's gain error by 0.0002 dB. The mismatch samples draw anew, because devices left the netlist, so the sample figures moved more (the worst LO-to-IF feedthrough from -53.5 to -52.5 dBc). The records made outside CI (the IIP3, the temperature points, the reference, the untrimmed gain and the model's records) were made before the move and name their commits.
+The RF termination is the drawn block niara_rfterm, no longer part of niara_gilbert, so that the quadrature pair can share one. doc/termination_move.md (`make termination-move`) sets the clean-clone CI runs before the move (doc/records/before_rfterm_88106e4) and after it (doc/records/after_rfterm_89aeb52) side by side at the three corners. The gain moved by at most 0.0001 dB, P1dB by 0.002 dB, the CMFB margin by 0.09 degree, the noise-figure estimate by 0.001 dB and the model's gain error by 0.0002 dB. The mismatch samples draw anew, because devices left the netlist, so the sample figures moved more (the worst LO-to-IF feedthrough from -53.5 to -52.5 dBc). Every record made outside CI names its commit: the temperature points, the untrimmed gain, the model's block runs and its sweeps were rerun on the core as drawn now (commit c13a011), the two-tone test at tt on the same layout (commit 66e51db), and the reference's drift over temperature, which reads ITEST alone, before the move (commit 898c4c8), on the core as drawn then.
 
-The two-tone test (`make iip3`, doc/iip3.rst) accepts the fit at every corner over -34, -30 and -26 dBm a tone at reltol=1e-6, with IIP3 of 1.13, 0.34 and 1.69 dBm at tt, ss_cold and ff_hot and IM3 slopes of 3.05 to 3.10. The products at -34 dBm move by 0.16 dB when reltol is a decade tighter. At tt the IIP3 lies 14.1 dB above P1dB. The trimmed ITEST rises by about 50 % from -40 to 85 C (about 4000 ppm/C) at every process corner, because the constant-gm reference holds the transconductance of the core rather than its current. With the code that tt trims at 27 C, the merged extraction reads a gain of 11.65 dB at -40 C and 10.24 dB at 85 C (`make gain-temperature`, run temperature_898c4c8), and the model's sweep gives 11.83 and 10.35 dB there (run sweeps_88106e4). The datasheet (doc/datasheet.md) gives these and every other figure by view and run.
+The two-tone test (`make iip3`, doc/iip3.rst) has run at tt on the merged netlist of the core as drawn now, at reltol=1e-7: IIP3 3.94 dBm with an IM3 slope of 3.19 (run iip3_66e51db), and the products at -34 dBm move by 0.04 dB when reltol is a decade tighter. At tt the IIP3 lies 16.9 dB above P1dB. At ss_cold and ff_hot it has not been rerun since the merge was repaired; the earlier ng merge read 0.34 and 1.69 dBm there (commit f0a436d), with its products about 6 dB high at tt. The trimmed ITEST rises by about 50 % from -40 to 85 C (about 4000 ppm/C) at every process corner, because the constant-gm reference holds the transconductance of the core rather than its current. With the code that tt trims at 27 C, the merged extraction reads a gain of 11.48 dB at -40 C and 10.11 dB at 85 C (`make gain-temperature`, run temperature_c13a011), and the model's sweep gives 11.72 and 10.25 dB there (run sweeps_c13a011). The datasheet (doc/datasheet.md) gives these and every other figure by view and run.
 
-Every row at every corner is judged by `signoff run`, and what is not met or not built yet is listed in signoff/pending. In the CI run the three configurations end SIGNOFF PASS, and the four planted faults of niara_mixer and the layout fault of niara_core are caught. Exchanging the Q core's LO wires in the pair reads a phase error of 179.999 degrees. Under the sense-resistor slip the transistors' gain at tt falls to -3.24 dB, and the model, whose parameters come from block runs of the slipped circuit, gives -3.01 to -4.00 dB over the corners (the faults section of niara_mixer.report.json in doc/records/ci_89aeb52). signoff/pending keeps the project's own open item, the noise-figure estimate.
+Every row at every corner is judged by `signoff run`, and what is not met or not built yet is listed in signoff/pending. In the CI run the three configurations end SIGNOFF PASS, and the four planted faults of niara_mixer and the layout fault of niara_core are caught. Exchanging the Q core's LO wires in the pair reads a phase error of 179.999 degrees. Under the sense-resistor slip the transistors' gain at tt falls to -3.34 dB, and the model, whose parameters come from block runs of the slipped circuit, gives -3.10 to -4.08 dB over the corners (the faults section of niara_mixer.report.json in doc/records/ci_c13a011). The start-up fault reads ref_startup at 20 us at ss_cold. signoff/pending keeps the project's own open item, the noise-figure estimate.
 
 ## Quadrature pair
 
@@ -116,24 +123,24 @@ niara_mixer_iq (circuit/niara_mixer_iq.spice) is a second top level for a receiv
 
 The iq bench (bench/iq.sp, `python3 -m niara.bench iq`) runs the production trim on the pair (bench/iq_trim.sp), reads ITEST at 1.14 and 1.26 V, and then runs one transient at the corner with the RF at -30 dBm and the two LOs at 0 dBm each in exact quadrature. From a DFT over the last 100 ns it prints the gain of each path, the gain imbalance, the phase of IFQ against IFI less 90 degrees, the image rejection that these two give after an ideal combination of the IF outputs (the combination is not part of the IP), the supply current, each path's IF offset and the return loss at RF_P and RF_N. The image rejection is 10 log((1 + 2 g cos phi + g^2) / (1 - 2 g cos phi + g^2)) for the amplitude ratio g and the phase error phi. It gives 30.0 dB with 0.5 dB and 1.5 degrees together (the small-angle form gives 29.8 dB). The cmfb_loop_iq bench breaks each core's CMFB loop in turn with the other closed, at codes 0, 15 and the picked code, with the broken core's LO at its crossing while the other's is at its peak and the reverse.
 
-Each figure comes from the clean-clone CI run of commit 89aeb52 (doc/records/ci_89aeb52), with both cores as the merged extraction.
+Each figure comes from the clean-clone CI run of commit c13a011 (doc/records/ci_c13a011), with both cores as the merged extraction.
 
 | Figure | tt | ss_cold | ff_hot | tt, 5 mismatch samples | Limit |
 |---|---|---|---|---|---|
 | Trim code picked on the pair | 7 | 9 | 4 | 6 to 7 | |
 | Trimmed ITEST error at 1.14 and 1.26 V | 0.76 % | 2.45 % | 2.11 % | 0.53 to 2.58 % | at most 5 % at every corner (own row) |
-| Conversion gain, I path | 11.46 dB | 12.30 dB | 10.08 dB | 11.37 to 11.69 dB | 7 to 13 dB at every corner (own row) |
-| Conversion gain, Q path | 11.46 dB | 12.30 dB | 10.08 dB | 11.29 to 11.65 dB | 7 to 13 dB at every corner (own row) |
-| Gain imbalance, absolute | 0.0001 dB | 0.0000 dB | 0.0002 dB | 0.010 to 0.120 dB | at most 0.5 dB over the samples (own row) |
-| Phase error, absolute | 0.0005 deg | 0.0002 deg | 0.0011 deg | 0.04 to 0.32 deg | at most 1.5 deg over the samples, and without mismatch at tt (own rows) |
-| Image rejection, ideal combination | 100.6 dB | 115.2 dB | 97.1 dB | 42.7 to 56.9 dB | at least 30 dB over the samples (own row) |
-| Supply current of the pair | 9.29 mA | 6.69 mA | 11.33 mA | 8.68 to 10.07 mA | at most 16 mA at tt (own row) |
-| IF offset, I path | -0.006 mV | -0.003 mV | -0.007 mV | -10.81 to -0.29 mV | |
-| IF offset, Q path | -0.006 mV | -0.004 mV | -0.005 mV | -2.19 to 16.71 mV | |
-| RF return loss at RF_P, RF_N, 2.44 GHz | 10.85 dB | 11.11 dB | 10.33 dB | 10.83 to 10.87 dB | |
-| CMFB phase margin of each core, the other closed, worst | 68.1 deg | 65.5 deg | 70.9 deg | | at least 55 deg at every corner (own row) |
+| Conversion gain, I path | 11.31 dB | 12.11 dB | 9.95 dB | 11.21 to 11.50 dB | 7 to 13 dB at every corner (own row) |
+| Conversion gain, Q path | 11.31 dB | 12.11 dB | 9.95 dB | 11.17 to 11.54 dB | 7 to 13 dB at every corner (own row) |
+| Gain imbalance, absolute | 0.0004 dB | 0.0004 dB | 0.0002 dB | 0.011 to 0.080 dB | at most 0.5 dB over the samples (own row) |
+| Phase error, absolute | 0.0015 deg | 0.0003 deg | 0.0014 deg | 0.09 to 0.36 deg | at most 1.5 deg over the samples, and without mismatch at tt (own rows) |
+| Image rejection, ideal combination | 91.4 dB | 93.5 dB | 94.7 dB | 45.1 to 59.9 dB | at least 30 dB over the samples (own row) |
+| Supply current of the pair | 9.28 mA | 6.69 mA | 11.33 mA | 8.77 to 10.13 mA | at most 16 mA at tt (own row) |
+| IF offset, I path | -0.019 mV | -0.032 mV | -0.013 mV | -7.66 to 5.60 mV | |
+| IF offset, Q path | -0.017 mV | -0.031 mV | -0.012 mV | -2.03 to 10.03 mV | |
+| RF return loss at RF_P, RF_N, 2.44 GHz | 9.93 dB | 10.13 dB | 9.53 dB | 9.91 to 9.94 dB | |
+| CMFB phase margin of each core, the other closed, worst | 67.3 deg | 64.6 deg | 70.2 deg | | at least 55 deg at every corner (own row) |
 
-Without mismatch the two cores are the same netlist, so the nominal imbalance, phase error and image rejection show only the simulator's tolerance, and the samples judge the pair. The nominal IF offset of each path (-0.006 mV at tt) equals the single mixer's, so the other path's LO, which reaches each core through the shared RFG, adds no offset that the bench resolves. Over the samples the offsets (-10.81 to 16.71 mV) spread somewhat wider than the single mixer's (-6.71 to 6.89 mV). The pair draws 9.29 mA at tt, 0.45 mA less than two single mixers (2 x 4.87 mA), since one reference and one bias block serve both cores. The return loss at the pins is 10.9 dB against the single mixer's 13.0 dB, because the second RF pair and the longer RFG wiring add capacitance on RFG. The termination alone holds at least 26.3 dB (signoff/niara_rfterm.toml, rc extraction, CI run of commit d6a6de1). The shared VB_LOAD node carries twice the load-gate capacitance, yet the CMFB margins of the pair lie 1.8 to 4.4 degrees above the single mixer's at the same corners, more than 10 degrees above the 55 degree limit. The planted fault iq_q_lo_swapped exchanges the LO wires of the Q core in the top level, which turns the phase error to 180 degrees, and it is aimed at the nominal phase row so that it reruns one pair transient.
+Without mismatch the two cores are the same netlist, so the nominal imbalance, phase error and image rejection show only the simulator's tolerance, and the samples judge the pair. The nominal IF offset of each path (-0.019 and -0.017 mV at tt) lies within 2 uV of the single mixer's (-0.018 mV), so the other path's LO, which reaches each core through the shared RFG, adds no offset that the bench resolves. Over the samples the offsets (-7.66 to 10.03 mV) spread wider than the single mixer's (-3.64 to 3.72 mV). The pair draws 9.28 mA at tt, 0.46 mA less than two single mixers (2 x 4.87 mA), since one reference and one bias block serve both cores. The return loss at the pins is 9.9 dB against the single mixer's 12.4 dB, because the second RF pair and the longer RFG wiring add capacitance on RFG. The termination alone holds at least 26.3 dB (signoff/niara_rfterm.toml, rc extraction, same CI run). The shared VB_LOAD node carries twice the load-gate capacitance, yet the CMFB margins of the pair lie 1.4 to 3.6 degrees above the single mixer's at the same corners, more than 10 degrees above the 55 degree limit. The planted fault iq_q_lo_swapped exchanges the LO wires of the Q core in the top level, which turns the phase error to 180 degrees, and it is aimed at the nominal phase row so that it reruns one pair transient.
 
 ## Pins
 
@@ -248,14 +255,14 @@ model/niara_mixer.va is a Verilog-A model of the macro's signal path for OpenVAF
 
 The model's equations follow the signal. Each RF and LO gate node has its termination and input capacitance to ground. The differential RF voltage passes one RF pole and the RF pair's third-order term. The switching quad turns it into a current into the IF node whose transconductance is a function of the instantaneous LO level, a soft sign of the LO level over vk whose height grows with the LO's magnitude. The IF node holds the IF capacitor and a load conductance that also follows the LO level, so that the IF pole and the gain follow the load averaged over the LO cycle, as on the transistors, and the gain follows the LO power. The load adds its own third- and fifth-order terms, and the CMFB loop adds a compression that grows with the square of the IF swing low-passed at the loop's bandwidth, because the loop holds the common mode only against slower swings. The IF buffer's gain, its output resistance and the common mode set the IF pins, and the supply current follows the LO level with a time constant of a few LO periods.
 
-| Parameter | Taken from (bench/model_blocks.sp, niara_core as the merged extraction, code from the production trim) | tt, CI run of 89aeb52 |
+| Parameter | Taken from (bench/model_blocks.sp, niara_core as the merged extraction, code from the production trim) | tt, CI run of c13a011 |
 |---|---|---|
-| rterm_rf, cin_rf, rterm_lo, cin_lo | .ac at 2.44 and 2.42 GHz, LO at its crossing: the port voltage for a 1 V EMF behind two 50 ohm halves | 49.8 ohm, 139 fF, 49.8 ohm, 179 fF |
+| rterm_rf, cin_rf, rterm_lo, cin_lo | .ac at 2.44 and 2.42 GHz, LO at its crossing: the port voltage for a 1 V EMF behind two 50 ohm halves | 49.7 ohm, 184 fF, 49.8 ohm, 246 fF |
 | gsw, vk, sharpness, gsw_slope | static gain to IFC and IFC transimpedance from DC steps of the RF and of a test current into IFC at 257 LO levels up to the peak of a +7 dBm LO; their ratio is the commutated transconductance, fitted over the LO level | -7.96 mS, 260 mV |
 | yload, yload_slope, ycross, cross_power | the IFC conductance over the same LO levels | 0.84 mS at the peak |
-| fp_rf, rf_cubic | switch drain current into IFC shorted for AC, at 2.44 GHz against 100 MHz, and a DC sweep of the RF at RFG, LO at its peak | 15.5 GHz |
-| cif | the IF response at IFC, LO at its peak; the bench prints the IF pole that it gives with the load averaged over the LO cycle | 1.25 pF (IF pole 134 MHz) |
-| load_cubic, load_fifth, cmfb_cubic, cmfb_extra, cmfb_knee, cmfb_power, fp_cmfb | DC sweeps of a test current into IFC with the CMFB loop closed and with the load gates held, and the load gates' answer to a common-mode current at IFC | fp_cmfb 7.38 MHz |
+| fp_rf, rf_cubic | switch drain current into IFC shorted for AC, at 2.44 GHz against 100 MHz, and a DC sweep of the RF at RFG, LO at its peak | 13.1 GHz |
+| cif | the IF response at IFC, LO at its peak; the bench prints the IF pole that it gives with the load averaged over the LO cycle | 1.37 pF (IF pole 122 MHz) |
+| load_cubic, load_fifth, cmfb_cubic, cmfb_extra, cmfb_knee, cmfb_power, fp_cmfb | DC sweeps of a test current into IFC with the CMFB loop closed and with the load gates held, and the load gates' answer to a common-mode current at IFC | fp_cmfb 6.92 MHz |
 | gbuf, rout | the buffer's gain from IFC to the IF pins and the IF pins' differential impedance at 20 MHz | 0.84, 188.5 ohm |
 | voff, vcm | operating point, LO at its crossing | 0 mV, 0.379 V |
 | idd0, idd1, idd2 | the supply current over the LO levels of the static sweep | 4.87 mA at 0 dBm |

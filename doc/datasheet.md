@@ -39,35 +39,35 @@ The specification is checked at three corners:
 
 ## Results against the specification
 
-Each row gives the minimum, the typical value (tt) and the maximum over the corners and mismatch samples at which the row is judged. The schematic figures come from run schematic_77f22da, the extracted-core figures from run ci_89aeb52, and the model figures from run model_88106e4. A dash marks a view that has no such figure.
+Each row gives the minimum, the typical value (tt) and the maximum over the corners and mismatch samples at which the row is judged. The schematic figures come from run schematic_77f22da, the extracted-core figures from run ci_c13a011, and the model figures from run model_c13a011. A dash marks a view that has no such figure.
 
 | Row | Limit | Unit | Schematic min | typ | max | Extracted core min | typ | max | Model min | typ | max |
 |---|---|---|---|---|---|---|---|---|---|---|---|
 | ref_trimmed | at most 5 | % | 0.06 | 0.94 * | 2.89 | 0.06 | 0.94 * | 2.89 | - | - | - |
-| gain_typical | 7 to 13 | dB | 11.61 | 11.61 | 11.61 | 11.47 | 11.47 | 11.47 | 11.59 | 11.59 | 11.59 |
-| gain | 7 to 13 | dB | 10.20 | 11.61 | 12.53 | 10.09 | 11.47 | 12.32 | 10.20 | 11.59 | 12.49 |
-| p1db | at least -22 | dBm | -13.5 | -13.2 | -12.1 | -13.1 | -12.9 | -11.8 | -13.1 | -13.1 | -11.7 |
-| cmfb_pm | at least 55 | deg | 63.0 | 66.3 | 69.9 | 61.2 | 65.0 | 69.2 | - | - | - |
+| gain_typical | 7 to 13 | dB | 11.61 | 11.61 | 11.61 | 11.33 | 11.33 | 11.33 | 11.49 | 11.49 | 11.49 |
+| gain | 7 to 13 | dB | 10.20 | 11.61 | 12.53 | 9.97 | 11.33 | 12.14 | 10.11 | 11.49 | 12.38 |
+| p1db | at least -22 | dBm | -13.5 | -13.2 | -12.1 | -13.1 | -13.0 | -11.8 | -12.9 | -12.9 | -11.6 |
+| cmfb_pm | at least 55 | deg | 63.0 | 66.3 | 69.9 | 61.0 | 64.6 | 68.8 | - | - | - |
 | ref_startup | at most 5 | us | 0.00 | 0.00 | 0.00 | 0.00 | 0.00 | 0.00 | - | - | - |
 | supply_current | at most 8 | mA | 4.87 | 4.87 | 4.87 | 4.87 | 4.87 | 4.87 | - | - | - |
-| model_gain | at most 1 | dB | - | - | - | - | - | - | 0.12 | 0.12 | 0.12 |
+| model_gain | at most 1 | dB | - | - | - | - | - | - | 0.16 | 0.16 | 0.16 |
 | nf_ssb | at most 14 (stretch) | dB | 14.09 | 14.84 | 15.81 | 14.09 | 14.85 | 15.81 | - | - | - |
-| lo_if_feedthrough | at most -25 (stretch) | dBc | -75.9 | -63.9 * | -54.5 | -70.8 | -67.1 * | -52.5 | - | - | - |
+| lo_if_feedthrough | at most -25 (stretch) | dBc | -75.9 | -63.9 * | -54.5 | -73.9 | -62.3 * | -53.1 | - | - | - |
 | if_cm_startup | at most 5 | us | 0.00 | 0.00 | 0.00 | 0.00 | 0.00 | 0.00 | - | - | - |
-| ref_supply_step | at most 2 | us | 0.01 | 0.02 | 0.03 | 0.02 | 0.02 | 0.03 | - | - | - |
-| if_cm_drift | at most 2 | mV | 0.006 | 0.006 | 0.022 | 0.001 | 0.001 | 0.008 | - | - | - |
-| model_gain_range | 7 to 13 | dB | - | - | - | - | - | - | 10.20 | 11.59 | 12.49 |
-| model_weak_lo | at most 1 | dB | - | - | - | - | - | - | 0.09 | 0.09 | 0.09 |
-| model_compressed | at most 0.5 | dB | - | - | - | - | - | - | 0.12 | 0.12 | 0.25 |
-| iq_gain_i | 7 to 13 | dB | 10.19 | 11.59 | 12.51 | 10.08 | 11.46 | 12.30 | - | - | - |
-| iq_gain_q | 7 to 13 | dB | 10.19 | 11.59 | 12.51 | 10.08 | 11.46 | 12.30 | - | - | - |
-| iq_imbalance | at most 0.5 | dB | 0.01 | 0.04 * | 0.09 | 0.01 | 0.02 * | 0.12 | - | - | - |
-| iq_phase | at most 1.5 | deg | 0.0 | 0.1 * | 0.1 | 0.0 | 0.2 * | 0.3 | - | - | - |
+| ref_supply_step | at most 2 | us | 0.01 | 0.02 | 0.03 | 0.02 | 0.02 | 0.04 | - | - | - |
+| if_cm_drift | at most 2 | mV | 0.006 | 0.006 | 0.022 | 0.003 | 0.003 | 0.033 | - | - | - |
+| model_gain_range | 7 to 13 | dB | - | - | - | - | - | - | 10.11 | 11.49 | 12.38 |
+| model_weak_lo | at most 1 | dB | - | - | - | - | - | - | 0.10 | 0.10 | 0.10 |
+| model_compressed | at most 0.5 | dB | - | - | - | - | - | - | 0.20 | 0.20 | 0.36 |
+| iq_gain_i | 7 to 13 | dB | 10.19 | 11.59 | 12.51 | 9.95 | 11.31 | 12.11 | - | - | - |
+| iq_gain_q | 7 to 13 | dB | 10.19 | 11.59 | 12.51 | 9.95 | 11.31 | 12.11 | - | - | - |
+| iq_imbalance | at most 0.5 | dB | 0.01 | 0.04 * | 0.09 | 0.01 | 0.03 * | 0.08 | - | - | - |
+| iq_phase | at most 1.5 | deg | 0.0 | 0.1 * | 0.1 | 0.1 | 0.2 * | 0.4 | - | - | - |
 | iq_phase_nominal | at most 1.5 | deg | 0.0 | 0.0 | 0.0 | 0.0 | 0.0 | 0.0 | - | - | - |
-| iq_image_rejection | at least 30 | dB | 45.17 | 52.80 * | 65.63 | 42.70 | 54.92 * | 56.87 | - | - | - |
-| iq_supply_current | at most 16 | mA | 9.28 | 9.28 | 9.28 | 9.29 | 9.29 | 9.29 | - | - | - |
+| iq_image_rejection | at least 30 | dB | 45.17 | 52.80 * | 65.63 | 45.08 | 48.89 * | 59.87 | - | - | - |
+| iq_supply_current | at most 16 | mA | 9.28 | 9.28 | 9.28 | 9.28 | 9.28 | 9.28 | - | - | - |
 | iq_trim | at most 5 | % | 0.76 | 0.76 | 2.45 | 0.76 | 0.76 | 2.45 | - | - | - |
-| iq_cmfb_pm | at least 55 | deg | 66.3 | 68.6 | 71.3 | 65.5 | 68.1 | 70.9 | - | - | - |
+| iq_cmfb_pm | at least 55 | deg | 66.3 | 68.6 | 71.3 | 64.6 | 67.3 | 70.2 | - | - | - |
 
 | Row | What is measured |
 |---|---|
@@ -101,90 +101,82 @@ A typical value marked * is the median of the tt mismatch samples, because the r
 
 ## Conversion gain after trim and untrimmed
 
-After trim, each corner runs at the code that its own trim picks, and so does each tt mismatch sample (mixer bench of run ci_89aeb52). Untrimmed, every corner and sample runs at code 7, the code that the trim picks at tt (untrimmed bench of run untrimmed_898c4c8). Both use the same fixed mismatch seeds, the extracted core and -30 dBm of RF.
+After trim, each corner runs at the code that its own trim picks, and so does each tt mismatch sample (mixer bench of run ci_c13a011). Untrimmed, every corner and sample runs at code 7, the code that the trim picks at tt (untrimmed bench of run untrimmed_c13a011). Both use the same fixed mismatch seeds, the extracted core and -30 dBm of RF.
 
 | Corner or sample | Code after trim | Gain after trim (dB) | Untrimmed gain (dB) |
 |---|---|---|---|
-| tt | 7 | 11.47 | 11.47 |
-| ss_cold | 9 | 12.32 | 12.06 |
-| ff_hot | 4 | 10.09 | 9.94 |
-| tt_sample_1 | 6 | 11.44 | 11.48 |
-| tt_sample_2 | 6 | 11.44 | 11.49 |
-| tt_sample_3 | 7 | 11.58 | 11.48 |
-| tt_sample_4 | 7 | 11.47 | 11.47 |
-| tt_sample_5 | 7 | 11.36 | 11.45 |
+| tt | 7 | 11.33 | 11.33 |
+| ss_cold | 9 | 12.14 | 11.86 |
+| ff_hot | 4 | 9.97 | 9.83 |
+| tt_sample_1 | 6 | 11.29 | 11.34 |
+| tt_sample_2 | 6 | 11.32 | 11.38 |
+| tt_sample_3 | 7 | 11.38 | 11.38 |
+| tt_sample_4 | 7 | 11.30 | 11.30 |
+| tt_sample_5 | 7 | 11.21 | 11.21 |
 
 | Case | Lowest (dB) | Highest (dB) | Spread (dB) |
 |---|---|---|---|
-| After trim | 10.09 | 12.32 | 2.23 |
-| Untrimmed | 9.94 | 12.06 | 2.12 |
+| After trim | 9.97 | 12.14 | 2.17 |
+| Untrimmed | 9.83 | 11.86 | 2.04 |
 
 ## Gain against RF power, temperature and LO power
 
-The curves are the model, its parameters taken from block runs on the extracted core at each corner (sweeps bench of run sweeps_88106e4, view model).
+The curves are the model, its parameters taken from block runs on the extracted core at each corner (sweeps bench of run sweeps_c13a011, view model).
 
 ![Conversion gain against the RF power](plots/gain_vs_rf_power.png)
 
-The points are the transients of the compression bench up to P1dB, filled for the extracted core (run ci_89aeb52) and open for the schematic (run schematic_77f22da). The model is checked against the transistors only up to the last transient of each corner (-12.9 dBm at tt, -13.1 dBm at ss_cold, -11.8 dBm at ff_hot), and its curve is dashed above it. Its compression comes from static sweeps of the core's IF load and CMFB answer, fitted over a bounded range of IF swing, so above that power the curve is an extrapolation that no transient confirms. Do not read the gain from the dashed part, least of all a few dB past P1dB. Up to the last transient the model lies within 0.20 dB of the extracted core, farthest at ss_cold and -22.0 dBm, where it reads 0.20 dB more.
+The points are the transients of the compression bench up to P1dB, filled for the extracted core (run ci_c13a011) and open for the schematic (run schematic_77f22da). The model is checked against the transistors only up to the last transient of each corner (-13.0 dBm at tt, -13.1 dBm at ss_cold, -11.8 dBm at ff_hot), and its curve is dashed above it. Its compression comes from static sweeps of the core's IF load and CMFB answer, fitted over a bounded range of IF swing, so above that power the curve is an extrapolation that no transient confirms. Do not read the gain from the dashed part, least of all a few dB past P1dB. Up to the last transient the model lies within 0.29 dB of the extracted core, farthest at ss_cold and -14.0 dBm, where it reads 0.29 dB more.
 
 | Corner | RF power (dBm) | Gain, extracted core (dB) | Gain, model (dB) | Model less extracted core (dB) |
 |---|---|---|---|---|
-| tt | -40.00 | 11.49 | 11.60 | +0.12 |
-| tt | -22.00 | 11.37 | 11.52 | +0.14 |
-| tt | -14.00 | 10.71 | 10.78 | +0.07 |
-| tt | -12.94 | 10.50 | 10.52 | +0.02 |
-| ss_cold | -40.00 | 12.34 | 12.51 | +0.17 |
-| ss_cold | -22.00 | 12.24 | 12.44 | +0.20 |
-| ss_cold | -14.00 | 11.54 | 11.72 | +0.18 |
-| ss_cold | -13.11 | 11.31 | 11.47 | +0.16 |
-| ff_hot | -40.00 | 10.11 | 10.21 | +0.10 |
-| ff_hot | -22.00 | 10.01 | 10.13 | +0.12 |
-| ff_hot | -14.00 | 9.50 | 9.61 | +0.11 |
-| ff_hot | -11.81 | 9.13 | 9.16 | +0.03 |
+| tt | -40.00 | 11.35 | 11.50 | +0.16 |
+| tt | -22.00 | 11.24 | 11.42 | +0.18 |
+| tt | -14.00 | 10.57 | 10.72 | +0.16 |
+| tt | -12.98 | 10.37 | 10.48 | +0.12 |
+| ss_cold | -40.00 | 12.15 | 12.39 | +0.23 |
+| ss_cold | -22.00 | 12.06 | 12.32 | +0.27 |
+| ss_cold | -14.00 | 11.37 | 11.66 | +0.29 |
+| ss_cold | -13.09 | 11.14 | 11.42 | +0.28 |
+| ff_hot | -40.00 | 9.98 | 10.11 | +0.13 |
+| ff_hot | -22.00 | 9.89 | 10.04 | +0.16 |
+| ff_hot | -14.00 | 9.38 | 9.54 | +0.17 |
+| ff_hot | -11.83 | 9.01 | 9.11 | +0.10 |
 
 ![Conversion gain against temperature](plots/gain_vs_temperature.png)
 
-The circles and squares are the mixer bench at each corner's own temperature, the extracted core from run ci_89aeb52 and the schematic from run schematic_77f22da. Each corner there runs at the code that its own trim picks. The diamonds are the tt process at the ends of the temperature range with the code that tt trims at 27 C and 1.2 V, as a part trimmed in production runs when it is colder or hotter (mixer bench of run temperature_898c4c8, extracted core). The table gives them beside the tt point of run ci_89aeb52 and the model of run sweeps_88106e4 at the same temperature.
+The circles and squares are the mixer bench at each corner's own temperature, the extracted core from run ci_c13a011 and the schematic from run schematic_77f22da. Each corner there runs at the code that its own trim picks. The diamonds are the tt process at the ends of the temperature range with the code that tt trims at 27 C and 1.2 V, as a part trimmed in production runs when it is colder or hotter (mixer bench of run temperature_c13a011, extracted core). The table gives them beside the tt point of run ci_c13a011 and the model of run sweeps_c13a011 at the same temperature.
 
 | Temperature (C) | Code | Gain, extracted core (dB) | Run | Gain, model (dB) |
 |---|---|---|---|---|
-| -40 | 7 | 11.65 | temperature_898c4c8 | 11.83 |
-| 27 | 7 | 11.47 | ci_89aeb52 | 11.59 |
-| 85 | 7 | 10.24 | temperature_898c4c8 | 10.35 |
+| -40 | 7 | 11.48 | temperature_c13a011 | 11.72 |
+| 27 | 7 | 11.33 | ci_c13a011 | 11.49 |
+| 85 | 7 | 10.11 | temperature_c13a011 | 10.25 |
 
 ![Conversion gain against the LO power](plots/gain_vs_lo_power.png)
 
-The gain against LO power is the model alone (run sweeps_88106e4), at -30 dBm of RF.
+The gain against LO power is the model alone (run sweeps_c13a011), at -30 dBm of RF.
 
 ## Linearity
 
 | Corner | Input P1dB, schematic (dBm) | Input P1dB, extracted core (dBm) | Input P1dB, model (dBm) |
 |---|---|---|---|
-| tt | -13.2 | -12.9 | -13.1 |
-| ss_cold | -13.5 | -13.1 | -13.1 |
-| ff_hot | -12.1 | -11.8 | -11.7 |
+| tt | -13.2 | -13.0 | -12.9 |
+| ss_cold | -13.5 | -13.1 | -12.8 |
+| ff_hot | -12.1 | -11.8 | -11.6 |
 
-P1dB is the available power of the 100 ohm source at which the gain has fallen 1 dB below its value at -40 dBm (compression bench of runs schematic_77f22da and ci_89aeb52, model bench of run model_88106e4).
+P1dB is the available power of the 100 ohm source at which the gain has fallen 1 dB below its value at -40 dBm (compression bench of runs schematic_77f22da and ci_c13a011, model bench of run model_c13a011).
 
-IIP3 comes from two-tone transients on the extracted core, read from doc/records/iip3.csv (made by make iip3 (signoff sim linearity/niara_mixer.toml iip3), extracted core, tree f0a436d, 2026-12-25). Each tone level is the available power of one tone from the 100 ohm source. The intercept is given only where both IM3 products rise 3 +- 0.3 dB per dB, because elsewhere the levels are not in the third-order region and the extrapolation does not hold.
+IIP3 comes from two-tone transients on the extracted core, read from doc/records/iip3.csv (made by the steps of make iip3 at tt alone (signoff sim linearity/niara_mixer.toml iip3), extracted core, tree 66e51db, 2026-12-26). Each tone level is the available power of one tone from the 100 ohm source. The intercept is given only where both IM3 products rise 3 +- 0.3 dB per dB, because elsewhere the levels are not in the third-order region and the extrapolation does not hold.
 
 | Corner | Code | IM3 slope, farther from 3 | IIP3 (dBm) |
 |---|---|---|---|
-| tt | 7 | 3.10 | 1.1 |
-| ss_cold | 9 | 3.07 | 0.3 |
-| ff_hot | 4 | 3.04 | 1.7 |
+| tt | 7 | 3.19 | 3.9 |
 
 | Corner | Tone (dBm) | IF (dBm) | IM3 low (dBc) | IM3 high (dBc) |
 |---|---|---|---|---|
-| tt | -34.0 | -22.8 | -70.6 | -70.9 |
-| tt | -30.0 | -18.8 | -62.4 | -62.6 |
-| tt | -26.0 | -14.9 | -53.8 | -54.0 |
-| ss_cold | -34.0 | -21.6 | -69.0 | -68.8 |
-| ss_cold | -30.0 | -17.6 | -60.7 | -60.8 |
-| ss_cold | -26.0 | -13.6 | -52.3 | -52.5 |
-| ff_hot | -34.0 | -24.6 | -71.5 | -71.5 |
-| ff_hot | -30.0 | -20.6 | -63.6 | -63.5 |
-| ff_hot | -26.0 | -16.7 | -55.2 | -55.1 |
+| tt | -34.0 | -23.0 | -76.8 | -76.5 |
+| tt | -30.0 | -19.0 | -68.4 | -68.1 |
+| tt | -26.0 | -15.0 | -59.3 | -59.0 |
 
 ## Verilog-A model
 
@@ -194,48 +186,48 @@ The model leaves out noise, offset and LO feedthrough from mismatch, any depende
 
 | Figure | Unit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
-| Gain at -30 dBm, model | dB | 11.59 | 12.49 | 10.20 |
-| Gain at -30 dBm, extracted core | dB | 11.47 | 12.32 | 10.09 |
-| Gain at -14 dBm, model | dB | 10.83 | 11.79 | 9.65 |
-| Gain at -14 dBm, extracted core | dB | 10.71 | 11.54 | 9.50 |
-| Gain at an LO of -6 dBm, model | dB | 6.52 | - | - |
-| Gain at an LO of -6 dBm, extracted core | dB | 6.43 | - | - |
-| Input P1dB, model | dBm | -13.1 | -13.1 | -11.7 |
+| Gain at -30 dBm, model | dB | 11.49 | 12.38 | 10.11 |
+| Gain at -30 dBm, extracted core | dB | 11.33 | 12.14 | 9.97 |
+| Gain at -14 dBm, model | dB | 10.77 | 11.73 | 9.58 |
+| Gain at -14 dBm, extracted core | dB | 10.57 | 11.37 | 9.38 |
+| Gain at an LO of -6 dBm, model | dB | 6.38 | - | - |
+| Gain at an LO of -6 dBm, extracted core | dB | 6.28 | - | - |
+| Input P1dB, model | dBm | -12.9 | -12.8 | -11.6 |
 | Supply current, model | mA | 4.87 | 3.51 | 5.95 |
 | Supply current, extracted core | mA | 4.87 | 3.51 | 5.94 |
-| IF output resistance, model | ohm | 188.5 | 233.4 | 166.1 |
-| IF pole, model | MHz | 133.56 | 105.62 | 162.56 |
+| IF output resistance, model | ohm | 188.5 | 233.9 | 166.1 |
+| IF pole, model | MHz | 122.14 | 97.17 | 148.23 |
 
-The figures come from the model and model_edges benches of run model_88106e4, which compare the model with the extracted core in the same fixture. The LO at -6 dBm is compared at tt only.
+The figures come from the model and model_edges benches of run model_c13a011, which compare the model with the extracted core in the same fixture. The LO at -6 dBm is compared at tt only.
 
-The model's two-tone IIP3 over the same levels as `make iip3` is 0.2 against 1.1 dBm at tt, 0.8 against 0.3 dBm at ss_cold, 1.2 against 1.7 dBm at ff_hot on the extracted core.
+The model's two-tone IIP3 over the same levels as `make iip3` is 0.6 against 3.9 dBm at tt on the extracted core.
 
 ## Figures at each corner
 
-These figures are printed by the benches of runs schematic_77f22da (schematic) and ci_89aeb52 (extracted core). The samples column gives the range over the tt mismatch samples of the mixer bench. The noise figure is a static-LO estimate from .noise with the LO held at its peak, so switching noise is not modelled.
+These figures are printed by the benches of runs schematic_77f22da (schematic) and ci_c13a011 (extracted core). The samples column gives the range over the tt mismatch samples of the mixer bench. The noise figure is a static-LO estimate from .noise with the LO held at its peak, so switching noise is not modelled.
 
 | Figure | Unit | View | tt | ss_cold | ff_hot | tt samples |
 |---|---|---|---|---|---|---|
 | Trim code picked |  | schematic | 7 | 9 | 4 | 6, 6, 7, 7, 7 |
 | Trim code picked |  | extracted core | 7 | 9 | 4 | 6, 6, 7, 7, 7 |
 | Conversion gain at -30 dBm | dB | schematic | 11.61 | 12.53 | 10.20 | 11.53 to 11.65 |
-| Conversion gain at -30 dBm | dB | extracted core | 11.47 | 12.32 | 10.09 | 11.36 to 11.58 |
+| Conversion gain at -30 dBm | dB | extracted core | 11.33 | 12.14 | 9.97 | 11.21 to 11.38 |
 | Supply current while mixing | mA | schematic | 4.87 | 3.51 | 5.94 | 4.68 to 4.96 |
-| Supply current while mixing | mA | extracted core | 4.87 | 3.51 | 5.94 | 4.59 to 4.89 |
+| Supply current while mixing | mA | extracted core | 4.87 | 3.51 | 5.94 | 4.62 to 4.94 |
 | IF offset, IF_P less IF_N | mV | schematic | 0.000 | 0.000 | 0.000 | -6.392 to 9.203 |
-| IF offset, IF_P less IF_N | mV | extracted core | -0.006 | -0.003 | -0.006 | -6.709 to 6.889 |
+| IF offset, IF_P less IF_N | mV | extracted core | -0.018 | -0.031 | -0.013 | -3.635 to 3.722 |
 | IF common mode | V | schematic | 0.378 | 0.274 | 0.485 | 0.374 to 0.382 |
-| IF common mode | V | extracted core | 0.378 | 0.274 | 0.485 | 0.374 to 0.384 |
+| IF common mode | V | extracted core | 0.378 | 0.274 | 0.485 | 0.376 to 0.382 |
 | LO-to-IF feedthrough | dBc | schematic | -157.7 | -159.4 | -174.0 | -75.9 to -54.5 |
-| LO-to-IF feedthrough | dBc | extracted core | -101.2 | -101.6 | -99.9 | -70.8 to -52.5 |
+| LO-to-IF feedthrough | dBc | extracted core | -98.6 | -100.6 | -97.8 | -73.9 to -53.1 |
 | SSB noise figure, static-LO estimate | dB | schematic | 14.84 | 14.09 | 15.81 | - |
 | SSB noise figure, static-LO estimate | dB | extracted core | 14.85 | 14.09 | 15.81 | - |
 | CMFB phase margin, worst | deg | schematic | 66.3 | 63.0 | 69.9 | - |
-| CMFB phase margin, worst | deg | extracted core | 65.0 | 61.2 | 69.2 | - |
+| CMFB phase margin, worst | deg | extracted core | 64.6 | 61.0 | 68.8 | - |
 | Start-up settling after the ramp | us | schematic | 0.00 | 0.00 | 0.00 | - |
 | Start-up settling after the ramp | us | extracted core | 0.00 | 0.00 | 0.00 | - |
 | CMFB unity-gain frequency | MHz | schematic | 3.76 to 4.46 | 3.89 to 5.32 | 3.07 to 3.85 | - |
-| CMFB unity-gain frequency | MHz | extracted core | 4.22 to 4.94 | 4.40 to 5.92 | 3.30 to 4.28 | - |
+| CMFB unity-gain frequency | MHz | extracted core | 3.78 to 4.49 | 3.90 to 5.34 | 3.10 to 3.89 | - |
 
 The supply current is bound at tt only. The CMFB figures are the worst and the range over trim codes 0, 15 and the picked code with the LO at its crossing and at its peak. Start-up is judged after a 10 us supply ramp at codes 0 and 15.
 
@@ -257,38 +249,38 @@ The trim reads ITEST at 27 C and 1.2 V and picks the code nearest 20.0 uA. The t
 
 ## Quadrature pair
 
-niara_mixer_iq is a second top level for a receiver that takes I and Q from one RF input. One reference, one bias block and one RF termination serve two cores, each with its own LO couplers and IF buffer, and the trim is made once on the pair's one ITEST pin. The figures come from the iq and cmfb_loop_iq benches of run ci_89aeb52 (extracted core). The bench drives the RF at -30 dBm and the two LOs at 0 dBm each in exact quadrature, the Q LO 90 degrees behind the I LO. The phase error is the phase of IFQ against IFI less 90 degrees. The image rejection is that of an ideal combination of the two IF outputs, which is not part of the IP.
+niara_mixer_iq is a second top level for a receiver that takes I and Q from one RF input. One reference, one bias block and one RF termination serve two cores, each with its own LO couplers and IF buffer, and the trim is made once on the pair's one ITEST pin. The figures come from the iq and cmfb_loop_iq benches of run ci_c13a011 (extracted core). The bench drives the RF at -30 dBm and the two LOs at 0 dBm each in exact quadrature, the Q LO 90 degrees behind the I LO. The phase error is the phase of IFQ against IFI less 90 degrees. The image rejection is that of an ideal combination of the two IF outputs, which is not part of the IP.
 
 | Figure | Unit | tt | ss_cold | ff_hot | tt samples |
 |---|---|---|---|---|---|
 | Trim code picked on the pair |  | 7 | 9 | 4 | 6 to 7 |
-| Conversion gain, I path | dB | 11.46 | 12.30 | 10.08 | 11.37 to 11.69 |
-| Conversion gain, Q path | dB | 11.46 | 12.30 | 10.08 | 11.29 to 11.65 |
-| Gain imbalance, Q against I, absolute | dB | 0.00 | 0.00 | 0.00 | 0.01 to 0.12 |
-| Phase error, IFQ against IFI less 90 degrees | deg | 0.0 | 0.0 | 0.0 | -0.3 to 0.2 |
-| Image rejection after an ideal combination | dB | 100.58 | 115.18 | 97.10 | 42.70 to 56.87 |
-| Supply current of the pair | mA | 9.29 | 6.69 | 11.33 | 8.68 to 10.07 |
+| Conversion gain, I path | dB | 11.31 | 12.11 | 9.95 | 11.21 to 11.50 |
+| Conversion gain, Q path | dB | 11.31 | 12.11 | 9.95 | 11.17 to 11.54 |
+| Gain imbalance, Q against I, absolute | dB | 0.00 | 0.00 | 0.00 | 0.01 to 0.08 |
+| Phase error, IFQ against IFI less 90 degrees | deg | 0.0 | 0.0 | 0.0 | -0.3 to 0.4 |
+| Image rejection after an ideal combination | dB | 91.44 | 93.47 | 94.73 | 45.08 to 59.87 |
+| Supply current of the pair | mA | 9.28 | 6.69 | 11.33 | 8.77 to 10.13 |
 | Trimmed ITEST error at 1.14 and 1.26 V | % | 0.76 | 2.45 | 2.11 | 0.53 to 2.58 |
-| IF offset, I path | mV | -0.006 | -0.003 | -0.007 | -10.813 to -0.287 |
-| IF offset, Q path | mV | -0.006 | -0.004 | -0.005 | -2.187 to 16.712 |
-| RF return loss at RF_P, RF_N | dB | 10.85 | 11.11 | 10.33 | 10.83 to 10.87 |
-| CMFB phase margin of each core, the other closed, worst | deg | 68.1 | 65.5 | 70.9 | - |
+| IF offset, I path | mV | -0.019 | -0.032 | -0.013 | -7.663 to 5.595 |
+| IF offset, Q path | mV | -0.017 | -0.031 | -0.012 | -2.029 to 10.027 |
+| RF return loss at RF_P, RF_N | dB | 9.93 | 10.13 | 9.53 | 9.91 to 9.94 |
+| CMFB phase margin of each core, the other closed, worst | deg | 67.3 | 64.6 | 70.2 | - |
 
 The gain of each path is referred to the differential voltage at the shared RF gates, as the single mixer's is. The RF return loss is read at the RF_P and RF_N pins from the transient, where the two RF pairs and the couplers load the termination. The CMFB margin is the worst over both cores, trim codes 0, 15 and the picked code, with one core's LO at its crossing while the other's is at its peak and the reverse.
 
 ## Area
 
-The drawn niara_core measures 125.0 x 171.1 um, 21381.2 um2 (figure niara_core.area_um2 of `signoff run signoff/niara_core.toml` in run ci_89aeb52), and the drawn RF termination niara_rfterm 1976.4 um2 (niara_rfterm.area_um2 of the same run). The other blocks are not drawn yet, so the macro area is an estimate. It adds the plates of the four cap_cmim couplers (10000 um2) to the core and the termination, and gives the reference, bias and IF buffer blocks the drawn area that their devices would take at the core's own density (7.0 um2 of layout for each um2 of transistor and rppd area, once the core's MIM plates are taken out). Pads, guard rings and the routing between the blocks are not included.
+The drawn niara_core measures 125.0 x 212.0 um, 26501.2 um2 (figure niara_core.area_um2 of `signoff run signoff/niara_core.toml` in run ci_c13a011), and the drawn RF termination niara_rfterm 1976.4 um2 (niara_rfterm.area_um2 of the same run). The other blocks are not drawn yet, so the macro area is an estimate. It adds the plates of the four cap_cmim couplers (10000 um2) to the core and the termination, and gives the reference, bias and IF buffer blocks the drawn area that their devices would take at the core's own density (9.0 um2 of layout for each um2 of transistor and rppd area, once the core's MIM plates are taken out). Pads, guard rings and the routing between the blocks are not included.
 
 | Part | Area (um2) | Source |
 |---|---|---|
-| niara_core | 21381 | drawn |
+| niara_core | 26501 | drawn |
 | niara_rfterm | 1976 | drawn |
 | Four 50 x 50 um couplers | 10000 | plate area |
-| niara_ref | 1968 | estimate |
-| niara_bias | 6740 | estimate |
-| niara_ifbuf | 658 | estimate |
-| Macro | about 43000 | estimate |
+| niara_ref | 2514 | estimate |
+| niara_bias | 8607 | estimate |
+| niara_ifbuf | 841 | estimate |
+| Macro | about 50000 | estimate |
 
 ![niara_core as drawn](niara_core.png)
 
@@ -297,9 +289,9 @@ The drawn niara_core measures 125.0 x 171.1 um, 21381.2 um2 (figure niara_core.a
 | Run | View | Command | Tree | Made |
 |---|---|---|---|---|
 | schematic_77f22da | schematic | `signoff sim signoff/niara_mixer.toml trim mixer compression cmfb_loop startup supply_step noise iq cmfb_loop_iq --schematic --corner tt,ss_cold,ff_hot -j 3` | 77f22da | 2026-12-26 |
-| ci_89aeb52 | extracted core | `.ci/run (signoff run signoff/niara_mixer.toml)` | 89aeb52 | 2026-12-25 |
+| ci_c13a011 | extracted core | `.ci/run (signoff run signoff/niara_mixer.toml)` | c13a011 | 2026-12-26 |
 | reference_898c4c8 | extracted core | `signoff sim datasheet/niara_mixer.toml reference --corner tt,ss_cold,ff_hot --samples 0 -j 2` | 898c4c8 | 2026-12-25 |
-| untrimmed_898c4c8 | extracted core | `signoff sim datasheet/niara_mixer.toml untrimmed --corner tt,ss_cold,ff_hot --samples 0 -j 2 (corners); signoff sim datasheet/niara_mixer.toml untrimmed --corner tt --samples 5 -j 2 (samples)` | 898c4c8 | 2026-12-25 |
-| model_88106e4 | model | `signoff sim signoff/niara_mixer.toml model model_edges --corner tt,ss_cold,ff_hot --samples 0 -j 2` | 88106e4 | 2026-12-25 |
-| sweeps_88106e4 | model | `signoff sim model/niara_mixer.toml sweeps --corner tt,ss_cold,ff_hot --samples 0` | 88106e4 | 2026-12-25 |
-| temperature_898c4c8 | extracted core | `signoff sim signoff/niara_mixer.toml mixer --corner tt --at temp=-40,85 --samples 0 -j 2` | 898c4c8 | 2026-12-25 |
+| untrimmed_c13a011 | extracted core | `signoff sim datasheet/niara_mixer.toml untrimmed --corner tt,ss_cold,ff_hot --samples 0 -j 2 (corners); signoff sim datasheet/niara_mixer.toml untrimmed --corner tt --samples 5 -j 2 (samples)` | c13a011 | 2026-12-26 |
+| model_c13a011 | model | `.ci/run (the model and model_edges benches of signoff run signoff/niara_mixer.toml, clean clone)` | c13a011 | 2026-12-26 |
+| sweeps_c13a011 | model | `signoff sim model/niara_mixer.toml sweeps --corner tt,ss_cold,ff_hot --samples 0` | working tree after c13a011 | 2026-12-26 |
+| temperature_c13a011 | extracted core | `signoff sim signoff/niara_mixer.toml mixer --corner tt --at temp=-40,85 --samples 0 -j 2` | c13a011 | 2026-12-26 |
