@@ -1,7 +1,6 @@
 """Whole-macro figures on two netlists of the core: python3 -m niara.netlist_check gain|p1db|two_tone"""
 
 import math
-import re
 import sys
 from dataclasses import dataclass
 from time import monotonic
@@ -44,8 +43,6 @@ WIRING = Comparison(
            ("rf_return_loss_db", "gain"), ("transient_s", "gain")),
     benches=("gain",))
 COMPARISONS = {comparison.name: comparison for comparison in (MERGE, WIRING)}
-LIMITS, SHOWN, BENCHES = MERGE.limits, MERGE.shown, MERGE.benches
-FIGURE = re.compile(r"^(?P<name>[a-z0-9_]+) = (?P<value>\S+)$")
 
 
 class CheckError(Exception):
@@ -78,23 +75,6 @@ def two_tone_bench():
     say("im3_low_dbc", low_dbc)
     say("im3_high_dbc", high_dbc)
     say("transient_s", seconds)
-
-
-def figures(text, source):
-    """Every 'name = number' line of a bench log; a later line replaces an earlier one."""
-    found = {}
-    for line in text.splitlines():
-        match = FIGURE.match(line.strip())
-        if not match:
-            continue
-        try:
-            value = float(match["value"])
-        except ValueError:
-            raise CheckError(f"{source}: unparsed line {line.strip()!r}") from None
-        if not math.isfinite(value):
-            raise CheckError(f"{source}: {match['name']} is {match['value']}")
-        found[match["name"]] = value
-    return found
 
 
 def compare(first, second, comparison=MERGE):

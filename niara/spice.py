@@ -1,5 +1,6 @@
 """ngspice runs for the command benches."""
 
+import math
 import os
 import re
 import subprocess
@@ -136,6 +137,26 @@ def run_deck(deck, tag=None, temp=None, vdd=None, minutes=20, **values):
     tag = tag or deck
     title, body = load(deck, **values)
     return simulate(tag, title, renamed(body, deck, tag), temp, vdd, minutes)
+
+
+FIGURE = re.compile(r"^(?P<name>[a-z0-9_]+) = (?P<value>\S+)$")
+
+
+def figures(text, source):
+    """Every 'name = number' line that a bench printed; a later line replaces an earlier one."""
+    found = {}
+    for line in text.splitlines():
+        match = FIGURE.match(line.strip())
+        if not match:
+            continue
+        try:
+            value = float(match["value"])
+        except ValueError:
+            raise SimulationError(f"{source}: unparsed line {line.strip()!r}") from None
+        if not math.isfinite(value):
+            raise SimulationError(f"{source}: {match['name']} is {match['value']}")
+        found[match["name"]] = value
+    return found
 
 
 def printed(log, name):

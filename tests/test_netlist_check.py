@@ -8,7 +8,8 @@ from pathlib import Path
 import pytest
 
 from niara import bench, netlist_check
-from niara.netlist_check import MERGE, WIRING, CheckError, compare, figures, worst
+from niara.netlist_check import MERGE, WIRING, CheckError, compare, worst
+from niara.spice import figures
 
 ROOT = Path(__file__).resolve().parent.parent
 MAGIC = {
@@ -36,17 +37,6 @@ def changed(base, **changes):
 
 def by_figure(rows):
     return {(row[1], row[0]): row for row in rows}
-
-
-def test_figures_reads_every_printed_line_and_keeps_the_last():
-    log = "# picked code 7\ncode = 7\ngain_db = 11.47\n  gain_db = 11.5\nnote: gain_db = 3\n"
-    assert figures(log, "mixer") == {"code": 7, "gain_db": 11.5}
-
-
-@pytest.mark.parametrize("log", ["gain_db = 11.4x\n", "gain_db = nan\n", "gain_db = inf\n"])
-def test_figures_refuses_a_garbled_value(log):
-    with pytest.raises(CheckError):
-        figures(log, "mixer")
 
 
 def test_compare_gives_each_difference_against_its_allowance():
@@ -176,8 +166,21 @@ def test_the_tool_fails_on_a_missing_log_and_records_nothing(tmp_path, capsys):
     assert not (tmp_path / "records").exists()
 
 
+def test_the_tool_fails_on_a_garbled_log_and_records_nothing(tmp_path, capsys):
+    tool = load_tool()
+    magic_out = signoff_run(tmp_path / "magic", MAGIC)
+    merged_out = signoff_run(tmp_path / "merged", MAGIC)
+    log = merged_out / "spec" / "gain" / "tt" / "command.log"
+    log.write_text(log.read_text() + "gain_db = 11.4x\n")
+    status = tool.main(["merge", str(magic_out), str(merged_out), "--run", "merge_check_abc1234", "--tree", "abc1234",
+                        "--first-command", "a", "--second-command", "b", "--records", str(tmp_path / "records")])
+    assert status == 1
+    assert "unparsed line 'gain_db = 11.4x'" in capsys.readouterr().err
+    assert not (tmp_path / "records").exists()
+
+
 def test_the_limits_are_those_of_the_merge():
-    limits = {(bench, figure): allowed for figure, bench, allowed in netlist_check.LIMITS}
+    limits = {(bench, figure): allowed for figure, bench, allowed in MERGE.limits}
     assert limits == {("gain", "code"): 0, ("two_tone", "code"): 0, ("two_tone", "im3_low_dbc"): 0.5,
                       ("two_tone", "im3_high_dbc"): 0.5, ("gain", "gain_db"): 0.05, ("p1db", "p1db_dbm"): 0.1}
     assert netlist_check.LEVEL_DBM == -30

@@ -100,3 +100,14 @@ def test_run_deck_fails_on_an_ngspice_error(bench):
     (bench / "broken.sp").write_text(DIVIDER.replace("{1k*ratio}", "{1k*nothing}").replace("divider_out", "broken_out"))
     with pytest.raises(spice.SimulationError, match="ngspice failed"):
         spice.run_deck("broken")
+
+
+def test_figures_reads_every_printed_line_and_keeps_the_last():
+    log = "# picked code 7\ncode = 7\ngain_db = 11.47\n  gain_db = 11.5\nnote: gain_db = 3\n"
+    assert spice.figures(log, "mixer") == {"code": 7, "gain_db": 11.5}
+
+
+@pytest.mark.parametrize("log", ["gain_db = 11.4x\n", "gain_db = nan\n", "gain_db = inf\n"])
+def test_figures_refuses_a_garbled_value(log):
+    with pytest.raises(spice.SimulationError):
+        spice.figures(log, "mixer")

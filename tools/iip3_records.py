@@ -7,27 +7,14 @@ import re
 import sys
 from pathlib import Path
 
-sys.path.insert(0, str(Path(__file__).resolve().parent))
+sys.path[:0] = [str(Path(__file__).resolve().parent), str(Path(__file__).resolve().parent.parent)]
 
+from niara.spice import SimulationError, figures  # noqa: E402
 from record import RecordError, tree_of  # noqa: E402
 
 CORNERS = ("tt", "ss_cold", "ff_hot")
 HEADER = "corner,tone_dbm,if_dbm,im3_low_dbc,im3_high_dbc,iip3_dbm,im3_slope,code"
-FIGURE = re.compile(r"^(?P<name>[a-z0-9_]+) = (?P<value>\S+)$")
 LEVEL = re.compile(r"^level(?P<index>\d+)_(?P<name>tone_dbm|if_dbm|im3_low_dbc|im3_high_dbc)$")
-
-
-def figures(log):
-    """Every 'name = number' line of a bench log; a later line replaces an earlier one."""
-    found = {}
-    for line in log.read_text().splitlines():
-        match = FIGURE.match(line.strip())
-        if match:
-            try:
-                found[match["name"]] = float(match["value"])
-            except ValueError:
-                raise SystemExit(f"iip3_records: unparsed line {line!r} in {log}") from None
-    return found
 
 
 def view(folder):
@@ -44,7 +31,10 @@ def corner_rows(root, corner, problems):
     if not log.exists():
         problems.append(f"{corner}: {log} is missing")
         return [], None, None
-    found = figures(log)
+    try:
+        found = figures(log.read_text(), log)
+    except SimulationError as error:
+        raise SystemExit(f"iip3_records: {error}") from None
 
     # Group the per-level figures
     levels = {}

@@ -10,7 +10,8 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 sys.path[:0] = [str(ROOT), str(ROOT / "tools")]
 
-from niara.netlist_check import COMPARISONS, CheckError, compare, figures, worst  # noqa: E402
+from niara.netlist_check import COMPARISONS, CheckError, compare, worst  # noqa: E402
+from niara.spice import SimulationError, figures  # noqa: E402
 from record import RecordError, record, tree_of, whole  # noqa: E402
 
 CORNER = "tt"
@@ -25,7 +26,10 @@ def run_figures(out, benches):
         log = Path(out) / "spec" / bench / CORNER / "command.log"
         if not log.is_file():
             raise CheckError(f"{log} is missing")
-        found[bench] = figures(log.read_text(), log)
+        try:
+            found[bench] = figures(log.read_text(), log)
+        except SimulationError as error:
+            raise CheckError(str(error)) from None
     return found
 
 
