@@ -292,3 +292,8 @@ The plan was reviewed before design work by reading the requirements, the plan a
      - The planted sense-resistor fault is a patch on the circuit's lines; once the redraw changed their comment it no longer applied, and its two fault items ended in errors, not catches.
      - The patch carries the lines as they stand, and every patch in tests/faults applies to the tree.
      - the faults section of niara_mixer.report.json in the CI record (gain -3.34 dB at tt, model -3.10 to -4.08 dB)
+   * - 57
+     - serious
+     - No document named the LO waveform; a square LO of equal fundamental lifts the gain past 13 dB at ss, -40 C, 1.26 V.
+     - Pin tables and operating range name a sine.
+     - the README's pins; the datasheet

@@ -803,7 +803,7 @@ def generate(records, plots_folder, pending=()):
     say(f"| Supply VDD | {min(vdd):g} to {max(vdd):g} V |")
     say(f"| Temperature | {min(temps):g} to {max(temps):g} C |")
     say(f"| RF input | {macro.RF_HZ / 1e9:g} GHz |")
-    say(f"| LO input | {macro.LO_HZ / 1e9:g} GHz at {LO_DBM:g} dBm |")
+    say(f"| LO input | {macro.LO_HZ / 1e9:g} GHz sine at {LO_DBM:g} dBm |")
     if not re.fullmatch(r"[0-9.]+p", macro.IF_LOAD):
         raise DatasheetError(f"the IF load {macro.IF_LOAD!r} is not given in pF")
     say(f"| IF output | {macro.IF_HZ / 1e6:g} MHz into {macro.IF_LOAD[:-1]} pF on each pin |")

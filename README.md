@@ -116,8 +116,8 @@ niara_mixer_iq (circuit/niara_mixer_iq.spice) is a second top level for a receiv
 |---|---|---|
 | VDD, VSS | supply | as niara_mixer |
 | RF_P, RF_N | input | RF, AC-coupled into the one 100 ohm differential termination that both RF pairs share |
-| LOI_P, LOI_N | input | I LO, 0 dBm differential, AC-coupled into its own 100 ohm termination |
-| LOQ_P, LOQ_N | input | Q LO, 0 dBm differential, 90 degrees behind the I LO, into its own 100 ohm termination |
+| LOI_P, LOI_N | input | I LO, 0 dBm differential sine, AC-coupled into its own 100 ohm termination |
+| LOQ_P, LOQ_N | input | Q LO, 0 dBm differential sine, 90 degrees behind the I LO, into its own 100 ohm termination |
 | IFI_P, IFI_N, IFQ_P, IFQ_N | output | the two IF outputs, each pin loaded by 1 pF |
 | TRIM0 to TRIM3, ITEST | input, output | as niara_mixer: one trim and one test pin for both paths |
 
@@ -148,10 +148,12 @@ Without mismatch the two cores are the same netlist, so the nominal imbalance, p
 |---|---|---|
 | VDD, VSS | supply | 1.14 to 1.26 V, -40 to 85 C |
 | RF_P, RF_N | input | RF, AC-coupled into a 100 ohm differential termination |
-| LO_P, LO_N | input | LO, 0 dBm differential, AC-coupled into a 100 ohm differential termination |
+| LO_P, LO_N | input | LO, 0 dBm differential sine, AC-coupled into a 100 ohm differential termination |
 | IF_P, IF_N | output | IF from source followers, each loaded by 1 pF |
 | TRIM0 to TRIM3 | input | static trim code, TRIM3 the MSB; a pin at VDD adds its branch |
 | ITEST | output | sinks a copy of the trimmed reference, 20.0 uA nominal, with the pin held at 0.6 V |
+
+The gain rows are met with a sine LO. A square LO of the same fundamental switches the quad harder and lifts the gain past the 13 dB limit at the slow corner at -40 C and 1.26 V.
 
 ## Blocks
 

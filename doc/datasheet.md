@@ -14,7 +14,7 @@ Each figure names its view and its run. In the schematic view every block is sim
 |---|---|---|
 | VDD, VSS | supply | 1.14 to 1.26 V, -40 to 85 C |
 | RF_P, RF_N | input | RF, AC-coupled into a 100 ohm differential termination |
-| LO_P, LO_N | input | LO, 0 dBm differential, AC-coupled into a 100 ohm differential termination |
+| LO_P, LO_N | input | LO, 0 dBm differential sine, AC-coupled into a 100 ohm differential termination |
 | IF_P, IF_N | output | IF from source followers, each loaded by 1 pF |
 | TRIM0 to TRIM3 | input | static trim code, TRIM3 the MSB; a pin at VDD adds its branch |
 | ITEST | output | sinks a copy of the trimmed reference, 20.0 uA nominal, with the pin held at 0.6 V |
@@ -26,7 +26,7 @@ Each figure names its view and its run. In the schematic view every block is sim
 | Supply VDD | 1.14 to 1.26 V |
 | Temperature | -40 to 85 C |
 | RF input | 2.44 GHz |
-| LO input | 2.42 GHz at 0 dBm |
+| LO input | 2.42 GHz sine at 0 dBm |
 | IF output | 20 MHz into 1 pF on each pin |
 
 The specification is checked at three corners:
