@@ -295,5 +295,5 @@ The plan was reviewed before design work by reading the requirements, the plan a
    * - 57
      - serious
      - No document named the LO waveform; a square LO of equal fundamental lifts the gain past 13 dB at ss, -40 C, 1.26 V.
-     - Pin tables and operating range name a sine.
-     - the README's pins; the datasheet
+     - Pins and operating range name a sine.
+     - README, datasheet; square-LO case not recorded
